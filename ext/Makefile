@@ -1,0 +1,29 @@
+# forgenum: the numerics of forge-inversion as a Tcl extension (Tcl stubs, Eigen).
+# Never add -march=native: gcc 12 miscompiles under it on some hosts.
+TCL_INC  ?= /usr/include/tcl8.6
+EIGEN_INC ?= /usr/include/eigen3
+CXX      ?= g++
+CXXFLAGS ?= -O2 -g
+CXXFLAGS += -std=c++17 -fPIC -Wall -Wextra -DUSE_TCL_STUBS -I$(TCL_INC) -I$(EIGEN_INC)
+LDLIBS   = -ltclstub8.6
+OUT      = ../lib/forgenum
+SRCS     = forgenum.cpp interp.cpp fit.cpp
+OBJS     = $(SRCS:.cpp=.o)
+
+all: $(OUT)/libforgenum.so $(OUT)/pkgIndex.tcl
+
+$(OUT)/libforgenum.so: $(OBJS)
+	mkdir -p $(OUT)
+	$(CXX) -shared -o $@ $(OBJS) $(LDLIBS)
+
+%.o: %.cpp forgenum.h
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(OUT)/pkgIndex.tcl:
+	mkdir -p $(OUT)
+	echo 'package ifneeded forgenum 0.1 [list load [file join $$dir libforgenum.so] Forgenum]' > $@
+
+clean:
+	rm -f $(OBJS) $(OUT)/libforgenum.so
+
+.PHONY: all clean

@@ -1,0 +1,3 @@
+// placeholder: registers no commands yet.
+#include "forgenum.h"
+int Forgenum_FitInit(Tcl_Interp *) { return TCL_OK; }

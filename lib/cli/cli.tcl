@@ -1,0 +1,122 @@
+# forge::cli -- the shared flag parser, argument checks and command registry.
+# After OpenSTA's tcl/ layer: each command registers its synopsis and help
+# once; every command parses its flags with forge::cli::parse.
+
+namespace eval forge::cli {
+    variable commands [dict create]
+    namespace export parse check_float check_positive check_range \
+        register fail
+}
+
+# Raise an error with a machine-readable errorcode {FORGE AREA KIND}.
+proc forge::cli::fail {area kind msg} {
+    return -code error -errorcode [list FORGE $area $kind] $msg
+}
+
+# parse cmd argv spec -- spec is a list of {-key kind default} where kind is
+# "value" (takes one argument), "flag" (boolean) or "required".
+# Returns a dict without the leading dashes.
+proc forge::cli::parse {cmd argv spec} {
+    set out [dict create]
+    set kinds [dict create]
+    foreach item $spec {
+        lassign $item key kind default
+        dict set kinds $key $kind
+        switch -- $kind {
+            flag     { dict set out [string range $key 1 end] 0 }
+            value    { dict set out [string range $key 1 end] $default }
+            required {}
+            default  { error "bad flag kind $kind for $key" }
+        }
+    }
+    set i 0
+    set n [llength $argv]
+    while {$i < $n} {
+        set key [lindex $argv $i]
+        if {![dict exists $kinds $key]} {
+            fail INPUT FLAG "$cmd: unknown flag \"$key\"; expected one of\
+                [join [lsort [dict keys $kinds]] {, }]"
+        }
+        set kind [dict get $kinds $key]
+        if {$kind eq "flag"} {
+            dict set out [string range $key 1 end] 1
+            incr i
+            continue
+        }
+        if {$i + 1 >= $n} {
+            fail INPUT FLAG "$cmd: flag \"$key\" needs a value"
+        }
+        dict set out [string range $key 1 end] [lindex $argv [expr {$i + 1}]]
+        incr i 2
+    }
+    foreach item $spec {
+        lassign $item key kind
+        if {$kind eq "required" && ![dict exists $out [string range $key 1 end]]} {
+            fail INPUT FLAG "$cmd: flag \"$key\" is required"
+        }
+    }
+    return $out
+}
+
+proc forge::cli::check_float {cmd key value} {
+    if {![string is double -strict $value]} {
+        fail INPUT NUMBER "$cmd: $key \"$value\" is not a number"
+    }
+    return $value
+}
+
+proc forge::cli::check_positive {cmd key value} {
+    check_float $cmd $key $value
+    if {$value <= 0} {
+        fail INPUT NUMBER "$cmd: $key \"$value\" must be greater than 0"
+    }
+    return $value
+}
+
+proc forge::cli::check_range {cmd key value lo hi} {
+    check_float $cmd $key $value
+    if {$value < $lo || $value > $hi} {
+        fail INPUT RANGE "$cmd: $key \"$value\" is outside $lo..$hi"
+    }
+    return $value
+}
+
+# register name synopsis help body-proc
+proc forge::cli::register {name synopsis help procname} {
+    variable commands
+    dict set commands $name [dict create synopsis $synopsis help $help proc $procname]
+}
+
+proc forge::cli::names {} {
+    variable commands
+    return [lsort [dict keys $commands]]
+}
+
+proc forge::cli::help {{name ""}} {
+    variable commands
+    if {$name eq ""} {
+        set out "usage: forge-inversion COMMAND ?flags?\ncommands:\n"
+        foreach c [names] {
+            append out "  [dict get $commands $c synopsis]\n"
+        }
+        return $out
+    }
+    if {![dict exists $commands $name]} {
+        fail INPUT COMMAND "help: unknown command \"$name\"; expected one of [join [names] {, }]"
+    }
+    return "[dict get $commands $name synopsis]\n\n[dict get $commands $name help]"
+}
+
+proc forge::cli::dispatch {argv} {
+    variable commands
+    set name [lindex $argv 0]
+    if {$name eq "" || $name eq "help"} {
+        return [help [lindex $argv 1]]
+    }
+    if {![dict exists $commands $name]} {
+        fail INPUT COMMAND "unknown command \"$name\"; expected one of [join [names] {, }]"
+    }
+    return [[dict get $commands $name proc] [lrange $argv 1 end]]
+}
+
+package provide forge::cli 0.1

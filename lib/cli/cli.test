@@ -1,0 +1,32 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $top lib]
+package require forge::cli
+
+test cli-1.1 {parse: flags, values and defaults} -body {
+    forge::cli::parse t {-out d -v} {{-out value x} {-v flag} {-n value 3}}
+} -result {out d v 1 n 3}
+test cli-1.2 {parse: unknown flag names the flag and the choices} -body {
+    forge::cli::parse t {-bad 1} {{-out value x}}
+} -returnCodes error -result {t: unknown flag "-bad"; expected one of -out}
+test cli-1.3 {parse: unknown flag has errorcode FORGE INPUT FLAG} -body {
+    catch {forge::cli::parse t {-bad 1} {{-out value x}}} m o
+    dict get $o -errorcode
+} -result {FORGE INPUT FLAG}
+test cli-1.4 {parse: missing value} -body {
+    forge::cli::parse t {-out} {{-out value x}}
+} -returnCodes error -result {t: flag "-out" needs a value}
+test cli-1.5 {parse: required flag} -body {
+    forge::cli::parse t {} {{-table required}}
+} -returnCodes error -result {t: flag "-table" is required}
+test cli-2.1 {check_range: just past the upper end fails} -body {
+    forge::cli::check_range t -temp 125.001 -40 125
+} -returnCodes error -result {t: -temp "125.001" is outside -40..125}
+test cli-2.2 {check_range: ends pass} -body {
+    list [forge::cli::check_range t -temp 125 -40 125] [forge::cli::check_range t -temp -40 -40 125]
+} -result {125 -40}
+test cli-2.3 {check_float: garbled number} -body {
+    forge::cli::check_float t -vgs 1.2x
+} -returnCodes error -result {t: -vgs "1.2x" is not a number}
+cleanupTests

@@ -1,0 +1,145 @@
+# forge::kit -- where the kit's files lie, and what they hold by name:
+# cell names, corner sections, temperatures, and a flat copy of one model
+# section for fast ngspice starts (made at run time outside the repository).
+
+package require forge::cli
+package require forge::spec
+
+namespace eval forge::kit {
+    variable prefix sky130_fd_sc_hd__
+}
+
+proc forge::kit::pdk_root {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        forge::cli::fail KIT MISSING "PDK_ROOT is not set; expected the folder that holds sky130A"
+    }
+    set root [::file join $env(PDK_ROOT) sky130A]
+    if {![::file isdirectory $root]} {
+        forge::cli::fail KIT MISSING "kit folder \"$root\" is missing"
+    }
+    return $root
+}
+
+# Path of a kit file below sky130A; fails naming the file if it is missing.
+proc forge::kit::path {args} {
+    set path [::file join [pdk_root] {*}$args]
+    if {![::file exists $path]} {
+        forge::cli::fail KIT MISSING "kit file \"$path\" is missing"
+    }
+    return $path
+}
+
+proc forge::kit::model_lib {} {
+    return [path libs.tech combined sky130.lib.spice]
+}
+
+proc forge::kit::cell_netlist {} {
+    return [path libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+}
+
+proc forge::kit::cell_gds {} {
+    return [path libs.ref sky130_fd_sc_hd gds sky130_fd_sc_hd.gds]
+}
+
+proc forge::kit::liberty_file {name} {
+    return [path libs.ref sky130_fd_sc_hd lib $name.lib]
+}
+
+# Full cell name from a name with or without the library prefix.
+proc forge::kit::cell_name {name} {
+    variable prefix
+    if {[string match ${prefix}* $name]} { return $name }
+    return $prefix$name
+}
+
+# Corner sections of the model library, as read from that file.
+proc forge::kit::sections {} {
+    set f [open [model_lib]]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach {- name} [regexp -all -inline -line {^\.lib\s+(\S+)\s*$} $text] {
+        lappend out $name
+    }
+    return $out
+}
+
+proc forge::kit::check_section {section} {
+    set have [sections]
+    if {$section ni $have} {
+        forge::cli::fail INPUT CORNER "corner \"$section\" is not a section of\
+            [model_lib]; expected one of [join $have {, }]"
+    }
+    return $section
+}
+
+proc forge::kit::check_temp {temp} {
+    set lo [forge::spec::limit temp_min_c]
+    set hi [forge::spec::limit temp_max_c]
+    if {![string is double -strict $temp]} {
+        forge::cli::fail INPUT TEMP "temperature \"$temp\" is not a number; expected $lo..$hi C"
+    }
+    if {$temp < $lo || $temp > $hi} {
+        forge::cli::fail INPUT TEMP "temperature $temp C is outside $lo..$hi C"
+    }
+    return $temp
+}
+
+# Write a flat copy of one section of the model library into dir and return
+# its path. Includes below continuous/ are inlined; the rest stay includes
+# with absolute paths. The copy is rewritten only when missing.
+proc forge::kit::flat_lib {section dir} {
+    check_section $section
+    set lib [model_lib]
+    set base [::file dirname $lib]
+    set out [::file join $dir flat_$section.lib]
+    if {[::file exists $out]} { return $out }
+    ::file mkdir $dir
+    set f [open $lib]
+    set text [read $f]
+    close $f
+    set body {}
+    set inside 0
+    set closed 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp "^\\.lib\\s+[list $section]\\s*\$" $line]} {
+            set inside 1
+        } elseif {$inside && [regexp "^\\.endl\\s+[list $section]\\s*\$" $line]} {
+            set closed 1
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {!$closed} {
+        forge::cli::fail KIT PARSE "section \"$section\" of $lib has no .endl"
+    }
+    set body [join $body \n]
+    set flat "* flat copy of section $section of $lib, made by forge-inversion\n"
+    foreach line [split $body \n] {
+        if {[regexp {^\.include\s+"?([^"\s]+)"?} $line -> inc]} {
+            set path [::file join $base $inc]
+            if {![::file exists $path]} {
+                forge::cli::fail KIT MISSING "kit file \"$path\" (included by $lib) is missing"
+            }
+            if {[string match continuous/* $inc]} {
+                set g [open $path]
+                append flat "* from $inc\n" [read $g] "\n"
+                close $g
+            } else {
+                append flat ".include \"$path\"\n"
+            }
+        } else {
+            append flat $line "\n"
+        }
+    }
+    set tmp $out.[pid]
+    set g [open $tmp w]
+    puts -nonewline $g $flat
+    close $g
+    ::file rename -force $tmp $out
+    return $out
+}
+
+package provide forge::kit 0.1

@@ -1,0 +1,9 @@
+# forge::main -- loads every command package; each registers its own commands.
+package require forge::cli
+foreach pkg {
+    forge::table forge::netlist forge::fit forge::gmid forge::veriloga
+    forge::replay forge::liberty forge::checks forge::unmet forge::flow
+} {
+    package require $pkg
+}
+package provide forge::main 0.1

@@ -1,0 +1,3 @@
+# forge::unmet -- placeholder until its package lands.
+namespace eval forge::unmet {}
+package provide forge::unmet 0.1

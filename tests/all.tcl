@@ -1,0 +1,60 @@
+# Runs every .test file of the project (tests/ and each package folder under
+# lib/), each in its own tclsh, and ends with the line "N passed, N failed".
+# A file that crashes, prints no tcltest summary or skips a test counts as
+# failed. Per-test verdicts go to $FORGE_BUILD/test-results.tsv.
+set top [file dirname [file dirname [file normalize [info script]]]]
+if {[info exists env(FORGE_BUILD)]} {
+    set build $env(FORGE_BUILD)
+} else {
+    set build [file join $top build]
+}
+file mkdir $build
+set files [lsort [concat [glob -nocomplain [file join $top lib * *.test]] \
+                         [glob -nocomplain [file join $top tests *.test]]]]
+if {[llength $argv] > 0} {
+    set keep {}
+    foreach f $files { if {[file tail $f] in $argv} { lappend keep $f } }
+    set files $keep
+}
+set passed 0
+set failed 0
+set results {}
+foreach f $files {
+    set name [file tail $f]
+    puts "==== $name"
+    flush stdout
+    set rc [catch {exec [info nameofexecutable] $f -verbose pbe 2>@1} out]
+    set summary [regexp -line -inline \
+        {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out]
+    foreach line [split $out \n] {
+        if {[regexp {^\+\+\+\+ (\S+) PASSED} $line -> t]} {
+            lappend results [list $name $t PASSED]
+        } elseif {[regexp {^==== (\S+) FAILED} $line -> t]} {
+            lappend results [list $name $t FAILED]
+            puts $line
+        } elseif {[regexp {^\+\+\+\+ (\S+) SKIPPED} $line -> t]} {
+            lappend results [list $name $t SKIPPED]
+            puts "==== $t SKIPPED (a skip is a failure here)"
+        }
+    }
+    if {[llength $summary] == 0} {
+        puts "$name: no tcltest summary (crash or error); counted as one failure"
+        puts [string range $out end-3000 end]
+        incr failed
+        lappend results [list $name $name CRASHED]
+        continue
+    }
+    lassign $summary - total p s fl
+    incr passed $p
+    incr failed [expr {$fl + $s}]
+    if {$fl + $s > 0} {
+        puts [string range $out 0 20000]
+    }
+    puts "$name: $p passed, [expr {$fl + $s}] failed"
+}
+set fh [open [file join $build test-results.tsv] w]
+puts $fh "file\ttest\tverdict"
+foreach r $results { puts $fh [join $r \t] }
+close $fh
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,1 +1,6 @@
-package ifneeded forge::table 0.1 [list source [file join $dir table.tcl]]
+package ifneeded forge::table 0.1 [list apply {{dir} {
+    source [file join $dir table.tcl]
+    source [file join $dir lookup.tcl]
+    source [file join $dir unseen.tcl]
+    source [file join $dir commands.tcl]
+}} $dir]

@@ -33,6 +33,7 @@ package require forge::kit
 package require forge::deck
 package require forge::ngspice
 package require forge::spec
+package require forge::netlist
 
 namespace eval forge::table {
     variable columns {vgs vds vsb id is gm gds gmb qg qd qs qb cgg}

@@ -1,0 +1,90 @@
+# forge::table commands: tables, eval, check-tables.
+
+package require forge::cli
+
+proc forge::table::cmd_tables {argv} {
+    set o [forge::cli::parse tables $argv {
+        {-cells required} {-corner value tt} {-temp value 25} {-out required}}]
+    set corner [forge::kit::check_section [dict get $o corner]]
+    set temp [forge::kit::check_temp [dict get $o temp]]
+    forge::spec::vdd $corner
+    set devs {}
+    foreach cell [split [dict get $o cells] ,] {
+        foreach d [forge::netlist::devices $cell] {
+            if {$d ni $devs} { lappend devs $d }
+        }
+    }
+    set devs [lsort $devs]
+    set paths [sweep $devs $corner $temp [dict get $o out]]
+    set lines {}
+    foreach d $devs p $paths {
+        lassign $d model w l
+        lappend lines "$model [forge::netlist::um $w] [forge::netlist::um $l] $corner $temp $p"
+    }
+    return [join $lines \n]
+}
+
+proc forge::table::cmd_eval {argv} {
+    set o [forge::cli::parse eval $argv {
+        {-table required} {-vgs required} {-vds required} {-vsb required}}]
+    foreach k {vgs vds vsb} { forge::cli::check_float eval -$k [dict get $o $k] }
+    set t [read [dict get $o table]]
+    set v [lookup $t [dict get $o vgs] [dict get $o vds] [dict get $o vsb] {id gm gds qg}]
+    return [format "id %.6e gm %.6e gds %.6e qg %.6e" \
+        [dict get $v id] [dict get $v gm] [dict get $v gds] [dict get $v qg]]
+}
+
+# check-tables: every table of a run against direct BSIM4 at unseen points.
+proc forge::table::cmd_check_tables {argv} {
+    set o [forge::cli::parse check-tables $argv {{-out required}}]
+    return [check_tables [dict get $o out]]
+}
+
+proc forge::table::check_tables {out} {
+    set files [lsort [glob -nocomplain [file join $out tables *.tbl]]]
+    if {[llength $files] == 0} {
+        forge::cli::fail CHECK INPUT "no device tables in [file join $out tables]"
+    }
+    set rows {}
+    set lines {}
+    set report [list "device\tvgs\tvds\tvsb\tid_bsim4\tid_table\tgm_bsim4\tgm_table"]
+    foreach path $files {
+        set t [read $path]
+        set m [dict get $t meta]
+        set dev "[dict get $m model]:w[dict get $m w_um]:l[dict get $m l_um]:[dict get $m corner]:[dict get $m temp_c]"
+        set j [judge_unseen $t [direct $t [unseen_points $t] $out]]
+        foreach q {id gm} {
+            set w [dict get $j $q]
+            lappend rows [forge::checks::row "table-vs-bsim4:$q:$dev" \
+                [format %.4g [dict get $w ratio]] 1 [dict get $w pass] \
+                "worst err/bound at [dict get $w worst]: err [format %.3g [dict get $w err]] bound [format %.3g [dict get $w bound]] rel [format %.3g [dict get $w rel_err]]; [dict get $w n] points; fails: [llength [dict get $w fails]]"]
+        }
+        foreach p [dict get $j points] { lappend report [join [linsert $p 0 $dev] \t] }
+        lappend lines "$dev id [format %.3g [dict get $j id ratio]] gm [format %.3g [dict get $j gm ratio]] [expr {[dict get $j pass] ? "PASS" : "FAIL"}]"
+        forget $path
+    }
+    forge::checks::write $out table-vs-bsim4 $rows
+    file mkdir [file join $out reports]
+    set f [open [file join $out reports table-vs-bsim4.tsv] w]
+    puts $f [join $report \n]
+    close $f
+    return [join $lines \n]
+}
+
+forge::cli::register tables \
+    "tables -cells CELLS -corner SECTION -temp C -out DIR" \
+    "Device tables (Id, terminal gm, gds, gmb, terminal charges) for every\
+(model, W, L) the cells' kit netlists use; one ngspice session a device.\
+Prints one line a table: <model> <W um> <L um> <corner> <temp C> <file>." \
+    forge::table::cmd_tables
+forge::cli::register eval \
+    "eval -table FILE -vgs V -vds V -vsb V" \
+    "Interpolates one table (C2 cubic spline). Voltages are real terminal\
+differences V(g)-V(s), V(d)-V(s), V(s)-V(b) (negative for a pfet in use).\
+Prints: id <A> gm <S> gds <S> qg <C>; id is the current into the drain." \
+    forge::table::cmd_eval
+forge::cli::register check-tables \
+    "check-tables -out DIR" \
+    "Tables of DIR/tables against direct BSIM4 runs at unseen bias points\
+(the specification, section 5.1); writes DIR/checks/table-vs-bsim4.tsv." \
+    forge::table::cmd_check_tables

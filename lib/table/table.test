@@ -1,0 +1,261 @@
+# Tests of forge::table: the grid, the file format, look-ups, the unseen-point
+# gate and the deck-hash cache.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $top lib]
+package require forge::table
+
+# floats: relative tolerance 1e-9, absolute 1e-30
+proc closeTo {expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {abs($e - $a) > max(1e-9 * abs($e), 1e-30)} { return 0 }
+    }
+    return 1
+}
+customMatch close closeTo
+# relative 1e-2 for gm, whose shaped form is not a polynomial: the spline on
+# this 0.3 V grid is off by 0.11% at the test point (measured when written)
+proc closeTo3 {expected actual} {
+    foreach e $expected a $actual {
+        if {abs($e - $a) > max(1e-2 * abs($e), 1e-30)} { return 0 }
+    }
+    return 1
+}
+customMatch close3 closeTo3
+
+set cases [file join $top tests cases table]
+set ntab [forge::table::read [file join $cases n_small.tbl]]
+set ptab [forge::table::read [file join $cases p_small.tbl]]
+source [file join $cases make.tcl] ;# for P, Q, C (rewrites the two tables identically)
+set ut [expr {8.617333262e-5 * 298.15}]
+proc phi {s vds} { expr {1.0 - exp(-$s * $vds / $::ut)} }
+
+# --- grid --------------------------------------------------------------
+test table-1.1 {grid: nfet axes reach the supply and hold 0} -body {
+    set g [forge::table::grid n 1.8]
+    list [lindex [dict get $g vgs] 0] [lindex [dict get $g vgs] end] [llength [dict get $g vgs]] \
+        [lindex [dict get $g vds] end] [llength [dict get $g vds]] [dict get $g vsb]
+} -result {-0.4 1.8 45 1.8 25 {0 0.3 0.6 0.9 1.2 1.5 1.8}}
+test table-1.2 {grid: pfet axes are the negated nfet axes, ascending} -body {
+    set g [forge::table::grid p 1.8]
+    list [lindex [dict get $g vgs] 0] [lindex [dict get $g vgs] end] [lindex [dict get $g vds] 0] \
+        [lindex [dict get $g vds] end] [lindex [dict get $g vsb] 0]
+} -result {-1.8 0.4 -1.8 0 -1.8}
+test table-1.3 {grid: a supply off the 50 mV step still ends on it} -body {
+    set g [forge::table::grid n 1.95]
+    list [lindex [dict get $g vgs] end] [lindex [dict get $g vds] end]
+} -result {1.95 1.95}
+test table-1.4 {polarity from the model name; neither is an error} -body {
+    list [forge::table::polarity sky130_fd_pr__pfet_01v8_hvt] [forge::table::polarity sky130_fd_pr__special_nfet_01v8]
+} -result {p n}
+test table-1.5 {polarity: a model that is neither names it} -body {
+    forge::table::polarity sky130_fd_pr__res_generic_nd
+} -returnCodes error -result {model "sky130_fd_pr__res_generic_nd" is neither an nfet nor a pfet}
+
+# --- file format -------------------------------------------------------
+test table-2.1 {read: header and axes} -body {
+    list [dict get $ntab meta polarity] [dict get $ntab meta w_um] [dict get $ntab axes vsb] \
+        [llength [dict get $ntab data id]]
+} -result {n 1.00 {0 0.4 0.8 1.2} 144}
+proc garble {from to} {
+    set f [open [file join $::cases n_small.tbl]]; set text [read $f]; close $f
+    set text [string map [list $from $to] $text]
+    set path [file join [::tcltest::temporaryDirectory] garbled.tbl]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+    return $path
+}
+test table-2.2 {read: a garbled number names the line} -body {
+    forge::table::read [garble "\n0.3 0.2 0.8 " "\n0.3 0.2 0.8x "]
+} -returnCodes error -match glob -result {table "*garbled.tbl" line * "0.8x" is not a number}
+test table-2.3 {read: a cut-off file is an error} -body {
+    forge::table::read [garble "\nend\n" "\n"]
+} -returnCodes error -match glob -result {table "*garbled.tbl" ends before its "end" line (cut short?)}
+test table-2.4 {read: a missing row is an error naming the count} -body {
+    set f [open [file join $cases n_small.tbl]]; set lines [split [read $f] \n]; close $f
+    set i [lsearch $lines data]
+    set path [file join [::tcltest::temporaryDirectory] short.tbl]
+    set f [open $path w]; puts -nonewline $f [join [lreplace $lines $i+1 $i+1] \n]; close $f
+    forge::table::read $path
+} -returnCodes error -match glob -result {table "*short.tbl" holds 143 rows, expected 144}
+test table-2.5 {read: a missing file has errorcode FORGE TABLE MISSING} -body {
+    catch {forge::table::read /nonexistent/x.tbl} m o
+    list [dict get $o -errorcode] $m
+} -result {{FORGE TABLE MISSING} {table "/nonexistent/x.tbl" is missing}}
+test table-2.6 {read: a row out of order is an error} -body {
+    forge::table::read [garble "\n0.3 0.2 0.8 " "\n0.3 0.2 0.9 "]
+} -returnCodes error -match glob -result {table "*garbled.tbl" row * is at (0.3 0.2 0.9), expected (0.3 0.2 0.8)}
+test table-2.7 {read: wrong first line} -body {
+    forge::table::read [garble "# forge-inversion device table 1" "# some table"]
+} -returnCodes error -match glob -result {table "*garbled.tbl": line 1 is not "# forge-inversion device table 1"}
+test table-2.8 {write and read round trip keeps every value} -body {
+    set path [file join [::tcltest::temporaryDirectory] rt.tbl]
+    forge::table::write $path $ntab
+    set t2 [forge::table::read $path]
+    expr {[dict get $t2 data qg] eq [dict get $ntab data qg] && [dict get $t2 junction qa] eq [dict get $ntab junction qa]}
+} -result 1
+
+# --- look-ups (interpolation) --------------------------------------------
+test table-3.1 {table corners all differ} -body {
+    set c {}
+    foreach a {-0.2 1.2} { foreach b {0 1.4} { foreach cc {0 1.2} { lappend c [C $a $b $cc] } } }
+    llength [lsort -unique $c]
+} -result 8
+test table-3.2 {lookup: qg exact at a grid point} -body {
+    dict get [forge::table::lookup $ntab 0.6 0.2 0.4 qg] qg
+} -match close -result [C 0.6 0.2 0.4]
+test table-3.3 {lookup: qg off the grid in all axes} -body {
+    dict get [forge::table::lookup $ntab 0.45 0.37 0.61 qg] qg
+} -match close -result [C 0.45 0.37 0.61]
+test table-3.4 {lookup: qg in the last interval of every axis} -body {
+    dict get [forge::table::lookup $ntab 1.13 1.27 1.05 qg] qg
+} -match close -result [C 1.13 1.27 1.05]
+test table-3.5 {lookup: id off the grid in all axes (nfet)} -body {
+    dict get [forge::table::lookup $ntab 0.45 0.37 0.61 id] id
+} -match close -result [expr {1e-12 * sinh([P 0.45 0.37 0.61]) * [phi 1 0.37]}]
+test table-3.6 {lookup: id in the last interval of every axis (nfet)} -body {
+    dict get [forge::table::lookup $ntab 1.13 1.27 1.05 id] id
+} -match close -result [expr {1e-12 * sinh([P 1.13 1.27 1.05]) * [phi 1 1.27]}]
+test table-3.7 {lookup: id in the first vds interval, where phi bends} -body {
+    dict get [forge::table::lookup $ntab 0.45 0.013 0.61 id] id
+} -match close -result [expr {1e-12 * sinh([P 0.45 0.013 0.61]) * [phi 1 0.013]}]
+test table-3.8 {lookup: pfet id in real sign, off the grid and in the last interval} -body {
+    list [dict get [forge::table::lookup $ptab -0.45 -0.37 -0.61 id] id] \
+         [dict get [forge::table::lookup $ptab -1.13 -1.27 -1.05 id] id]
+} -match close -result [list [expr {-1e-12 * sinh([P 0.45 0.37 0.61]) * [phi -1 -0.37]}] \
+                            [expr {-1e-12 * sinh([P 1.13 1.27 1.05]) * [phi -1 -1.27]}]]
+test table-3.9 {lookup: pfet qg is negative and mirrors the nfet} -body {
+    dict get [forge::table::lookup $ptab -0.45 -0.37 -0.61 qg] qg
+} -match close -result [expr {-[C 0.45 0.37 0.61]}]
+test table-3.10 {lookup: gm off the grid (1e-2)} -body {
+    dict get [forge::table::lookup $ntab 0.45 0.37 0.61 gm] gm
+} -match close3 -result [expr {1e-12 * cosh([P 0.45 0.37 0.61]) * [PA 0.45 0.37 0.61] * [phi 1 0.37]}]
+test table-3.11 {lookup: outside the table names the voltage and the range} -body {
+    forge::table::lookup $ntab 0.45 -0.1 0.61 id
+} -returnCodes error -match glob -result {vds -0.1 V is outside the table's range 0..1.4 V*}
+test table-3.12 {lookup: unknown column} -body {
+    forge::table::lookup $ntab 0.45 0.3 0.61 zz
+} -returnCodes error -result {table has no column "zz"}
+
+# --- the unseen-point gate (section 5.1) ---------------------------------
+# A direct row {vgs vds vsb id gm}; the table value at this point is exact
+# (grid point), so the planted direct values set the error.
+set v0 [forge::table::lookup $ntab 0.6 0.2 0.4 {id gm}]
+set id0 [dict get $v0 id]
+set gm0 [dict get $v0 gm]
+proc judge {idref gmref} {
+    forge::table::judge_unseen $::ntab [list [list 0.6 0.2 0.4 $idref $gmref] [list 0.9 0.6 0.8 \
+        [dict get [forge::table::lookup $::ntab 0.9 0.6 0.8 id] id] [dict get [forge::table::lookup $::ntab 0.9 0.6 0.8 gm] gm]]]
+}
+test table-4.1 {gate: id 5% off passes just inside (reference 1.0499 x table)} -body {
+    dict get [judge [expr {$id0 / 1.0499}] $gm0] pass
+} -result 1
+test table-4.2 {gate: id just past 5% above fails} -body {
+    dict get [judge [expr {$id0 / 1.0501}] $gm0] pass
+} -result 0
+test table-4.3 {gate: id just past 5% below fails} -body {
+    dict get [judge [expr {$id0 / 0.9499}] $gm0] pass
+} -result 0
+test table-4.4 {gate: gm just past 5% fails, names the point} -body {
+    set j [judge $id0 [expr {$gm0 / 1.0501}]]
+    list [dict get $j pass] [lindex [dict get $j gm fails] 0] [dict get $j id pass]
+} -result {0 {vgs=0.6 vds=0.2 vsb=0.4} 1}
+test table-4.5 {gate: one point of two fails, the other passes} -body {
+    set j [judge [expr {$id0 * 1.2}] $gm0]
+    list [dict get $j id n] [llength [dict get $j id fails]] [dict get $j id worst]
+} -result {2 1 {vgs=0.6 vds=0.2 vsb=0.4}}
+# the absolute term: at vds = 0.2 uV the table current is well under 1 nA
+set vs [forge::table::lookup $ntab 0.6 2e-7 0.4 {id gm}]
+set ids [dict get $vs id]
+set gms [dict get $vs gm]
+proc judge_small {idref gmref} {
+    forge::table::judge_unseen $::ntab [list [list 0.6 2e-7 0.4 $idref $gmref]]
+}
+test table-4.6 {gate: the small point is under 20 nA (1 nA floor governs)} -body {
+    list [expr {abs($ids) < 2e-8}] [expr {abs($gms) < 2e-8}]
+} -result {1 1}
+test table-4.7 {gate: id 0.99 nA above passes (absolute term)} -body {
+    dict get [judge_small [expr {$ids + 0.99e-9}] $gms] pass
+} -result 1
+test table-4.8 {gate: id 1.01 nA above fails (absolute term)} -body {
+    dict get [judge_small [expr {$ids + 1.01e-9}] $gms] pass
+} -result 0
+test table-4.9 {gate: id 1.01 nA below fails (absolute term)} -body {
+    dict get [judge_small [expr {$ids - 1.01e-9}] $gms] pass
+} -result 0
+test table-4.10 {gate: gm 1.01 nA/V off fails, 0.99 nA/V passes (absolute term)} -body {
+    list [dict get [judge_small $ids [expr {$gms + 1.01e-9}]] pass] \
+         [dict get [judge_small $ids [expr {$gms - 0.99e-9}]] pass]
+} -result {0 1}
+test table-4.11 {gate: worst item is the larger error, in both orders} -body {
+    set a [list 0.6 0.2 0.4 [expr {$id0 / 1.02}] $gm0]
+    set b [list 0.9 0.6 0.8 [expr {[dict get [forge::table::lookup $ntab 0.9 0.6 0.8 id] id] / 1.04}] \
+        [dict get [forge::table::lookup $ntab 0.9 0.6 0.8 gm] gm]]
+    list [dict get [forge::table::judge_unseen $ntab [list $a $b]] id worst] \
+         [dict get [forge::table::judge_unseen $ntab [list $b $a]] id worst]
+} -result {{vgs=0.9 vds=0.6 vsb=0.8} {vgs=0.9 vds=0.6 vsb=0.8}}
+test table-4.12 {gate: no direct rows is an error, never a pass} -body {
+    forge::table::judge_unseen $ntab {}
+} -returnCodes error -result {a worst-error check got no points}
+test table-4.13 {unseen points: fixed seed, none on the grid, inside the range} -body {
+    set p1 [forge::table::unseen_points $ntab 20 7]
+    set p2 [forge::table::unseen_points $ntab 20 7]
+    set ongrid 0
+    set outside 0
+    foreach p $p1 {
+        foreach name {vgs vds vsb} v $p {
+            set ax [dict get $ntab axes $name]
+            if {$v < [lindex $ax 0] || $v > [lindex $ax end]} { incr outside }
+            foreach a $ax { if {abs($a - $v) < 0.002} { incr ongrid } }
+        }
+    }
+    list [expr {$p1 eq $p2}] [llength $p1] $ongrid $outside
+} -result {1 20 0 0}
+
+# --- sweep: decks and the cache -------------------------------------------
+test table-5.1 {deck: names the model, the corner and the bias lists} -body {
+    set d [forge::table::deck sky130_fd_pr__pfet_01v8_hvt 0.42 0.15 tt 25 [::tcltest::temporaryDirectory]]
+    list [regexp {X1 d g s b sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15} $d] \
+         [regexp {foreach vb 1.8 1.5 1.2 0.9 0.6 0.3 0\n} $d] [regexp {\.temp 25} $d]
+} -result {1 1 1}
+test table-5.2 {sweep: an unknown corner writes nothing and names it} -body {
+    catch {forge::table::sweep {{sky130_fd_pr__nfet_01v8 0.42 0.15}} nokit 25 [file join [::tcltest::temporaryDirectory] s52]} m o
+    list [dict get $o -errorcode] [file exists [file join [::tcltest::temporaryDirectory] s52]]
+} -result {{FORGE INPUT CORNER} 0}
+test table-5.3 {sweep: a temperature outside -40..125 C} -body {
+    forge::table::sweep {{sky130_fd_pr__nfet_01v8 0.42 0.15}} tt 126 [file join [::tcltest::temporaryDirectory] s53]
+} -returnCodes error -result {temperature 126 C is outside -40..125 C}
+test table-6.1 {sweep: one ngspice session a device; a second sweep starts none (deck-hash cache)} -body {
+    set out [file join [::tcltest::temporaryDirectory] s61]
+    set devs {{sky130_fd_pr__nfet_01v8 0.42 0.15} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15}}
+    set n0 $forge::ngspice::started
+    set paths [forge::table::sweep $devs tt 25 $out]
+    set n1 $forge::ngspice::started
+    set paths2 [forge::table::sweep $devs tt 25 $out]
+    set n2 $forge::ngspice::started
+    set t [forge::table::read [lindex $paths 1]]
+    list [expr {$n1 - $n0}] [expr {$n2 - $n1}] [expr {$paths eq $paths2}] \
+        [llength [glob -directory [file join $out runs] -type d *]] [dict get $t meta polarity] \
+        [expr {[dict get [forge::table::lookup $t -1.8 -1.8 0 id] id] < -1e-5}]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] s61]
+} -result {2 0 1 2 p 1}
+test table-6.2 {sweep: a changed deck (another temperature) runs again} -body {
+    set out [file join [::tcltest::temporaryDirectory] s62]
+    set d1 [forge::table::deck sky130_fd_pr__special_nfet_01v8 0.36 0.15 tt 25 [file join $out kit]]
+    set d2 [forge::table::deck sky130_fd_pr__special_nfet_01v8 0.36 0.15 tt 26 [file join $out kit]]
+    list [forge::ngspice::prepare [file join $out runs] $d1] [forge::ngspice::prepare [file join $out runs] $d2] \
+        [expr {[forge::ngspice::hash $d1] ne [forge::ngspice::hash $d2]}]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] s62]
+} -match glob -result {*/runs/* */runs/* 1}
+test table-6.3 {sweep: the deck of another temperature lands in another run folder} -body {
+    set out [file join [::tcltest::temporaryDirectory] s63]
+    set d1 [forge::table::deck sky130_fd_pr__special_nfet_01v8 0.36 0.15 tt 25 [file join $out kit]]
+    set d2 [forge::table::deck sky130_fd_pr__special_nfet_01v8 0.36 0.15 tt 26 [file join $out kit]]
+    expr {[forge::ngspice::prepare [file join $out runs] $d1] ne [forge::ngspice::prepare [file join $out runs] $d2]}
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] s63]
+} -result 1
+cleanupTests

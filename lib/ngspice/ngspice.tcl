@@ -62,6 +62,13 @@ proc forge::ngspice::prepare {root deck args} {
     return $dir
 }
 
+# have TOOL: is the program on PATH now (auto_execok's cache dropped first)
+proc forge::ngspice::have {tool} {
+    global auto_execs
+    array unset auto_execs $tool
+    return [expr {[auto_execok $tool] ne ""}]
+}
+
 proc forge::ngspice::is_done {dir} {
     return [file exists [file join $dir done]]
 }
@@ -96,7 +103,7 @@ proc forge::ngspice::check {dir} {
 proc forge::ngspice::run {dir} {
     variable started
     if {[is_done $dir]} { return $dir }
-    if {[auto_execok ngspice] eq ""} {
+    if {![have ngspice]} {
         return -code error -errorcode {FORGE TOOL MISSING} "ngspice is not on PATH"
     }
     incr started
@@ -111,7 +118,7 @@ proc forge::ngspice::run_many {dirs {jobs 0}} {
     set todo {}
     foreach d $dirs { if {![is_done $d]} { lappend todo [file join $d run.sh] } }
     if {[llength $todo] == 0} { return $dirs }
-    if {[auto_execok ngspice] eq ""} {
+    if {![have ngspice]} {
         return -code error -errorcode {FORGE TOOL MISSING} "ngspice is not on PATH"
     }
     incr started [llength $todo]

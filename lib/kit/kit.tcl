@@ -142,4 +142,24 @@ proc forge::kit::flat_lib {section dir} {
     return $out
 }
 
+# The Python that draws the plots: FORGE_PYTHON, else Debian's python3 (where
+# python3-matplotlib installs), else python3 on PATH. It must import
+# matplotlib; a plot that cannot be drawn is an error, never skipped.
+proc forge::kit::python {} {
+    global env
+    variable python
+    if {[info exists python]} { return $python }
+    set cands {}
+    if {[info exists env(FORGE_PYTHON)]} { lappend cands $env(FORGE_PYTHON) }
+    lappend cands /usr/bin/python3 python3
+    foreach c $cands {
+        if {![catch {exec $c -c "import matplotlib" 2>@1}]} {
+            set python $c
+            return $c
+        }
+    }
+    forge::cli::fail TOOL MISSING "no python3 that imports matplotlib (tried [join $cands {, }]);\
+        install python3-matplotlib"
+}
+
 package provide forge::kit 0.1

@@ -2,6 +2,10 @@
 
 package require forge::cli
 
+namespace eval forge::table {
+    variable plotdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] plot]
+}
+
 proc forge::table::cmd_tables {argv} {
     set o [forge::cli::parse tables $argv {
         {-cells required} {-corner value tt} {-temp value 25} {-out required}}]
@@ -47,7 +51,10 @@ proc forge::table::check_tables {out} {
     }
     set rows {}
     set lines {}
-    set report [list "device\tvgs\tvds\tvsb\tid_bsim4\tid_table\tgm_bsim4\tgm_table"]
+    set report [list "device\tvgs\tvds\tvsb\tid_bsim4\tid_table\tgm_bsim4\tgm_table\tid_err_over_bound\tgm_err_over_bound"]
+    set rel [forge::spec::limit table_rel]
+    set absid [forge::spec::limit table_abs_id]
+    set absgm [forge::spec::limit table_abs_gm]
     foreach path $files {
         set t [read $path]
         set m [dict get $t meta]
@@ -59,7 +66,12 @@ proc forge::table::check_tables {out} {
                 [format %.4g [dict get $w ratio]] 1 [dict get $w pass] \
                 "worst err/bound at [dict get $w worst]: err [format %.3g [dict get $w err]] bound [format %.3g [dict get $w bound]] rel [format %.3g [dict get $w rel_err]]; [dict get $w n] points; fails: [llength [dict get $w fails]]"]
         }
-        foreach p [dict get $j points] { lappend report [join [linsert $p 0 $dev] \t] }
+        foreach p [dict get $j points] {
+            lassign $p vgs vds vsb idr idt gmr gmt
+            lappend p [expr {abs($idt - $idr) / [forge::checks::bound $idr $rel $absid]}] \
+                [expr {abs($gmt - $gmr) / [forge::checks::bound $gmr $rel $absgm]}]
+            lappend report [join [linsert $p 0 $dev] \t]
+        }
         lappend lines "$dev id [format %.3g [dict get $j id ratio]] gm [format %.3g [dict get $j gm ratio]] [expr {[dict get $j pass] ? "PASS" : "FAIL"}]"
         forget $path
     }
@@ -68,6 +80,10 @@ proc forge::table::check_tables {out} {
     set f [open [file join $out reports table-vs-bsim4.tsv] w]
     puts $f [join $report \n]
     close $f
+    forge::table::Histogram [file join $out reports table-vs-bsim4.tsv] \
+        [file join $out reports table-vs-bsim4.png] \
+        "tables vs direct BSIM4 at unseen points: error / bound (bound: 5% or 1 nA, 1 nA/V)" \
+        {id_err_over_bound gm_err_over_bound}
     return [join $lines \n]
 }
 
@@ -88,3 +104,13 @@ forge::cli::register check-tables \
     "Tables of DIR/tables against direct BSIM4 runs at unseen bias points\
 (the specification, section 5.1); writes DIR/checks/table-vs-bsim4.tsv." \
     forge::table::cmd_check_tables
+
+# Draw a histogram PNG of report columns (python3 + matplotlib only draws).
+proc forge::table::Histogram {tsv png title cols} {
+    variable plotdir
+    set script [file join $plotdir histogram.py]
+    if {[catch {exec [forge::kit::python] $script $tsv $png $title {*}$cols 2>@1} msg]} {
+        forge::cli::fail PLOT FAILED "histogram of $tsv failed: $msg"
+    }
+    return $png
+}

@@ -11,6 +11,16 @@ if {[info exists env(FORGE_BUILD)]} {
 file mkdir $build
 set files [lsort [concat [glob -nocomplain [file join $top lib * *.test]] \
                          [glob -nocomplain [file join $top tests *.test]]]]
+# test files are known by their base name (test-results.tsv, etc/scope-tests.tsv)
+set seen {}
+foreach f $files {
+    if {[file tail $f] in $seen} {
+        puts "two test files are named [file tail $f]; rename one"
+        puts "0 passed, 1 failed"
+        exit 1
+    }
+    lappend seen [file tail $f]
+}
 if {[llength $argv] > 0} {
     set keep {}
     foreach f $files { if {[file tail $f] in $argv} { lappend keep $f } }
@@ -23,7 +33,12 @@ foreach f $files {
     set name [file tail $f]
     puts "==== $name"
     flush stdout
-    set rc [catch {exec [info nameofexecutable] $f -verbose pbe 2>@1} out]
+    # each file gets its own empty temporary folder (tcltest's default is
+    # the working folder, which must stay clean)
+    set tmp [file join $build tmp [file rootname $name]]
+    file delete -force $tmp
+    file mkdir $tmp
+    set rc [catch {exec [info nameofexecutable] $f -verbose pbe -tmpdir $tmp 2>@1} out]
     set summary [regexp -line -inline \
         {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out]
     foreach line [split $out \n] {

@@ -84,6 +84,24 @@ proc forge::table::check_tables {out} {
         [file join $out reports table-vs-bsim4.png] \
         "tables vs direct BSIM4 at unseen points: error / bound (bound: 5% or 1 nA, 1 nA/V)" \
         {id_err_over_bound gm_err_over_bound}
+    variable unseen_count
+    variable unseen_seed
+    set md [list "# Tables against direct BSIM4 at unseen bias points" "" \
+        "Made by `forge-inversion check-tables -out [file tail $out]` (the specification, section 5.1)." \
+        "Each table: $unseen_count bias points drawn with seed $unseen_seed, none within 2 mV of a stored" \
+        "value; the kit subcircuit run directly in ngspice (gm as a central difference of the" \
+        "operating-point current, +-1 mV), the table read by its C2 spline. Bound: the larger of" \
+        "[forge::spec::limit table_rel] x |reference| and [forge::spec::limit table_abs_id] A" \
+        "([forge::spec::limit table_abs_gm] A/V for gm). The figure is the worst error / bound." "" \
+        "| device | id worst err/bound | gm worst err/bound | verdict |" "|---|---|---|---|"]
+    foreach l $lines {
+        lassign $l dev - ri - rg v
+        lappend md "| $dev | $ri | $rg | $v |"
+    }
+    lappend md "" {![histogram](table-vs-bsim4.png)} "" "Points: table-vs-bsim4.tsv."
+    set f [open [file join $out reports table-vs-bsim4.md] w]
+    puts $f [join $md \n]
+    close $f
     return [join $lines \n]
 }
 

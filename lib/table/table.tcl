@@ -421,7 +421,7 @@ proc forge::table::sweep {devices corner temp out} {
         foreach j $jobs {
             lassign $j dir path model w l hash
             set meta [dict create model $model polarity [polarity $model] \
-                w_um [Fmt $w] l_um [Fmt $l] kit sky130A corner $corner temp_c $temp \
+                w_um [forge::netlist::um $w] l_um [forge::netlist::um $l] kit sky130A corner $corner temp_c $temp \
                 vdd [forge::spec::vdd $corner] freq_hz [set [namespace current]::freq] \
                 deck_hash $hash sign real]
             write $path [FromRun $dir $meta]

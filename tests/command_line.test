@@ -1,0 +1,70 @@
+# The command line: bad input gets a clear error naming the bad item, a
+# non-zero exit status, and nothing written.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+set fi [file join $top bin forge-inversion]
+set tmp [::tcltest::temporaryDirectory]
+
+# run ARGS -> {exit-status stdout+stderr}
+proc run {args} {
+    set rc [catch {exec [info nameofexecutable] $::fi {*}$args 2>@1} out opts]
+    regsub {\nchild process exited abnormally$} $out {} out
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        return [list $status $out]
+    }
+    return [list 0 $out]
+}
+
+test cli-1.1 {tables: an unknown cell is named; nothing written} -body {
+    set out [file join $tmp c11]
+    lassign [run tables -cells nokit_cell -corner tt -temp 25 -out $out] st msg
+    list $st [string match {*cell "nokit_cell" is not in *} $msg] [file exists $out]
+} -result {1 1 0}
+test cli-1.2 {tables: a corner the library lacks is named with the choices; nothing written} -body {
+    set out [file join $tmp c12]
+    lassign [run tables -cells dfxtp_1 -corner nokit -temp 25 -out $out] st msg
+    list $st [string match {*corner "nokit" is not a section of *; expected one of tt, sf, ff, ss, fs*} $msg] [file exists $out]
+} -result {1 1 0}
+test cli-1.3 {tables: a temperature just outside -40..125 C, each end} -body {
+    set a [run tables -cells dfxtp_1 -corner tt -temp 125.5 -out [file join $tmp c13]]
+    set b [run tables -cells dfxtp_1 -corner tt -temp -40.5 -out [file join $tmp c13]]
+    list [lindex $a 0] [string match {*temperature 125.5 C is outside -40..125 C*} [lindex $a 1]] \
+         [lindex $b 0] [string match {*temperature -40.5 C is outside -40..125 C*} [lindex $b 1]] \
+         [file exists [file join $tmp c13]]
+} -result {1 1 1 1 0}
+test cli-1.4 {tables: a missing kit (PDK_ROOT elsewhere) is named} -body {
+    set save $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $tmp nokit]
+    set r [run tables -cells dfxtp_1 -corner tt -temp 25 -out [file join $tmp c14]]
+    set env(PDK_ROOT) $save
+    list [lindex $r 0] [string match "*kit folder \"*nokit/sky130A\" is missing*" [lindex $r 1]] [file exists [file join $tmp c14]]
+} -result {1 1 0}
+test cli-1.5 {eval: a garbled table is named with its line} -body {
+    set path [file join $tmp garbled.tbl]
+    set f [open [file join $top tests cases table n_small.tbl]]; set t [read $f]; close $f
+    set f [open $path w]; puts -nonewline $f [string map {"\ndata\n" "\ndata\nx y z\n"} $t]; close $f
+    lassign [run eval -table $path -vgs 0.5 -vds 0.5 -vsb 0] st msg
+    list $st [string match "*table \"$path\" line * 3 fields, expected 13*" $msg]
+} -result {1 1}
+test cli-1.6 {eval: one line id gm gds qg from a table} -body {
+    lassign [run eval -table [file join $top tests cases table n_small.tbl] -vgs 0.45 -vds 0.37 -vsb 0.61] st msg
+    list $st [regexp {^id \S+ gm \S+ gds \S+ qg \S+$} $msg]
+} -result {0 1}
+test cli-1.7 {eval: a voltage that is not a number} -body {
+    run eval -table [file join $top tests cases table n_small.tbl] -vgs 0.4x -vds 0.37 -vsb 0.61
+} -result {1 {forge-inversion: eval: -vgs "0.4x" is not a number}}
+test cli-1.8 {an unknown flag names the flag and the choices} -body {
+    run eval -tabel x
+} -result {1 {forge-inversion: eval: unknown flag "-tabel"; expected one of -table, -vds, -vgs, -vsb}}
+test cli-1.9 {an unknown command names the choices} -body {
+    lassign [run nokit] st msg
+    list $st [string match {*unknown command "nokit"; expected one of *} $msg]
+} -result {1 1}
+test cli-1.10 {help for a command prints its synopsis} -body {
+    lassign [run help eval] st msg
+    list $st [string match {eval -table FILE -vgs V -vds V -vsb V*} $msg]
+} -result {0 1}
+cleanupTests

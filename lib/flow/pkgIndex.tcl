@@ -1,1 +1,5 @@
-package ifneeded forge::flow 0.1 [list source [file join $dir flow.tcl]]
+package ifneeded forge::flow 0.1 [list apply {{dir} {
+    source [file join $dir flow.tcl]
+    source [file join $dir steps.tcl]
+    source [file join $dir liberty.tcl]
+}} $dir]

@@ -1063,8 +1063,8 @@ proc forge::replay::cmd {argv} {
     return [join $rows \n]
 }
 
-forge::cli::register replay \
-    "replay -cells LIST -corner SECTION -temp C -out DIR ?-models bsim4|tables? ?-netlist plain|extracted|all? ?-jobs N?" \
+forge::cli::register measure \
+    "measure -cells LIST -corner SECTION -temp C -out DIR ?-models bsim4|tables? ?-netlist plain|extracted|all? ?-jobs N?" \
     "Measure the clock-to-output arc of each cell (CLK->Q rise and fall: delay and\
 transition at the Liberty's thresholds) at the default points (2 clock slews x 2 loads\
 from the kit Liberty's indices and 2 points off that grid), on the plain and the\

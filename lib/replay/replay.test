@@ -510,8 +510,8 @@ test replay-8.5 {measure: unknown models are an error} -body {
 } -result {FORGE REPLAY MODELS}
 
 test replay-8.6 {CLI: bad -models and -netlist are errors} -body {
-    list [errcode {forge::cli::dispatch {replay -cells dfxtp_1 -out x -models psp}}] \
-         [errcode {forge::cli::dispatch {replay -cells dfxtp_1 -out x -netlist both}}]
+    list [errcode {forge::cli::dispatch {measure -cells dfxtp_1 -out x -models psp}}] \
+         [errcode {forge::cli::dispatch {measure -cells dfxtp_1 -out x -netlist both}}]
 } -result {{{FORGE INPUT MODELS} {replay: -models "psp"; expected bsim4 or tables}} {{FORGE INPUT NETLIST} {replay: -netlist "both"; expected plain, extracted or all}}}
 
 test replay-8.7 {CLI row: cell arc netlist models edge slew(ps) load(fF) delay(ps) trans(ps)} -body {
@@ -574,7 +574,7 @@ test replay-9.4 {real run: the run folder holds the deck with the simulation set
 } -result {1 1 1 1}
 
 test replay-9.5 {CLI: replay -netlist plain prints one row a default point and edge, writes the TSV} -body {
-    set out [forge::cli::dispatch [list replay -cells dfxtp_1 -corner tt -temp 25 \
+    set out [forge::cli::dispatch [list measure -cells dfxtp_1 -corner tt -temp 25 \
         -out [file join $work cli] -netlist plain]]
     set rows [split $out \n]
     set good 0

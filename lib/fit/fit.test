@@ -1,0 +1,328 @@
+# Tests of forge::fit: the fitted series of a table, the fit of a device
+# group, the three checks with cases past each limit on each side, the
+# parameter file, the run over several devices, the command line and the
+# seed's common-source example. Tables are made by the model itself
+# (tests/cases/fit/make_table.tcl).
+package require tcltest 2.5
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+lappend auto_path [file join $top lib]
+package require forge::fit
+source [file join $top tests cases fit make_table.tcl]
+
+proc relmatch {tol expected actual} {
+    if {[llength $expected] != [llength $actual]} { return 0 }
+    foreach e $expected a $actual {
+        if {[string is double -strict $e] && [string is double -strict $a]} {
+            if {abs($a - $e) > $tol * max(abs($e), 1e-300)} { return 0 }
+        } elseif {$e ne $a} {
+            return 0
+        }
+    }
+    return 1
+}
+# floats within 1e-6 relative; 1e-3 relative for the paper's rounded figures
+customMatch rel6 [list relmatch 1e-6]
+customMatch rel3 [list relmatch 1e-3]
+
+proc errcode {script} {
+    catch {uplevel 1 $script} msg opts
+    return [list [dict get $opts -errorcode] $msg]
+}
+
+# test files go to a folder of this run outside the repository
+set tmproot [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set tmp [file join $tmproot forge-fit-test-[pid]]
+file mkdir $tmp
+::tcltest::configure -tmpdir $tmp
+set dir [makeDirectory fitcases]
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8_hvt
+set snfet sky130_fd_pr__special_nfet_01v8
+set pn {n 1.45 ispec_sq 9e-7 vt0 0.67 lambda_ck 0.3}
+set pp {n 1.4 ispec_sq 7e-8 vt0 0.65 lambda_ck 0.1}
+set ps {n 1.41 ispec_sq 9.6e-7 vt0 0.64 lambda_ck 0.27}
+proc T {name args} {
+    global dir
+    return [make_table [file join $dir $name] {*}$args]
+}
+set tn42 [T n42.tbl $nfet n 0.42 0.15 $pn {leak 1e-14}]
+set tn64 [T n64.tbl $nfet n 0.64 0.15 $pn]
+set tp42 [T p42.tbl $pfet p 0.42 0.15 $pp]
+set tp64 [T p64.tbl $pfet p 0.64 0.15 $pp]
+
+# ---------------------------------------------------------------- series
+test fit-1.1 {series: Vsb 0 and the largest |Vds|, n-type sign, Vgs ascending (pfet)} -body {
+    set s [forge::fit::series [forge::table::read $tp42]]
+    list [dict get $s vds] [llength [dict get $s rows]] [lindex [dict get $s rows] 0 0] \
+        [lindex [dict get $s rows] end 0] [expr {[lindex [dict get $s rows] end 1] > 0}]
+} -result {1.8 45 -0.4 1.8 1}
+test fit-1.2 {series: id is the drain terminal (leakage included), ich the source terminal} -body {
+    set s [forge::fit::series [forge::table::read $tn42]]
+    lassign [lindex [dict get $s rows] 0] vgs id ich
+    list [expr {$id - $ich}]
+} -match rel6 -result 1e-14
+test fit-1.3 {series: a table without a 0 V point on its vsb axis is an error} -body {
+    set t [T novsb.tbl $nfet n 0.42 0.15 $pn {novsb0 1}]
+    errcode {forge::fit::series [forge::table::read $t]}
+} -result [list {FORGE FIT TABLE} "table \"[file join $dir novsb.tbl]\": its vsb axis has no 0 V point; the fit needs Vsb = 0"]
+
+# ---------------------------------------------------------------- fitting
+test fit-2.1 {fit_device: recovers the parameters of an nfet table with drain leakage} -body {
+    set f [forge::fit::fit_device -table $tn42]
+    lmap k {n ispec_sq vt0 lambda_ck} {dict get $f $k}
+} -match rel6 -result {1.45 9e-7 0.67 0.3}
+test fit-2.2 {fit_device: recovers a pfet's (n-type sign) and its Id error is near 0, PASS} -body {
+    set f [forge::fit::fit_device -table $tp42]
+    concat [lmap k {n ispec_sq vt0 lambda_ck} {dict get $f $k}] \
+        [expr {abs([dict get $f id_check measured]) < 1e-6}] [dict get $f id_check verdict]
+} -match rel6 -result {1.4 7e-8 0.65 0.1 1 PASS}
+test fit-2.3 {fit_group: two widths share one Ispec_sq} -body {
+    set f [forge::fit::fit_group [list $tn42 $tn64]]
+    list [dict get $f ispec_sq] [dict get $f widths] [dict get $f lambda_c] [dict get $f k2]
+} -match rel6 -result {9e-7 {0.42 0.64} unidentified unidentified}
+test fit-2.4 {fit_group: tables of different lengths are refused} -body {
+    set t [T n42l18.tbl $nfet n 0.42 0.18 $pn]
+    lindex [errcode {forge::fit::fit_group [list $tn42 $t]}] 0
+} -result {FORGE FIT INPUT}
+test fit-2.5 {fit_device: a missing table is an error} -body {
+    errcode {forge::fit::fit_device -table [file join $dir nosuch.tbl]}
+} -result [list {FORGE TABLE MISSING} "table \"[file join $dir nosuch.tbl]\" is missing"]
+test fit-2.6 {fit_device: a garbled table is an error naming the line} -body {
+    set f [open $tn42]; set text [read $f]; close $f
+    set g [file join $dir garbled.tbl]
+    set f [open $g w]; puts -nonewline $f [string map {"0.9 0 " "0.9 0 x"} $text]; close $f
+    lindex [errcode {forge::fit::fit_device -table $g}] 0
+} -result {FORGE TABLE FORMAT}
+test fit-2.7 {fit_device: a table cut short is an error} -body {
+    set f [open $tn42]; set text [read $f]; close $f
+    set g [file join $dir short.tbl]
+    set f [open $g w]; puts -nonewline $f [string range $text 0 [expr {[string length $text] / 2}]]; close $f
+    lindex [errcode {forge::fit::fit_device -table $g}] 0
+} -result {FORGE TABLE FORMAT}
+test fit-2.8 {fit_device: -table is required} -body {
+    errcode {forge::fit::fit_device}
+} -result {{FORGE INPUT FLAG} {fit_device: flag "-table" is required}}
+test fit-2.9 {fit_device: a bump of 25% on Vgs 0.9..1.2 V is seen as an Id error past the limit} -body {
+    set t [T bump.tbl $nfet n 0.42 0.15 $pn {bump {0.9 1.2 1.25}}]
+    set c [dict get [forge::fit::fit_device -table $t] id_check]
+    list [expr {abs([dict get $c measured]) > 0.1}] [dict get $c verdict]
+} -result {1 FAIL}
+
+# ---------------------------------------------------------------- Id error check
+# limits: fit_id_rel 0.10, window fit_ic_lo 0.1 .. fit_ic_hi 100
+test fit-3.1 {id_error_check: the limits are the specification's} -body {
+    list [forge::spec::limit fit_id_rel] [forge::spec::limit fit_ic_lo] [forge::spec::limit fit_ic_hi] \
+        [dict get [forge::fit::id_error_check {{1 0}}] limit]
+} -result {0.10 0.1 100 0.10}
+test fit-3.2 {id_error_check: +0.1001 just past the limit fails} -body {
+    dict get [forge::fit::id_error_check {{1 0.02} {5 0.1001}}] verdict
+} -result FAIL
+test fit-3.3 {id_error_check: -0.1001 just past the limit on the other side fails} -body {
+    dict get [forge::fit::id_error_check {{1 0.02} {5 -0.1001}}] verdict
+} -result FAIL
+test fit-3.4 {id_error_check: 0.0999 and -0.0999 just inside pass} -body {
+    list [dict get [forge::fit::id_error_check {{1 0.0999} {5 -0.0999}}] verdict] \
+        [dict get [forge::fit::id_error_check {{1 0.0999} {5 -0.0999}}] count]
+} -result {PASS 2}
+test fit-3.5 {id_error_check: IC just below fit_ic_lo and just above fit_ic_hi are outside the window} -body {
+    dict get [forge::fit::id_error_check {{0.0999 0.5} {100.01 -0.5} {1 0.01}}] verdict
+} -result PASS
+test fit-3.6 {id_error_check: IC at fit_ic_lo and at fit_ic_hi are inside the window} -body {
+    list [dict get [forge::fit::id_error_check {{0.1 0.5} {1 0.01}}] verdict] \
+        [dict get [forge::fit::id_error_check {{100 -0.5} {1 0.01}}] verdict]
+} -result {FAIL FAIL}
+test fit-3.7 {id_error_check: no point in the window fails (the check cannot run)} -body {
+    set c [forge::fit::id_error_check {{0.01 0} {200 0}}]
+    list [dict get $c verdict] [dict get $c count] [dict get $c reason]
+} -result {FAIL 0 {no point with IC in 0.1..100}}
+test fit-3.8 {id_error_check: worst of unequal errors, in both orders (largest magnitude, sign kept)} -body {
+    list [dict get [forge::fit::id_error_check {{1 0.05 a} {2 -0.08 b} {3 0.07 c}}] measured] \
+        [dict get [forge::fit::id_error_check {{3 0.07 c} {2 -0.08 b} {1 0.05 a}}] measured] \
+        [dict get [forge::fit::id_error_check {{3 0.07 c} {2 -0.08 b} {1 0.05 a}}] at] \
+        [dict get [forge::fit::id_error_check {{1 -0.02 a} {2 0.03 b}}] measured] \
+        [dict get [forge::fit::id_error_check {{2 0.03 b} {1 -0.02 a}}] measured]
+} -result {-0.08 -0.08 b 0.03 0.03}
+
+# ---------------------------------------------------------------- Ispec check
+# limit ispec_sq_spread 0.10 of the median
+test fit-4.1 {ispec_check: the limit is the specification's} -body {
+    list [forge::spec::limit ispec_sq_spread] [dict get [forge::fit::ispec_check {{a 1} {b 1}}] limit]
+} -result {0.10 0.10}
+test fit-4.2 {ispec_check: one width 10.01% above the median fails, the others pass, the failing one is named} -body {
+    set c [forge::fit::ispec_check {{w0.42 1.1001e-6} {w0.64 1e-6} {w0.65 1e-6}}]
+    list [dict get $c verdict] [dict get $c at] [dict get $c median]
+} -result {FAIL w0.42 1e-6}
+test fit-4.3 {ispec_check: one width 10.01% below the median fails} -body {
+    dict get [forge::fit::ispec_check {{w0.42 0.8999e-6} {w0.64 1e-6} {w0.65 1e-6}}] verdict
+} -result FAIL
+test fit-4.4 {ispec_check: 9.99% above and below pass} -body {
+    list [dict get [forge::fit::ispec_check {{a 1.0999e-6} {b 1e-6} {c 1e-6}}] verdict] \
+        [dict get [forge::fit::ispec_check {{a 0.9001e-6} {b 1e-6} {c 1e-6}}] verdict]
+} -result {PASS PASS}
+test fit-4.5 {ispec_check: worst deviation of unequal values, in both orders} -body {
+    set a [forge::fit::ispec_check {{x 1.05} {y 1.0} {z 0.92}}]
+    set b [forge::fit::ispec_check {{z 0.92} {y 1.0} {x 1.05}}]
+    list [dict get $a measured] [dict get $a at] [dict get $b measured] [dict get $b at]
+} -match rel6 -result {-0.08 z -0.08 z}
+test fit-4.6 {ispec_check: one width cannot be checked: FAIL} -body {
+    set c [forge::fit::ispec_check {{w0.36 1e-6}}]
+    list [dict get $c verdict] [dict get $c reason]
+} -result {FAIL {1 width(s); the check needs two or more}}
+test fit-4.7 {median: odd and even counts, any order} -body {
+    list [forge::fit::median {3 1 2}] [forge::fit::median {1 2 3}] [forge::fit::median {4 1 3 2}] \
+        [forge::fit::median {1 2 3 4}]
+} -result {2 2 2.5 2.5}
+
+# ---------------------------------------------------------------- weak check
+# limits weak_gmid_rel 0.05, weak_ic_max 0.01; n 1.5 so 1/n = 2/3
+test fit-5.1 {weak_check: the limits are the specification's} -body {
+    list [forge::spec::limit weak_gmid_rel] [forge::spec::limit weak_ic_max] \
+        [dict get [forge::fit::weak_check {{1e-5 0.6}} 1.5] limit]
+} -result {0.05 0.01 0.05}
+test fit-5.2 {weak_check: Gm UT/ID 5.01% above 1/n fails} -body {
+    dict get [forge::fit::weak_check [list [list 1e-5 [expr {1.0501 / 1.5}]]] 1.5] verdict
+} -result FAIL
+test fit-5.3 {weak_check: 5.01% below 1/n fails} -body {
+    dict get [forge::fit::weak_check [list [list 1e-5 [expr {0.9499 / 1.5}]]] 1.5] verdict
+} -result FAIL
+test fit-5.4 {weak_check: 4.99% above and below pass} -body {
+    list [dict get [forge::fit::weak_check [list [list 1e-5 [expr {1.0499 / 1.5}]]] 1.5] verdict] \
+        [dict get [forge::fit::weak_check [list [list 1e-5 [expr {0.9501 / 1.5}]]] 1.5] verdict]
+} -result {PASS PASS}
+test fit-5.5 {weak_check: the lowest IC is used, in both orders} -body {
+    set good [expr {1.0 / 1.5}]
+    set a [forge::fit::weak_check [list {1e-3 0.3} [list 1e-5 $good]] 1.5]
+    set b [forge::fit::weak_check [list [list 1e-5 $good] {1e-3 0.3}] 1.5]
+    list [dict get $a ic] [dict get $a verdict] [dict get $b ic] [dict get $b verdict]
+} -result {1e-5 PASS 1e-5 PASS}
+test fit-5.6 {weak_check: lowest IC at weak_ic_max is not below it: FAIL; just below: PASS} -body {
+    set good [expr {1.0 / 1.5}]
+    list [dict get [forge::fit::weak_check [list [list 0.01 $good]] 1.5] verdict] \
+        [dict get [forge::fit::weak_check [list [list 0.00999 $good]] 1.5] verdict]
+} -result {FAIL PASS}
+test fit-5.7 {weak_check: no point: FAIL} -body {
+    dict get [forge::fit::weak_check {} 1.5] verdict
+} -result FAIL
+test fit-5.8 {WeakPoints: Gm UT/ID from the source current of a model-made table is 1/n at the lowest IC} -body {
+    set f [forge::fit::fit_device -table $tn42]
+    set w [forge::fit::WeakPoints [lindex [dict get $f series] 0] [dict get $f ispec_sq] [dict get $f ut]]
+    set c [forge::fit::weak_check $w [dict get $f n]]
+    list [expr {abs([dict get $c measured]) < 1e-3}] [dict get $c verdict] [expr {[dict get $c ic] < 1e-8}]
+} -result {1 PASS 1}
+
+# ---------------------------------------------------------------- class check
+test fit-6.1 {class_check: worst over the fits of a class, in both orders of the fits} -body {
+    set a [dict create model m corner tt temp_c 25 l_um 0.15 rows {{0.42 0.5 1e-6 1e-6 0 1 0 0.04 1} {0.42 0.6 1e-6 1e-6 0 2 0 -0.06 1}}]
+    set b [dict create model m corner tt temp_c 25 l_um 0.18 rows {{0.42 0.5 1e-6 1e-6 0 1 0 0.09 1}}]
+    set x [lindex [forge::fit::class_check [list $a $b]] 0 3]
+    set y [lindex [forge::fit::class_check [list $b $a]] 0 3]
+    list [dict get $x measured] [dict get $x at] [dict get $y measured] [dict get $y at]
+} -result {0.09 l0.18:w0.42:vgs0.5 0.09 l0.18:w0.42:vgs0.5}
+
+# ---------------------------------------------------------------- files
+test fit-7.1 {write_params / read_params: round trip of the parameters and rows} -body {
+    set f [forge::fit::fit_group [list $tn42 $tn64]]
+    set p [forge::fit::write_params [file join $dir p.fit] $f]
+    set d [forge::fit::read_params $p]
+    list [dict get $d model] [dict get $d l_um] [dict get $d widths] [dict get $d n] \
+        [dict get $d ispec_sq_a] [dict get $d lambda_c] [llength [dict get $d rows]] [dict get $d sign]
+} -match rel6 -result {sky130_fd_pr__nfet_01v8 0.15 {0.42 0.64} 1.45 9e-7 unidentified 90 n-type}
+test fit-7.2 {read_params: a file cut before "end" is an error} -body {
+    set f [open [file join $dir p.fit]]; set text [read $f]; close $f
+    set g [file join $dir cut.fit]
+    set f [open $g w]; puts -nonewline $f [string range $text 0 end-4]; close $f
+    errcode {forge::fit::read_params $g}
+} -result [list {FORGE FIT FORMAT} "fit file \"[file join $dir cut.fit]\" ends before its \"end\" line"]
+test fit-7.3 {read_params: a missing file is an error} -body {
+    lindex [errcode {forge::fit::read_params [file join $dir none.fit]}] 0
+} -result {FORGE FIT MISSING}
+
+# ---------------------------------------------------------------- run and CLI
+# Three classes: nfet two widths (pass), pfet two widths (pass), special nfet
+# with a 25% bump (its fit fails the Id limit); the rest pass.
+set rundir [makeDirectory runtables]
+foreach {name args} [list \
+        n42.tbl [list $nfet n 0.42 0.15 $pn] n64.tbl [list $nfet n 0.64 0.15 $pn] \
+        p42.tbl [list $pfet p 0.42 0.15 $pp] p64.tbl [list $pfet p 0.64 0.15 $pp] \
+        s36.tbl [list $snfet n 0.36 0.15 $ps {bump {0.9 1.2 1.25}}]] {
+    make_table [file join $rundir $name] {*}$args
+}
+test fit-8.1 {run: one device fails its Id check, the others pass; files written} -body {
+    set out [makeDirectory runout]
+    set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] $out]
+    set v {}
+    foreach c [dict get $r checks] { lappend v [lindex $c 0] [lindex $c 3] }
+    list $v [lsort [lmap p [dict get $r files] {file tail $p}]]
+} -result [list [list \
+    fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 PASS ispec_sq:sky130_fd_pr__nfet_01v8:l0.15:tt:25 PASS \
+    weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 PASS \
+    fit_id:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 PASS ispec_sq:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 PASS \
+    weak_gmid:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 PASS \
+    fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 FAIL \
+    weak_gmid:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 PASS \
+    fit_class:sky130_fd_pr__nfet_01v8:tt:25 PASS fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 PASS \
+    fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 FAIL] \
+    {fit_checks.tsv fit_errors.png fit_errors.tsv sky130_fd_pr__nfet_01v8_l0.15_tt_25.fit sky130_fd_pr__pfet_01v8_hvt_l0.15_tt_25.fit sky130_fd_pr__special_nfet_01v8_l0.15_tt_25.fit}]
+test fit-8.2 {run: an Ispec_sq 20% off on one width fails the Ispec check naming that width} -body {
+    set d [makeDirectory ispectables]
+    make_table [file join $d a.tbl] $nfet n 0.42 0.15 $pn
+    make_table [file join $d b.tbl] $nfet n 0.64 0.15 $pn
+    make_table [file join $d c.tbl] $nfet n 0.65 0.15 [dict replace $pn ispec_sq 1.08e-6]
+    set r [forge::fit::run [lsort [glob -directory $d *.tbl]] [makeDirectory ispecout]]
+    set c [lsearch -inline -index 0 [dict get $r checks] ispec_sq:*]
+    list [lindex $c 3] [string match "widths w0.42:* w0.64:* w0.65:0.2 *" [lindex $c 4]]
+} -result {FAIL 1}
+test fit-8.3 {cmd_fit: one line per fit in the documented form} -body {
+    set lines [split [forge::fit::cmd_fit [list -out [makeDirectory cliout] -tables $rundir]] \n]
+    set fitlines [lsearch -all -inline -regexp $lines {^sky130_fd_pr__\S+ [0-9.]+ tt 25 n=}]
+    list [llength $fitlines] [regexp {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=1.45 ispec_sq=9e-07 vt0=0.67 lambda_c=unidentified lambda_ck=0.3 worst_id_err=\S+ PASS$} [lindex $fitlines 0]] \
+        [regexp {^sky130_fd_pr__special_nfet_01v8 0.15 tt 25 n=\S+ .* worst_id_err=-?0\.[1-9]\S* FAIL$} [lindex $fitlines 2]]
+} -result {3 1 1}
+test fit-8.4 {cmd_fit: -tables that is not a folder} -body {
+    errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables [file join $dir nofolder]]}
+} -result [list {FORGE INPUT MISSING} "fit: -tables \"[file join $dir nofolder]\" is not a directory"]
+test fit-8.5 {cmd_fit: -tables with no table} -body {
+    set e [makeDirectory emptytables]
+    errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $e]}
+} -result [list {FORGE INPUT MISSING} "fit: -tables \"[file join [temporaryDirectory] emptytables]\" holds no .tbl file"]
+test fit-8.6 {cmd_fit: -out is required} -body {
+    errcode {forge::fit::cmd_fit {}}
+} -result {{FORGE INPUT FLAG} {fit: flag "-out" is required}}
+test fit-8.7 {cmd_fit: a garbled table among good ones stops the run with its error} -body {
+    set d [makeDirectory garbledrun]
+    file copy -force [file join $rundir n42.tbl] [file join $d n42.tbl]
+    set f [open [file join $d bad.tbl] w]; puts $f "# forge-inversion device table 1\nmodel x"; close $f
+    lindex [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $d]}] 0
+} -result {FORGE TABLE FORMAT}
+test fit-8.8 {unmet: the failing checks and every fit's lambda_c} -body {
+    set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] [makeDirectory unmetout]]
+    lmap u [forge::fit::unmet $r] {lindex $u 0}
+} -result {fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 lambda_c:sky130_fd_pr__nfet_01v8:l0.15:tt:25 lambda_c:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 lambda_c:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25}
+
+# ---------------------------------------------------------------- the paper
+test fit-9.1 {paper: lambda_ck from (ICopt, wopt) and from (ICopt, idbopt)} -body {
+    set p [forge::fit::paper]
+    list [dict get $p lck_from_w] [dict get $p lck_from_idb]
+} -match rel3 -result {0.4556 0.4510}
+test fit-9.2 {paper: w IC / ell = 8.883 against the printed 8.78: the figures disagree, except at the ends of their rounding} -body {
+    set p [forge::fit::paper]
+    list [dict get $p idb_from_w] [dict get $p consistent] [dict get $p consistent_in_rounding]
+} -match rel3 -result {8.883 0 1}
+test fit-9.3 {paper: at lambda_ck from wopt the minimum of idb is at IC 5.41 (idb 8.78), not 6.3; at lambda_ck 0 at 6.32} -body {
+    set p [forge::fit::paper]
+    list [dict get $p opt_w icopt] [dict get $p opt_w idbopt] [dict get $p opt_zero icopt]
+} -match rel3 -result {5.413 8.779 6.316}
+test fit-9.4 {paper: the printed figures come from the specification's limits} -body {
+    set p [forge::fit::paper]
+    list [dict get $p omega] [dict get $p ell] [dict get $p icopt] [dict get $p wopt] [dict get $p idbopt]
+} -result {0.83 1 6.3 1.41 8.78}
+test fit-9.5 {cmd_paper: says where the minimum falls} -body {
+    set t [forge::fit::cmd_paper {}]
+    list [regexp {lambda_ck from wopt \(0\.4556\): ICopt 5\.413 .* does not fall there} $t] \
+        [regexp {lambda_ck 0 \(0\.0000\): ICopt 6\.316 .* falls there} $t] \
+        [regexp {the printed figures disagree} $t]
+} -result {1 1 1}
+
+cleanupTests
+file delete -force $tmp

@@ -58,15 +58,22 @@ def main(argv):
     if not models:
         sys.exit(f"gmid_plot.py: {ppath} holds no point to draw")
     fig, axes = plt.subplots(1, len(models), figsize=(5.2 * len(models), 4.2), squeeze=False)
+    cmap = plt.get_cmap("tab10")
+    marks = "os^vD<>ph*"
     for ax, m in zip(axes[0], models):
+        # one colour a length (table points and fitted curve), one marker a width
+        lengths = sorted({k[1] for k in series if k[0] == m} | {k[1] for k in curves if k[0] == m},
+                         key=float)
+        colour = {l: cmap(i % 10) for i, l in enumerate(lengths)}
         for key in sorted(k for k in series if k[0] == m):
             pts = sorted(series[key])
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], "o", ms=2.5,
-                    label=f"table L {key[1]} W {key[2]}")
+            widths = sorted({k[2] for k in series if k[0] == m and k[1] == key[1]}, key=float)
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], marks[widths.index(key[2]) % 10],
+                    ms=2.5, color=colour[key[1]], label=f"table L {key[1]} W {key[2]}")
         for key in sorted(k for k in curves if k[0] == m):
             pts = sorted(curves[key])
             ax.plot([p[0] for p in pts], [p[1] for p in pts], "-", lw=1.0,
-                    label=f"fit L {key[1]} (eq. 19)")
+                    color=colour[key[1]], label=f"fit L {key[1]} (eq. 19)")
         for b in (b1, b2):
             ax.axvline(b, color="0.4", ls="--", lw=0.8)
         ax.set_xscale("log")

@@ -82,7 +82,7 @@ proc forge::gmid::rows {fit} {
                 set mod nan
                 set goi nan
             }
-            lappend out [dict create model [dict get $fit model] l_um [dict get $fit l_um] w_um $w \
+            lappend out [dict create model [dict get $fit model] l_um [forge::fit::Um [dict get $fit l_um]] w_um $w \
                              corner [dict get $fit corner] temp_c [dict get $fit temp_c] \
                              vgs_v $vgs id_a $id ich_a $ich gm_s $gm ic $ic gm_over_id $goi \
                              gm_over_ich $gch fit_gm_over_id $mod region $reg]
@@ -128,7 +128,11 @@ proc forge::gmid::run {tables outdir} {
         }
         set byw [dict create]
         foreach r [rows $fit] {
-            lappend prow [lmap c $cols {G [dict get $r $c]}]
+            set row {}
+            foreach c $cols {
+                if {$c in {l_um w_um}} { lappend row [dict get $r $c] } else { lappend row [G [dict get $r $c]] }
+            }
+            lappend prow $row
             dict lappend byw [dict get $r w_um] $r
         }
         dict for {w rs} $byw {

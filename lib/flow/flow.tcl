@@ -18,6 +18,7 @@ package require forge::kit
 package require forge::checks
 package require forge::table
 package require forge::netlist
+package require forge::fit
 
 namespace eval forge::flow {
     # the embedded default of the main job
@@ -29,6 +30,10 @@ namespace eval forge::flow {
     variable first_cells {dfxtp_1 dfrtp_4 sdfxtp_1 edfxtp_1 dlxtp_1 dlclkp_2 sdlclkp_4}
     # the figure files a full run writes
     variable steps {table-vs-bsim4 fit replay-vs-transistor kit-median liberty}
+    # figure files whose misses stand on the list of unmet figures without
+    # failing the check (the specification, section 5.3: fits that miss are
+    # listed by device with their measured error); all others are gates
+    variable listed_steps {fit}
 }
 
 proc forge::flow::Say {msg} {
@@ -77,23 +82,57 @@ proc forge::flow::run {args} {
     return [join $log \n]
 }
 
-proc forge::flow::Step_tables {out cells corner temp} {
+# every (model, W, L) of the first cells and of the fits' other lengths
+proc forge::flow::Table_devices {cells} {
     variable first_cells
     set devs [devices [lsort -unique [concat $first_cells $cells]]]
-    return [forge::table::cmd_tables [list -cells [join [lsort -unique [concat $first_cells $cells]] ,] \
-        -corner $corner -temp $temp -out $out]]
+    foreach d [forge::fit::default_devices [lindex $cells 0]] {
+        if {$d ni $devs} { lappend devs $d }
+    }
+    return $devs
+}
+
+proc forge::flow::Step_tables {out cells corner temp} {
+    set devs [Table_devices $cells]
+    set paths [forge::table::sweep $devs $corner $temp $out]
+    set lines {}
+    foreach d $devs p $paths {
+        lassign $d model w l
+        lappend lines "$model [forge::netlist::um $w] [forge::netlist::um $l] $corner $temp $p"
+    }
+    return [join $lines \n]
 }
 
 proc forge::flow::Step_tablechk {out cells corner temp} {
     return [forge::table::check_tables $out]
 }
 
+# fits on the tables of the first cells' devices and of the other lengths;
+# their figures are listed (the unmet list) when they miss, not gates
 proc forge::flow::Step_fit {out cells corner temp} {
-    return [forge::cli::dispatch [list fit -out $out -corner $corner -temp $temp]]
+    set tables [forge::table::sweep [Table_devices $cells] $corner $temp $out]
+    set r [forge::fit::run $tables [file join $out fit]]
+    set rows {}
+    foreach c [dict get $r checks] {
+        lassign $c name measured limit verdict detail
+        lappend rows [forge::checks::row $name $measured $limit [expr {$verdict eq "PASS"}] $detail]
+    }
+    foreach u [forge::fit::unmet $r] {
+        lassign $u name measured reason
+        if {[string match lambda_c:* $name]} {
+            lappend rows [forge::checks::row $name $measured "a value" 0 $reason]
+        }
+    }
+    forge::checks::write $out fit $rows
+    file mkdir [file join $out reports]
+    set f [open [file join $out reports paper.txt] w]
+    puts $f [forge::fit::cmd_paper {}]
+    close $f
+    return [join [dict get $r lines] \n]
 }
 
 proc forge::flow::Step_gmid {out cells corner temp} {
-    return [forge::cli::dispatch [list gmid -out $out -corner $corner -temp $temp]]
+    return [forge::cli::dispatch [list gmid -out $out -tables [file join $out tables]]]
 }
 
 proc forge::flow::Step_replay {out cells corner temp} {
@@ -113,12 +152,16 @@ proc forge::flow::cmd_check {argv} {
     set o [forge::cli::parse check $argv {{-out required} {-steps value ""}}]
     set expected [dict get $o steps]
     if {$expected eq ""} { set expected $steps }
+    variable listed_steps
     set v [forge::checks::verdict [dict get $o out] $expected]
     set lines {}
     foreach r [dict get $v rows] {
         lassign $r step figure measured limit verdict detail
+        if {$verdict eq "FAIL" && $step in $listed_steps} { set verdict "MISS (listed)" }
         lappend lines [format "%-60s %-12s %-10s %s" $figure $measured $limit $verdict]
     }
+    dict set v failed [lmap r [dict get $v failed] {expr {[lindex $r 0] in $listed_steps ? [continue] : $r}}]
+    dict set v pass [expr {[llength [dict get $v failed]] == 0 && [llength [dict get $v missing]] == 0}]
     foreach m [dict get $v missing] {
         lappend lines [format "%-60s %-12s %-10s %s" "$m (no figures: the step did not run)" - - FAIL]
     }

@@ -183,6 +183,11 @@ proc forge::flow::liberty {out cells corner temp} {
         lappend rows [forge::checks::row "liberty-capacitance-vs-transistor:$cell" \
             [format %.4g [dict get $w ratio]] 1 [dict get $w pass] \
             "worst err/bound at [dict get $w worst]: [format %.3g [dict get $w err]] F, bound [forge::spec::limit unseen_rel] x transistor level; [join [lmap x $caps {format "%s %.4g/%.4g F" {*}$x}] {, }]"]
+        # functional groups and arc kinds as the kit defines them
+        set diffs [Functions_diff [forge::liberty::cell $path $cell] $kc [expr {$ok ? [list [list $clk $q]] : {}}]]
+        lappend rows [forge::checks::row "liberty-functions:$cell" "[llength $diffs] differences" \
+            "0 differences" [expr {[llength $diffs] == 0}] \
+            "ff/latch, pg_pin, pin direction/clock/function, related_pin, timing_type and timing_sense of $path against [file tail $kitlib]: [join $diffs {; }]"]
         # the written tables against transistor level, on and off the grid
         if {$ok} {
             lappend rows {*}[Liberty_vs_transistor $path $cell $clk $q $res $p]
@@ -220,4 +225,40 @@ proc forge::flow::Liberty_vs_transistor {path cell clk q res p} {
             [dict get $w pass] "worst err/bound at [dict get $w worst]: err [format %.3g [dict get $w err]] s, bound [format %.3g [dict get $w bound]] s; [dict get $w n] values ([expr {$set eq "grid" ? "on the table's grid" : "off the grid, read through the Liberty's interpolation"}])"]
     }
     return $rows
+}
+
+# Functions_diff WRITTEN KIT ARCS -> list of differences between the written
+# cell and the kit's in what the Liberty must carry as the kit defines it.
+# ARCS lists the {related pin} pairs written.
+proc forge::flow::Functions_diff {w k arcs} {
+    set d {}
+    foreach g {ff latch} {
+        set a [expr {[dict exists $w $g] ? [dict get $w $g] : "none"}]
+        set b [expr {[dict exists $k $g] ? [dict get $k $g] : "none"}]
+        if {$a ne $b} { lappend d "$g: $a, kit $b" }
+    }
+    if {[dict get $w pg_pins] ne [dict get $k pg_pins]} {
+        lappend d "pg_pins: [dict get $w pg_pins], kit [dict get $k pg_pins]"
+    }
+    dict for {pn kp} [dict get $k pins] {
+        if {![dict exists $w pins $pn]} { lappend d "pin $pn missing"; continue }
+        set wp [dict get $w pins $pn]
+        foreach a {direction clock function} {
+            set x [expr {[dict exists $wp $a] ? [dict get $wp $a] : ""}]
+            set y [expr {[dict exists $kp $a] ? [dict get $kp $a] : ""}]
+            if {$x ne $y} { lappend d "pin $pn $a: \"$x\", kit \"$y\"" }
+        }
+    }
+    foreach arc $arcs {
+        lassign $arc rp pn
+        set kt [lindex [lmap t [dict get $k pins $pn timing] {expr {[dict get $t related_pin] eq $rp ? $t : [continue]}}] 0]
+        set wt [lindex [lmap t [dict get $w pins $pn timing] {expr {[dict get $t related_pin] eq $rp ? $t : [continue]}}] 0]
+        if {$wt eq ""} { lappend d "arc $rp->$pn missing"; continue }
+        foreach a {timing_type timing_sense} {
+            if {[dict get $wt $a] ne [dict get $kt $a]} {
+                lappend d "arc $rp->$pn $a: [dict get $wt $a], kit [dict get $kt $a]"
+            }
+        }
+    }
+    return $d
 }

@@ -64,6 +64,10 @@ proc forge::flow::replay {out cells corner temp} {
             set a [lmap r $res {expr {[dict get $r models] eq "tables" && [dict get $r netlist] eq $netlist ? $r : [continue]}}]
             set b [lmap r $res {expr {[dict get $r models] eq "bsim4" && [dict get $r netlist] eq $netlist ? $r : [continue]}}]
             set c [forge::replay::compare $a $b]
+            set base [file join $out reports replay-vs-transistor-[string map {sky130_fd_sc_hd__ {}} $cell]-$netlist]
+            file mkdir [file dirname $base]
+            forge::replay::write_compare_tsv $base.tsv $c
+            forge::replay::plot replay_compare.py $base.tsv $base.png
             set w [dict get $c worst]
             set name "replay-vs-transistor:$cell:[dict get [lindex $a 0] arc]:$netlist"
             lappend rows [forge::checks::row $name [format %.4g [expr {[dict get $w error] / [dict get $w bound]}]] 1 \
@@ -116,16 +120,15 @@ proc forge::flow::kit {out cells corner temp} {
     set liberty [Kit_liberty $corner $temp]
     set rows {}
     set lines {}
-    set report [list "cell\tarc\tnetlist\tmodels\tedge\tquantity\tslew_s\tload_F\tours_s\tkit_s\trel"]
     foreach cell $cells {
         set cell [forge::kit::cell_name $cell]
         set res [Read_results [file join $out replay [string map {sky130_fd_sc_hd__ {}} $cell].tsv]]
         set k [forge::replay::kit_compare -cell $cell -results $res -liberty $liberty]
-        foreach it [dict get $k items] {
-            lappend report [join [list $cell [dict get $it arc] [dict get $it netlist] [dict get $it models] \
-                [dict get $it edge] [dict get $it quantity] [dict get $it slew] [dict get $it load] \
-                [dict get $it ours] [dict get $it kit] [dict get $it rel]] \t]
-        }
+        set base [file join $out reports kit-compare-[string map {sky130_fd_sc_hd__ {}} $cell]]
+        file mkdir [file dirname $base]
+        forge::replay::write_kit_tsv $base.tsv $k
+        forge::replay::plot replay_kit_errors.py $base.tsv $base.png \
+            plain=[forge::spec::limit kit_median_plain] extracted=[forge::spec::limit kit_median_extracted]
         foreach g [dict get $k gates] {
             set name "kit-median:$cell:[dict get $g netlist]:[dict get $g models]"
             set meds [Medians [dict get $k items] [dict get $g netlist] [dict get $g models]]
@@ -136,10 +139,6 @@ proc forge::flow::kit {out cells corner temp} {
             lappend lines "$name median [format %.3f [dict get $g median]] limit [dict get $g limit] [expr {[dict get $g pass] ? "PASS" : "FAIL"}]"
         }
     }
-    file mkdir [file join $out reports]
-    set f [open [file join $out reports kit-compare.tsv] w]
-    puts $f [join $report \n]
-    close $f
     forge::checks::write $out kit-median $rows
     return [join $lines \n]
 }

@@ -968,22 +968,10 @@ proc forge::replay::write_compare_tsv {file cmp} {
     return $file
 }
 
-# The Python that draws: $FORGE_PYTHON, else the first python3 on PATH that
-# imports matplotlib. None is an error {FORGE TOOL MISSING}.
+# The Python that draws: forge::kit::python (FORGE_PYTHON, else Debian's
+# python3, else python3 on PATH; it must import matplotlib).
 proc forge::replay::Python {} {
-    global env
-    if {[info exists env(FORGE_PYTHON)] && $env(FORGE_PYTHON) ne ""} {
-        return $env(FORGE_PYTHON)
-    }
-    set tried {}
-    foreach dir [split $env(PATH) :] {
-        set p [file join $dir python3]
-        if {$dir eq "" || ![file executable $p] || $p in $tried} continue
-        lappend tried $p
-        if {![catch {exec $p -c "import matplotlib" 2>@1}]} { return $p }
-    }
-    forge::cli::fail TOOL MISSING "no python3 on PATH imports matplotlib (tried\
-        [join $tried {, }]); expected python3-matplotlib"
+    return [forge::kit::python]
 }
 
 # plot SCRIPT TSV PNG ?ARGS?: run plot/SCRIPT (a replay_*.py) on TSV; the PNG

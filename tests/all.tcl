@@ -26,8 +26,34 @@ if {[llength $argv] > 0} {
     foreach f $files { if {[file tail $f] in $argv} { lappend keep $f } }
     set files $keep
 }
+# Listed misses (etc/listed-misses.tsv: file, test, id, reason): failing
+# tests that stay in and stand on the list of unmet figures instead of
+# failing the run. An accuracy gate can never be listed; a listed test that
+# passes is an error until it is taken off the list.
+set listed [dict create]
+set gates {table-vs-bsim4 replay-vs-transistor kit-median liberty-vs-transistor timed-path}
+set lf [open [file join $top etc listed-misses.tsv]]
+set ll [split [string trimright [read $lf] \n] \n]
+close $lf
+if {[lindex $ll 0] ne "file\ttest\tid\treason"} {
+    puts "etc/listed-misses.tsv: line 1 is not the header file, test, id, reason"
+    puts "0 passed, 1 failed"
+    exit 1
+}
+foreach l [lrange $ll 1 end] {
+    lassign [split $l \t] lfile ltest lid lreason
+    foreach g $gates {
+        if {[string match $g* $lid]} {
+            puts "etc/listed-misses.tsv: $lfile:$ltest ($lid) is an accuracy gate; a gate is never listed"
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+    }
+    dict set listed $lfile:$ltest [list $lid $lreason]
+}
 set passed 0
 set failed 0
+set missed 0
 set results {}
 foreach f $files {
     set name [file tail $f]
@@ -60,6 +86,20 @@ foreach f $files {
         continue
     }
     lassign $summary - total p s fl
+    # failures on the list of misses are counted apart; listed tests that pass are errors
+    foreach r $results {
+        lassign $r rf rt rv
+        if {$rf ne $name || ![dict exists $listed $rf:$rt]} continue
+        if {$rv eq "FAILED"} {
+            incr fl -1
+            incr missed
+            puts "$rf:$rt: listed miss ([lindex [dict get $listed $rf:$rt] 0])"
+        } elseif {$rv eq "PASSED"} {
+            incr p -1
+            incr fl
+            puts "$rf:$rt passes but stands on etc/listed-misses.tsv: take it off the list"
+        }
+    }
     incr passed $p
     incr failed [expr {$fl + $s}]
     if {$fl + $s > 0} {
@@ -71,5 +111,6 @@ set fh [open [file join $build test-results.tsv] w]
 puts $fh "file\ttest\tverdict"
 foreach r $results { puts $fh [join $r \t] }
 close $fh
+puts "listed misses (on the list of unmet figures): $missed"
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -79,6 +79,7 @@ proc forge::flow::run {args} {
         Say "$step: ${secs} s"
         lappend log "== $step (${secs} s)" $msg
     }
+    lappend log "ngspice runs started: $forge::ngspice::started"
     return [join $log \n]
 }
 

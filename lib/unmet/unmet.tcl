@@ -60,8 +60,9 @@ proc forge::unmet::ReadTsv {path {need {}}} {
     return $rows
 }
 
-# list SCOPE MAP RESULTS FINDS ?RUN? -> rows {id kind measured reason}
-proc forge::unmet::list_rows {scope map results finds {run ""}} {
+# list SCOPE MAP RESULTS FINDS ?RUN? ?LISTED? -> rows {id kind measured reason}
+# LISTED is etc/listed-misses.tsv: its failed tests are on the list too.
+proc forge::unmet::list_rows {scope map results finds {run ""} {listed ""}} {
     set verdict [dict create]
     foreach r [ReadTsv $results {file test verdict}] {
         dict set verdict [dict get $r file]:[dict get $r test] [dict get $r verdict]
@@ -102,6 +103,14 @@ proc forge::unmet::list_rows {scope map results finds {run ""}} {
             }
         }
     }
+    if {$listed ne ""} {
+        foreach r [ReadTsv $listed {file test id reason}] {
+            set t [dict get $r file]:[dict get $r test]
+            if {[dict exists $verdict $t] && [dict get $verdict $t] eq "FAILED"} {
+                lappend out [list [dict get $r id] "listed miss" $t [dict get $r reason]]
+            }
+        }
+    }
     foreach r [ReadTsv $finds {id measured reason}] {
         lappend out [list [dict get $r id] find [dict get $r measured] [dict get $r reason]]
     }
@@ -116,7 +125,7 @@ proc forge::unmet::cmd_unmet {argv} {
     set results [dict get $o results]
     if {$results eq ""} { set results [file join $top build test-results.tsv] }
     set rows [list_rows [file join $spec scope.tsv] [file join $top etc scope-tests.tsv] \
-        $results [file join $top etc finds.tsv] [dict get $o out]]
+        $results [file join $top etc finds.tsv] [dict get $o out] [file join $top etc listed-misses.tsv]]
     set lines [list "unmet figures: [llength $rows]"]
     foreach r $rows { lappend lines [join $r \t] }
     return [join $lines \n]

@@ -54,6 +54,12 @@ test unmet-1.8 {a run folder without checks fails} -body {
     forge::unmet::list_rows $scope $map $results $empty [file join $tmp norun]
 } -returnCodes error -match glob -result {run folder "*norun" has no checks}
 
+test unmet-1.9 {a listed miss whose test failed is on the list with its reason} -body {
+    set lst [tsvfile listed.tsv [list "file\ttest\tid\treason" "y.test\ty-1\tfigure:b\tmeasured 12%" \
+        "x.test\tx-1\tfigure:a\tpasses now"]]
+    lrange [forge::unmet::list_rows $scope $map $results $empty "" $lst] 3 end
+} -result {{figure:b {listed miss} y.test:y-1 {measured 12%}}}
+
 # the project's own map
 set specscope [file join [forge::unmet::spec_dir] scope.tsv]
 test unmet-2.1 {every id the project's map names is a row of the specification's scope} -body {

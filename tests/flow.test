@@ -1,0 +1,185 @@
+# The main job on the embedded default (dfxtp_1, tt, 25 C), run afresh into
+# $FORGE_BUILD/run, and its figures judged one by one. A crash of the run
+# leaves no figures, and every test below then fails.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top lib]
+package require forge::checks
+package require forge::table
+package require forge::liberty
+
+set build [expr {[info exists env(FORGE_BUILD)] ? $env(FORGE_BUILD) : [file join $top build]}]
+set run [file join $build run]
+set t0 [clock seconds]
+set rc [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $run 2>@1} runlog]
+set f [open [file join $build run-output.txt] w]; puts $f $runlog; close $f
+puts "main job: exit [expr {$rc ? 1 : 0}], [expr {[clock seconds] - $t0}] s; output in [file join $build run-output.txt]"
+if {$rc} { puts [string range $runlog end-4000 end] }
+
+# figure NAME -> {measured limit verdict detail}, or an error if missing
+proc figure {name} {
+    foreach r [forge::checks::load $::run] {
+        if {[lindex $r 1] eq $name} { return [lrange $r 2 end] }
+    }
+    error "figure $name is not in the run"
+}
+proc verdict {name} { lindex [figure $name] 2 }
+proc rows {pattern} {
+    set out {}
+    foreach r [forge::checks::load $::run] {
+        if {[string match $pattern [lindex $r 1]]} { lappend out $r }
+    }
+    return $out
+}
+
+test flow-0.1 {the main job ran to its end} -body {
+    set rc
+} -result 0
+test flow-0.2 {check passes on the run: no gate missed, no step missing} -body {
+    catch {exec [info nameofexecutable] [file join $top bin forge-inversion] check -out $run 2>@1} out
+} -result 0
+
+# --- device tables (the specification, 3.1 and 5.1) -------------------------
+set i 0
+foreach dev {
+    sky130_fd_pr__nfet_01v8:w0.42 sky130_fd_pr__nfet_01v8:w0.64 sky130_fd_pr__nfet_01v8:w0.65
+    sky130_fd_pr__special_nfet_01v8:w0.36 sky130_fd_pr__special_nfet_01v8:w0.39
+    sky130_fd_pr__pfet_01v8_hvt:w0.42 sky130_fd_pr__pfet_01v8_hvt:w0.64 sky130_fd_pr__pfet_01v8_hvt:w0.75
+    sky130_fd_pr__pfet_01v8_hvt:w0.84 sky130_fd_pr__pfet_01v8_hvt:w1.00
+} {
+    incr i
+    test flow-1.$i "table of $dev at L 0.15 read back and within 5% or 1 nA of direct BSIM4 (id, gm)" -body {
+        lassign [split $dev :] model w
+        set path [file join $run tables [format "%s_w%s_l0.15_tt_25.tbl" $model [string range $w 1 end]]]
+        set t [forge::table::read $path]
+        list [dict get $t meta model] [verdict "table-vs-bsim4:id:$dev:l0.15:tt:25"] \
+             [verdict "table-vs-bsim4:gm:$dev:l0.15:tt:25"]
+    } -result [list [lindex [split $dev :] 0] PASS PASS]
+}
+test flow-1.20 {every table of the run was checked and passed (the figure table-vs-bsim4)} -body {
+    set tables [glob -directory [file join $run tables] *.tbl]
+    set r [rows table-vs-bsim4:*]
+    list [expr {[llength $r] == 2 * [llength $tables]}] [lsort -unique [lmap x $r {lindex $x 4}]]
+} -result {1 PASS}
+test flow-1.21 {the table check has its histogram and report} -body {
+    list [file exists [file join $run reports table-vs-bsim4.png]] [file exists [file join $run reports table-vs-bsim4.md]]
+} -result {1 1}
+
+# --- fits, Ispec scaling, weak inversion, gm/ID (3.2, 3.3, 4.2, 4.3, 5.3) ---
+set i 0
+foreach {model l} {
+    nfet_01v8 0.15 nfet_01v8 0.18 nfet_01v8 0.25 nfet_01v8 0.50 nfet_01v8 1.00 nfet_01v8 2.00
+    pfet_01v8_hvt 0.15 pfet_01v8_hvt 0.18 pfet_01v8_hvt 0.25 pfet_01v8_hvt 0.50 pfet_01v8_hvt 1.00
+    pfet_01v8_hvt 2.00 special_nfet_01v8 0.15 special_nfet_01v8 0.17
+} {
+    incr i
+    test flow-2.$i "fit of $model at L $l: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined" -body {
+        set p [forge::fit::read_params [file join $run fit sky130_fd_pr__${model}_l${l}_tt_25.fit]]
+        set bad {}
+        foreach k {n ispec_sq_a vt0_v lambda_c lambda_ck} {
+            if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]]} {
+                lappend bad "$k=[expr {[dict exists $p $k] ? [dict get $p $k] : {missing}}]"
+            }
+        }
+        set bad
+    } -result {}
+}
+test flow-2.20 {fit Id error within 10% for IC 0.1..100, per device class} -body {
+    lmap r [rows fit_class:*] {expr {[lindex $r 4] eq "PASS" ? [continue] : "[lindex $r 1] [lindex $r 2]"}}
+} -result {}
+test flow-2.21 {Ispec_sq of every width within 10% of the median, per model (L 0.15)} -body {
+    set r [rows ispec_sq:*]
+    list [llength $r] [lmap x $r {expr {[lindex $x 4] eq "PASS" ? [continue] : "[lindex $x 1] [lindex $x 2]"}}]
+} -result {3 {}}
+test flow-2.22 {weak inversion: Gm UT/ID matches 1/n within 5% at every length} -body {
+    lmap r [rows weak_gmid:*] {expr {[lindex $r 4] eq "PASS" ? [continue] : "[lindex $r 1] [lindex $r 2]"}}
+} -result {}
+test flow-2.23 {gm/ID against IC: numbers and plot, boundaries at IC 0.1 and 10} -body {
+    set f [open [file join $run gmid gmid.tsv]]; set t [read $f]; close $f
+    list [file exists [file join $run gmid gmid.png]] [expr {[llength [split [string trim $t] \n]] > 100}]
+} -result {1 1}
+test flow-2.24 {fit error histogram drawn} -body {
+    file exists [file join $run fit fit_errors.png]
+} -result 1
+test flow-2.25 {device tables and fits at tt 25 C: every table passed and every fit determined} -body {
+    set fits [glob -directory [file join $run fit] *.fit]
+    set undetermined 0
+    foreach p $fits {
+        set d [forge::fit::read_params $p]
+        foreach k {n ispec_sq_a vt0_v lambda_c lambda_ck} {
+            if {![string is double -strict [dict get $d $k]]} { incr undetermined; break }
+        }
+    }
+    list [lsort -unique [lmap x [rows table-vs-bsim4:*] {lindex $x 4}]] [llength $fits] $undetermined
+} -result {PASS 14 0}
+
+# --- replay (3.4, 5.2, 5.4) --------------------------------------------------
+test flow-3.1 {dfxtp_1 CLK->Q replayed on table models: rise and fall, plain and extracted, every point} -body {
+    set f [open [file join $run replay dfxtp_1.tsv]]; set t [read $f]; close $f
+    set n [dict create]
+    foreach l [lrange [split [string trim $t] \n] 1 end] {
+        lassign [split $l \t] cell arc netlist models edge
+        dict incr n "$arc $netlist $models $edge"
+    }
+    lsort -unique [dict values $n]
+} -result 11
+test flow-3.2 {table models against transistor level: worst within 5% or 2 ps, plain} -body {
+    verdict replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain
+} -result PASS
+test flow-3.3 {table models against transistor level: worst within 5% or 2 ps, extracted} -body {
+    verdict replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:extracted
+} -result PASS
+test flow-3.4 {against the kit's tables, plain netlist: median within 25% (BSIM4 and table models)} -body {
+    list [verdict kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4] [verdict kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables]
+} -result {PASS PASS}
+test flow-3.5 {against the kit's tables, extracted netlist: median within 10% (BSIM4 and table models)} -body {
+    list [verdict kit-median:sky130_fd_sc_hd__dfxtp_1:extracted:bsim4] [verdict kit-median:sky130_fd_sc_hd__dfxtp_1:extracted:tables]
+} -result {PASS PASS}
+test flow-3.6 {the extracted netlist came from the kit's layout with ad/as/pd/ps and wiring caps} -body {
+    set c [forge::netlist::read_spice [file join $run extracted sky130_fd_sc_hd__dfxtp_1.ext.spice] sky130_fd_sc_hd__dfxtp_1]
+    list [llength [dict get $c devices]] [expr {[llength [dict get $c caps]] > 20}]
+} -result {24 1}
+test flow-3.7 {replay and kit histograms drawn} -body {
+    lmap f {replay-vs-transistor-dfxtp_1-plain.png replay-vs-transistor-dfxtp_1-extracted.png kit-compare-dfxtp_1.png} {
+        file exists [file join $run reports $f]
+    }
+} -result {1 1 1}
+test flow-3.8 {the table models were compiled by OpenVAF and loaded in ngspice} -body {
+    set osdi [glob -nocomplain -directory [file join $run veriloga] -types f *.osdi]
+    expr {[llength $osdi] >= 8}
+} -result 1
+
+# --- Liberty (3.5, 9) ----------------------------------------------------------
+set lib [file join $run liberty dfxtp_1.lib]
+test flow-4.1 {OpenSTA reads the written Liberty with no error or warning} -body {
+    verdict liberty-sta-read:sky130_fd_sc_hd__dfxtp_1
+} -result PASS
+test flow-4.2 {Yosys maps a 4-bit register onto the written dfxtp_1} -body {
+    verdict liberty-yosys-map:sky130_fd_sc_hd__dfxtp_1
+} -result PASS
+test flow-4.3 {the written header has the kit's units and thresholds} -body {
+    verdict liberty-header:sky130_fd_sc_hd__dfxtp_1
+} -result PASS
+test flow-4.4 {ff group, pg_pins, related_pin, timing_type and timing_sense as the kit defines them} -body {
+    set c [forge::liberty::cell $lib sky130_fd_sc_hd__dfxtp_1]
+    set t [lindex [dict get $c pins Q timing] 0]
+    list [verdict liberty-functions:sky130_fd_sc_hd__dfxtp_1] [dict keys [dict get $c pg_pins]] \
+        [dict get $c ff clocked_on] [dict get $t related_pin] [dict get $t timing_type] [dict get $t timing_sense]
+} -result {PASS {VGND VNB VPB VPWR} CLK CLK rising_edge non_unate}
+test flow-4.5 {the written tables against transistor level on the grid: 5% or 2 ps} -body {
+    verdict liberty-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:grid
+} -result PASS
+test flow-4.6 {the written tables, interpolated off the grid, against transistor level: 5% or 2 ps} -body {
+    verdict liberty-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:off
+} -result PASS
+test flow-4.7 {input capacitances against transistor level: 5%} -body {
+    verdict liberty-capacitance-vs-transistor:sky130_fd_sc_hd__dfxtp_1
+} -result PASS
+test flow-4.8 {a second run starts no ngspice: every step is cached by its deck hash} -body {
+    set out [exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $run \
+        -steps "tables tablechk replay liberty" 2>@1]
+    regexp -line {^ngspice runs started: (\d+)$} $out -> n
+    set n
+} -result 0
+cleanupTests

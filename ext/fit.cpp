@@ -30,28 +30,40 @@
 //                                           minimising idb (log scan of IC over the range
 //                                           where gms > OMEGA ELL, then golden section)
 //
-//   forgenum::ekvfit -points ROWS -temp TEMP_C ?-maxiter N?
-//       ROWS: a list of {vgs vds vsb id wl}, one a bias point in forward
-//       saturation, id > 0 in A, wl = W/L of the device at that point. vds is
-//       carried but not used: the model has no DIBL or channel-length term, so
-//       the caller fits points at one vds. Fits n, Ispec_sq (A), VT0 (V) and
-//       lambda_ck by Levenberg-Marquardt on the residuals
-//       r_i = ln Id_model_i - ln id_i (relative weights).
-//       Initial guess, derived from the data alone (no random seed): n from the
-//       steepest d ln id/d vgs between neighbouring points of one (vds, vsb, wl)
-//       series, clamped to 1..5; then VT0 from a 401-step scan of the vgs range
-//       and lambda_ck from {0 0.05 0.1 0.2 0.5 1 2}, with ln Ispec_sq in closed
-//       form (mean residual) at each pair; the pair of least cost starts LM.
+//   forgenum::ekvfit -points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-maxiter N?
+//       ROWS: a list of {vgs vds vsb id wl ?weight?}, one a bias point in
+//       forward saturation, id > 0 in A, wl = W/L of the device at that
+//       point, weight > 0 (default 1). vds is carried but not used: the model
+//       has no DIBL or channel-length term, so the caller fits points at one
+//       vds. Residual of a point: weight (ln Id_model - ln id) (eqs. 1, 15;
+//       relative errors).
+//       GROWS: a list of {id wl gmutid ?weight?}: a measured Gm UT/ID
+//       (gmutid > 0) at current id (A, > 0) of a device of W/L wl. Residual:
+//       weight (ln(gms/id(IC, lambda_ck) / n) - ln gmutid), gms/id of eq. 19
+//       at IC = id / (Ispec_sq wl) (seed 2.2 eq. 9; Gm = Gms / n, eq. 6).
+//       These rows hold no VT0: at least one ROWS point is needed.
+//       Fits n, Ispec_sq (A), VT0 (V) and lambda_ck by Levenberg-Marquardt on
+//       the residuals of both kinds.
+//       Initial guess: PARAMS (-start, a dict with n ispec_sq vt0 lambda_ck,
+//       projected into the bounds) or, without it, derived from the ROWS
+//       alone (no random seed): n from the steepest d ln id/d vgs between
+//       neighbouring points of one (vds, vsb, wl) series, clamped to 1..5;
+//       then VT0 from a 401-step scan of the vgs range and lambda_ck from
+//       {0 0.05 0.1 0.2 0.5 1 2}, with ln Ispec_sq in closed form (weighted
+//       mean residual) at each pair; the pair of least ROWS cost starts LM.
 //       Bounds by projection: 1 <= n <= 10, 0 <= lambda_ck <= 1000.
 //       Converged when an accepted step changes no parameter by more than
 //       1e-10 relative (1e-10 absolute for VT0 and lambda_ck), or lowers the
 //       cost by less than 1e-15 of it, or the cost is below 1e-30, or no step
 //       is accepted with damping up to 1e16 while the undamped Gauss-Newton
-//       step predicts a decrease below 1e-12 of the cost (parameters held on
-//       a bound left out).
+//       step predicts a decrease below 1e-12 of the cost or below what the
+//       rounding of the residuals resolves, 1e-13 sum |r_i| w_i (1 +
+//       |ln data_i| + |ln Ispec_sq|) (parameters held on a bound left out).
 //       Returns a dict: n ispec_sq vt0 lambda_ck iterations converged(1)
-//       cost (half sum of squares) rms_ln max_abs_rel rel {model/data - 1 per point}
-//       initial {n ispec_sq vt0 lambda_ck}.
+//       cost (half the sum of squared weighted residuals) rms_ln (of the
+//       unweighted ROWS residuals) max_abs_rel rel {model/data - 1 per ROWS
+//       point} gmid_rel {model/data - 1 per GROWS row} initial {n ispec_sq
+//       vt0 lambda_ck}.
 //       No convergence within -maxiter (default 200) iterations is an error
 //       {FORGE NUM NOCONVERGE} naming the iterations and the cost reached.
 //
@@ -320,7 +332,15 @@ CsOpt CsOptimum(double omega, double ell, double l)
 
 // ---------------------------------------------------------------- the fit
 
-struct Point { double vgs, vds, vsb, id, wl; };
+struct Point { double vgs, vds, vsb, id, wl, w; };
+
+// a measured Gm UT/ID (g) at current id of a device of W/L wl, weight w
+struct GmPoint { double id, wl, g, w; };
+
+struct Data {
+    std::vector<Point> pts;
+    std::vector<GmPoint> gms;
+};
 
 struct Params {
     double n, lnis, vt0, l;
@@ -334,29 +354,80 @@ void Project(Params &p)
     p.l = std::min(L_MAX, std::max(L_MIN, p.l));
 }
 
-// Residuals r_i = ln model - ln data, and optionally the Jacobian.
-void Residuals(const std::vector<Point> &pts, const Params &p, double ut, Eigen::VectorXd &r,
+// ln of eq. 19 and its derivatives in id and lck (written from GmsIdRatio:
+// g = num / ((root + 1) den), num = i l^2 + 2 l + 4, den = i l^2 + l + 2,
+// root = sqrt(i^2 l^2 + 2 i l + 4 i + 1), d root/d i = den / root,
+// d root/d l = i (i l + 1) / root).
+struct GmsIdPoint { double ln, dln_di, dln_dl; };
+
+GmsIdPoint LnGmsId(double i, double l)
+{
+    double num = i * l * l + 2.0 * l + 4.0;
+    double den = i * l * l + l + 2.0;
+    double root = std::sqrt(i * i * l * l + 2.0 * i * l + 4.0 * i + 1.0);
+    GmsIdPoint g;
+    g.ln = std::log(num) - std::log(root + 1.0) - std::log(den);
+    g.dln_di = l * l / num - (den / root) / (root + 1.0) - l * l / den;
+    g.dln_dl = (2.0 * i * l + 2.0) / num - (i * (i * l + 1.0) / root) / (root + 1.0) -
+               (2.0 * i * l + 1.0) / den;
+    return g;
+}
+
+// Residuals (weighted): first the ROWS points, w (ln model - ln data), then
+// the GROWS rows, w (ln(gms/id / n) - ln g); optionally the Jacobian.
+void Residuals(const Data &d, const Params &p, double ut, Eigen::VectorXd &r,
                Eigen::MatrixXd *J)
 {
-    const int m = (int)pts.size();
-    r.resize(m);
-    if (J) J->resize(m, 4);
+    const int m = (int)d.pts.size();
+    const int mg = (int)d.gms.size();
+    r.resize(m + mg);
+    if (J) J->resize(m + mg, 4);
     for (int i = 0; i < m; ++i) {
-        const Point &pt = pts[i];
+        const Point &pt = d.pts[i];
         double v = Drive(pt.vgs, pt.vsb, p.n, p.vt0, ut);
         SatPoint s = Sat(LnQi(v), p.l);
-        r(i) = p.lnis + std::log(pt.wl) + s.lnid - std::log(pt.id);
+        r(i) = pt.w * (p.lnis + std::log(pt.wl) + s.lnid - std::log(pt.id));
         if (J) {
-            (*J)(i, 0) = s.dlnid_dv * (-(pt.vgs + pt.vsb - p.vt0) / (p.n * p.n * ut));
-            (*J)(i, 1) = 1.0;
-            (*J)(i, 2) = s.dlnid_dv * (-1.0 / (p.n * ut));
-            (*J)(i, 3) = s.dlnid_dl;
+            (*J)(i, 0) = pt.w * s.dlnid_dv * (-(pt.vgs + pt.vsb - p.vt0) / (p.n * p.n * ut));
+            (*J)(i, 1) = pt.w;
+            (*J)(i, 2) = pt.w * s.dlnid_dv * (-1.0 / (p.n * ut));
+            (*J)(i, 3) = pt.w * s.dlnid_dl;
+        }
+    }
+    for (int k = 0; k < mg; ++k) {
+        const GmPoint &g = d.gms[k];
+        double ic = std::exp(std::log(g.id) - p.lnis - std::log(g.wl));
+        GmsIdPoint q = LnGmsId(ic, p.l);
+        r(m + k) = g.w * (q.ln - std::log(p.n) - std::log(g.g));
+        if (J) {
+            (*J)(m + k, 0) = -g.w / p.n;
+            (*J)(m + k, 1) = -g.w * ic * q.dln_di;
+            (*J)(m + k, 2) = 0.0;
+            (*J)(m + k, 3) = g.w * q.dln_dl;
         }
     }
 }
 
 double Cost(const Eigen::VectorXd &r) { return 0.5 * r.squaredNorm(); }
 
+// What the cost resolves: each residual is a difference of logarithms of
+// size up to |ln data| + |ln Ispec_sq| (+1), rounded to about 1e-13 of it
+// (a few hundred ulps for the charge relation's Newton solve and eq. 15), so
+// the cost changes by about sum |r_i| times that when nothing moves.
+double RoundingFloor(const Data &d, const Params &p, const Eigen::VectorXd &r)
+{
+    double f = 0.0;
+    const int m = (int)d.pts.size();
+    for (int i = 0; i < m; ++i) {
+        f += std::fabs(r(i)) * d.pts[i].w * (1.0 + std::fabs(std::log(d.pts[i].id)) + std::fabs(p.lnis));
+    }
+    for (int k = 0; k < (int)d.gms.size(); ++k) {
+        f += std::fabs(r(m + k)) * d.gms[k].w * (1.0 + std::fabs(std::log(d.gms[k].g)) + std::fabs(p.lnis));
+    }
+    return 1e-13 * f;
+}
+
+// The data-derived start (see the header): ROWS only, weighted.
 Params InitialGuess(const std::vector<Point> &pts, double ut)
 {
     // n: steepest ln id slope between neighbours of one (vds, vsb, wl) series
@@ -385,12 +456,18 @@ Params InitialGuess(const std::vector<Point> &pts, double ut)
     double span = vmax - vmin;
     if (span <= 0.0) span = 1.0;
     Eigen::VectorXd r;
+    Data d{pts, {}};
+    Eigen::VectorXd w(pts.size());
+    for (size_t i = 0; i < pts.size(); ++i) w((int)i) = pts[i].w;
+    double w2 = w.squaredNorm();
     for (double l : lcks) {
         for (int k = 0; k <= steps; ++k) {
             Params p{best.n, 0.0, vmin - 0.25 * span + 1.5 * span * k / steps, l};
-            Residuals(pts, p, ut, r, nullptr);
-            double mean = r.mean();
-            double c = 0.5 * (r.array() - mean).square().sum();
+            Residuals(d, p, ut, r, nullptr);
+            // r_i = w_i (lnis + e_i) at lnis 0: the lnis minimising
+            // sum (r_i + w_i lnis)^2 is -sum(w_i r_i)/sum(w_i^2)
+            double mean = w.dot(r) / w2;
+            double c = 0.5 * (r - mean * w).squaredNorm();
             if (c < bestc) {
                 bestc = c;
                 best.vt0 = p.vt0;
@@ -410,10 +487,11 @@ struct FitResult {
     Eigen::VectorXd r;
 };
 
-FitResult Levenberg(const std::vector<Point> &pts, double ut, int maxiter)
+FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start)
 {
     FitResult res;
-    Params p = InitialGuess(pts, ut);
+    Params p = start ? *start : InitialGuess(pts.pts, ut);
+    Project(p);
     res.init = p;
     Eigen::VectorXd r, rn;
     Eigen::MatrixXd J;
@@ -473,7 +551,8 @@ FitResult Levenberg(const std::vector<Point> &pts, double ut, int maxiter)
             if (!accepted && lambda > 1e16) {
                 // no step lowers the cost: converged if the Gauss-Newton
                 // step (free parameters, no damping) predicts a decrease
-                // below 1e-12 of the cost, i.e. below what the cost resolves
+                // below 1e-12 of the cost or below the rounding of the
+                // residuals, i.e. below what the cost resolves
                 Eigen::Matrix4d M = A;
                 Eigen::Vector4d rhs = -g;
                 for (int j = 0; j < 4; ++j) {
@@ -485,7 +564,7 @@ FitResult Levenberg(const std::vector<Point> &pts, double ut, int maxiter)
                 }
                 Eigen::Vector4d gn = M.completeOrthogonalDecomposition().solve(rhs);
                 double pred = 0.5 * std::fabs(rhs.dot(gn));
-                if (cost < 1e-30 || pred <= 1e-12 * cost) conv = true;
+                if (cost < 1e-30 || pred <= 1e-12 * cost || pred <= RoundingFloor(pts, p, r)) conv = true;
                 break;
             }
         }
@@ -614,12 +693,48 @@ int EkvBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
     return TCL_OK;
 }
 
+// The rows of -points (5 or 6 numbers) or -gmid (3 or 4 numbers), checked.
+std::vector<std::vector<double>> ReadRows(Tcl_Obj *rows, const std::string &cmd,
+                                          const char *opt, const char *what,
+                                          const char *const *field, int nbase, int npos)
+{
+    int n = 0;
+    Tcl_Obj **el = nullptr;
+    if (Tcl_ListObjGetElements(nullptr, rows, &n, &el) != TCL_OK) {
+        throw FitError("VALUE", cmd + ": " + opt + " is not a valid Tcl list");
+    }
+    std::string form = "{";
+    for (int j = 0; j < nbase; ++j) form += std::string(j ? " " : "") + field[j];
+    form += " ?weight?}";
+    std::vector<std::vector<double>> out(n);
+    for (int i = 0; i < n; ++i) {
+        int k = 0;
+        Tcl_Obj **f = nullptr;
+        std::string where = cmd + ": " + what + " " + std::to_string(i);
+        if (Tcl_ListObjGetElements(nullptr, el[i], &k, &f) != TCL_OK || (k != nbase && k != nbase + 1)) {
+            throw FitError("VALUE", where + " is not a list of " + std::to_string(nbase) + " or " +
+                                        std::to_string(nbase + 1) + " numbers " + form + ": \"" +
+                                        std::string(Tcl_GetString(el[i])) + "\"");
+        }
+        std::vector<double> v(nbase + 1, 1.0);
+        for (int j = 0; j < k; ++j) {
+            std::string name = (j < nbase) ? field[j] : "weight";
+            std::string w = where + " element " + std::to_string(j) + " (" + name + ")";
+            v[j] = (j >= nbase - npos) ? GetPositive(f[j], w) : GetFinite(f[j], w);
+        }
+        out[i] = v;
+    }
+    return out;
+}
+
 int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
-    static const char *const OPTS[] = {"-points", "-temp", "-maxiter", nullptr};
+    static const char *const OPTS[] = {"-points", "-temp", "-maxiter", "-gmid", "-start", nullptr};
     const std::string cmd = "forgenum::ekvfit";
-    if (objc < 2 || (objc - 1) % 2 != 0) WrongArgs(interp, 1, objv, "-points ROWS -temp TEMP_C ?-maxiter N?");
-    Tcl_Obj *rows = nullptr;
+    if (objc < 2 || (objc - 1) % 2 != 0) {
+        WrongArgs(interp, 1, objv, "-points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-maxiter N?");
+    }
+    Tcl_Obj *rows = nullptr, *grows = nullptr, *start = nullptr;
     bool haveTemp = false;
     double temp = 0.0;
     int maxiter = 200;
@@ -635,50 +750,74 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
             }
             break;
         }
+        case 3: grows = objv[i + 1]; break;
+        case 4: start = objv[i + 1]; break;
         }
     }
     if (!rows) throw FitError("ARGS", cmd + ": -points is required");
     if (!haveTemp) throw FitError("ARGS", cmd + ": -temp is required");
     double ut = ThermalVoltage(temp);
-    int n = 0;
-    Tcl_Obj **el = nullptr;
-    if (Tcl_ListObjGetElements(nullptr, rows, &n, &el) != TCL_OK) {
-        throw FitError("VALUE", cmd + ": -points is not a valid Tcl list");
+    static const char *const FIELD[] = {"vgs", "vds", "vsb", "id", "wl"};
+    static const char *const GFIELD[] = {"id", "wl", "gmutid"};
+    Data data;
+    for (const auto &v : ReadRows(rows, cmd, "-points", "point", FIELD, 5, 2)) {
+        data.pts.push_back(Point{v[0], v[1], v[2], v[3], v[4], v[5]});
     }
-    if (n < 4) {
+    if (grows) {
+        for (const auto &v : ReadRows(grows, cmd, "-gmid", "gmid row", GFIELD, 3, 3)) {
+            data.gms.push_back(GmPoint{v[0], v[1], v[2], v[3]});
+        }
+    }
+    const int n = (int)data.pts.size();
+    const int ng = (int)data.gms.size();
+    if (!grows && n < 4) {
         throw FitError("VALUE", cmd + ": -points holds " + std::to_string(n) +
                                     " points; four parameters need at least 4");
     }
-    static const char *const FIELD[] = {"vgs", "vds", "vsb", "id", "wl"};
-    std::vector<Point> pts(n);
-    for (int i = 0; i < n; ++i) {
-        int k = 0;
-        Tcl_Obj **f = nullptr;
-        std::string where = cmd + ": point " + std::to_string(i);
-        if (Tcl_ListObjGetElements(nullptr, el[i], &k, &f) != TCL_OK || k != 5) {
-            throw FitError("VALUE", where + " is not a list of 5 numbers {vgs vds vsb id wl}: \"" +
-                                        std::string(Tcl_GetString(el[i])) + "\"");
-        }
-        double v[5];
-        for (int j = 0; j < 5; ++j) {
-            std::string what = where + " element " + std::to_string(j) + " (" + FIELD[j] + ")";
-            v[j] = (j >= 3) ? GetPositive(f[j], what) : GetFinite(f[j], what);
-        }
-        pts[i] = Point{v[0], v[1], v[2], v[3], v[4]};
+    if (grows && n < 1) {
+        throw FitError("VALUE", cmd + ": -points holds no point; VT0 needs at least one");
     }
-    FitResult fr = Levenberg(pts, ut, maxiter);
+    if (grows && n + ng < 4) {
+        throw FitError("VALUE", cmd + ": -points and -gmid hold " + std::to_string(n) + " + " +
+                                    std::to_string(ng) + " rows; four parameters need at least 4");
+    }
+    Params p0{};
+    if (start) {
+        static const char *const KEYS[] = {"n", "ispec_sq", "vt0", "lambda_ck"};
+        double v[4];
+        for (int j = 0; j < 4; ++j) {
+            Tcl_Obj *key = Tcl_NewStringObj(KEYS[j], -1);
+            Tcl_IncrRefCount(key);
+            Tcl_Obj *val = nullptr;
+            int rc = Tcl_DictObjGet(nullptr, start, key, &val);
+            Tcl_DecrRefCount(key);
+            if (rc != TCL_OK || !val) {
+                throw FitError("VALUE", cmd + ": -start is not a dict holding n ispec_sq vt0 lambda_ck: \"" +
+                                            std::string(Tcl_GetString(start)) + "\"");
+            }
+            std::string what = cmd + ": -start " + KEYS[j];
+            v[j] = (j == 2) ? GetFinite(val, what) : (j == 3 ? GetNonNegative(val, what) : GetPositive(val, what));
+        }
+        p0 = Params{v[0], std::log(v[1]), v[2], v[3]};
+    }
+    FitResult fr = Levenberg(data, ut, maxiter, start ? &p0 : nullptr);
     if (!fr.converged) {
         throw FitError("NOCONVERGE", cmd + ": no convergence after " + std::to_string(fr.iterations) +
                                          " iterations (limit " + std::to_string(maxiter) +
                                          "), cost " + std::to_string(fr.cost) + " over " +
-                                         std::to_string(n) + " points");
+                                         std::to_string(n + ng) + " points");
     }
     Tcl_Obj *rel = Tcl_NewListObj(0, nullptr);
-    double maxrel = 0.0;
+    double maxrel = 0.0, ss = 0.0;
     for (int i = 0; i < n; ++i) {
-        double e = std::expm1(fr.r(i));
-        maxrel = std::max(maxrel, std::fabs(e));
-        Tcl_ListObjAppendElement(nullptr, rel, Dbl(e));
+        double e = fr.r(i) / data.pts[i].w;
+        ss += e * e;
+        maxrel = std::max(maxrel, std::fabs(std::expm1(e)));
+        Tcl_ListObjAppendElement(nullptr, rel, Dbl(std::expm1(e)));
+    }
+    Tcl_Obj *grel = Tcl_NewListObj(0, nullptr);
+    for (int k = 0; k < ng; ++k) {
+        Tcl_ListObjAppendElement(nullptr, grel, Dbl(std::expm1(fr.r(n + k) / data.gms[k].w)));
     }
     Tcl_Obj *init = Tcl_NewListObj(0, nullptr);
     auto put = [](Tcl_Obj *d, const char *k, Tcl_Obj *v) {
@@ -697,9 +836,10 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
     put(d, "iterations", Tcl_NewIntObj(fr.iterations));
     put(d, "converged", Tcl_NewIntObj(1));
     put(d, "cost", Dbl(fr.cost));
-    put(d, "rms_ln", Dbl(std::sqrt(fr.r.squaredNorm() / n)));
+    put(d, "rms_ln", Dbl(std::sqrt(ss / n)));
     put(d, "max_abs_rel", Dbl(maxrel));
     put(d, "rel", rel);
+    put(d, "gmid_rel", grel);
     put(d, "initial", init);
     Tcl_SetObjResult(interp, d);
     return TCL_OK;

@@ -4,8 +4,9 @@
 usage: gmid_plot.py POINTS.tsv MODEL.tsv OUT.png IC_WEAK_MODERATE IC_MODERATE_STRONG
 
 POINTS.tsv and MODEL.tsv are written by forge::gmid::run: the table points
-(columns model l_um w_um ic gm_over_id ...; "nan" where a value cannot be
-formed, not drawn) and the fitted curves (model l_um ic fit_gm_over_id). The two
+(columns model l_um w_um ic gm_over_id channel ...; "nan" where a value
+cannot be formed, not drawn; channel 0 marks a point where drain or source
+leakage is more than leak_max of the channel current, drawn hollow) and the fitted curves (model l_um ic fit_gm_over_id). The two
 boundaries are passed in by the Tcl program from the specification's limits.
 This script only draws. A missing column or a value that is neither a number
 nor "nan" is an error.
@@ -39,7 +40,7 @@ def main(argv):
         sys.exit(__doc__)
     ppath, mpath, out = argv[1], argv[2], argv[3]
     b1, b2 = float(argv[4]), float(argv[5])
-    ph, prow = read(ppath, ("model", "l_um", "w_um", "ic", "gm_over_id"))
+    ph, prow = read(ppath, ("model", "l_um", "w_um", "ic", "gm_over_id", "channel"))
     mh, mrow = read(mpath, ("model", "l_um", "ic", "fit_gm_over_id"))
     series = {}
     for n, r in enumerate(prow, start=2):
@@ -47,8 +48,11 @@ def main(argv):
         g = num(ppath, n, r[ph.index("gm_over_id")])
         if math.isnan(ic) or math.isnan(g) or ic <= 0 or g <= 0:
             continue
+        ch = r[ph.index("channel")]
+        if ch not in ("0", "1"):
+            sys.exit(f"gmid_plot.py: {ppath} line {n}: channel \"{ch}\" is not 0 or 1")
         key = (r[ph.index("model")], r[ph.index("l_um")], r[ph.index("w_um")])
-        series.setdefault(key, []).append((ic, g))
+        series.setdefault(key, []).append((ic, g, ch == "1"))
     curves = {}
     for n, r in enumerate(mrow, start=2):
         key = (r[mh.index("model")], r[mh.index("l_um")])
@@ -68,8 +72,14 @@ def main(argv):
         for key in sorted(k for k in series if k[0] == m):
             pts = sorted(series[key])
             widths = sorted({k[2] for k in series if k[0] == m and k[1] == key[1]}, key=float)
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], marks[widths.index(key[2]) % 10],
+            mk = marks[widths.index(key[2]) % 10]
+            on = [p for p in pts if p[2]]
+            off = [p for p in pts if not p[2]]
+            ax.plot([p[0] for p in on], [p[1] for p in on], mk,
                     ms=2.5, color=colour[key[1]], label=f"table L {key[1]} W {key[2]}")
+            if off:
+                ax.plot([p[0] for p in off], [p[1] for p in off], mk, ms=2.5, mfc="none",
+                        mew=0.5, color=colour[key[1]])
         for key in sorted(k for k in curves if k[0] == m):
             pts = sorted(curves[key])
             ax.plot([p[0] for p in pts], [p[1] for p in pts], "-", lw=1.0,
@@ -85,7 +95,7 @@ def main(argv):
         ax.text(math.sqrt(1e-6 * b1), 0.97 * y, "weak", ha="center", va="top", fontsize=8)
         ax.text(math.sqrt(b1 * b2), 0.97 * y, "moderate", ha="center", va="top", fontsize=8)
         ax.text(math.sqrt(b2 * 1e3), 0.97 * y, "strong", ha="center", va="top", fontsize=8)
-        ax.legend(fontsize=6, loc="lower left")
+        ax.legend(fontsize=6, loc="lower left", title="hollow: leakage-dominated", title_fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=110)
 

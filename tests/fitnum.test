@@ -223,7 +223,7 @@ test fitx-6.7 {ekvfit: no convergence within -maxiter is an error naming the ite
 } -match regexp -result {^\{FORGE NUM NOCONVERGE\} \{forgenum::ekvfit: no convergence after 1 iterations \(limit 1\), cost \S+ over 45 points\}$}
 test fitx-6.8 {ekvfit: a point that is not 5 numbers names it} -body {
     errcode {forgenum::ekvfit -points {{0.5 1.8 0 1e-6 2} {0.6 1.8 0 1e-6} {0.7 1.8 0 1e-6 2} {0.8 1.8 0 1e-6 2}} -temp 25}
-} -result {{FORGE NUM VALUE} {forgenum::ekvfit: point 1 is not a list of 5 numbers {vgs vds vsb id wl}: "0.6 1.8 0 1e-6"}}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: point 1 is not a list of 5 or 6 numbers {vgs vds vsb id wl ?weight?}: "0.6 1.8 0 1e-6"}}
 test fitx-6.9 {ekvfit: a garbled element names its point and field} -body {
     errcode {forgenum::ekvfit -points {{0.5 1.8 0 1e-6 2} {0.6 1.8 0 1e-6 2} {0.7 1.8 x 1e-6 2} {0.8 1.8 0 1e-6 2}} -temp 25}
 } -result {{FORGE NUM VALUE} {forgenum::ekvfit: point 2 element 2 (vsb) is not a finite number: "x"}}
@@ -238,18 +238,101 @@ test fitx-6.12 {ekvfit: -temp is required} -body {
 } -result {{FORGE NUM ARGS} {forgenum::ekvfit: -temp is required}}
 test fitx-6.13 {ekvfit: unknown option lists the choices} -body {
     errcode {forgenum::ekvfit -bad 1}
-} -result {{FORGE NUM OPTION} {forgenum::ekvfit: bad option "-bad": must be -points, -temp, or -maxiter}}
+} -result {{FORGE NUM OPTION} {forgenum::ekvfit: bad option "-bad": must be -points, -temp, -maxiter, -gmid, or -start}}
 test fitx-6.14 {ekvfit: -maxiter must be a positive integer} -body {
     errcode {forgenum::ekvfit -points {} -temp 25 -maxiter 0}
 } -result {{FORGE NUM VALUE} {forgenum::ekvfit: -maxiter must be a positive integer: "0"}}
 test fitx-6.15 {ekvfit: odd argument count} -body {
     errcode {forgenum::ekvfit -points}
-} -result {{FORGE NUM ARGS} {wrong # args: should be "forgenum::ekvfit -points ROWS -temp TEMP_C ?-maxiter N?"}}
+} -result {{FORGE NUM ARGS} {wrong # args: should be "forgenum::ekvfit -points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-maxiter N?"}}
 test fitx-6.16 {ekvfit: the initial guess comes from the data alone (same data, same start, same result)} -body {
     set pts [synth {1.35 4e-7 0.45 0.6} {2.8} {0} 0.01]
     set a [forgenum::ekvfit -points $pts -temp 25]
     set b [forgenum::ekvfit -points $pts -temp 25]
     list [expr {[dict get $a initial] eq [dict get $b initial]}] [expr {[pick $a] eq [pick $b]}]
 } -result {1 1}
+
+# ---------------------------------------------------------------- weights, -gmid, -start
+# gmrows PARAMS WL ICMAX -> {id wl gmutid} rows made by eq. 19 (Gm UT/ID =
+# gms/id / n) at the model's currents of the Vgs grid with IC below ICMAX
+proc gmrows {params wl icmax} {
+    set ut [forgenum::ekv ut 25]
+    lassign $params n is vt l
+    set out {}
+    for {set i -8} {$i <= 36} {incr i} {
+        set id [forgenum::ekv id [expr {$i * 0.05}] 0 $wl $n $is $vt $l $ut]
+        set ic [expr {$id / ($is * $wl)}]
+        if {$ic < $icmax} { lappend out [list $id $wl [expr {[forgenum::ekv gmsid $ic $l] / $n}]] }
+    }
+    return $out
+}
+# window PARAMS WL LO HI -> the Id points of synth with IC in LO..HI
+proc window {params wl lo hi} {
+    lassign $params n is
+    set out {}
+    foreach p [synth $params [list $wl]] {
+        set ic [expr {[lindex $p 3] / ($is * $wl)}]
+        if {$ic >= $lo && $ic <= $hi} { lappend out $p }
+    }
+    return $out
+}
+test fitx-7.1 {ekvfit -gmid: Id points of IC 0.1..100 and eq. 19 rows below IC 0.01 recover all four parameters} -body {
+    set P {1.45 9e-7 0.67 0.35}
+    set r [forgenum::ekvfit -points [window $P 2.8 0.1 100] -gmid [gmrows $P 2.8 0.01] -temp 25]
+    concat [pick $r] [llength [dict get $r gmid_rel]] [expr {[llength [dict get $r rel]] == [llength [window $P 2.8 0.1 100]]}]
+} -match rel6 -result [list 1.45 9e-7 0.67 0.35 [llength [gmrows {1.45 9e-7 0.67 0.35} 2.8 0.01]] 1]
+test fitx-7.2 {ekvfit -gmid: a row's Gm UT/ID 25% high with weight 1e-6 leaves the fit and shows as gmid_rel -0.2} -body {
+    set P {1.45 9e-7 0.67 0.35}
+    set g [gmrows $P 2.8 0.01]
+    lassign [lindex $g 3] id wl gu
+    lset g 3 [list $id $wl [expr {$gu * 1.25}] 1e-6]
+    set r [forgenum::ekvfit -points [window $P 2.8 0.1 100] -gmid $g -temp 25]
+    concat [pick $r] [lindex [dict get $r gmid_rel] 3] [expr {abs([lindex [dict get $r gmid_rel] 2]) < 1e-6}]
+} -match rel3 -result {1.45 9e-7 0.67 0.35 -0.2 1}
+test fitx-7.3 {ekvfit: a point 50% high weighted 1e-6 does not move the fit; at weight 1 it does} -body {
+    set P {1.35 4e-7 0.45 0.6}
+    set pts [synth $P {2.8}]
+    set bad [lreplace [lindex $pts 30] 3 3 [expr {[lindex $pts 30 3] * 1.5}]]
+    set a [forgenum::ekvfit -points [lreplace $pts 30 30 [concat $bad 1e-6]] -temp 25]
+    set b [forgenum::ekvfit -points [lreplace $pts 30 30 $bad] -temp 25]
+    list [relmatch 1e-6 $P [pick $a]] [relmatch 1e-3 $P [pick $b]] [relmatch 1e-3 0.5 [expr {-[lindex [dict get $a rel] 30] / (1 + [lindex [dict get $a rel] 30])}]]
+} -result {1 0 1}
+test fitx-7.4 {ekvfit -start: the start is the initial guess returned and a start at the answer converges to it} -body {
+    set P {1.35 4e-7 0.45 0.6}
+    set r [forgenum::ekvfit -points [synth $P {2.8}] -temp 25 -start {n 1.35 ispec_sq 4e-7 vt0 0.45 lambda_ck 0.6}]
+    concat [pick $r] [lmap k {n ispec_sq vt0 lambda_ck} {dict get $r initial $k}]
+} -match rel6 -result {1.35 4e-7 0.45 0.6 1.35 4e-7 0.45 0.6}
+test fitx-7.5 {ekvfit -start: a start off by 30% in n and Ispec_sq and 0.1 V in VT0 still finds the answer} -body {
+    set P {1.45 9e-7 0.67 0.35}
+    pick [forgenum::ekvfit -points [window $P 2.8 0.1 100] -gmid [gmrows $P 2.8 0.01] -temp 25 \
+              -start {n 1.9 ispec_sq 1.2e-6 vt0 0.77 lambda_ck 0.1}]
+} -match rel6 -result {1.45 9e-7 0.67 0.35}
+test fitx-7.6 {ekvfit -start: a dict without lambda_ck is an error naming what it needs} -body {
+    errcode {forgenum::ekvfit -points [synth {1.35 4e-7 0.45 0.6} {2.8}] -temp 25 -start {n 1.35 ispec_sq 4e-7 vt0 0.45}}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: -start is not a dict holding n ispec_sq vt0 lambda_ck: "n 1.35 ispec_sq 4e-7 vt0 0.45"}}
+test fitx-7.7 {ekvfit -start: a negative Ispec_sq is an error} -body {
+    errcode {forgenum::ekvfit -points [synth {1.35 4e-7 0.45 0.6} {2.8}] -temp 25 -start {n 1.35 ispec_sq -4e-7 vt0 0.45 lambda_ck 0.6}}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: -start ispec_sq must be greater than 0: "-4e-7"}}
+test fitx-7.8 {ekvfit: a weight of 0 is an error naming the point and field} -body {
+    errcode {forgenum::ekvfit -points {{0.5 1.8 0 1e-6 2 1} {0.6 1.8 0 1e-6 2 0} {0.7 1.8 0 1e-6 2} {0.8 1.8 0 1e-6 2}} -temp 25}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: point 1 element 5 (weight) must be greater than 0: "0"}}
+test fitx-7.9 {ekvfit -gmid: a row that is not 3 or 4 numbers names it} -body {
+    errcode {forgenum::ekvfit -points {{0.5 1.8 0 1e-6 2}} -gmid {{1e-9 2 0.7} {1e-9 2}} -temp 25}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: gmid row 1 is not a list of 3 or 4 numbers {id wl gmutid ?weight?}: "1e-9 2"}}
+test fitx-7.10 {ekvfit -gmid: a Gm UT/ID that is not positive names its row and field} -body {
+    errcode {forgenum::ekvfit -points {{0.5 1.8 0 1e-6 2}} -gmid {{1e-9 2 0.7} {1e-9 2 -0.1} {1e-10 2 0.7}} -temp 25}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: gmid row 1 element 2 (gmutid) must be greater than 0: "-0.1"}}
+test fitx-7.11 {ekvfit -gmid: no Id point (VT0 undetermined) is an error} -body {
+    errcode {forgenum::ekvfit -points {} -gmid {{1e-9 2 0.7} {2e-9 2 0.7} {3e-9 2 0.7} {4e-9 2 0.7}} -temp 25}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: -points holds no point; VT0 needs at least one}}
+test fitx-7.12 {ekvfit -gmid: fewer than 4 rows of both kinds together} -body {
+    errcode {forgenum::ekvfit -points {{0.5 1.8 0 1e-6 2}} -gmid {{1e-9 2 0.7} {2e-9 2 0.7}} -temp 25}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: -points and -gmid hold 1 + 2 rows; four parameters need at least 4}}
+test fitx-7.13 {ekvfit -gmid: 4 rows of both kinds together are enough to run} -body {
+    set P {1.45 9e-7 0.67 0.35}
+    set g [lrange [gmrows $P 2.8 0.01] end-1 end]
+    set w [lrange [window $P 2.8 0.1 100] 0 1]
+    dict get [forgenum::ekvfit -points $w -gmid $g -temp 25 -start {n 1.45 ispec_sq 9e-7 vt0 0.67 lambda_ck 0.35}] converged
+} -result 1
 
 cleanupTests

@@ -15,29 +15,68 @@
 # table of the group: Vsb = 0 and the Vds at the end of the table's Vds axis
 # (|Vds| = the supply), over the whole Vgs axis. The model has no DIBL or
 # channel-length-modulation term, so one Vds is fitted and VT0 is the
-# pinch-off threshold at that Vds. pfet quantities are fitted in n-type sign:
+# pinch-off threshold at that Vds; Vsb = 0 is the bias of the Id check, and
+# no other Vds or Vsb is fitted. pfet quantities are fitted in n-type sign:
 # vgs, vt0 and currents are magnitudes (vgs_n = -vgs, id_n = -id).
 # Parameters n, Ispec_sq (A; Ispec = Ispec_sq W/L with the drawn W/L),
-# VT0 (V), lambda_ck are fitted by Levenberg-Marquardt on ln Id (relative
-# weights) at UT = k T / q, T = temp_c + 273.15 K.
-# The points fitted are every point of the series with a positive channel
-# current: all levels of inversion, as the seed's model is continuous from
-# weak to strong inversion (its section 1 and 2.5). The IC window of the Id
-# check (fit_ic_lo..fit_ic_hi, the specification's section 5.3) only selects
-# the points that are judged. Measured on the tt 25 C tables of L 0.15 while
-# this was written, not kept as a choice: a fit over IC 0.01..100 only met
-# the Id limit for both nfet classes but moved n to 1.7-1.8 against the
-# weak-inversion 1.40-1.44, and Ispec_sq to about 4 times the fit over all
-# points; a fit over fit_ic_lo..fit_ic_hi alone did not converge (Ispec_sq
-# and lambda_ck drifting together).
+# VT0 (V), lambda_ck are fitted by Levenberg-Marquardt (forgenum::ekvfit) at
+# UT = k T / q, T = temp_c + 273.15 K, on two sets of residuals, each the
+# region where the specification judges the model:
+#   window  ln Id (eq. 1 and eq. 15) at the points whose IC = id / Ispec
+#           (drain-terminal id, as judged) lies in fit_ic_lo..fit_ic_hi
+#           (section 5.3); the residual is of the channel current ich;
+#   weak    ln(Gm UT/ID) against gms/id (eq. 19) / n at the channel-dominated
+#           points (CHANNEL-DOMINATED below) with ich / Ispec below
+#           weak_ic_max (section 4.3), Gm the table's gm at the point, ID ich.
+# Each set is weighted 1/sqrt(its number of points), so each region counts
+# the same whatever the Vgs grid puts in it. Both sets depend on Ispec_sq:
+# round 0 fits ln ich at every channel-dominated point (equal weights); each
+# further round selects both sets with the last fit's Ispec_sq and refits
+# from the last parameters, until a selection repeats the previous one
+# (selection "fixed"). A selection that repeats an earlier one (a cycle)
+# ends with one fit on the union of the selections in the cycle; no settling
+# within maxrounds rounds is an error. The judged window is always the one of
+# the final Ispec_sq, every point of it judged.
+# Why these sets (measured on the tt 25 C tables of run1, the issue's
+# `forge-inversion run -out /work/notes/run1 -steps "tables tablechk fit
+# gmid"`): a fit of ln ich over every point with ich > 0 (the previous
+# fit) puts as many points below IC 1e-3 as in the window (W 0.42 L 0.15:
+# nfet_01v8 17 below, 24 in it; pfet_01v8_hvt 16 and 14), down to ich 6e-19
+# A (pfet 1.6e-20 A), follows the slope there and missed the window by
+# 20-41% (nfet, special nfet) and 47-273% (pfet). The kit's BSIM4 (its Vgsteff interpolation with VOFF and MINV and
+# its mobility terms, the BSIM4 technical notes, "Improved Vgsteff" and
+# "Mobility Models") has a slope that departs from one constant n well below
+# the window: Gm UT/ID at nfet_01v8 W 0.42 L 0.15 is 0.694 at IC 2e-6..3e-5
+# and 0.660 at IC 5e-3; at pfet_01v8_hvt W 0.42 L 0.15 0.702 at IC 1.4e-4,
+# 0.522 at IC 5e-3 and 0.41 to 0.38 over IC 0.16..0.8. One constant n
+# cannot follow both ends, so the fit weighs the two regions the
+# specification judges and the misses that remain are the model's, reported
+# per device class (section 5.3). A fit over the window alone leaves
+# Ispec_sq free to grow with lambda_ck, which shrinks the window it is
+# judged on (nfet_01v8 L 0.15: Ispec_sq 3.5e-5 A, lambda_ck 8.4, n 2.06);
+# the weak set holds Ispec_sq and n.
 #
 # CURRENTS. "id" is the drain-terminal current of the table (the gated Id);
 # "ich" is the channel current, taken at the source terminal (-is for an
 # nfet): at Vsb = 0 the source junction carries nothing, while the drain
 # terminal adds the drain-bulk junction leakage and gate-induced drain
 # leakage (measured at Vgs = -0.4 V, tt, 25 C: nfet_01v8 W 0.42 L 0.15
-# id 1.18e-14 A against ich 5.9e-19 A). The fit and the weak-inversion check
-# use ich; the IC window and the Id error use id.
+# id 1.18e-14 A against ich 5.9e-19 A; pfet_01v8_hvt W 0.42 L 0.15 at Vgs
+# +0.4 V: id 1.15e-11 A against ich 1.6e-20 A, and its gm column, d id/d vgs
+# in n-type sign, is negative up to vgs_n 0.1 V: the leakage falls as the
+# channel turns on). The fit uses ich; the IC window and the Id error use id.
+#
+# CHANNEL-DOMINATED. A point counts as carrying the channel current when
+# ich > 0, gm > 0 and the two terminal currents agree: |id - ich| <=
+# leak_max ich, leak_max = weak_gmid_rel / 10 (0.005). A leakage current
+# shifts a measured Gm UT/ID by about its share of the current, so this
+# keeps it at a tenth of the weak-inversion limit. Only such points enter
+# round 0, the weak set and the weak-inversion check. Measured on run1's
+# tables: the lowest such point is at vgs_n 0.15..0.25 V for the nfets and
+# 0.35..0.6 V for the pfet; below it the source current also leaves the
+# exponential (pfet_01v8_hvt W 0.42 L 2 at vgs_n -0.4 V, ich 4e-23 A: Gm
+# UT/ID 0.39 where the channel's is 0.67), which the previous check, taking
+# the lowest point with ich > 0, measured as -19% and -41% at L 1 and 2.
 #
 # THE CHECKS (limits from forge::spec::limit):
 #   id error   per fit: worst |model/id - 1| over the points with IC inside
@@ -45,37 +84,41 @@
 #              device class (model) the worst over all its fits; no point in
 #              the window fails.
 #   ispec      per (model, L, corner, temp) with two or more widths: each
-#              width fitted on its own; every Ispec_sq within ispec_sq_spread
-#              of their median (|Ispec_sq/median - 1| <= limit). One width:
-#              not checked, said so.
-#   weak       per table of a fit group: at the swept point of lowest IC
-#              (ich / Ispec, over the whole Vgs axis), which must be below
-#              weak_ic_max, Gm UT/ID = UT d ln ich/d vgs (forward difference
-#              to the next Vgs point at the lowest point) against 1/n:
-#              |n Gm UT/ID - 1| <= weak_gmid_rel. Gm is taken from the
-#              source current: the table's gm column is d id/d vgs, which at
-#              the off end holds the gate-induced drain leakage (pfet_01v8_hvt
-#              W 0.42 L 0.15 at Vgs >= 0.1 V: gm < 0).
+#              width fitted on its own (the same procedure); every Ispec_sq
+#              within ispec_sq_spread of their median (|Ispec_sq/median - 1|
+#              <= limit). One width: not checked, said so.
+#   weak       per table of a fit group: at the channel-dominated point of
+#              lowest IC (ich / Ispec), which must be below weak_ic_max,
+#              Gm UT/ID = gm UT / ich (gm: the table's terminal d id/d vgs at
+#              that point) against 1/n: |n Gm UT/ID - 1| <= weak_gmid_rel; the
+#              worst width is reported with the number of lower points left
+#              out as not channel-dominated.
 #
 # lambda_c. The seed writes lambda_ck = lambda_c / k2 (eq. 16) with
 # k2 = 1 + theta psip / (1 + (2/gammab) sqrt(psip)) (eq. 12c), theta =
-# Qspec/(eps_Si E0). Eq. 15 holds lambda_ck only; k2 scales the low-field
-# mobility, so lambda_c and Ispec_sq move together and Id data do not fix k2.
-# The tables hold neither theta nor psip, so lambda_c is written as
-# "unidentified" and stands on the unmet list (forge::fit::unmet).
+# Qspec/(eps_Si E0). The fitted model (eq. 15) holds lambda_ck only. theta
+# acts on Id through k1 qi and k2 (eqs. 11, 12b, 12c); eq. 15 keeps no k1 qi
+# term and k2 only inside lambda_ck and the low-field mobility, i.e. in
+# Ispec_sq, so Id and gm data fix lambda_ck and Ispec_sq but not theta.
+# psip would follow from n, sqrt(psip) = gammab / (2 (n - 1)), only with the
+# body factor gammab, which a fit at Vsb = 0 does not determine. lambda_c is
+# written as "unidentified" and stands on the unmet list (forge::fit::unmet).
 #
 # PARAMETER FILE (one per fit group, DIR/<model>_l<L>_<corner>_<temp>.fit):
 #   # forge-inversion fit parameters 1
 #   key value           model polarity l_um widths corner temp_c ut_v sign
 #                       fit_vds_v fit_vsb_v ic_window n ispec_sq_a vt0_v
 #                       lambda_ck lambda_c k2 iterations points
-#                       fitted_points window_points rms_ln worst_id_err
-#                       worst_at tables
+#                       fitted_points fitted_window_points fitted_weak_points
+#                       leak_max selection_rounds selection window_points
+#                       rms_ln worst_id_err worst_at tables
 #                       (sign: "n-type": vt0_v and voltages are magnitudes
 #                       for a pfet; lambda_c and k2 "unidentified")
 #   width W key value   the same width's own fit: n ispec_sq_a vt0_v lambda_ck
-#   columns w_um vgs_v id_a ich_a gm_s ic model_a rel_err window
-#   data                one row a fitted-series point (n-type sign), window 1/0
+#   columns w_um vgs_v id_a ich_a gm_s ic model_a rel_err window channel fitted
+#   data                one row a series point (n-type sign): window 1/0 (in
+#                       the judged window), channel 1/0 (channel-dominated),
+#                       fitted window|weak|- (the set it was fitted in)
 #   ...
 #   end
 
@@ -98,6 +141,9 @@ namespace eval forge::fit {
         sky130_fd_pr__special_nfet_01v8 {0.39}
     }
     variable maxiter 200
+    # rounds of the point selection (WHAT IS FITTED) before a fit that has
+    # neither settled nor cycled is an error
+    variable maxrounds 30
     variable plotdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] plot]
 }
 
@@ -140,57 +186,172 @@ proc forge::fit::series {t} {
 
 # --- the fit ----------------------------------------------------------------
 
+# leak_max -> the largest |id - ich| / ich at which a point counts as
+# channel-dominated: a tenth of weak_gmid_rel (see CHANNEL-DOMINATED above).
+proc forge::fit::leak_max {} {
+    return [expr {[forge::spec::limit weak_gmid_rel] / 10.0}]
+}
+
+# channel ID ICH GM -> 1 if the point is channel-dominated: ich > 0, gm > 0
+# and |id - ich| <= leak_max * ich (both sides: drain leakage makes id the
+# larger, source-side leakage ich).
+proc forge::fit::channel {id ich gm} {
+    return [expr {$ich > 0 && $gm > 0 && abs($id - $ich) <= [leak_max] * $ich}]
+}
+
 # FitSeries SERIES-LIST TEMP LABEL -> fit dict (see fit_group). Each series is
-# a dict from forge::fit::series.
+# a dict from forge::fit::series. The selection rounds are described under
+# WHAT IS FITTED above.
 proc forge::fit::FitSeries {slist temp label} {
-    variable maxiter
+    variable maxrounds
     set lo [forge::spec::limit fit_ic_lo]
     set hi [forge::spec::limit fit_ic_hi]
-    # every point of every series: {w wl vgs vds id ich gm}
+    set wmax [forge::spec::limit weak_ic_max]
+    set ut [forgenum::ekv ut $temp]
+    # every point of every series: {w wl vgs vds id ich gm channel}
     set all {}
     foreach s $slist {
         set w [dict get $s meta w_um]
         set wl [expr {double($w) / [dict get $s meta l_um]}]
         foreach r [dict get $s rows] {
             lassign $r vgs id ich gm
-            lappend all [list $w $wl $vgs [dict get $s vds] $id $ich $gm]
+            lappend all [list $w $wl $vgs [dict get $s vds] $id $ich $gm [channel $id $ich $gm]]
         }
     }
-    # every point with a positive channel current, all levels of inversion
+    # round 0: ln ich at every channel-dominated point, equal weights
     set pts {}
     foreach p $all {
-        lassign $p w wl vgs vds id ich
-        if {$ich > 0} { lappend pts [list $vgs $vds 0 $ich $wl] }
+        lassign $p w wl vgs vds id ich gm ch
+        if {$ch} { lappend pts [list $vgs $vds 0 $ich $wl] }
     }
     if {[llength $pts] < 4} {
-        forge::cli::fail FIT INPUT "$label: [llength $pts] points with a positive channel current; the fit needs at least 4"
+        forge::cli::fail FIT INPUT "$label: [llength $pts] channel-dominated points\
+            (|id - ich| <= [leak_max] ich, gm > 0); the fit needs at least 4"
     }
-    set fit [Ekvfit $pts $temp $label]
-    dict set fit fitted [llength $pts]
-    dict set fit ut [forgenum::ekv ut $temp]
+    set fit [Ekvfit $pts {} {} $temp $label]
+    dict set fit round0 [Params $fit]
+    # rounds 1..: the window (by drain id, as judged) and the weak-inversion
+    # points (by ich) of the last fit's Ispec_sq
+    set hist {}
+    set selection none
+    set rounds 0
+    set wset {}
+    set sset {}
+    while {1} {
+        set isq [dict get $fit ispec_sq]
+        set W {}
+        set S {}
+        for {set k 0} {$k < [llength $all]} {incr k} {
+            lassign [lindex $all $k] w wl vgs vds id ich gm ch
+            if {$id > 0 && $ich > 0} {
+                set ic [expr {$id / ($isq * $wl)}]
+                if {$ic >= $lo && $ic <= $hi} { lappend W $k }
+            }
+            if {$ch && $ich / ($isq * $wl) < $wmax} { lappend S $k }
+        }
+        set step [selection_step $hist [list $W $S]]
+        switch -- [dict get $step action] {
+            fixed { set selection fixed; break }
+            cycle {
+                lassign [dict get $step sets] W S
+                set selection "cycle of [dict get $step length] rounds, union fitted"
+            }
+            fit {
+                if {$rounds >= $maxrounds} {
+                    forge::cli::fail FIT NOCONVERGE "$label: the fitted point selection did not settle\
+                        within $maxrounds rounds"
+                }
+            }
+        }
+        if {[llength $W] == 0} {
+            forge::cli::fail FIT INPUT "$label: no point with IC in $lo..$hi at Ispec_sq [G $isq] A"
+        }
+        if {[llength $S] == 0} {
+            forge::cli::fail FIT INPUT "$label: no channel-dominated point below IC $wmax at Ispec_sq [G $isq] A"
+        }
+        set ww [expr {1.0 / sqrt([llength $W])}]
+        set ws [expr {1.0 / sqrt([llength $S])}]
+        set prow [lmap k $W {
+            lassign [lindex $all $k] w wl vgs vds id ich
+            list $vgs $vds 0 $ich $wl $ww
+        }]
+        set grow [lmap k $S {
+            lassign [lindex $all $k] w wl vgs vds id ich gm
+            list $ich $wl [expr {$gm * $ut / $ich}] $ws
+        }]
+        set r0 [dict get $fit round0]
+        set fit [Ekvfit $prow $grow [Params $fit] $temp $label]
+        dict set fit round0 $r0
+        incr rounds
+        set wset $W
+        set sset $S
+        if {$selection ne "none"} break
+        lappend hist [list $W $S]
+    }
+    dict set fit rounds $rounds
+    dict set fit selection $selection
+    dict set fit fit_window $wset
+    dict set fit fit_weak $sset
+    dict set fit fitted [expr {[llength $wset] + [llength $sset]}]
+    dict set fit ut $ut
     # per-point errors against the drain-terminal id
     set rows {}
     set errs {}
-    foreach p $all {
-        lassign $p w wl vgs vds id ich gm
+    for {set k 0} {$k < [llength $all]} {incr k} {
+        lassign [lindex $all $k] w wl vgs vds id ich gm ch
         set m [forgenum::ekv id $vgs 0 $wl [dict get $fit n] [dict get $fit ispec_sq] \
-                   [dict get $fit vt0] [dict get $fit lambda_ck] [dict get $fit ut]]
+                   [dict get $fit vt0] [dict get $fit lambda_ck] $ut]
         set ic [forgenum::ekv ic $id [dict get $fit ispec_sq] $wl]
         set err nan
         if {$id > 0} { set err [expr {$m / $id - 1.0}] }
         set in [expr {$id > 0 && $ic >= $lo && $ic <= $hi}]
-        lappend rows [list $w $vgs $id $ich $gm $ic $m $err $in]
+        set used [expr {$k in $wset ? "window" : ($k in $sset ? "weak" : "-")}]
+        lappend rows [list $w $vgs $id $ich $gm $ic $m $err $in $ch $used]
         if {$id > 0} { lappend errs [list $ic $err "w$w:vgs$vgs"] }
     }
     dict set fit rows $rows
     dict set fit id_check [id_error_check $errs]
     dict unset fit rel
+    dict unset fit gmid_rel
     return $fit
 }
 
-proc forge::fit::Ekvfit {pts temp label} {
+# Params FIT -> dict n ispec_sq vt0 lambda_ck of a fit (a start for the next)
+proc forge::fit::Params {fit} {
+    return [dict create n [dict get $fit n] ispec_sq [dict get $fit ispec_sq] \
+                vt0 [dict get $fit vt0] lambda_ck [dict get $fit lambda_ck]]
+}
+
+# selection_step HIST KEY -> dict action sets length: what a selection round
+# does with KEY = {W S} (the point indices of the window and weak sets)
+# after the selections HIST of the earlier rounds: "fixed" when KEY repeats
+# the last one (the fit settled); "cycle" when it repeats an earlier one,
+# sets = the union of the selections from that one to the last (length of
+# them); else "fit" with sets KEY.
+proc forge::fit::selection_step {hist key} {
+    if {[llength $hist] > 0 && [lindex $hist end] eq $key} {
+        return [dict create action fixed sets $key length 0]
+    }
+    set at [lsearch -exact $hist $key]
+    if {$at < 0} { return [dict create action fit sets $key length 0] }
+    set W {}
+    set S {}
+    foreach h [lrange $hist $at end] {
+        lassign $h hw hs
+        set W [lsort -integer -unique [concat $W $hw]]
+        set S [lsort -integer -unique [concat $S $hs]]
+    }
+    return [dict create action cycle sets [list $W $S] length [expr {[llength $hist] - $at}]]
+}
+
+# Ekvfit POINTS GMID START TEMP LABEL -> forgenum::ekvfit's dict; GMID and
+# START may be empty. No convergence is {FORGE FIT NOCONVERGE} naming LABEL.
+proc forge::fit::Ekvfit {pts gmid start temp label} {
     variable maxiter
-    if {[catch {forgenum::ekvfit -points $pts -temp $temp -maxiter $maxiter} r opts]} {
+    set cmd [list forgenum::ekvfit -points $pts -temp $temp -maxiter $maxiter]
+    if {[llength $gmid] > 0} { lappend cmd -gmid $gmid }
+    if {[llength $start] > 0} { lappend cmd -start $start }
+    if {[catch $cmd r opts]} {
         set code [dict get $opts -errorcode]
         if {[lrange $code 0 2] eq {FORGE NUM NOCONVERGE}} {
             forge::cli::fail FIT NOCONVERGE "$label: $r"
@@ -201,7 +362,8 @@ proc forge::fit::Ekvfit {pts temp label} {
 }
 
 # fit_group TABLES -> dict: model polarity l_um widths corner temp_c vds ut
-# n ispec_sq vt0 lambda_ck lambda_c k2 iterations rounds rms_ln id_check
+# n ispec_sq vt0 lambda_ck lambda_c k2 iterations rounds selection round0
+# fit_window fit_weak (indices of the fitted points) fitted rms_ln id_check
 # rows tables series. TABLES: paths of one model, length, corner and
 # temperature (one or more widths).
 proc forge::fit::fit_group {tables} {
@@ -315,22 +477,22 @@ proc forge::fit::ispec_check {items} {
 }
 
 # weak_check POINTS N -> dict ic (lowest), gmut_id, inv_n, measured
-# (n Gm UT/ID - 1), limit, verdict. POINTS: {ic gmut_id} each; the one of
-# lowest ic is used and must lie below weak_ic_max.
+# (n Gm UT/ID - 1), at (the point's tag), limit, verdict. POINTS: {ic gmut_id
+# ?tag?} each; the one of lowest ic is used and must lie below weak_ic_max.
 proc forge::fit::weak_check {points n} {
     set lim [forge::spec::limit weak_gmid_rel]
     set icmax [forge::spec::limit weak_ic_max]
     if {[llength $points] == 0} {
-        return [dict create ic none gmut_id none inv_n [expr {1.0 / $n}] measured none \
-                    limit $lim verdict FAIL reason "no swept point"]
+        return [dict create ic none gmut_id none inv_n [expr {1.0 / $n}] measured none at {} \
+                    limit $lim verdict FAIL reason "no channel-dominated point"]
     }
     set low [lindex $points 0]
     foreach p $points {
         if {[lindex $p 0] < [lindex $low 0]} { set low $p }
     }
-    lassign $low ic g
+    lassign $low ic g tag
     set d [expr {$n * $g - 1.0}]
-    set r [dict create ic $ic gmut_id $g inv_n [expr {1.0 / $n}] measured $d limit $lim]
+    set r [dict create ic $ic gmut_id $g inv_n [expr {1.0 / $n}] measured $d at $tag limit $lim]
     if {!($ic < $icmax)} {
         dict set r verdict FAIL
         dict set r reason "lowest swept IC [format %.4g $ic] is not below weak_ic_max $icmax"
@@ -341,21 +503,48 @@ proc forge::fit::weak_check {points n} {
     return $r
 }
 
-# WeakPoints SERIES ISPEC_SQ UT -> {ic gmut_id} of the series' lowest-Vgs
-# point with a positive channel current (ich / Ispec, UT d ln ich/d vgs by a
-# forward difference to the next point).
+# WeakPoints SERIES ISPEC_SQ UT -> {ic gmut_id vgs} of every channel-dominated
+# point of the series (forge::fit::channel): ic = ich / Ispec, Gm UT/ID =
+# gm UT / ich with gm the table's terminal d id/d vgs at the point itself.
 proc forge::fit::WeakPoints {s isq ut} {
     set wl [expr {double([dict get $s meta w_um]) / [dict get $s meta l_um]}]
-    set rows [dict get $s rows]
     set out {}
-    for {set k 0} {$k + 1 < [llength $rows]} {incr k} {
-        lassign [lindex $rows $k] v0 - i0
-        lassign [lindex $rows [expr {$k + 1}]] v1 - i1
-        if {$i0 <= 0 || $i1 <= 0} continue
-        lappend out [list [expr {$i0 / ($isq * $wl)}] \
-                         [expr {$ut * (log($i1) - log($i0)) / ($v1 - $v0)}] $v0]
+    foreach r [dict get $s rows] {
+        lassign $r vgs id ich gm
+        if {![channel $id $ich $gm]} continue
+        lappend out [list [expr {$ich / ($isq * $wl)}] [expr {$gm * $ut / $ich}] $vgs]
     }
     return $out
+}
+
+# LeakBelow SERIES VGS -> the number of the series' points below VGS that are
+# not channel-dominated (left out of the weak-inversion check)
+proc forge::fit::LeakBelow {s vgs} {
+    set k 0
+    foreach r [dict get $s rows] {
+        lassign $r v id ich gm
+        if {$v < $vgs && ![channel $id $ich $gm]} { incr k }
+    }
+    return $k
+}
+
+# worst_weak CHECKS -> the weak_check dict to report of several (one per
+# width): a FAIL before a PASS, then the larger |measured|; a check that
+# could not measure (measured none) counts as the worst FAIL.
+proc forge::fit::worst_weak {checks} {
+    set worst {}
+    foreach wc $checks {
+        if {$worst eq ""} { set worst $wc; continue }
+        set fw [expr {[dict get $worst verdict] eq "FAIL"}]
+        set fc [expr {[dict get $wc verdict] eq "FAIL"}]
+        if {$fc && !$fw} { set worst $wc; continue }
+        if {$fw && !$fc} continue
+        set mw [dict get $worst measured]
+        set mc [dict get $wc measured]
+        if {![string is double -strict $mw]} continue
+        if {![string is double -strict $mc] || abs($mc) > abs($mw)} { set worst $wc }
+    }
+    return $worst
 }
 
 # class_check FITS -> list of {model corner temp dict} with the worst Id error
@@ -409,7 +598,12 @@ proc forge::fit::write_params {path fit {widthfits {}}} {
                        lambda_ck [G [dict get $fit lambda_ck]] lambda_c [dict get $fit lambda_c] \
                        k2 [dict get $fit k2] iterations [dict get $fit iterations] \
                        points [llength [dict get $fit rows]] \
-                       fitted_points [dict get $fit fitted] window_points [dict get $c count] \
+                       fitted_points [dict get $fit fitted] \
+                       fitted_window_points [llength [dict get $fit fit_window]] \
+                       fitted_weak_points [llength [dict get $fit fit_weak]] \
+                       leak_max [leak_max] selection_rounds [dict get $fit rounds] \
+                       selection [dict get $fit selection] \
+                       window_points [dict get $c count] \
                        rms_ln [G [dict get $fit rms_ln]] \
                        worst_id_err [G [dict get $c measured]] worst_at [dict get $c at] \
                        tables [join [lmap p [dict get $fit tables] {file tail $p}] " "]] {
@@ -421,7 +615,7 @@ proc forge::fit::write_params {path fit {widthfits {}}} {
             append t "width $w $k $v\n"
         }
     }
-    append t "columns w_um vgs_v id_a ich_a gm_s ic model_a rel_err window\ndata\n"
+    append t "columns w_um vgs_v id_a ich_a gm_s ic model_a rel_err window channel fitted\ndata\n"
     foreach r [dict get $fit rows] {
         append t [join [lmap v $r {G $v}] " "] \n
     }
@@ -465,8 +659,8 @@ proc forge::fit::read_params {path} {
             }
         } elseif {$state eq "data"} {
             if {$line eq "end"} { set ended 1; set state done; continue }
-            if {[llength $line] != 9} {
-                forge::cli::fail FIT FORMAT "fit file \"$path\" line $ln: [llength $line] fields, expected 9"
+            if {[llength $line] != 11} {
+                forge::cli::fail FIT FORMAT "fit file \"$path\" line $ln: [llength $line] fields, expected 11"
             }
             dict lappend d rows $line
         } else {
@@ -529,6 +723,10 @@ proc forge::fit::run {tables outdir} {
                            [G [dict get $fit vt0]] [dict get $fit lambda_c] \
                            [G [dict get $fit lambda_ck]] [G [dict get $c measured]] \
                            [dict get $c verdict]]
+        lappend lines [format "fitset %s window=%d weak=%d rounds=%d selection=%s round0_n=%s" $head \
+                           [llength [dict get $fit fit_window]] [llength [dict get $fit fit_weak]] \
+                           [dict get $fit rounds] [string map {" " _} [dict get $fit selection]] \
+                           [G [dict get $fit round0 n]]]
         lappend checks [list "fit_id:$model:l$l:$corner:$temp" [G [dict get $c measured]] \
                             [dict get $c limit] [dict get $c verdict] \
                             "worst at [dict get $c at] over [dict get $c count] points with IC in window; [dict get $c reason]"]
@@ -562,23 +760,21 @@ proc forge::fit::run {tables outdir} {
             lappend lines "ispec_sq $head one width ([join [dict get $fit widths]]): not checked"
         }
         # weak inversion: every width, worst reported
-        set worst {}
+        set wcs {}
         foreach s [dict get $fit series] {
             set wc [weak_check [WeakPoints $s [dict get $fit ispec_sq] [dict get $fit ut]] [dict get $fit n]]
             dict set wc w [dict get $s meta w_um]
-            if {$worst eq "" || [dict get $wc verdict] eq "FAIL" && [dict get $worst verdict] ne "FAIL"
-                || ([dict get $wc verdict] eq [dict get $worst verdict]
-                    && [string is double -strict [dict get $wc measured]]
-                    && abs([dict get $wc measured]) > abs([dict get $worst measured]))} {
-                set worst $wc
-            }
+            dict set wc left_out [expr {[dict get $wc at] eq "" ? 0 : [LeakBelow $s [dict get $wc at]]}]
+            lappend wcs $wc
         }
-        lappend lines [format "weak_gmid %s w=%s ic=%s gmut_id=%s inv_n=%s rel=%s %s" $head \
-                           [dict get $worst w] [G [dict get $worst ic]] [G [dict get $worst gmut_id]] \
-                           [G [dict get $worst inv_n]] [G [dict get $worst measured]] [dict get $worst verdict]]
+        set worst [worst_weak $wcs]
+        lappend lines [format "weak_gmid %s w=%s vgs=%s ic=%s gmut_id=%s inv_n=%s rel=%s left_out=%s %s" $head \
+                           [dict get $worst w] [dict get $worst at] [G [dict get $worst ic]] \
+                           [G [dict get $worst gmut_id]] [G [dict get $worst inv_n]] \
+                           [G [dict get $worst measured]] [dict get $worst left_out] [dict get $worst verdict]]
         lappend checks [list "weak_gmid:$model:l$l:$corner:$temp" [G [dict get $worst measured]] \
                             $weak_lim [dict get $worst verdict] \
-                            "W [dict get $worst w] at IC [G [dict get $worst ic]]: Gm UT/ID [G [dict get $worst gmut_id]] vs 1/n [G [dict get $worst inv_n]]; [dict get $worst reason]"]
+                            "W [dict get $worst w] at Vgs [dict get $worst at] V, IC [G [dict get $worst ic]]: Gm UT/ID [G [dict get $worst gmut_id]] vs 1/n [G [dict get $worst inv_n]]; [dict get $worst left_out] lower points left out as not channel-dominated (|id - ich| > [leak_max] ich or gm <= 0); [dict get $worst reason]"]
         lappend files [write_params [param_file $outdir $fit] $fit $wfits]
     }
     foreach cc [class_check $fits] {
@@ -774,7 +970,7 @@ proc forge::fit::unmet {result} {
     }
     foreach f [dict get $result fits] {
         lappend out [list "lambda_c:[dict get $f model]:l[Um [dict get $f l_um]]:[dict get $f corner]:[dict get $f temp_c]" \
-                         unidentified "k2 of the seed's eq. 12c needs theta and psip, which the tables do not determine; lambda_ck [G [dict get $f lambda_ck]] is fitted"]
+                         unidentified "lambda_c = lambda_ck k2 (eq. 16); k2 (eq. 12c) needs theta and psip: the fitted eq. 15 has no k1 qi term, so Id and gm data fix lambda_ck and Ispec_sq but not theta, and psip = (gammab / (2 (n - 1)))^2 needs the body factor, which the Vsb = 0 fit does not determine; lambda_ck [G [dict get $f lambda_ck]] is fitted"]
     }
     return $out
 }
@@ -783,14 +979,16 @@ forge::cli::register fit "fit -out DIR ?-tables DIR?" \
     "Fits n, Ispec_sq, VT0 and lambda_ck of the charge-based model (the seed\
      \"Design methodology for ultra low-power analog circuits using next\
      generation BSIM6 MOSFET compact model\", eqs. 1, 15, 18-19) to each\
-     device model and length, at Vsb = 0 and |Vds| = the supply, over every\
-     level of inversion; the Id error is judged for IC fit_ic_lo..fit_ic_hi.\
+     device model and length, at Vsb = 0 and |Vds| = the supply: Id (eqs. 1,\
+     15) over the judged window IC fit_ic_lo..fit_ic_hi and Gm UT/ID (eq. 19)\
+     at the channel-dominated points below IC weak_ic_max, each region\
+     weighted equally.\
      Tables: every *.tbl of -tables DIR, or without it\
      the sweep of dfxtp_1's devices and the other lengths at tt, 25 C into\
      DIR/tables. Prints one line per fit\
      (<model> <L um> <corner> <temp> n= ispec_sq= vt0= lambda_c= lambda_ck=\
-     worst_id_err= <verdict>), then the Ispec_sq-per-width, weak-inversion\
-     and per-class lines. Writes DIR/fit/*.fit, fit_checks.tsv, fit_errors.tsv\
+     worst_id_err= <verdict>), then the fitted-set, Ispec_sq-per-width,\
+     weak-inversion and per-class lines. Writes DIR/fit/*.fit, fit_checks.tsv, fit_errors.tsv\
      and fit_errors.png." \
     forge::fit::cmd_fit
 

@@ -109,6 +109,35 @@ test fit-2.9 {fit_device: a bump of 25% on Vgs 0.9..1.2 V is seen as an Id error
     list [expr {abs([dict get $c measured]) > 0.1}] [dict get $c verdict]
 } -result {1 FAIL}
 
+test fit-2.10 {fit_device: every point of the judged window was fitted in the window set, the weak set is below weak_ic_max, the selection settled} -body {
+    set t [T bump2.tbl $nfet n 0.42 0.15 $pn {leak 1e-14 bump {0.9 1.2 1.25}}]
+    set f [forge::fit::fit_device -table $t]
+    set judged 0; set unfitted 0; set weakbad 0
+    foreach r [dict get $f rows] {
+        lassign $r w vgs id ich gm ic m err in ch used
+        if {$in} { incr judged; if {$used ne "window"} { incr unfitted } }
+        if {$used eq "weak" && !($ich / ([dict get $f ispec_sq] * 0.42 / 0.15) < 0.01 && $ch)} { incr weakbad }
+        if {!$in && $used eq "window"} { incr unfitted }
+    }
+    list [expr {$judged > 10}] [expr {$judged == [dict get $f id_check count]}] $unfitted $weakbad \
+        [dict get $f selection] [expr {[llength [dict get $f fit_weak]] > 3}]
+} -result {1 1 0 0 fixed 1}
+test fit-2.11 {selection_step: a repeat of the last selection settles, a new one is fitted} -body {
+    list [dict get [forge::fit::selection_step {{{1 2} {7}}} {{1 2} {7}}] action] \
+        [dict get [forge::fit::selection_step {{{1 2} {7}}} {{1 2 3} {7}}] action] \
+        [dict get [forge::fit::selection_step {} {{1 2} {7}}] action] \
+        [dict get [forge::fit::selection_step {} {{1 2} {7}}] sets]
+} -result {fixed fit fit {{1 2} {7}}}
+test fit-2.12 {selection_step: a repeat of an earlier selection is a cycle, fitted on the union from it on} -body {
+    set h {{{0 1} {9}} {{1 2} {7 8}} {{2 3} {8}}}
+    set c [forge::fit::selection_step $h {{1 2} {7 8}}]
+    list [dict get $c action] [dict get $c length] [dict get $c sets]
+} -result {cycle 2 {{1 2 3} {7 8}}}
+test fit-2.13 {fit_device: a table with no channel-dominated point (drain leakage 1 mA) cannot be fitted} -body {
+    set t [T allleak.tbl $nfet n 0.42 0.15 $pn {leak 1e-3}]
+    errcode {forge::fit::fit_device -table $t}
+} -result [list {FORGE FIT INPUT} "sky130_fd_pr__nfet_01v8 L 0.15 W 0.42 tt 25 C: 0 channel-dominated points (|id - ich| <= 0.005 ich, gm > 0); the fit needs at least 4"]
+
 # ---------------------------------------------------------------- Id error check
 # limits: fit_id_rel 0.10, window fit_ic_lo 0.1 .. fit_ic_hi 100
 test fit-3.1 {id_error_check: the limits are the specification's} -body {
@@ -204,12 +233,73 @@ test fit-5.6 {weak_check: lowest IC at weak_ic_max is not below it: FAIL; just b
 test fit-5.7 {weak_check: no point: FAIL} -body {
     dict get [forge::fit::weak_check {} 1.5] verdict
 } -result FAIL
-test fit-5.8 {WeakPoints: Gm UT/ID from the source current of a model-made table is 1/n at the lowest IC} -body {
+test fit-5.8 {WeakPoints: on a model-made table with drain leakage 1e-14 A, the lowest channel-dominated point (ich >= 2e-12 A, Vgs 0.2 V) gives 1/n within 1e-5} -body {
     set f [forge::fit::fit_device -table $tn42]
-    set w [forge::fit::WeakPoints [lindex [dict get $f series] 0] [dict get $f ispec_sq] [dict get $f ut]]
+    set s [lindex [dict get $f series] 0]
+    set w [forge::fit::WeakPoints $s [dict get $f ispec_sq] [dict get $f ut]]
     set c [forge::fit::weak_check $w [dict get $f n]]
-    list [expr {abs([dict get $c measured]) < 1e-3}] [dict get $c verdict] [expr {[dict get $c ic] < 1e-8}]
-} -result {1 PASS 1}
+    # the point below the chosen one: drain and source differ by more than 0.5%
+    set below {}
+    foreach r [dict get $s rows] {
+        if {[lindex $r 0] < [dict get $c at]} { set below $r }
+        if {[lindex $r 0] == [dict get $c at]} { set ich [lindex $r 2] }
+    }
+    lassign $below bv bid bich
+    list [dict get $c at] [expr {abs([dict get $c measured]) < 1e-5}] [dict get $c verdict] \
+        [expr {$ich >= 2e-12}] \
+        [expr {($bid - $bich) / $bich > 0.005}] [forge::fit::LeakBelow $s [dict get $c at]]
+} -result {0.2 1 PASS 1 1 12}
+test fit-5.9 {leak_max: a tenth of weak_gmid_rel} -body {
+    forge::fit::leak_max
+} -match rel6 -result 0.005
+test fit-5.10 {channel: |id - ich| 0.501% of ich above or below fails, 0.499% passes (both sides)} -body {
+    list [forge::fit::channel 1.00501e-6 1e-6 1e-5] [forge::fit::channel 0.99499e-6 1e-6 1e-5] \
+        [forge::fit::channel 1.00499e-6 1e-6 1e-5] [forge::fit::channel 0.99501e-6 1e-6 1e-5]
+} -result {0 0 1 1}
+test fit-5.11 {channel: gm <= 0 or ich <= 0 is not channel-dominated} -body {
+    list [forge::fit::channel 1e-6 1e-6 0] [forge::fit::channel 1e-6 1e-6 -1e-9] \
+        [forge::fit::channel 0 0 1e-5] [forge::fit::channel 1e-6 -1e-6 1e-5]
+} -result {0 0 0 0}
+test fit-5.12 {weak check: gate-induced drain leakage (negative gm at the off end) is left out; the fit recovers the parameters within 0.1% and Gm UT/ID meets 1/n within 0.2% (the leakage's share of gm at the points kept)} -body {
+    set t [T gidl.tbl $pfet p 0.42 0.15 $pp {gidl {2e-12 4}}]
+    set f [forge::fit::fit_device -table $t]
+    set s [lindex [dict get $f series] 0]
+    set gmneg 0
+    foreach r [dict get $s rows] { if {[lindex $r 3] < 0} { incr gmneg } }
+    set c [forge::fit::weak_check [forge::fit::WeakPoints $s [dict get $f ispec_sq] [dict get $f ut]] [dict get $f n]]
+    concat [lmap k {n ispec_sq vt0 lambda_ck} {dict get $f $k}] [expr {$gmneg > 0}] [dict get $c verdict] \
+        [expr {abs([dict get $c measured]) < 2e-3}]
+} -match rel3 -result {1.4 7e-8 0.65 0.1 1 PASS 1}
+test fit-5.13 {weak check: a source-side leakage of 1e-15 A is left out where it exceeds 0.5% of ich and the check passes within that share; taking the lowest point with ich > 0 would fail} -body {
+    set t [T sleak.tbl $nfet n 0.42 0.15 $pn {sleak 1e-15}]
+    set f [forge::fit::fit_device -table $t]
+    set s [lindex [dict get $f series] 0]
+    set c [forge::fit::weak_check [forge::fit::WeakPoints $s [dict get $f ispec_sq] [dict get $f ut]] [dict get $f n]]
+    # the old choice: the lowest point with ich > 0, Gm UT/ID = gm UT / ich there
+    lassign [lindex [dict get $s rows] 0] v0 id0 ich0 gm0
+    set old [expr {[dict get $f n] * $gm0 * [dict get $f ut] / $ich0 - 1.0}]
+    list [dict get $c verdict] [expr {abs([dict get $c measured]) < 0.006}] [expr {$old < -0.05}] \
+        [expr {[forge::fit::LeakBelow $s [dict get $c at]] > 0}]
+} -result {PASS 1 1 1}
+test fit-5.14 {weak check: Gm 8% high at the lowest channel-dominated point only: the check fails there, the fit's n hardly moves} -body {
+    # the lowest channel-dominated Vgs of n42 with leak 1e-14 is 0.2 V (fit-5.8)
+    set t [T gmbump.tbl $nfet n 0.42 0.15 $pn {leak 1e-14 gmscale {0.19 0.21 1.08}}]
+    set f [forge::fit::fit_device -table $t]
+    set c [forge::fit::weak_check [forge::fit::WeakPoints [lindex [dict get $f series] 0] [dict get $f ispec_sq] [dict get $f ut]] [dict get $f n]]
+    list [dict get $c at] [dict get $c verdict] [expr {[dict get $c measured] > 0.05}] \
+        [expr {abs([dict get $f n] / 1.45 - 1) < 0.02}]
+} -result {0.2 FAIL 1 1}
+test fit-5.15 {worst_weak: a FAIL before a PASS, then the larger |measured|, in both orders} -body {
+    set a [dict create verdict PASS measured 0.03 w a]
+    set b [dict create verdict PASS measured -0.04 w b]
+    set c [dict create verdict FAIL measured 0.051 w c]
+    set d [dict create verdict FAIL measured -0.2 w d]
+    set e [dict create verdict FAIL measured none w e]
+    list [dict get [forge::fit::worst_weak [list $a $b]] w] [dict get [forge::fit::worst_weak [list $b $a]] w] \
+        [dict get [forge::fit::worst_weak [list $b $c]] w] [dict get [forge::fit::worst_weak [list $c $b]] w] \
+        [dict get [forge::fit::worst_weak [list $c $d]] w] [dict get [forge::fit::worst_weak [list $d $c]] w] \
+        [dict get [forge::fit::worst_weak [list $d $e]] w] [dict get [forge::fit::worst_weak [list $e $d]] w]
+} -result {b b c c d d e e}
 
 # ---------------------------------------------------------------- class check
 test fit-6.1 {class_check: worst over the fits of a class, in both orders of the fits} -body {
@@ -237,6 +327,23 @@ test fit-7.2 {read_params: a file cut before "end" is an error} -body {
 test fit-7.3 {read_params: a missing file is an error} -body {
     lindex [errcode {forge::fit::read_params [file join $dir none.fit]}] 0
 } -result {FORGE FIT MISSING}
+
+test fit-7.4 {read_params: rows hold 11 fields (window, channel, fitted set); a row of 10 is an error naming the line} -body {
+    set d [forge::fit::read_params [file join $dir p.fit]]
+    set r0 [lindex [dict get $d rows] 0]
+    set f [open [file join $dir p.fit]]; set text [read $f]; close $f
+    set lines [split $text \n]
+    set k [expr {[lsearch -exact $lines data] + 1}]
+    set g [file join $dir short.fit]
+    set f [open $g w]; puts -nonewline $f [join [lreplace $lines $k $k [lrange [lindex $lines $k] 0 9]] \n]; close $f
+    lassign [errcode {forge::fit::read_params $g}] code msg
+    list [llength $r0] [lindex $r0 9] [lindex $r0 10] $code \
+        [expr {$msg eq "fit file \"$g\" line [expr {$k + 1}]: 10 fields, expected 11"}]
+} -result {11 0 - {FORGE FIT FORMAT} 1}
+test fit-7.5 {write_params: the fitted-set keys} -body {
+    set d [forge::fit::read_params [file join $dir p.fit]]
+    list [dict get $d leak_max] [dict get $d selection] [expr {[dict get $d fitted_window_points] + [dict get $d fitted_weak_points] == [dict get $d fitted_points]}]
+} -result {0.005 fixed 1}
 
 # ---------------------------------------------------------------- run and CLI
 # Three classes: nfet two widths (pass), pfet two widths (pass), special nfet
@@ -299,6 +406,17 @@ test fit-8.8 {unmet: the failing checks and every fit's lambda_c} -body {
     set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] [makeDirectory unmetout]]
     lmap u [forge::fit::unmet $r] {lindex $u 0}
 } -result {fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 lambda_c:sky130_fd_pr__nfet_01v8:l0.15:tt:25 lambda_c:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 lambda_c:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25}
+
+test fit-8.9 {cmd_fit: the fitted-set and weak-inversion lines} -body {
+    set lines [split [forge::fit::cmd_fit [list -out [makeDirectory cliout2] -tables $rundir]] \n]
+    list [regexp {^fitset sky130_fd_pr__nfet_01v8 0.15 tt 25 window=\d+ weak=\d+ rounds=\d+ selection=fixed round0_n=\S+$} [lindex [lsearch -all -inline $lines fitset*] 0]] \
+        [regexp {^weak_gmid sky130_fd_pr__nfet_01v8 0.15 tt 25 w=0.\d+ vgs=\S+ ic=\S+ gmut_id=\S+ inv_n=\S+ rel=\S+ left_out=\d+ PASS$} [lindex [lsearch -all -inline $lines weak_gmid*] 0]]
+} -result {1 1}
+test fit-8.10 {unmet: lambda_c's reason names what k2 needs and the fitted lambda_ck} -body {
+    set r [forge::fit::run [list [file join $rundir n42.tbl]] [makeDirectory unmetout2]]
+    set u [lsearch -inline -index 0 [forge::fit::unmet $r] lambda_c:*]
+    list [lindex $u 1] [regexp {k2 \(eq\. 12c\) needs theta and psip: .* no k1 qi term.* body factor.*; lambda_ck 0\.3 is fitted$} [lindex $u 2]]
+} -result {unidentified 1}
 
 # ---------------------------------------------------------------- the paper
 test fit-9.1 {paper: lambda_ck from (ICopt, wopt) and from (ICopt, idbopt)} -body {

@@ -16,8 +16,15 @@
 #                 central difference (one-sided at the axis ends), 1/V
 #   fit_gm_over_id  the fit's gm/ID at that IC: gms/id (eq. 19) / (n UT), 1/V
 #   region        weak | moderate | strong by ic
+#   channel       1 if the point is channel-dominated (forge::fit::channel:
+#                 ich > 0, gm > 0, |id - ich| <= leak_max ich), else 0: there
+#                 the terminal gm/ID holds the drain or source leakage
 # A value that cannot be formed (id <= 0, gm <= 0) is written "nan" and not
 # drawn.
+#
+# Device line: <model> <W> <L> <corner> <temp> ispec= ic=lo..hi weak= moderate=
+# strong= (points per region) max_gm_over_id= (the largest terminal gm/ID
+# over the channel-dominated points).
 #
 # Files (DIR/gmid/): gmid.tsv (the points), gmid_model.tsv (the fitted
 # curve fit_gm_over_id per model and length, IC 1e-6..1e3, 181 points a curve), gmid.png
@@ -85,10 +92,23 @@ proc forge::gmid::rows {fit} {
             lappend out [dict create model [dict get $fit model] l_um [forge::fit::Um [dict get $fit l_um]] w_um $w \
                              corner [dict get $fit corner] temp_c [dict get $fit temp_c] \
                              vgs_v $vgs id_a $id ich_a $ich gm_s $gm ic $ic gm_over_id $goi \
-                             gm_over_ich $gch fit_gm_over_id $mod region $reg]
+                             gm_over_ich $gch fit_gm_over_id $mod region $reg \
+                             channel [forge::fit::channel $id $ich $gm]]
         }
     }
     return $out
+}
+
+# max_channel_gmid ROWS -> the largest gm_over_id of the rows (point dicts)
+# that are channel-dominated; "none" if there is none
+proc forge::gmid::max_channel_gmid {rows} {
+    set gmax none
+    foreach r $rows {
+        if {![dict get $r channel]} continue
+        set g [dict get $r gm_over_id]
+        if {$gmax eq "none" || $g > $gmax} { set gmax $g }
+    }
+    return $gmax
 }
 
 # curve FIT -> list of {ic gm_over_id} of the fitted model, IC 1e-6..1e3
@@ -114,7 +134,7 @@ proc forge::gmid::WriteTsv {path head rows} {
 proc forge::gmid::run {tables outdir} {
     variable plotdir
     file mkdir $outdir
-    set cols {model l_um w_um corner temp_c vgs_v id_a ich_a gm_s ic gm_over_id gm_over_ich fit_gm_over_id region}
+    set cols {model l_um w_um corner temp_c vgs_v id_a ich_a gm_s ic gm_over_id gm_over_ich fit_gm_over_id region channel}
     set prow {}
     set crow {}
     set lines {}
@@ -130,7 +150,7 @@ proc forge::gmid::run {tables outdir} {
         foreach r [rows $fit] {
             set row {}
             foreach c $cols {
-                if {$c in {l_um w_um}} { lappend row [dict get $r $c] } else { lappend row [G [dict get $r $c]] }
+                if {$c in {l_um w_um channel}} { lappend row [dict get $r $c] } else { lappend row [G [dict get $r $c]] }
             }
             lappend prow $row
             dict lappend byw [dict get $r w_um] $r
@@ -138,14 +158,11 @@ proc forge::gmid::run {tables outdir} {
         dict for {w rs} $byw {
             set cnt [dict create weak 0 moderate 0 strong 0 none 0]
             set ics {}
-            set gmax 0
             foreach r $rs {
                 dict incr cnt [dict get $r region]
                 if {[dict get $r ic] ne "nan"} { lappend ics [dict get $r ic] }
-                if {[dict get $r gm_over_id] ne "nan" && [dict get $r gm_over_id] > $gmax} {
-                    set gmax [dict get $r gm_over_id]
-                }
             }
+            set gmax [max_channel_gmid $rs]
             set ics [lsort -real $ics]
             lappend lines [format "%s %s %s %s %s ispec=%s ic=%s..%s weak=%d moderate=%d strong=%d max_gm_over_id=%s" \
                                [dict get $fit model] $w [forge::fit::Um [dict get $fit l_um]] \

@@ -92,6 +92,25 @@ test gmid-3.3 {rows: the channel's gm/ID at the off end is 1/(n UT) while the te
         [expr {[dict get $r gm_over_id] < 0.5 * [dict get $r gm_over_ich]}]
 } -result {1 1}
 
+test gmid-3.4 {rows: channel is 0 where the drain leakage exceeds 0.5% of ich and 1 above} -body {
+    set fit [forge::fit::fit_group [list [file join $dir n42.tbl]]]
+    set flags {}
+    foreach r [forge::gmid::rows $fit] {
+        set ok [expr {abs([dict get $r id_a] - [dict get $r ich_a]) <= 0.005 * [dict get $r ich_a]}]
+        if {$ok != [dict get $r channel]} { lappend flags [dict get $r vgs_v] }
+    }
+    set r0 [lindex [forge::gmid::rows $fit] 0]
+    list $flags [dict get $r0 channel] [dict get [lindex [forge::gmid::rows $fit] end] channel]
+} -result {{} 0 1}
+test gmid-3.5 {max_channel_gmid: the greatest gm/ID over channel-dominated rows, in both orders; a leakage row is ignored} -body {
+    set a [dict create channel 1 gm_over_id 20.5]
+    set b [dict create channel 1 gm_over_id 26.0]
+    set c [dict create channel 0 gm_over_id 40.0]
+    list [forge::gmid::max_channel_gmid [list $a $b]] [forge::gmid::max_channel_gmid [list $b $a]] \
+        [forge::gmid::max_channel_gmid [list $c $a]] [forge::gmid::max_channel_gmid [list $a $c]] \
+        [forge::gmid::max_channel_gmid [list $c]]
+} -result {26.0 26.0 20.5 20.5 none}
+
 test gmid-4.1 {run: writes the points, the curves and the PNG; one line per device} -body {
     set out [makeDirectory gmidout]
     set r [forge::gmid::run [lsort [glob -directory $dir *.tbl]] $out]
@@ -99,7 +118,7 @@ test gmid-4.1 {run: writes the points, the curves and the PNG; one line per devi
     list [lmap p [dict get $r files] {file tail $p}] [llength $rows] [lindex $rows 0] \
         [llength [lsearch -all -regexp [dict get $r lines] {^sky130_fd_pr__\S+ [0-9.]+ 0.15 tt 25 ispec=}]] \
         [expr {[file size [file join $out gmid.png]] > 0}]
-} -result {{gmid.tsv gmid_model.tsv gmid.png} 136 {model	l_um	w_um	corner	temp_c	vgs_v	id_a	ich_a	gm_s	ic	gm_over_id	gm_over_ich	fit_gm_over_id	region} 3 1}
+} -result {{gmid.tsv gmid_model.tsv gmid.png} 136 {model	l_um	w_um	corner	temp_c	vgs_v	id_a	ich_a	gm_s	ic	gm_over_id	gm_over_ich	fit_gm_over_id	region	channel} 3 1}
 test gmid-4.2 {run: the device line counts the points of each region} -body {
     set r [forge::gmid::run [list [file join $dir n64.tbl]] [makeDirectory gmidout2]]
     set line [lindex [dict get $r lines] 0]

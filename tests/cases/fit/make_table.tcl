@@ -7,14 +7,20 @@
 #   OPTIONS (dict): temp (C, default 25), leak (A added to id only: a drain
 #   leakage the channel current at the source does not carry, default 0),
 #   bump {lo hi factor}: id and is multiplied by factor for lo <= vgs_n <= hi,
-#   novsb0 1: the vsb axis lacks 0 V.
+#   novsb0 1: the vsb axis lacks 0 V,
+#   gidl {a b}: a drain leakage a exp(-b vgs_n) (A) added to id only, its
+#   derivative -a b exp(-b vgs_n) added to gm (negative gm at the off end,
+#   as the kit's pfet_01v8_hvt shows),
+#   sleak A: a source-side leakage (A) added to the source current only (id
+#   carries none),
+#   gmscale {lo hi factor}: gm alone multiplied by factor for lo <= vgs_n <= hi.
 # Grid (n-type sign): vgs -0.4..1.8 step 0.05, vds {0.9 1.8}, vsb {0 0.9};
 # a pfet gets every voltage and current negated (axes ascending). Every
 # point is in forward saturation of the model (no vds term). gm is the
 # model's exact d id/d vgs = Ispec gms / (n UT) (seed eq. 17); the other
 # columns are 0.
 proc make_table {path model pol w l params {options {}}} {
-    set o [dict merge {temp 25 leak 0 bump {} novsb0 0} $options]
+    set o [dict merge {temp 25 leak 0 bump {} novsb0 0 gidl {} sleak 0 gmscale {}} $options]
     set s [expr {$pol eq "p" ? -1.0 : 1.0}]
     set ut [forgenum::ekv ut [dict get $o temp]]
     dict with params {}
@@ -51,9 +57,20 @@ proc make_table {path model pol w l params {options {}}} {
                 set gm [expr {$gm * $f}]
             }
         }
+        set gs [dict get $o gmscale]
+        if {[llength $gs] == 3} {
+            lassign $gs lo hi f
+            if {$vg >= $lo - 1e-9 && $vg <= $hi + 1e-9} { set gm [expr {$gm * $f}] }
+        }
         set id [expr {$ich + [dict get $o leak]}]
+        if {[llength [dict get $o gidl]] == 2} {
+            lassign [dict get $o gidl] ga gb
+            set id [expr {$id + $ga * exp(-$gb * $vg)}]
+            set gm [expr {$gm - $ga * $gb * exp(-$gb * $vg)}]
+        }
+        set isrc [expr {$ich + [dict get $o sleak]}]
         append t [format "%s %s %s %.9g %.9g %.9g 0 0 0 0 0 0 0\n" $a $b $c \
-                      [expr {$s * $id}] [expr {-$s * $ich}] $gm]
+                      [expr {$s * $id}] [expr {-$s * $isrc}] $gm]
     }}}
     append t "junction vj 1\njcolumns vj qa qp ca cp\njdata\n0 0 0 0 0\nend\n"
     set f [open $path w]

@@ -30,7 +30,7 @@
 //                                           minimising idb (log scan of IC over the range
 //                                           where gms > OMEGA ELL, then golden section)
 //
-//   forgenum::ekvfit -points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-maxiter N?
+//   forgenum::ekvfit -points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-hold NAMES? ?-maxiter N?
 //       ROWS: a list of {vgs vds vsb id wl ?weight?}, one a bias point in
 //       forward saturation, id > 0 in A, wl = W/L of the device at that
 //       point, weight > 0 (default 1). vds is carried but not used: the model
@@ -51,6 +51,9 @@
 //       then VT0 from a 401-step scan of the vgs range and lambda_ck from
 //       {0 0.05 0.1 0.2 0.5 1 2}, with ln Ispec_sq in closed form (weighted
 //       mean residual) at each pair; the pair of least ROWS cost starts LM.
+//       NAMES (-hold, needs -start): parameters among n ispec_sq vt0
+//       lambda_ck kept at their start value; the others are fitted (at
+//       least as many rows as free parameters).
 //       Bounds by projection: 1 <= n <= 10, 0 <= lambda_ck <= 1000.
 //       Converged when an accepted step changes no parameter by more than
 //       1e-10 relative (1e-10 absolute for VT0 and lambda_ck), or lowers the
@@ -487,7 +490,7 @@ struct FitResult {
     Eigen::VectorXd r;
 };
 
-FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start)
+FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start, const bool hold[4])
 {
     FitResult res;
     Params p = start ? *start : InitialGuess(pts.pts, ut);
@@ -510,6 +513,7 @@ FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start
         bool fixed[4] = {false, false, false, false};
         fixed[0] = (p.n <= N_MIN && g(0) > 0.0) || (p.n >= N_MAX && g(0) < 0.0);
         fixed[3] = (p.l <= L_MIN && g(3) > 0.0) || (p.l >= L_MAX && g(3) < 0.0);
+        for (int j = 0; j < 4; ++j) fixed[j] = fixed[j] || hold[j];
         bool accepted = false;
         while (!accepted) {
             Eigen::Matrix4d M = A;
@@ -729,12 +733,12 @@ std::vector<std::vector<double>> ReadRows(Tcl_Obj *rows, const std::string &cmd,
 
 int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
-    static const char *const OPTS[] = {"-points", "-temp", "-maxiter", "-gmid", "-start", nullptr};
+    static const char *const OPTS[] = {"-points", "-temp", "-maxiter", "-gmid", "-start", "-hold", nullptr};
     const std::string cmd = "forgenum::ekvfit";
     if (objc < 2 || (objc - 1) % 2 != 0) {
-        WrongArgs(interp, 1, objv, "-points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-maxiter N?");
+        WrongArgs(interp, 1, objv, "-points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-hold NAMES? ?-maxiter N?");
     }
-    Tcl_Obj *rows = nullptr, *grows = nullptr, *start = nullptr;
+    Tcl_Obj *rows = nullptr, *grows = nullptr, *start = nullptr, *holdObj = nullptr;
     bool haveTemp = false;
     double temp = 0.0;
     int maxiter = 200;
@@ -752,6 +756,7 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
         }
         case 3: grows = objv[i + 1]; break;
         case 4: start = objv[i + 1]; break;
+        case 5: holdObj = objv[i + 1]; break;
         }
     }
     if (!rows) throw FitError("ARGS", cmd + ": -points is required");
@@ -768,18 +773,37 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
             data.gms.push_back(GmPoint{v[0], v[1], v[2], v[3]});
         }
     }
+    static const char *const PNAMES[] = {"n", "ispec_sq", "vt0", "lambda_ck", nullptr};
+    bool hold[4] = {false, false, false, false};
+    int nfree = 4;
+    if (holdObj) {
+        if (!start) throw FitError("ARGS", cmd + ": -hold needs -start (the values held)");
+        int k = 0;
+        Tcl_Obj **el = nullptr;
+        if (Tcl_ListObjGetElements(nullptr, holdObj, &k, &el) != TCL_OK) {
+            throw FitError("VALUE", cmd + ": -hold is not a valid Tcl list");
+        }
+        for (int j = 0; j < k; ++j) {
+            int idx = GetIndex(interp, el[j], PNAMES, "parameter", cmd + " -hold", "VALUE");
+            if (!hold[idx]) --nfree;
+            hold[idx] = true;
+        }
+        if (nfree == 0) throw FitError("VALUE", cmd + ": -hold leaves no parameter to fit");
+    }
+    const std::string needs = (nfree == 4) ? std::string("four parameters need at least 4")
+                                           : std::to_string(nfree) + " free parameters need at least " +
+                                                 std::to_string(nfree);
     const int n = (int)data.pts.size();
     const int ng = (int)data.gms.size();
-    if (!grows && n < 4) {
-        throw FitError("VALUE", cmd + ": -points holds " + std::to_string(n) +
-                                    " points; four parameters need at least 4");
+    if (!grows && n < nfree) {
+        throw FitError("VALUE", cmd + ": -points holds " + std::to_string(n) + " points; " + needs);
     }
     if (grows && n < 1) {
         throw FitError("VALUE", cmd + ": -points holds no point; VT0 needs at least one");
     }
-    if (grows && n + ng < 4) {
+    if (grows && n + ng < nfree) {
         throw FitError("VALUE", cmd + ": -points and -gmid hold " + std::to_string(n) + " + " +
-                                    std::to_string(ng) + " rows; four parameters need at least 4");
+                                    std::to_string(ng) + " rows; " + needs);
     }
     Params p0{};
     if (start) {
@@ -800,7 +824,7 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
         }
         p0 = Params{v[0], std::log(v[1]), v[2], v[3]};
     }
-    FitResult fr = Levenberg(data, ut, maxiter, start ? &p0 : nullptr);
+    FitResult fr = Levenberg(data, ut, maxiter, start ? &p0 : nullptr, hold);
     if (!fr.converged) {
         throw FitError("NOCONVERGE", cmd + ": no convergence after " + std::to_string(fr.iterations) +
                                          " iterations (limit " + std::to_string(maxiter) +

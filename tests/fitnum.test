@@ -238,13 +238,13 @@ test fitx-6.12 {ekvfit: -temp is required} -body {
 } -result {{FORGE NUM ARGS} {forgenum::ekvfit: -temp is required}}
 test fitx-6.13 {ekvfit: unknown option lists the choices} -body {
     errcode {forgenum::ekvfit -bad 1}
-} -result {{FORGE NUM OPTION} {forgenum::ekvfit: bad option "-bad": must be -points, -temp, -maxiter, -gmid, or -start}}
+} -result {{FORGE NUM OPTION} {forgenum::ekvfit: bad option "-bad": must be -points, -temp, -maxiter, -gmid, -start, or -hold}}
 test fitx-6.14 {ekvfit: -maxiter must be a positive integer} -body {
     errcode {forgenum::ekvfit -points {} -temp 25 -maxiter 0}
 } -result {{FORGE NUM VALUE} {forgenum::ekvfit: -maxiter must be a positive integer: "0"}}
 test fitx-6.15 {ekvfit: odd argument count} -body {
     errcode {forgenum::ekvfit -points}
-} -result {{FORGE NUM ARGS} {wrong # args: should be "forgenum::ekvfit -points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-maxiter N?"}}
+} -result {{FORGE NUM ARGS} {wrong # args: should be "forgenum::ekvfit -points ROWS -temp TEMP_C ?-gmid GROWS? ?-start PARAMS? ?-hold NAMES? ?-maxiter N?"}}
 test fitx-6.16 {ekvfit: the initial guess comes from the data alone (same data, same start, same result)} -body {
     set pts [synth {1.35 4e-7 0.45 0.6} {2.8} {0} 0.01]
     set a [forgenum::ekvfit -points $pts -temp 25]
@@ -334,5 +334,31 @@ test fitx-7.13 {ekvfit -gmid: 4 rows of both kinds together are enough to run} -
     set w [lrange [window $P 2.8 0.1 100] 0 1]
     dict get [forgenum::ekvfit -points $w -gmid $g -temp 25 -start {n 1.45 ispec_sq 9e-7 vt0 0.67 lambda_ck 0.35}] converged
 } -result 1
+
+test fitx-7.14 {ekvfit -hold: n and lambda_ck held at their start, Ispec_sq and VT0 found from a start 30% and 0.1 V off} -body {
+    set P {1.45 9e-7 0.67 0.35}
+    set r [forgenum::ekvfit -points [window $P 2.8 0.1 100] -gmid [gmrows $P 2.8 0.01] -temp 25 \
+               -start {n 1.45 ispec_sq 1.2e-6 vt0 0.77 lambda_ck 0.35} -hold {n lambda_ck}]
+    pick $r
+} -match rel6 -result {1.45 9e-7 0.67 0.35}
+test fitx-7.15 {ekvfit -hold: a held n off by 10% stays there exactly while the rest moves} -body {
+    set P {1.45 9e-7 0.67 0.35}
+    set r [forgenum::ekvfit -points [window $P 2.8 0.1 100] -temp 25 \
+               -start {n 1.595 ispec_sq 9e-7 vt0 0.67 lambda_ck 0.35} -hold n]
+    list [dict get $r n] [expr {[dict get $r vt0] != 0.67}]
+} -result {1.595 1}
+test fitx-7.16 {ekvfit -hold: needs -start} -body {
+    errcode {forgenum::ekvfit -points [synth {1.35 4e-7 0.45 0.6} {2.8}] -temp 25 -hold n}
+} -result {{FORGE NUM ARGS} {forgenum::ekvfit: -hold needs -start (the values held)}}
+test fitx-7.17 {ekvfit -hold: an unknown name lists the parameters} -body {
+    errcode {forgenum::ekvfit -points [synth {1.35 4e-7 0.45 0.6} {2.8}] -temp 25 -start {n 1.35 ispec_sq 4e-7 vt0 0.45 lambda_ck 0.6} -hold {n theta}}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit -hold: bad parameter "theta": must be n, ispec_sq, vt0, or lambda_ck}}
+test fitx-7.18 {ekvfit -hold: holding all four leaves nothing to fit} -body {
+    errcode {forgenum::ekvfit -points [synth {1.35 4e-7 0.45 0.6} {2.8}] -temp 25 -start {n 1.35 ispec_sq 4e-7 vt0 0.45 lambda_ck 0.6} -hold {n ispec_sq vt0 lambda_ck}}
+} -result {{FORGE NUM VALUE} {forgenum::ekvfit: -hold leaves no parameter to fit}}
+test fitx-7.19 {ekvfit -hold: two free parameters need 2 points, 1 is too few} -body {
+    list [errcode {forgenum::ekvfit -points {{0.9 1.8 0 1e-5 2.8}} -temp 25 -start {n 1.35 ispec_sq 4e-7 vt0 0.45 lambda_ck 0.6} -hold {n lambda_ck}}] \
+        [dict get [forgenum::ekvfit -points [lrange [synth {1.35 4e-7 0.45 0.6} {2.8}] 30 31] -temp 25 -start {n 1.35 ispec_sq 5e-7 vt0 0.5 lambda_ck 0.6} -hold {n lambda_ck}] converged]
+} -result {{{FORGE NUM VALUE} {forgenum::ekvfit: -points holds 1 points; 2 free parameters need at least 2}} 1}
 
 cleanupTests

@@ -46,9 +46,10 @@
 # 20-41% (nfet, special nfet) and 47-273% (pfet). The kit's BSIM4 (its Vgsteff interpolation with VOFF and MINV and
 # its mobility terms, the BSIM4 technical notes, "Improved Vgsteff" and
 # "Mobility Models") has a slope that departs from one constant n well below
-# the window: Gm UT/ID at nfet_01v8 W 0.42 L 0.15 is 0.694 at IC 2e-6..3e-5
-# and 0.660 at IC 5e-3; at pfet_01v8_hvt W 0.42 L 0.15 0.702 at IC 1.4e-4,
-# 0.522 at IC 5e-3 and 0.41 to 0.38 over IC 0.16..0.8. One constant n
+# the window: Gm UT/ID at nfet_01v8 W 0.42 L 0.15 is 0.694-0.696 at IC
+# 2e-6..3e-5 and 0.660 at IC 5e-3; at pfet_01v8_hvt W 0.42 L 0.15 0.702 at
+# IC 1.4e-4, 0.522 at IC 5e-3 and 0.41 to 0.38 over IC 0.16..0.8 (IC of
+# this fit; the gmid step's plot shows the curves). One constant n
 # cannot follow both ends, so the fit weighs the two regions the
 # specification judges and the misses that remain are the model's, reported
 # per device class (section 5.3). A fit over the window alone leaves
@@ -84,9 +85,19 @@
 #              device class (model) the worst over all its fits; no point in
 #              the window fails.
 #   ispec      per (model, L, corner, temp) with two or more widths: each
-#              width fitted on its own (the same procedure); every Ispec_sq
-#              within ispec_sq_spread of their median (|Ispec_sq/median - 1|
-#              <= limit). One width: not checked, said so.
+#              width fitted on its own (the same procedure) for Ispec_sq and
+#              VT0, with n and lambda_ck held at the values of the length's
+#              fit; every Ispec_sq within ispec_sq_spread of their median
+#              (|Ispec_sq/median - 1| <= limit). One width: not checked, said
+#              so. Why held: n and lambda_c are width-independent by the
+#              seed's definitions (n from the gate and depletion
+#              capacitances, lambda_c = 2 mu0 UT/(vsat L), eqs. 5, 12), while
+#              the kit's threshold moves with width (BSIM4 technical notes,
+#              "Model parameters for Vth": K3, W0, DVT0W, DVT1W); with all four
+#              free per width, Ispec_sq trades against n and lambda_ck
+#              (pfet_01v8_hvt L 0.15, run1's tables: n 1.58..1.73 and
+#              Ispec_sq +32%..-16% of the median over W 0.42..1.00; held:
+#              +5%..-2%; VT0 held as well: -12%).
 #   weak       per table of a fit group: at the channel-dominated point of
 #              lowest IC (ich / Ispec), which must be below weak_ic_max,
 #              Gm UT/ID = gm UT / ich (gm: the table's terminal d id/d vgs at
@@ -114,7 +125,8 @@
 #                       rms_ln worst_id_err worst_at tables
 #                       (sign: "n-type": vt0_v and voltages are magnitudes
 #                       for a pfet; lambda_c and k2 "unidentified")
-#   width W key value   the same width's own fit: n ispec_sq_a vt0_v lambda_ck
+#   width W key value   the same width's own fit: ispec_sq_a vt0_v (fitted),
+#                       n lambda_ck (held at the length's values)
 #   columns w_um vgs_v id_a ich_a gm_s ic model_a rel_err window channel fitted
 #   data                one row a series point (n-type sign): window 1/0 (in
 #                       the judged window), channel 1/0 (channel-dominated),
@@ -202,7 +214,7 @@ proc forge::fit::channel {id ich gm} {
 # FitSeries SERIES-LIST TEMP LABEL -> fit dict (see fit_group). Each series is
 # a dict from forge::fit::series. The selection rounds are described under
 # WHAT IS FITTED above.
-proc forge::fit::FitSeries {slist temp label} {
+proc forge::fit::FitSeries {slist temp label {start {}} {hold {}}} {
     variable maxrounds
     set lo [forge::spec::limit fit_ic_lo]
     set hi [forge::spec::limit fit_ic_hi]
@@ -228,7 +240,7 @@ proc forge::fit::FitSeries {slist temp label} {
         forge::cli::fail FIT INPUT "$label: [llength $pts] channel-dominated points\
             (|id - ich| <= [leak_max] ich, gm > 0); the fit needs at least 4"
     }
-    set fit [Ekvfit $pts {} {} $temp $label]
+    set fit [Ekvfit $pts {} $start $temp $label $hold]
     dict set fit round0 [Params $fit]
     # rounds 1..: the window (by drain id, as judged) and the weak-inversion
     # points (by ich) of the last fit's Ispec_sq
@@ -280,7 +292,7 @@ proc forge::fit::FitSeries {slist temp label} {
             list $ich $wl [expr {$gm * $ut / $ich}] $ws
         }]
         set r0 [dict get $fit round0]
-        set fit [Ekvfit $prow $grow [Params $fit] $temp $label]
+        set fit [Ekvfit $prow $grow [Params $fit] $temp $label $hold]
         dict set fit round0 $r0
         incr rounds
         set wset $W
@@ -344,13 +356,15 @@ proc forge::fit::selection_step {hist key} {
     return [dict create action cycle sets [list $W $S] length [expr {[llength $hist] - $at}]]
 }
 
-# Ekvfit POINTS GMID START TEMP LABEL -> forgenum::ekvfit's dict; GMID and
-# START may be empty. No convergence is {FORGE FIT NOCONVERGE} naming LABEL.
-proc forge::fit::Ekvfit {pts gmid start temp label} {
+# Ekvfit POINTS GMID START TEMP LABEL ?HOLD? -> forgenum::ekvfit's dict;
+# GMID, START and HOLD (parameter names kept at START) may be empty. No
+# convergence is {FORGE FIT NOCONVERGE} naming LABEL.
+proc forge::fit::Ekvfit {pts gmid start temp label {hold {}}} {
     variable maxiter
     set cmd [list forgenum::ekvfit -points $pts -temp $temp -maxiter $maxiter]
     if {[llength $gmid] > 0} { lappend cmd -gmid $gmid }
     if {[llength $start] > 0} { lappend cmd -start $start }
+    if {[llength $hold] > 0} { lappend cmd -hold $hold }
     if {[catch $cmd r opts]} {
         set code [dict get $opts -errorcode]
         if {[lrange $code 0 2] eq {FORGE NUM NOCONVERGE}} {
@@ -365,8 +379,10 @@ proc forge::fit::Ekvfit {pts gmid start temp label} {
 # n ispec_sq vt0 lambda_ck lambda_c k2 iterations rounds selection round0
 # fit_window fit_weak (indices of the fitted points) fitted rms_ln id_check
 # rows tables series. TABLES: paths of one model, length, corner and
-# temperature (one or more widths).
-proc forge::fit::fit_group {tables} {
+# temperature (one or more widths). START (a dict n ispec_sq vt0 lambda_ck)
+# and HOLD (names of parameters kept at START, forgenum::ekvfit -hold): for
+# the per-width fits of the Ispec check.
+proc forge::fit::fit_group {tables {start {}} {hold {}}} {
     if {[llength $tables] == 0} {
         forge::cli::fail FIT INPUT "fit_group: no tables given"
     }
@@ -387,7 +403,7 @@ proc forge::fit::fit_group {tables} {
     foreach s $slist { lappend widths [dict get $s meta w_um] }
     set label "[dict get $m0 model] L [dict get $m0 l_um] W [join $widths ,]\
         [dict get $m0 corner] [dict get $m0 temp_c] C"
-    set fit [FitSeries $slist [dict get $m0 temp_c] $label]
+    set fit [FitSeries $slist [dict get $m0 temp_c] $label $start $hold]
     foreach k {model polarity l_um corner temp_c} { dict set fit $k [dict get $m0 $k] }
     dict set fit widths $widths
     dict set fit vds [dict get [lindex $slist 0] vds]
@@ -736,7 +752,7 @@ proc forge::fit::run {tables outdir} {
             set items {}
             set bad {}
             foreach p $paths {
-                if {[catch {fit_group [list $p]} wf wopts]} {
+                if {[catch {fit_group [list $p] [Params $fit] {n lambda_ck}} wf wopts]} {
                     if {[lindex [dict get $wopts -errorcode] 0] ne "FORGE"} { return -options $wopts $wf }
                     lappend bad $wf
                     continue

@@ -380,6 +380,21 @@ test fit-8.2 {run: an Ispec_sq 20% off on one width fails the Ispec check naming
     set c [lsearch -inline -index 0 [dict get $r checks] ispec_sq:*]
     list [lindex $c 3] [string match "widths w0.42:* w0.64:* w0.65:0.2 *" [lindex $c 4]]
 } -result {FAIL 1}
+test fit-8.2b {run: widths that differ only in VT0 (a narrow-width threshold shift of 30 mV) pass the Ispec check: n and lambda_ck are held at the length's fit, VT0 and Ispec_sq fitted per width (VT0 30 +- 2 mV apart)} -body {
+    set d [makeDirectory vt0tables]
+    make_table [file join $d a.tbl] $nfet n 0.42 0.15 [dict replace $pn vt0 0.70]
+    make_table [file join $d b.tbl] $nfet n 0.64 0.15 $pn
+    make_table [file join $d c.tbl] $nfet n 0.65 0.15 $pn
+    set out [makeDirectory vt0out]
+    set r [forge::fit::run [lsort [glob -directory $d *.tbl]] $out]
+    set c [lsearch -inline -index 0 [dict get $r checks] ispec_sq:*]
+    set p [forge::fit::read_params [file join $out sky130_fd_pr__nfet_01v8_l0.15_tt_25.fit]]
+    set f [dict get $r fits]
+    list [lindex $c 3] [expr {abs([lindex $c 1]) < 1e-3}] \
+        [expr {[dict get $p width 0.42 n] == [dict get $p n] && [dict get $p width 0.64 lambda_ck] == [dict get $p lambda_ck]}] \
+        [expr {abs([dict get $p width 0.42 vt0_v] - [dict get $p width 0.64 vt0_v] - 0.03) < 2e-3}]
+} -result {PASS 1 1 1}
+
 test fit-8.3 {cmd_fit: one line per fit in the documented form} -body {
     set lines [split [forge::fit::cmd_fit [list -out [makeDirectory cliout] -tables $rundir]] \n]
     set fitlines [lsearch -all -inline -regexp $lines {^sky130_fd_pr__\S+ [0-9.]+ tt 25 n=}]

@@ -11,9 +11,10 @@ lappend auto_path [file join $top lib]
 # Copy_code DIR: the code and the inputs it reads (tests/cases) into DIR
 proc Copy_code {dir} {
     global top
-    foreach d {bin lib templates plot etc} {
+    foreach d {bin lib templates plot etc ext} {
         file copy [file join $top $d] [file join $dir $d]
     }
+    foreach o [glob -nocomplain [file join $dir ext *.o]] { file delete $o }
     file mkdir [file join $dir tests]
     file copy [file join $top tests cases] [file join $dir tests cases]
 }
@@ -28,6 +29,11 @@ proc copy_with_fault {name} {
     set patch [file join $top tests faults $name.patch]
     if {![file exists $patch]} { error "fault patch $patch is missing" }
     exec patch -d $dir -p1 --batch --forward -i $patch
+    # a fault in the extension: rebuild it in the copy
+    set f [open $patch]; set text [read $f]; close $f
+    if {[regexp -line {^\+\+\+ b/ext/} $text]} {
+        exec make -s -C [file join $dir ext] 2>@1
+    }
     return $dir
 }
 
@@ -123,6 +129,33 @@ test faults-6.1 {fault 6 (a wrong timing sense) fails the Liberty functions chec
     set rows [liberty_rows [copy_with_fault wrong-timing-sense]]
     list [failing $rows] [lindex [lmap r $rows {expr {[lindex $r 0] eq "liberty-sta-read" ? [lindex $r 2] : [continue]}}] 0]
 } -result {liberty-functions PASS}
+# Faults 1 and 2 are in the charge-based fit (the extension). Judged on the
+# main job's tables: the weak-inversion check of nfet_01v8 at L 0.15, which
+# passes on the unpatched code (faults-1.0), must fail.
+proc weak_nfet {dir} {
+    global base
+    set out [exec [info nameofexecutable] [file join $dir bin forge-inversion] fit \
+        -out [file join $dir out] -tables [file join $base tables] 2>@1]
+    if {![regexp -line {^weak_gmid sky130_fd_pr__nfet_01v8 0.15 .* rel=(\S+) .*(PASS|FAIL)$} $out -> rel v]} {
+        error "no weak-inversion line for nfet_01v8 L 0.15 in: [string range $out 0 2000]"
+    }
+    return [list $v [expr {abs($rel) > [forge::spec::limit weak_gmid_rel]}]]
+}
+package require forge::spec
+test faults-1.0 {the weak-inversion check of nfet_01v8 L 0.15 passes on the unpatched copy} -body {
+    set dir [file join [::tcltest::temporaryDirectory] fault-fit-none]
+    file delete -force $dir
+    file mkdir $dir
+    Copy_code $dir
+    exec make -s -C [file join $dir ext] 2>@1
+    weak_nfet $dir
+} -result {PASS 0}
+test faults-1.1 {fault 1 (thermal voltage from Celsius) fails the weak-inversion check} -body {
+    weak_nfet [copy_with_fault ut-from-celsius]
+} -result {FAIL 1}
+test faults-2.1 {fault 2 (n dropped from Gspec / n) fails the weak-inversion check} -body {
+    weak_nfet [copy_with_fault n-dropped-from-gspec]
+} -result {FAIL 1}
 test faults-9.1 {every planted-fault patch starts by saying it is a deliberate test bug} -body {
     set bad {}
     foreach p [glob [file join $top tests faults *.patch]] {

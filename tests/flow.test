@@ -41,22 +41,44 @@ test flow-0.2 {check passes on the run: no gate missed, no step missing} -body {
 } -result 0
 
 # --- device tables (the specification, 3.1 and 5.1) -------------------------
-set i 0
-foreach dev {
-    sky130_fd_pr__nfet_01v8:w0.42 sky130_fd_pr__nfet_01v8:w0.64 sky130_fd_pr__nfet_01v8:w0.65
-    sky130_fd_pr__special_nfet_01v8:w0.36 sky130_fd_pr__special_nfet_01v8:w0.39
-    sky130_fd_pr__pfet_01v8_hvt:w0.42 sky130_fd_pr__pfet_01v8_hvt:w0.64 sky130_fd_pr__pfet_01v8_hvt:w0.75
-    sky130_fd_pr__pfet_01v8_hvt:w0.84 sky130_fd_pr__pfet_01v8_hvt:w1.00
-} {
-    incr i
-    test flow-1.$i "table of $dev at L 0.15 read back and within 5% or 1 nA of direct BSIM4 (id, gm)" -body {
-        lassign [split $dev :] model w
-        set path [file join $run tables [format "%s_w%s_l0.15_tt_25.tbl" $model [string range $w 1 end]]]
-        set t [forge::table::read $path]
-        list [dict get $t meta model] [verdict "table-vs-bsim4:id:$dev:l0.15:tt:25"] \
-             [verdict "table-vs-bsim4:gm:$dev:l0.15:tt:25"]
-    } -result [list [lindex [split $dev :] 0] PASS PASS]
+# table_ok DEV -> {model id-verdict gm-verdict} of the table of DEV at L 0.15
+proc table_ok {dev} {
+    lassign [split $dev :] model w
+    set path [file join $::run tables [format "%s_w%s_l0.15_tt_25.tbl" $model [string range $w 1 end]]]
+    set t [forge::table::read $path]
+    list [dict get $t meta model] [verdict "table-vs-bsim4:id:$dev:l0.15:tt:25"] \
+         [verdict "table-vs-bsim4:gm:$dev:l0.15:tt:25"]
 }
+test flow-1.1 {table of sky130_fd_pr__nfet_01v8:w0.42 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__nfet_01v8:w0.42
+} -result {sky130_fd_pr__nfet_01v8 PASS PASS}
+test flow-1.2 {table of sky130_fd_pr__nfet_01v8:w0.64 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__nfet_01v8:w0.64
+} -result {sky130_fd_pr__nfet_01v8 PASS PASS}
+test flow-1.3 {table of sky130_fd_pr__nfet_01v8:w0.65 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__nfet_01v8:w0.65
+} -result {sky130_fd_pr__nfet_01v8 PASS PASS}
+test flow-1.4 {table of sky130_fd_pr__special_nfet_01v8:w0.36 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__special_nfet_01v8:w0.36
+} -result {sky130_fd_pr__special_nfet_01v8 PASS PASS}
+test flow-1.5 {table of sky130_fd_pr__special_nfet_01v8:w0.39 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__special_nfet_01v8:w0.39
+} -result {sky130_fd_pr__special_nfet_01v8 PASS PASS}
+test flow-1.6 {table of sky130_fd_pr__pfet_01v8_hvt:w0.42 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__pfet_01v8_hvt:w0.42
+} -result {sky130_fd_pr__pfet_01v8_hvt PASS PASS}
+test flow-1.7 {table of sky130_fd_pr__pfet_01v8_hvt:w0.64 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__pfet_01v8_hvt:w0.64
+} -result {sky130_fd_pr__pfet_01v8_hvt PASS PASS}
+test flow-1.8 {table of sky130_fd_pr__pfet_01v8_hvt:w0.75 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__pfet_01v8_hvt:w0.75
+} -result {sky130_fd_pr__pfet_01v8_hvt PASS PASS}
+test flow-1.9 {table of sky130_fd_pr__pfet_01v8_hvt:w0.84 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__pfet_01v8_hvt:w0.84
+} -result {sky130_fd_pr__pfet_01v8_hvt PASS PASS}
+test flow-1.10 {table of sky130_fd_pr__pfet_01v8_hvt:w1.00 at L 0.15: read back, id and gm within 5% or 1 nA of direct BSIM4} -body {
+    table_ok sky130_fd_pr__pfet_01v8_hvt:w1.00
+} -result {sky130_fd_pr__pfet_01v8_hvt PASS PASS}
 test flow-1.20 {every table of the run was checked and passed (the figure table-vs-bsim4)} -body {
     set tables [glob -directory [file join $run tables] *.tbl]
     set r [rows table-vs-bsim4:*]
@@ -67,24 +89,59 @@ test flow-1.21 {the table check has its histogram and report} -body {
 } -result {1 1}
 
 # --- fits, Ispec scaling, weak inversion, gm/ID (3.2, 3.3, 4.2, 4.3, 5.3) ---
-set i 0
-foreach {model l} {
-    nfet_01v8 0.15 nfet_01v8 0.18 nfet_01v8 0.25 nfet_01v8 0.50 nfet_01v8 1.00 nfet_01v8 2.00
-    pfet_01v8_hvt 0.15 pfet_01v8_hvt 0.18 pfet_01v8_hvt 0.25 pfet_01v8_hvt 0.50 pfet_01v8_hvt 1.00
-    pfet_01v8_hvt 2.00 special_nfet_01v8 0.15 special_nfet_01v8 0.17
-} {
-    incr i
-    test flow-2.$i "fit of $model at L $l: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined" -body {
-        set p [forge::fit::read_params [file join $run fit sky130_fd_pr__${model}_l${l}_tt_25.fit]]
-        set bad {}
-        foreach k {n ispec_sq_a vt0_v lambda_c lambda_ck} {
-            if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]]} {
-                lappend bad "$k=[expr {[dict exists $p $k] ? [dict get $p $k] : {missing}}]"
-            }
+# fit_undetermined MODEL L -> the parameters of the fit that are not numbers
+proc fit_undetermined {model l} {
+    set p [forge::fit::read_params [file join $::run fit sky130_fd_pr__${model}_l${l}_tt_25.fit]]
+    set bad {}
+    foreach k {n ispec_sq_a vt0_v lambda_c lambda_ck} {
+        if {![dict exists $p $k] || ![string is double -strict [dict get $p $k]]} {
+            lappend bad "$k=[expr {[dict exists $p $k] ? [dict get $p $k] : {missing}}]"
         }
-        set bad
-    } -result {}
+    }
+    return $bad
 }
+test flow-2.1 {fit of nfet_01v8 at L 0.15: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined nfet_01v8 0.15
+} -result {}
+test flow-2.2 {fit of nfet_01v8 at L 0.18: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined nfet_01v8 0.18
+} -result {}
+test flow-2.3 {fit of nfet_01v8 at L 0.25: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined nfet_01v8 0.25
+} -result {}
+test flow-2.4 {fit of nfet_01v8 at L 0.50: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined nfet_01v8 0.50
+} -result {}
+test flow-2.5 {fit of nfet_01v8 at L 1.00: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined nfet_01v8 1.00
+} -result {}
+test flow-2.6 {fit of nfet_01v8 at L 2.00: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined nfet_01v8 2.00
+} -result {}
+test flow-2.7 {fit of pfet_01v8_hvt at L 0.15: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined pfet_01v8_hvt 0.15
+} -result {}
+test flow-2.8 {fit of pfet_01v8_hvt at L 0.18: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined pfet_01v8_hvt 0.18
+} -result {}
+test flow-2.9 {fit of pfet_01v8_hvt at L 0.25: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined pfet_01v8_hvt 0.25
+} -result {}
+test flow-2.10 {fit of pfet_01v8_hvt at L 0.50: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined pfet_01v8_hvt 0.50
+} -result {}
+test flow-2.11 {fit of pfet_01v8_hvt at L 1.00: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined pfet_01v8_hvt 1.00
+} -result {}
+test flow-2.12 {fit of pfet_01v8_hvt at L 2.00: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined pfet_01v8_hvt 2.00
+} -result {}
+test flow-2.13 {fit of special_nfet_01v8 at L 0.15: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined special_nfet_01v8 0.15
+} -result {}
+test flow-2.14 {fit of special_nfet_01v8 at L 0.17: n, Ispec_sq, VT0, lambda_c, lambda_ck all determined} -body {
+    fit_undetermined special_nfet_01v8 0.17
+} -result {}
 test flow-2.20 {fit Id error within 10% for IC 0.1..100, per device class} -body {
     lmap r [rows fit_class:*] {expr {[lindex $r 4] eq "PASS" ? [continue] : "[lindex $r 1] [lindex $r 2]"}}
 } -result {}

@@ -1,5 +1,5 @@
 # forgenum: the numerics of forge-inversion as a Tcl extension (Tcl stubs, Eigen).
-# Never add -march=native: gcc 12 miscompiles under it on some hosts.
+# No host-tuned -march flag: gcc 12 miscompiles under the native one on some hosts.
 TCL_INC  ?= /usr/include/tcl8.6
 EIGEN_INC ?= /usr/include/eigen3
 CXX      ?= g++

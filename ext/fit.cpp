@@ -94,10 +94,7 @@
 
 namespace {
 
-struct FitError : std::runtime_error {
-    std::string kind;
-    FitError(const std::string &k, const std::string &m) : std::runtime_error(m), kind(k) {}
-};
+using namespace forgenum;
 
 const double BOLTZMANN = 1.380649e-23;     // J/K (SI 2019, exact)
 const double CHARGE = 1.602176634e-19;     // C (SI 2019, exact)
@@ -105,41 +102,11 @@ const double KELVIN0 = 273.15;
 
 // ---------------------------------------------------------------- Tcl helpers
 
-[[noreturn]] void WrongArgs(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[], const char *msg)
-{
-    Tcl_WrongNumArgs(interp, objc, objv, msg);
-    std::string m = Tcl_GetStringResult(interp);
-    Tcl_ResetResult(interp);
-    throw FitError("ARGS", m);
-}
-
-int GetIndex(Tcl_Interp *interp, Tcl_Obj *obj, const char *const *table, const char *what,
-             const std::string &cmd, const char *kind)
-{
-    int idx = 0;
-    if (Tcl_GetIndexFromObj(interp, obj, table, what, 0, &idx) != TCL_OK) {
-        std::string m = Tcl_GetStringResult(interp);
-        Tcl_ResetResult(interp);
-        throw FitError(kind, cmd + ": " + m);
-    }
-    return idx;
-}
-
-double GetFinite(Tcl_Obj *obj, const std::string &what)
-{
-    double v = 0.0;
-    if (Tcl_GetDoubleFromObj(nullptr, obj, &v) != TCL_OK || !std::isfinite(v)) {
-        throw FitError("VALUE", what + " is not a finite number: \"" +
-                                    std::string(Tcl_GetString(obj)) + "\"");
-    }
-    return v;
-}
-
 double GetPositive(Tcl_Obj *obj, const std::string &what)
 {
     double v = GetFinite(obj, what);
     if (!(v > 0.0)) {
-        throw FitError("VALUE", what + " must be greater than 0: \"" +
+        throw NumError("VALUE", what + " must be greater than 0: \"" +
                                     std::string(Tcl_GetString(obj)) + "\"");
     }
     return v;
@@ -149,7 +116,7 @@ double GetNonNegative(Tcl_Obj *obj, const std::string &what)
 {
     double v = GetFinite(obj, what);
     if (v < 0.0) {
-        throw FitError("VALUE", what + " must not be negative: \"" +
+        throw NumError("VALUE", what + " must not be negative: \"" +
                                     std::string(Tcl_GetString(obj)) + "\"");
     }
     return v;
@@ -163,7 +130,7 @@ double ThermalVoltage(double tempC)
 {
     double t = tempC + KELVIN0;
     if (!(t > 0.0)) {
-        throw FitError("VALUE", "temperature " + std::to_string(tempC) +
+        throw NumError("VALUE", "temperature " + std::to_string(tempC) +
                                     " C is at or below 0 K");
     }
     return BOLTZMANN * t / CHARGE;
@@ -174,7 +141,7 @@ double ThermalVoltage(double tempC)
 // monotonically: the root is below v, and below ln(v/2) when v > 2.
 double LnQi(double v)
 {
-    if (!std::isfinite(v)) throw FitError("VALUE", "charge relation argument is not finite");
+    if (!std::isfinite(v)) throw NumError("VALUE", "charge relation argument is not finite");
     if (v < -700.0) {
         // 2 qi is below 1e-304 next to ln qi: x = v - 2 e^x, e^x < 1e-304.
         return v - 2.0 * std::exp(v);
@@ -187,7 +154,7 @@ double LnQi(double v)
         x -= step;
         if (std::fabs(step) <= 1e-15 * std::max(1.0, std::fabs(x))) return x;
     }
-    throw FitError("INTERNAL", "charge relation: Newton did not settle for argument " +
+    throw NumError("INTERNAL", "charge relation: Newton did not settle for argument " +
                                    std::to_string(v));
 }
 
@@ -247,14 +214,14 @@ double SolveLck(double id, double gms)
 {
     double g0 = GmsOfId(id, 0.0);
     if (!(gms > 0.0) || gms > g0) {
-        throw FitError("DOMAIN", "solve_lck: gms " + std::to_string(gms) +
+        throw NumError("DOMAIN", "solve_lck: gms " + std::to_string(gms) +
                                      " is outside (0, " + std::to_string(g0) +
                                      "], the range eq. 18 covers at id " + std::to_string(id));
     }
     double lo = 0.0, hi = 1.0;
     while (GmsOfId(id, hi) > gms) {
         hi *= 2.0;
-        if (hi > 1e12) throw FitError("DOMAIN", "solve_lck: no lambda_ck below 1e12 reaches gms");
+        if (hi > 1e12) throw NumError("DOMAIN", "solve_lck: no lambda_ck below 1e12 reaches gms");
     }
     for (int it = 0; it < 200 && hi - lo > 1e-15 * std::max(1.0, hi); ++it) {
         double m = 0.5 * (lo + hi);
@@ -286,7 +253,7 @@ CsOpt CsOptimum(double omega, double ell, double l)
     double target = omega * ell;
     double gmax = (l > 0.0) ? 1.0 / l : std::numeric_limits<double>::infinity();
     if (!(gmax > target)) {
-        throw FitError("DOMAIN", "cs_opt: gms never exceeds Omega ell = " +
+        throw NumError("DOMAIN", "cs_opt: gms never exceeds Omega ell = " +
                                      std::to_string(target) + " (its limit 1/lambda_ck is " +
                                      std::to_string(gmax) + ")");
     }
@@ -294,7 +261,7 @@ CsOpt CsOptimum(double omega, double ell, double l)
     double lo = 1e-12, hi = 1.0;
     while (GmsOfId(hi, l) <= target) {
         hi *= 2.0;
-        if (hi > 1e15) throw FitError("DOMAIN", "cs_opt: gms stays below Omega ell up to IC 1e15");
+        if (hi > 1e15) throw NumError("DOMAIN", "cs_opt: gms stays below Omega ell up to IC 1e15");
     }
     for (int it = 0; it < 300; ++it) {
         double m = std::sqrt(lo * hi);
@@ -310,7 +277,7 @@ CsOpt CsOptimum(double omega, double ell, double l)
         if (v < bestv) { bestv = v; best = k; }
     }
     if (best == 0 || best == N) {
-        throw FitError("DOMAIN", "cs_opt: idb has no interior minimum in IC " +
+        throw NumError("DOMAIN", "cs_opt: idb has no interior minimum in IC " +
                                      std::to_string(std::exp(a)) + "..1e9");
     }
     double x0 = a + (b - a) * (best - 1) / N, x1 = a + (b - a) * (best + 1) / N;
@@ -584,12 +551,6 @@ FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start
 
 // ---------------------------------------------------------------- Tcl commands
 
-void SetError(Tcl_Interp *interp, const std::string &kind, const std::string &msg)
-{
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(msg.c_str(), -1));
-    Tcl_SetErrorCode(interp, "FORGE", "NUM", kind.c_str(), nullptr);
-}
-
 struct Sub {
     const char *name;
     int nargs;
@@ -676,7 +637,7 @@ int EkvBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
         double ic = pos(0, "IC"), om = pos(1, "OMEGA"), ell = pos(2, "ELL"), l = nonneg(3, "LCK");
         out = (sub == CS_W) ? CsW(ic, om, ell, l) : CsIdb(ic, om, ell, l);
         if (!std::isfinite(out)) {
-            throw FitError("DOMAIN", cmd + ": gms " + std::to_string(GmsOfId(ic, l)) +
+            throw NumError("DOMAIN", cmd + ": gms " + std::to_string(GmsOfId(ic, l)) +
                                          " at IC " + std::to_string(ic) +
                                          " does not exceed Omega ell = " + std::to_string(om * ell));
         }
@@ -692,7 +653,7 @@ int EkvBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
         return TCL_OK;
     }
     }
-    if (!std::isfinite(out)) throw FitError("DOMAIN", cmd + ": result is not finite");
+    if (!std::isfinite(out)) throw NumError("DOMAIN", cmd + ": result is not finite");
     Tcl_SetObjResult(interp, Dbl(out));
     return TCL_OK;
 }
@@ -705,7 +666,7 @@ std::vector<std::vector<double>> ReadRows(Tcl_Obj *rows, const std::string &cmd,
     int n = 0;
     Tcl_Obj **el = nullptr;
     if (Tcl_ListObjGetElements(nullptr, rows, &n, &el) != TCL_OK) {
-        throw FitError("VALUE", cmd + ": " + opt + " is not a valid Tcl list");
+        throw NumError("VALUE", cmd + ": " + opt + " is not a valid Tcl list");
     }
     std::string form = "{";
     for (int j = 0; j < nbase; ++j) form += std::string(j ? " " : "") + field[j];
@@ -716,7 +677,7 @@ std::vector<std::vector<double>> ReadRows(Tcl_Obj *rows, const std::string &cmd,
         Tcl_Obj **f = nullptr;
         std::string where = cmd + ": " + what + " " + std::to_string(i);
         if (Tcl_ListObjGetElements(nullptr, el[i], &k, &f) != TCL_OK || (k != nbase && k != nbase + 1)) {
-            throw FitError("VALUE", where + " is not a list of " + std::to_string(nbase) + " or " +
+            throw NumError("VALUE", where + " is not a list of " + std::to_string(nbase) + " or " +
                                         std::to_string(nbase + 1) + " numbers " + form + ": \"" +
                                         std::string(Tcl_GetString(el[i])) + "\"");
         }
@@ -749,7 +710,7 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
         case 1: temp = GetFinite(objv[i + 1], cmd + ": -temp"); haveTemp = true; break;
         case 2: {
             if (Tcl_GetIntFromObj(nullptr, objv[i + 1], &maxiter) != TCL_OK || maxiter < 1) {
-                throw FitError("VALUE", cmd + ": -maxiter must be a positive integer: \"" +
+                throw NumError("VALUE", cmd + ": -maxiter must be a positive integer: \"" +
                                             std::string(Tcl_GetString(objv[i + 1])) + "\"");
             }
             break;
@@ -759,8 +720,8 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
         case 5: holdObj = objv[i + 1]; break;
         }
     }
-    if (!rows) throw FitError("ARGS", cmd + ": -points is required");
-    if (!haveTemp) throw FitError("ARGS", cmd + ": -temp is required");
+    if (!rows) throw NumError("ARGS", cmd + ": -points is required");
+    if (!haveTemp) throw NumError("ARGS", cmd + ": -temp is required");
     double ut = ThermalVoltage(temp);
     static const char *const FIELD[] = {"vgs", "vds", "vsb", "id", "wl"};
     static const char *const GFIELD[] = {"id", "wl", "gmutid"};
@@ -777,18 +738,18 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
     bool hold[4] = {false, false, false, false};
     int nfree = 4;
     if (holdObj) {
-        if (!start) throw FitError("ARGS", cmd + ": -hold needs -start (the values held)");
+        if (!start) throw NumError("ARGS", cmd + ": -hold needs -start (the values held)");
         int k = 0;
         Tcl_Obj **el = nullptr;
         if (Tcl_ListObjGetElements(nullptr, holdObj, &k, &el) != TCL_OK) {
-            throw FitError("VALUE", cmd + ": -hold is not a valid Tcl list");
+            throw NumError("VALUE", cmd + ": -hold is not a valid Tcl list");
         }
         for (int j = 0; j < k; ++j) {
             int idx = GetIndex(interp, el[j], PNAMES, "parameter", cmd + " -hold", "VALUE");
             if (!hold[idx]) --nfree;
             hold[idx] = true;
         }
-        if (nfree == 0) throw FitError("VALUE", cmd + ": -hold leaves no parameter to fit");
+        if (nfree == 0) throw NumError("VALUE", cmd + ": -hold leaves no parameter to fit");
     }
     const std::string needs = (nfree == 4) ? std::string("four parameters need at least 4")
                                            : std::to_string(nfree) + " free parameters need at least " +
@@ -796,13 +757,13 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
     const int n = (int)data.pts.size();
     const int ng = (int)data.gms.size();
     if (!grows && n < nfree) {
-        throw FitError("VALUE", cmd + ": -points holds " + std::to_string(n) + " points; " + needs);
+        throw NumError("VALUE", cmd + ": -points holds " + std::to_string(n) + " points; " + needs);
     }
     if (grows && n < 1) {
-        throw FitError("VALUE", cmd + ": -points holds no point; VT0 needs at least one");
+        throw NumError("VALUE", cmd + ": -points holds no point; VT0 needs at least one");
     }
     if (grows && n + ng < nfree) {
-        throw FitError("VALUE", cmd + ": -points and -gmid hold " + std::to_string(n) + " + " +
+        throw NumError("VALUE", cmd + ": -points and -gmid hold " + std::to_string(n) + " + " +
                                     std::to_string(ng) + " rows; " + needs);
     }
     Params p0{};
@@ -816,7 +777,7 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
             int rc = Tcl_DictObjGet(nullptr, start, key, &val);
             Tcl_DecrRefCount(key);
             if (rc != TCL_OK || !val) {
-                throw FitError("VALUE", cmd + ": -start is not a dict holding n ispec_sq vt0 lambda_ck: \"" +
+                throw NumError("VALUE", cmd + ": -start is not a dict holding n ispec_sq vt0 lambda_ck: \"" +
                                             std::string(Tcl_GetString(start)) + "\"");
             }
             std::string what = cmd + ": -start " + KEYS[j];
@@ -826,7 +787,7 @@ int FitBody(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
     }
     FitResult fr = Levenberg(data, ut, maxiter, start ? &p0 : nullptr, hold);
     if (!fr.converged) {
-        throw FitError("NOCONVERGE", cmd + ": no convergence after " + std::to_string(fr.iterations) +
+        throw NumError("NOCONVERGE", cmd + ": no convergence after " + std::to_string(fr.iterations) +
                                          " iterations (limit " + std::to_string(maxiter) +
                                          "), cost " + std::to_string(fr.cost) + " over " +
                                          std::to_string(n + ng) + " points");
@@ -874,12 +835,12 @@ int Guarded(ClientData, Tcl_Interp *interp, int objc, Tcl_Obj *const objv[])
 {
     try {
         return Body(interp, objc, objv);
-    } catch (const FitError &e) {
-        SetError(interp, e.kind, e.what());
+    } catch (const NumError &e) {
+        Fail(interp, e.kind, e.what());
     } catch (const std::exception &e) {
-        SetError(interp, "INTERNAL", std::string("internal error: ") + e.what());
+        Fail(interp, "INTERNAL", std::string("internal error: ") + e.what());
     } catch (...) {
-        SetError(interp, "INTERNAL", "internal error: unknown exception");
+        Fail(interp, "INTERNAL", "internal error: unknown exception");
     }
     return TCL_ERROR;
 }

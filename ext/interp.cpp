@@ -73,48 +73,13 @@
 
 namespace {
 
-struct NumError : std::runtime_error {
-    std::string kind;
-    NumError(const std::string &k, const std::string &m) : std::runtime_error(m), kind(k) {}
-};
+using namespace forgenum;
 
 const char *const AXIS_NAME[3] = {"x", "y", "z"};
 
 std::string AxisLabel(int a)
 {
     return "axis " + std::to_string(a) + " (" + AXIS_NAME[a] + ")";
-}
-
-// Raise the message that Tcl_WrongNumArgs builds, with errorcode ARGS.
-[[noreturn]] void WrongArgs(Tcl_Interp *interp, int objc, Tcl_Obj *const objv[], const char *msg)
-{
-    Tcl_WrongNumArgs(interp, objc, objv, msg);
-    std::string m = Tcl_GetStringResult(interp);
-    Tcl_ResetResult(interp);
-    throw NumError("ARGS", m);
-}
-
-// Tcl_GetIndexFromObj with our errorcode and the command name in front.
-int GetIndex(Tcl_Interp *interp, Tcl_Obj *obj, const char *const *table, const char *what,
-             const std::string &cmd, const char *kind)
-{
-    int idx = 0;
-    if (Tcl_GetIndexFromObj(interp, obj, table, what, 0, &idx) != TCL_OK) {
-        std::string m = Tcl_GetStringResult(interp);
-        Tcl_ResetResult(interp);
-        throw NumError(kind, cmd + ": " + m);
-    }
-    return idx;
-}
-
-double GetFinite(Tcl_Obj *obj, const std::string &what)
-{
-    double v = 0.0;
-    if (Tcl_GetDoubleFromObj(nullptr, obj, &v) != TCL_OK || !std::isfinite(v)) {
-        throw NumError("VALUE", what + " is not a finite number: \"" +
-                                    std::string(Tcl_GetString(obj)) + "\"");
-    }
-    return v;
 }
 
 void GetList(Tcl_Obj *obj, int *n, Tcl_Obj ***elems, const std::string &what)
@@ -500,13 +465,6 @@ int GridFree(Tcl_Interp *interp, GridState *st, int objc, Tcl_Obj *const objv[])
     st->grids.erase(Tcl_GetString(objv[2]));
     Tcl_ResetResult(interp);
     return TCL_OK;
-}
-
-int Fail(Tcl_Interp *interp, const std::string &kind, const std::string &msg)
-{
-    Tcl_SetObjResult(interp, Tcl_NewStringObj(msg.c_str(), -1));
-    Tcl_SetErrorCode(interp, "FORGE", "NUM", kind.c_str(), nullptr);
-    return TCL_ERROR;
 }
 
 template <class F>

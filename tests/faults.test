@@ -2,7 +2,7 @@
 # tests/faults/ applied to a copy of the code in a temporary folder; a check
 # script then runs in that copy and must find a checked value past its bound.
 # The list is fixed and runs on every CI run. A patch that no longer applies
-# is a failure, never a skip.
+# is a failure.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]

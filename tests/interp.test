@@ -1,7 +1,7 @@
 # Tests of the table interpolation of the forgenum extension (ext/interp.cpp):
 # forgenum::grid (cubic and linear, 1 to 3 axes) and forgenum::lininterp2.
 # Needs lib/forgenum built by `make -C ext` first; if the package is missing,
-# every test here fails (none is skipped).
+# every test here fails.
 package require tcltest 2.5
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]

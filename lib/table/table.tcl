@@ -275,6 +275,19 @@ proc forge::table::write {path t} {
     return $path
 }
 
+# One data row of a table file: n numbers, or an error naming the line.
+proc forge::table::Row {path ln line n} {
+    if {[llength $line] != $n} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: [llength $line] fields, expected $n"
+    }
+    foreach v $line {
+        if {![string is double -strict $v]} {
+            forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: \"$v\" is not a number"
+        }
+    }
+    return $line
+}
+
 # read PATH -> dict {meta axes data junction}; any garbled line is an error
 # naming the file and the line.
 proc forge::table::read {path} {
@@ -324,15 +337,7 @@ proc forge::table::read {path} {
                     set state jhead
                     continue
                 }
-                if {[llength $line] != [llength $columns]} {
-                    forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: [llength $line] fields, expected [llength $columns]"
-                }
-                foreach v $line {
-                    if {![string is double -strict $v]} {
-                        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: \"$v\" is not a number"
-                    }
-                }
-                lappend rows $line
+                lappend rows [Row $path $ln $line [llength $columns]]
             }
             jhead {
                 if {$line eq "jcolumns $jcolumns"} continue
@@ -341,15 +346,7 @@ proc forge::table::read {path} {
             }
             jdata {
                 if {$line eq "end"} { set ended 1; set state done; continue }
-                if {[llength $line] != [llength $jcolumns]} {
-                    forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: [llength $line] fields, expected [llength $jcolumns]"
-                }
-                foreach v $line {
-                    if {![string is double -strict $v]} {
-                        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: \"$v\" is not a number"
-                    }
-                }
-                lappend jrows $line
+                lappend jrows [Row $path $ln $line [llength $jcolumns]]
             }
             done {
                 forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: text after \"end\""

@@ -226,6 +226,25 @@ test table-5.2 {sweep: an unknown corner writes nothing and names it} -body {
 test table-5.3 {sweep: a temperature outside -40..125 C} -body {
     forge::table::sweep {{sky130_fd_pr__nfet_01v8 0.42 0.15}} tt 126 [file join [::tcltest::temporaryDirectory] s53]
 } -returnCodes error -result {temperature 126 C is outside -40..125 C}
+# --- the same file read from Python ----------------------------------------
+package require forge::kit
+proc pyvalue {path col a b c} {
+    exec [forge::kit::python] [file join $::top plot table_plot.py] $path --value $col $a $b $c
+}
+test table-7.1 {Python reads the values Tcl reads (nfet and pfet, three columns)} -body {
+    list [pyvalue [file join $cases n_small.tbl] qg 0.3 0.2 0.8] [pyvalue [file join $cases p_small.tbl] id -0.9 -1.0 -0.4] \
+        [pyvalue [file join $cases n_small.tbl] gds 1.2 1.4 1.2]
+} -match close -result [list [lindex [dict get $ntab data qg] [expr {(2 * 6 + 2) * 4 + 2}]] \
+    [lindex [dict get $ptab data id] [expr {(1 * 6 + 1) * 4 + 2}]] [lindex [dict get $ntab data gds] end]]
+test table-7.2 {Python: a cut-short table is an error} -body {
+    pyvalue [garble "\nend\n" "\n"] qg 0.3 0.2 0.8
+} -returnCodes error -match glob -result {*ValueError: *}
+test table-7.3 {Python: a garbled row is an error} -body {
+    set f [open [file join $cases n_small.tbl]]; set t [read $f]; close $f
+    set path [file join [::tcltest::temporaryDirectory] pyrow.tbl]
+    set f [open $path w]; puts -nonewline $f [string map {"\ndata\n" "\ndata\n1 2\n"} $t]; close $f
+    pyvalue $path qg 0.3 0.2 0.8
+} -returnCodes error -match glob -result {*line *: 2 fields, expected 13*}
 test table-6.1 {sweep: one ngspice session a device; a second sweep starts none (deck-hash cache)} -body {
     set out [file join [::tcltest::temporaryDirectory] s61]
     set devs {{sky130_fd_pr__nfet_01v8 0.42 0.15} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15}}

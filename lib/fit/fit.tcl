@@ -37,9 +37,8 @@
 # ends with one fit on the union of the selections in the cycle; no settling
 # within maxrounds rounds is an error. The judged window is always the one of
 # the final Ispec_sq, every point of it judged.
-# Why these sets (measured on the tt 25 C tables of run1, the issue's
-# `forge-inversion run -out /work/notes/run1 -steps "tables tablechk fit
-# gmid"`): a fit of ln ich over every point with ich > 0 (the previous
+# Why these sets (measured on the tt 25 C tables of a main-job run,
+# `forge-inversion run -out DIR -steps "tables tablechk fit gmid"`): a fit of ln ich over every point with ich > 0 (the previous
 # fit) puts as many points below IC 1e-3 as in the window (W 0.42 L 0.15:
 # nfet_01v8 17 below, 24 in it; pfet_01v8_hvt 16 and 14), down to ich 6e-19
 # A (pfet 1.6e-20 A), follows the slope there and missed the window by

@@ -28,6 +28,15 @@ test checks-2.5 {worst: one item of three fails, named; the rest pass} -body {
     set w [forge::checks::worst {{a 1.0 1.0} {b 1.2 1.0} {c 0.99 1.0}} 0.05 1e-9]
     list [dict get $w pass] [dict get $w fails] [dict get $w worst] [dict get $w n]
 } -result {0 b b 3}
+test checks-2.5b {worst: one item fails just past below (relative term), the rest pass} -body {
+    set w [forge::checks::worst {{a 1.0 1.0} {b 0.9499 1.0} {c 1.0499 1.0}} 0.05 1e-9]
+    list [dict get $w pass] [dict get $w fails]
+} -result {0 b}
+test checks-2.5c {worst: one item fails just past the absolute term, above and below, the rest pass} -body {
+    set up [forge::checks::worst {{a 1.0 1.0} {b 2.01e-12 0} {c 1.99e-12 0}} 0.05 2e-12]
+    set dn [forge::checks::worst {{a 1.0 1.0} {b -2.01e-12 0} {c -1.99e-12 0}} 0.05 2e-12]
+    list [dict get $up fails] [dict get $dn fails]
+} -result {b b}
 test checks-2.6 {worst: the greater error is the worst, in both orders} -body {
     set w1 [forge::checks::worst {{a 1.01 1.0} {b 1.03 1.0}} 0.05 1e-9]
     set w2 [forge::checks::worst {{b 1.03 1.0} {a 1.01 1.0}} 0.05 1e-9]

@@ -172,6 +172,18 @@ set gms [dict get $vs gm]
 proc judge_small {idref gmref} {
     forge::table::judge_unseen $::ntab [list [list 0.6 2e-7 0.4 $idref $gmref]]
 }
+test table-4.5b {gate: one point of two fails just past below, the other passes} -body {
+    set j [judge [expr {$id0 / 0.9499}] $gm0]
+    list [dict get $j id pass] [llength [dict get $j id fails]] [dict get $j gm pass]
+} -result {0 1 1}
+test table-4.5c {gate: one point fails by the absolute term while a large one passes} -body {
+    set big [list 0.9 0.6 0.8 [dict get [forge::table::lookup $ntab 0.9 0.6 0.8 id] id] \
+        [dict get [forge::table::lookup $ntab 0.9 0.6 0.8 gm] gm]]
+    set vs [forge::table::lookup $ntab 0.6 2e-7 0.4 {id gm}]
+    set small [list 0.6 2e-7 0.4 [expr {[dict get $vs id] - 1.01e-9}] [dict get $vs gm]]
+    set j [forge::table::judge_unseen $ntab [list $big $small]]
+    list [dict get $j id pass] [dict get $j id fails]
+} -result {0 {{vgs=0.6 vds=2e-7 vsb=0.4}}}
 test table-4.6 {gate: the small point is under 20 nA (1 nA floor governs)} -body {
     list [expr {abs($ids) < 2e-8}] [expr {abs($gms) < 2e-8}]
 } -result {1 1}

@@ -110,7 +110,79 @@ replay on table models of the extracted netlist.
 
 ## Figures
 
-RESULTS_PLACEHOLDER
+Every figure below comes from one run: `.ci/run` (that is `make test`, whose
+`tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
+clone of commit 2201b9c with an empty HOME, pinned to 2 cores with
+`taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 19 min 51 s
+there (limit `ci_minutes` 60); it ended `621 passed, 0 failed` with 17 listed
+misses. `bin/forge-inversion check -out build/run` prints every row.
+
+**Tables against direct BSIM4 (section 5.1, a gate).** 24 tables (the 10
+(model, W) of the first cells at L 0.15 and the fits' other lengths), 40
+unseen bias points each (seed 130). Worst error over bound (bound: 5% or
+1 nA, 1 nA/V): Id 0.022, gm 0.032 (pfet_01v8_hvt W 0.42 L 1.00 and L 2.00);
+at the dfxtp_1 devices at most 0.0092 (Id) and 0.0126 (gm). The table check
+report and histogram: `build/run/reports/table-vs-bsim4.{md,png}`.
+
+**Fits (sections 3.2, 4.2, 4.3, 5.3; listed when missed, not gates).**
+
+| model | worst Id error, IC 0.1..100 (limit 10%) | Ispec_sq spread (10%) | weak-inversion Gm UT/ID vs 1/n (5%) |
+|---|---|---|---|
+| nfet_01v8 | L 0.15 11.0%, L 0.18 13.0%; L 0.25-2.00 2.7-3.7% | -0.9% | 1.8-4.4% at every length |
+| special_nfet_01v8 | L 0.15 -8.8%, L 0.17 -13.2% | +0.5% | 2.1%, 2.3% |
+| pfet_01v8_hvt | L 0.15 50.7%, 0.18 -14.6%, 0.25 -14.6%, 0.50 -10.0%, 1.00 -16.3%, 2.00 -9.8% | +5.1% | +18.2%, +16.7%, +22.1% (L 0.15-0.25), +4.7% (0.50), +7.6% (1.00), +4.4% (2.00) |
+
+lambda_c is not determined (k2 of the seed's eq. 12c needs theta and psip,
+which Id at Vsb = 0 does not fix); lambda_ck is fitted. The weak-inversion
+point is the lowest IC whose drain current is the channel's within 0.5%
+(lower points are leakage); `lib/fit/fit.tcl` says how the points are chosen.
+gm/ID against IC with the boundaries at IC 0.1 and 10: `build/run/gmid/`.
+
+**The seed paper's common-source example (section 6).** The printed figures
+do not agree with each other: w IC / ell = 1.41 x 6.3 = 8.883 against the
+printed idb 8.78 (-1.16%). lambda_ck solved from (ICopt, wopt) is 0.4556, from
+(ICopt, idbopt) 0.4510; at 0.4556 the minimum of idb falls at IC 5.41 (idb
+8.779), not 6.3; only at lambda_ck 0 does it fall at IC 6.32.
+`bin/forge-inversion paper` prints the recomputation.
+
+**Replay of dfxtp_1 on table models (sections 3.4, 5.2, a gate).** CLK->Q
+rise and fall, delay and transition, at 3 clock slews x 3 loads from the
+kit's indices (53.1, 122.5, 282.3 ps; 3.43, 9.00, 23.6 fF) and 2 points off
+that grid: 44 values a netlist. Table models against the transistor-level
+run of the same netlist (bound: 5% or 2 ps): worst error over bound 0.108
+on the plain netlist (fall delay 201.5 against 202.6 ps) and 0.030 on the
+extracted one (fall delay 318.4 against 318.9 ps).
+
+**Against the kit's tables (section 5.4, a gate).** Median |relative error|
+over the 44 delay and transition values:
+
+| netlist | BSIM4 | table models | limit |
+|---|---|---|---|
+| plain (kit netlist as shipped) | 21.6% | 21.8% | 25% |
+| extracted with Magic from the kit's layout | 4.7% | 4.5% | 10% |
+
+Taken apart, the plain netlist's delays are 32.3% (BSIM4) and 32.6% (table
+models) fast at the median and its transitions 10%; the extracted
+netlist's delays 4.7% and 4.5%, transitions 8.4% and 8.5%. The gate is the
+median over delay and transition together, as section 5.4 states it; the
+plain delays alone would miss 25%. The plain netlist has no wiring
+capacitance and no diffusion areas.
+
+**Liberty (section 3.5).** `build/run/liberty/dfxtp_1.lib`: OpenSTA reads it
+with no error or warning; Yosys maps a 4-bit register onto 4 dfxtp_1; units,
+thresholds, ff group, pg_pins, related_pin, timing_type and timing_sense
+equal the kit's; its tables against transistor level (extracted, BSIM4):
+worst error over bound 0.030 on its grid and 0.189 off it (read through the
+Liberty's bilinear interpolation); input capacitance CLK 2.037 fF, D
+1.829 fF (pincap runs on table models), within 0.14% of BSIM4.
+
+**Planted faults (section 8).** All seven are caught on every run
+(`tests/faults.test`): Celsius thermal voltage and n dropped from Gspec / n
+by the weak-inversion check of nfet_01v8 L 0.15; the pfet Vds sign and a
+doubled length by the table check; rise/fall swapped and a unit off by 1000
+by the Liberty against transistor level; a wrong timing sense by the
+Liberty's comparison with the kit.
 
 ## What is not done
 

@@ -112,11 +112,12 @@ replay on table models of the extracted netlist.
 
 Every figure below comes from one run: `.ci/run` (that is `make test`, whose
 `tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
-clone of commit 2201b9c with an empty HOME, pinned to 2 cores with
+clone of commit 85bf55b with an empty HOME, pinned to 2 cores with
 `taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
-`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 19 min 51 s
-there (limit `ci_minutes` 60); it ended `621 passed, 0 failed` with 17 listed
-misses. `bin/forge-inversion check -out build/run` prints every row.
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 19 min 57 s
+there (limit `ci_minutes` 60); it ended `644 passed, 0 failed` with 17 listed
+misses. `bin/forge-inversion check -out build/run` prints every row; the
+reports, plots and the Liberty of that run are in `reports/dfxtp_1-tt-25/`.
 
 **Tables against direct BSIM4 (section 5.1, a gate).** 24 tables (the 10
 (model, W) of the first cells at L 0.15 and the fits' other lengths), 40

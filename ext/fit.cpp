@@ -380,6 +380,19 @@ void Residuals(const Data &d, const Params &p, double ut, Eigen::VectorXd &r,
 
 double Cost(const Eigen::VectorXd &r) { return 0.5 * r.squaredNorm(); }
 
+// Take the fixed parameters out of a Levenberg-Marquardt system: their rows
+// and columns become the identity, their right-hand side zero (no step).
+void HoldFixed(Eigen::Matrix4d &M, Eigen::Vector4d &rhs, const bool fixed[4])
+{
+    for (int j = 0; j < 4; ++j) {
+        if (!fixed[j]) continue;
+        M.row(j).setZero();
+        M.col(j).setZero();
+        M(j, j) = 1.0;
+        rhs(j) = 0.0;
+    }
+}
+
 // What the cost resolves: each residual is a difference of logarithms of
 // size up to |ln data| + |ln Ispec_sq| (+1), rounded to about 1e-13 of it
 // (a few hundred ulps for the charge relation's Newton solve and eq. 15), so
@@ -486,13 +499,7 @@ FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start
             Eigen::Matrix4d M = A;
             M.diagonal() += lambda * d;
             Eigen::Vector4d rhs = -g;
-            for (int j = 0; j < 4; ++j) {
-                if (!fixed[j]) continue;
-                M.row(j).setZero();
-                M.col(j).setZero();
-                M(j, j) = 1.0;
-                rhs(j) = 0.0;
-            }
+            HoldFixed(M, rhs, fixed);
             Eigen::Vector4d delta = M.ldlt().solve(rhs);
             if (!delta.allFinite()) {
                 lambda *= 10.0;
@@ -526,13 +533,7 @@ FitResult Levenberg(const Data &pts, double ut, int maxiter, const Params *start
                 // residuals, i.e. below what the cost resolves
                 Eigen::Matrix4d M = A;
                 Eigen::Vector4d rhs = -g;
-                for (int j = 0; j < 4; ++j) {
-                    if (!fixed[j]) continue;
-                    M.row(j).setZero();
-                    M.col(j).setZero();
-                    M(j, j) = 1.0;
-                    rhs(j) = 0.0;
-                }
+                HoldFixed(M, rhs, fixed);
                 Eigen::Vector4d gn = M.completeOrthogonalDecomposition().solve(rhs);
                 double pred = 0.5 * std::fabs(rhs.dot(gn));
                 if (cost < 1e-30 || pred <= 1e-12 * cost || pred <= RoundingFloor(pts, p, r)) conv = true;

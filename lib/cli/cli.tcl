@@ -119,4 +119,15 @@ proc forge::cli::dispatch {argv} {
     return [[dict get $commands $name proc] [lrange $argv 1 end]]
 }
 
+# write_file PATH TEXT: write the whole text through a temporary file renamed
+# into place, so a failed run never leaves a half-written file. Returns PATH.
+proc forge::cli::write_file {path text} {
+    set tmp $path.tmp[pid]
+    set f [open $tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+    return $path
+}
+
 package provide forge::cli 0.1

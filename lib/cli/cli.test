@@ -29,4 +29,14 @@ test cli-2.2 {check_range: ends pass} -body {
 test cli-2.3 {check_float: garbled number} -body {
     forge::cli::check_float t -vgs 1.2x
 } -returnCodes error -result {t: -vgs "1.2x" is not a number}
+test cli-3.1 {write_file: the whole text, no temporary file left, path returned} -body {
+    set p [file join [::tcltest::temporaryDirectory] w31.txt]
+    set r [forge::cli::write_file $p "a\nb"]
+    set f [open $p]; set t [read $f]; close $f
+    list [expr {$r eq $p}] $t [llength [glob -nocomplain $p.tmp*]]
+} -result [list 1 "a\nb" 0]
+test cli-3.2 {write_file: a folder that does not exist is an error, nothing written} -body {
+    set p [file join [::tcltest::temporaryDirectory] nokit w32.txt]
+    list [catch {forge::cli::write_file $p x}] [file exists $p]
+} -result {1 0}
 cleanupTests

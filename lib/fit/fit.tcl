@@ -635,12 +635,7 @@ proc forge::fit::write_params {path fit {widthfits {}}} {
         append t [join [lmap v $r {G $v}] " "] \n
     }
     append t "end\n"
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $t
-    close $f
-    file rename -force $tmp $path
-    return $path
+    return [forge::cli::write_file $path $t]
 }
 
 # read_params PATH -> dict of the header keys (values as written), width

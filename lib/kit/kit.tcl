@@ -134,12 +134,7 @@ proc forge::kit::flat_lib {section dir} {
             append flat $line "\n"
         }
     }
-    set tmp $out.[pid]
-    set g [open $tmp w]
-    puts -nonewline $g $flat
-    close $g
-    ::file rename -force $tmp $out
-    return $out
+    return [forge::cli::write_file $out $flat]
 }
 
 # The Python that draws the plots: FORGE_PYTHON, else Debian's python3 (where

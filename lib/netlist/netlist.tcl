@@ -572,11 +572,7 @@ proc forge::netlist::Version {log} {
 }
 
 proc forge::netlist::Write {path text} {
-    set tmp $path.[pid].tmp
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $path
+    forge::cli::write_file $path $text
 }
 
 # --- command line ----------------------------------------------------------------

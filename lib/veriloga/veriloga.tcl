@@ -79,6 +79,13 @@ proc forge::veriloga::card_name {module} {
     return tm_$module
 }
 
+# Mirror LIST: reversed and negated. A pfet axis in real sign becomes the
+# ascending n-type axis; a C-order column reversed this way is the same column
+# on all three mirrored axes.
+proc forge::veriloga::Mirror {values} {
+    return [lmap v [lreverse $values] {expr {-$v}}]
+}
+
 # Turn a table to n-type sign with ascending axes: a pfet table (real sign,
 # every axis negative, ascending) is negated and reversed along every axis,
 # which reverses the flat C-order lists.
@@ -92,20 +99,12 @@ proc forge::veriloga::Ntype {t} {
     set data [dict create]
     foreach a {vgs vds vsb} {
         set ax [dict get $t axes $a]
-        if {$pol eq "p"} {
-            set neg {}
-            foreach v [lreverse $ax] { lappend neg [expr {-$v}] }
-            set ax $neg
-        }
+        if {$pol eq "p"} { set ax [Mirror $ax] }
         dict set axes $a $ax
     }
     foreach c {id is qg qd qs} {
         set col [dict get $t data $c]
-        if {$pol eq "p"} {
-            set neg {}
-            foreach v [lreverse $col] { lappend neg [expr {-$v}] }
-            set col $neg
-        }
+        if {$pol eq "p"} { set col [Mirror $col] }
         dict set data $c $col
     }
     return [dict create axes $axes data $data]
@@ -258,13 +257,7 @@ proc forge::veriloga::generate {args} {
         [dict get $meta l_um] [dict get $meta corner] [dict get $meta temp_c]]
     set text [Render $module $meta $c [file tail $table]]
     file mkdir $dir
-    set path [file join $dir $module.va]
-    set tmp $path.tmp[pid]
-    set f [open $tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $tmp $path
-    return $path
+    return [forge::cli::write_file [file join $dir $module.va] $text]
 }
 
 proc forge::veriloga::Render {module meta c source} {

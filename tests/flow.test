@@ -13,6 +13,7 @@ package require forge::fit
 set build [expr {[info exists env(FORGE_BUILD)] ? $env(FORGE_BUILD) : [file join $top build]}]
 set run [file join $build run]
 set t0 [clock seconds]
+file delete -force $run
 set rc [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $run 2>@1} runlog]
 set f [open [file join $build run-output.txt] w]; puts $f $runlog; close $f
 puts "main job: exit [expr {$rc ? 1 : 0}], [expr {[clock seconds] - $t0}] s; output in [file join $build run-output.txt]"
@@ -40,6 +41,79 @@ test flow-0.1 {the main job ran to its end} -body {
 test flow-0.2 {check passes on the run: no gate missed, no step missing} -body {
     catch {exec [info nameofexecutable] [file join $top bin forge-inversion] check -out $run 2>@1} out
 } -result 0
+
+# --- what the main job prints as it goes, and its closing summary -----------
+set loglines [split $runlog \n]
+set steps {tables tablechk fit gmid replay kit liberty xcheck}
+test flow-0.3 {progress on stderr: one line a finished table run, fit and gm/ID group, each "k of N" with its item and time} -body {
+    list [llength [lsearch -all -regexp $loglines {^forge-inversion: ngspice \d+ of 21: table sky130_fd_pr__\S+ w[0-9.]+ l[0-9.]+ tt 25 C \([0-9]+\.[0-9] s\)$}]] \
+        [llength [lsearch -all -regexp $loglines {^forge-inversion: fit \d+ of 14: sky130_fd_pr__\S+ L [0-9.]+ um, tt 25 C, \d+ table\(s\) \([0-9]+\.[0-9] s\)$}]] \
+        [llength [lsearch -all -regexp $loglines {^forge-inversion: gmid \d+ of 14: }]] \
+        [llength [lsearch -all -regexp $loglines {^forge-inversion: ngspice \d+ of \d+: replay dfxtp_1 (bsim4|tables) (plain|extracted) slew [0-9.]+ ps load [0-9.]+ fF \(}]]
+} -result {21 14 14 44}
+test flow-0.4 {each step's results are printed when the step ends: after its start line and before the next step starts} -body {
+    set out {}
+    set k 0
+    foreach step $steps {
+        incr k
+        set start [lsearch -exact $loglines "forge-inversion: step $k of 8: $step"]
+        set head [lsearch -regexp $loglines "^== $step \\(\[0-9.\]+ s\\)\$"]
+        set done [lsearch -regexp $loglines "^forge-inversion: step $k of 8: $step done in \[0-9.\]+ s\$"]
+        set next [expr {$k < 8 ? [lsearch -exact $loglines "forge-inversion: step [expr {$k + 1}] of 8: [lindex $steps $k]"] : [lsearch -glob $loglines "== summary of *"]}]
+        lappend out [expr {$start >= 0 && $start < $head && $head < $done && $done < $next}]
+    }
+    set out
+} -result {1 1 1 1 1 1 1 1}
+test flow-0.5 {the closing summary: steps done, rows passed per figure file, no gate failed, the listed misses, the outputs; the same text in OUT/summary.txt} -body {
+    set i [lsearch -glob $loglines "== summary of *"]
+    set sum [lrange $loglines $i [expr {[lsearch -glob $loglines "ngspice runs started: *"]}]]
+    set f [open [file join $run summary.txt]]; set saved [split [string trimright [read $f] \n] \n]; close $f
+    set f [open [file join $top etc listed-misses.tsv]]; set nlisted [expr {[llength [split [string trim [read $f]] \n]] - 1}]; close $f
+    list [lindex $sum 0] [regexp {^steps done: 8 of 8: tables [0-9.]+ s, tablechk [0-9.]+ s, fit .* xcheck [0-9.]+ s$} [lindex $sum 1]] \
+        [lmap l [lsearch -all -inline -regexp $sum {^  \S+ +\d+ of +\d+ passed \(gate\)$}] {
+            regexp {^  (\S+) +(\d+) of +(\d+)} $l -> file p n; expr {$p == $n ? $file : "$file $p/$n"}}] \
+        [expr {[lsearch -exact $sum "gate rows failed: none"] >= 0}] \
+        [expr {[lsearch -exact $sum "listed misses: $nlisted (etc/listed-misses.tsv; they stand on the list of unmet figures)"] >= 0}] \
+        [expr {[lsearch -exact $sum "verdict: PASS (exit 0)"] >= 0}] \
+        [llength [lsearch -all -glob $sum "outputs in $run: tables/, fit/, gmid/, replay/, liberty/, xcheck/, checks/, reports/*"]] \
+        [expr {$saved eq $sum}]
+} -result [list "== summary of run -out $run: dfxtp_1, tt, 25 C" 1 {kit-median liberty replay-vs-transistor table-vs-bsim4 xcheck} 1 1 1 1 1]
+test flow-0.6 {a step that fails stops the run with a non-zero exit; the steps before it keep their outputs and printed results; the summary names the failed step} -body {
+    # gm/ID runs on copies of the run's tables, then the kit step finds no replay results
+    set out [file join $build run-failstep]
+    file delete -force $out
+    file mkdir $out
+    file copy [file join $run tables] [file join $out tables]
+    set code [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $out -steps "gmid kit" 2>@1} log]
+    set ll [split $log \n]
+    list $code [expr {[lsearch -regexp $ll {^== gmid \(}] >= 0}] [file exists [file join $out gmid gmid.tsv]] \
+        [expr {[lsearch -exact $ll "steps done: 1 of 2: gmid [lindex [regexp -inline -line {^== gmid \(([0-9.]+) s\)$} $log] 1] s"] >= 0}] \
+        [llength [lsearch -all -regexp $ll {^step failed: kit after [0-9.]+ s: replay results ".*/replay/dfxtp_1.tsv" are missing \(run the replay step\)$}]] \
+        [llength [lsearch -all -glob $ll "forge-inversion: run: step kit failed: replay results *"]] \
+        [file exists [file join $out summary.txt]]
+} -result {1 1 1 1 1 1 1}
+test flow-0.7 {a gate that fails makes the run exit non-zero and names the row in the summary; the others pass} -body {
+    # the replay results with every BSIM4 and table delay and transition of the plain
+    # netlist tripled: the plain kit medians fail, the extracted pass
+    set out [file join $build run-failgate]
+    file delete -force $out
+    file mkdir [file join $out replay]
+    set f [open [file join $run replay dfxtp_1.tsv]]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set new [list [lindex $lines 0]]
+    foreach l [lrange $lines 1 end] {
+        set v [split $l \t]
+        if {[lindex $v 2] eq "plain"} {
+            lset v 7 [expr {3.0 * [lindex $v 7]}]
+            lset v 8 [expr {3.0 * [lindex $v 8]}]
+        }
+        lappend new [join $v \t]
+    }
+    set f [open [file join $out replay dfxtp_1.tsv] w]; puts $f [join $new \n]; close $f
+    set code [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $out -steps kit 2>@1} log]
+    set ll [split $log \n]
+    list $code [lsearch -inline -glob $ll "gate rows failed: *"] [expr {[lsearch -exact $ll "verdict: FAIL (exit 1)"] >= 0}] \
+        [llength [lsearch -all -glob $ll "forge-inversion: run: 2 gate row(s) failed: *"]]
+} -result {1 {gate rows failed: kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4, kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables} 1 1}
 
 # --- device tables (the specification, 3.1 and 5.1) -------------------------
 # table_ok DEV -> {model id-verdict gm-verdict} of the table of DEV at L 0.15

@@ -136,6 +136,7 @@
 package require forge::cli
 package require forge::spec
 package require forge::table
+package require forge::progress
 package require forgenum
 
 namespace eval forge::fit {
@@ -717,11 +718,17 @@ proc forge::fit::run {tables outdir} {
     set fits {}
     set files {}
     set weak_lim [forge::spec::limit weak_gmid_rel]
-    dict for {key paths} [Groups $tables] {
+    set groups [Groups $tables]
+    set gi 0
+    dict for {key paths} $groups {
         lassign $key model l corner temp
         set head "$model $l $corner $temp"
+        incr gi
+        set t0 [clock milliseconds]
         if {[catch {fit_group $paths} fit opts]} {
             if {[lindex [dict get $opts -errorcode] 0] ne "FORGE"} { return -options $opts $fit }
+            forge::progress::item fit $gi [dict size $groups] "$model L $l um, $corner $temp C,\
+                [llength $paths] table(s): failed" [expr {([clock milliseconds] - $t0) / 1000.0}]
             lappend lines "$head fit FAIL ($fit)"
             lappend checks [list "fit_id:$model:l$l:$corner:$temp" none [forge::spec::limit fit_id_rel] FAIL $fit]
             continue
@@ -786,6 +793,8 @@ proc forge::fit::run {tables outdir} {
                             $weak_lim [dict get $worst verdict] \
                             "W [dict get $worst w] at Vgs [dict get $worst at] V, IC [G [dict get $worst ic]]: Gm UT/ID [G [dict get $worst gmut_id]] vs 1/n [G [dict get $worst inv_n]]; [dict get $worst left_out] lower points left out as not channel-dominated (|id - ich| > [leak_max] ich or gm <= 0); [dict get $worst reason]"]
         lappend files [write_params [param_file $outdir $fit] $fit $wfits]
+        forge::progress::item fit $gi [dict size $groups] "$model L $l um, $corner $temp C,\
+            [llength $paths] table(s)" [expr {([clock milliseconds] - $t0) / 1000.0}]
     }
     foreach cc [class_check $fits] {
         lassign $cc model corner temp c
@@ -878,7 +887,15 @@ proc forge::fit::default_devices {cell} {
 
 # Table paths of a -tables DIR (every *.tbl in it) or, without one, of the
 # default sweep into OUT (cached by deck hash by forge::table::sweep).
-proc forge::fit::Tables {cmd tabdir out} {
+proc forge::fit::Tables {cmd tabdir out corner temp} {
+    set asked [expr {$corner ne "" || $temp ne ""}]
+    if {$corner eq ""} { set corner tt }
+    if {$temp eq ""} { set temp 25 }
+    if {$asked} {
+        set corner [forge::kit::check_section $corner]
+        set temp [forge::kit::check_temp $temp]
+    }
+    set from $tabdir
     if {$tabdir ne ""} {
         if {![file isdirectory $tabdir]} {
             forge::cli::fail INPUT MISSING "$cmd: -tables \"$tabdir\" is not a directory"
@@ -887,17 +904,67 @@ proc forge::fit::Tables {cmd tabdir out} {
         if {[llength $tables] == 0} {
             forge::cli::fail INPUT MISSING "$cmd: -tables \"$tabdir\" holds no .tbl file"
         }
-        return $tables
+    } else {
+        set from [file join $out tables]
+        set tables [lsort [glob -nocomplain -directory $from *.tbl]]
     }
-    return [forge::table::sweep [default_devices dfxtp_1] tt 25 $out]
+    # the corners and temperatures the tables are of
+    set by [dict create]
+    foreach t $tables {
+        set m [Table_corner $t]
+        dict lappend by $m $t
+    }
+    if {[llength $tables] == 0} {
+        # an empty folder: the default sweep, at the corner asked
+        set devs [default_devices dfxtp_1]
+        forge::progress::note "$cmd: no tables in $from; sweeping the [llength $devs] devices of\
+            dfxtp_1 and the fits' lengths at $corner $temp C into it"
+        set tables [forge::table::sweep $devs $corner $temp $out]
+        set by [dict create "$corner $temp" $tables]
+    } elseif {$asked} {
+        if {![dict exists $by "$corner $temp"]} {
+            forge::cli::fail INPUT CORNER "$cmd: $from holds tables of\
+                [join [lmap k [dict keys $by] {format "%s %s C" {*}$k}] {, }], none of $corner $temp C;\
+                it is not swept into: give -corner and -temp of its tables, or another -out"
+        }
+        set tables [dict get $by "$corner $temp"]
+        set by [dict create "$corner $temp" $tables]
+    }
+    return [list $tables $from $by]
+}
+
+# Table_corner PATH -> {section temperature} from the table's header lines
+proc forge::fit::Table_corner {path} {
+    if {[catch {open $path} f]} {
+        forge::cli::fail TABLE MISSING "table \"$path\" cannot be read: $f"
+    }
+    set m [dict create]
+    while {[gets $f line] >= 0 && $line ne "data"} {
+        if {[regexp {^(corner|temp_c) (\S+)$} $line -> k v]} { dict set m $k $v }
+    }
+    close $f
+    foreach k {corner temp_c} {
+        if {![dict exists $m $k]} {
+            forge::cli::fail TABLE FORMAT "table \"$path\": its header has no $k line"
+        }
+    }
+    return [list [dict get $m corner] [dict get $m temp_c]]
+}
+
+# What TABLES FROM BY -> the first line of fit's and gmid's output: what
+# they fit
+proc forge::fit::What {cmd from by} {
+    set parts [lmap {k ts} $by {format "%d at %s %s C" [llength $ts] {*}$k}]
+    return "$cmd: [llength [concat {*}[dict values $by]]] table(s) of $from: [join $parts {, }]"
 }
 
 proc forge::fit::cmd_fit {argv} {
-    set o [forge::cli::parse fit $argv {{-out required_path} {-tables path ""}}]
+    set o [forge::cli::parse fit $argv {{-out required_path} {-tables path ""}
+        {-corner value ""} {-temp value ""}}]
     set out [dict get $o out]
-    set tables [Tables fit [dict get $o tables] $out]
+    lassign [Tables fit [dict get $o tables] $out [dict get $o corner] [dict get $o temp]] tables from by
     set r [run $tables [file join $out fit]]
-    return [join [dict get $r lines] \n]
+    return [join [linsert [dict get $r lines] 0 [What fit $from $by]] \n]
 }
 
 # --- the seed's common-source example (section 3; specification section 6) ---
@@ -985,7 +1052,7 @@ proc forge::fit::unmet {result} {
     return $out
 }
 
-forge::cli::register fit "fit -out DIR ?-tables DIR?" \
+forge::cli::register fit "fit -out DIR ?-tables DIR? ?-corner SECTION -temp C?" \
     "Fits n, Ispec_sq, VT0 and lambda_ck of the charge-based model (the seed\
      \"Design methodology for ultra low-power analog circuits using next\
      generation BSIM6 MOSFET compact model\", eqs. 1, 15, 18-19) to each\
@@ -993,9 +1060,13 @@ forge::cli::register fit "fit -out DIR ?-tables DIR?" \
      15) over the judged window IC fit_ic_lo..fit_ic_hi and Gm UT/ID (eq. 19)\
      at the channel-dominated points below IC weak_ic_max, each region\
      weighted equally.\
-     Tables: every *.tbl of -tables DIR, or without it\
-     the sweep of dfxtp_1's devices and the other lengths at tt, 25 C into\
-     DIR/tables. Prints one line per fit\
+     Tables: every *.tbl of -tables DIR, else every *.tbl of DIR/tables,\
+     grouped by corner and temperature; with -corner and -temp only the\
+     tables of that corner (none there is an error: a folder that holds\
+     tables of another corner is never swept into). Only when DIR/tables\
+     holds no table are dfxtp_1's devices and the fits' other lengths swept\
+     into it, at -corner and -temp (default tt, 25 C). The first line says\
+     what is fitted (tables, folder, corners); then one line per fit\
      (<model> <L um> <corner> <temp> n= ispec_sq= vt0= lambda_c= lambda_ck=\
      worst_id_err= <verdict>), then the fitted-set, Ispec_sq-per-width,\
      weak-inversion and per-class lines. Writes DIR/fit/*.fit, fit_checks.tsv, fit_errors.tsv\

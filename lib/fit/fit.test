@@ -463,5 +463,59 @@ test fit-9.5 {cmd_paper: says where the minimum falls} -body {
         [regexp {the printed figures disagree} $t]
 } -result {1 1 1}
 
+
+# --- which tables fit fits (the folder's own, by corner; never a sweep into a
+# folder that holds tables of another corner)
+# corner_copy SRC DST SECTION TEMP: a copy of table SRC said to be of SECTION, TEMP
+proc corner_copy {src dst section temp} {
+    set f [open $src]; set t [read $f]; close $f
+    regsub -line {^corner tt$} $t "corner $section" t
+    regsub -line {^temp_c 25$} $t "temp_c $temp" t
+    set f [open $dst w]; puts -nonewline $f $t; close $f
+    return $dst
+}
+test fit-8.11 {cmd_fit: without -tables it fits the tables of OUT/tables, says so, and starts no ngspice run} -body {
+    set out [makeDirectory own]
+    file mkdir [file join $out tables]
+    foreach n {n42 n64} { file copy [file join $rundir $n.tbl] [file join $out tables $n.tbl] }
+    set before $forge::ngspice::started
+    set lines [split [forge::fit::cmd_fit [list -out $out]] \n]
+    list [lindex $lines 0] [expr {$forge::ngspice::started - $before}] \
+        [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=}]] \
+        [llength [glob -directory [file join $out tables] *.tbl]]
+} -result [list "fit: 2 table(s) of [file join [temporaryDirectory] own tables]: 2 at tt 25 C" 0 1 2]
+test fit-8.12 {cmd_fit: a folder of tt 25 C tables is never swept into at ss 100 C; the error names what it holds} -body {
+    set out [makeDirectory own2]
+    file mkdir [file join $out tables]
+    file copy [file join $rundir n42.tbl] [file join $out tables n42.tbl]
+    set before $forge::ngspice::started
+    set e [errcode {forge::fit::cmd_fit [list -out $out -corner ss -temp 100]}]
+    list {*}$e [expr {$forge::ngspice::started - $before}] [llength [glob -directory [file join $out tables] *.tbl]] \
+        [file exists [file join $out fit]]
+} -result [list {FORGE INPUT CORNER} "fit: [file join [temporaryDirectory] own2 tables] holds tables of tt 25 C, none of ss 100 C; it is not swept into: give -corner and -temp of its tables, or another -out" 0 1 0]
+test fit-8.13 {cmd_fit: -tables of two corners fits each corner on its own and says which} -body {
+    set d [makeDirectory twocorners]
+    file copy [file join $rundir n42.tbl] [file join $d a_tt.tbl]
+    corner_copy [file join $rundir n42.tbl] [file join $d b_ss.tbl] ss 100
+    set lines [split [forge::fit::cmd_fit [list -out [makeDirectory twoout] -tables $d]] \n]
+    list [lindex $lines 0] [lsort [lmap l [lsearch -all -inline -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 \S+ \S+ n=}] {lrange $l 2 3}]]
+} -result [list "fit: 2 table(s) of [file join [temporaryDirectory] twocorners]: 1 at tt 25 C, 1 at ss 100 C" {{ss 100} {tt 25}}]
+test fit-8.14 {cmd_fit: -corner and -temp take only that corner's tables of a mixed folder} -body {
+    set out [makeDirectory own3]
+    file mkdir [file join $out tables]
+    file copy [file join $rundir n42.tbl] [file join $out tables a_tt.tbl]
+    file copy [file join $rundir n64.tbl] [file join $out tables b_tt.tbl]
+    corner_copy [file join $rundir n42.tbl] [file join $out tables c_ss.tbl] ss 100
+    set lines [split [forge::fit::cmd_fit [list -out $out -corner ss -temp 100]] \n]
+    list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 ss 100 n=}]] \
+        [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=}]]
+} -result [list "fit: 1 table(s) of [file join [temporaryDirectory] own3 tables]: 1 at ss 100 C" 1 0]
+test fit-8.15 {cmd_fit: a table whose header has no corner line is named} -body {
+    set d [makeDirectory nocorner]
+    set f [open [file join $rundir n42.tbl]]; set t [read $f]; close $f
+    set f [open [file join $d x.tbl] w]; puts -nonewline $f [string map {"\ncorner tt\n" "\n"} $t]; close $f
+    errcode {forge::fit::cmd_fit [list -out [makeDirectory nocornerout] -tables $d]}
+} -result [list {FORGE TABLE FORMAT} "table \"[file join [temporaryDirectory] nocorner x.tbl]\": its header has no corner line"]
+
 cleanupTests
 file delete -force $tmp

@@ -21,6 +21,7 @@ package require forge::checks
 package require forge::table
 package require forge::netlist
 package require forge::fit
+package require forge::progress
 
 namespace eval forge::flow {
     # the project's top folder (etc/listed-misses.tsv is under it)
@@ -41,16 +42,6 @@ namespace eval forge::flow {
     variable figures [dict create]
 }
 
-proc forge::flow::Say {msg} {
-    puts stderr "forge-inversion: $msg"
-}
-
-proc forge::flow::Time {script} {
-    set t0 [clock milliseconds]
-    uplevel 1 $script
-    return [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-}
-
 proc forge::flow::devices {cells} {
     set devs {}
     foreach cell $cells {
@@ -61,11 +52,18 @@ proc forge::flow::devices {cells} {
     return [lsort $devs]
 }
 
+# run ?flags? -- every step in turn. A step's result lines go to stdout as
+# the step ends, its progress to stderr while it works; a failed step stops
+# the run and leaves what the earlier steps wrote. After the last step the
+# run's figures are judged (forge::flow::check) and a closing summary is
+# printed and written to OUT/summary.txt. The run fails (non-zero exit) when a
+# step failed, a gate's row failed or the figures are not those of the inputs.
 proc forge::flow::run {args} {
     variable default_cells
     variable default_corner
     variable default_temp
     variable first_cells
+    variable top
     set o [forge::cli::parse run $args [list {-out path out} \
         [list -cells value $default_cells] [list -corner value $default_corner] \
         [list -temp value $default_temp] {-steps value all}]]
@@ -84,14 +82,84 @@ proc forge::flow::run {args} {
     }
     file mkdir $out
     Write_inputs $out $cells $corner $temp $steps
-    set log {}
+    set head "run -out $out: [join $cells {, }], $corner, $temp C"
+    set done {}
+    set k 0
     foreach step $steps {
-        set secs [Time {set msg [Step_$step $out $cells $corner $temp]}]
-        Say "$step: ${secs} s"
-        lappend log "== $step (${secs} s)" $msg
+        incr k
+        forge::progress::note "step $k of [llength $steps]: $step"
+        set t0 [clock milliseconds]
+        set rc [catch {Step_$step $out $cells $corner $temp} msg opts]
+        set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        if {$rc} {
+            forge::progress::note "step $k of [llength $steps]: $step failed after $secs s"
+            Summary $out $head $steps $done [list $step $secs $msg] {}
+            if {[lindex [dict get $opts -errorcode] 0] eq "FORGE"} {
+                return -code error -errorcode [dict get $opts -errorcode] "run: step $step failed: $msg"
+            }
+            return -options $opts $msg
+        }
+        puts "== $step ($secs s)"
+        if {$msg ne ""} { puts $msg }
+        flush stdout
+        forge::progress::note "step $k of [llength $steps]: $step done in $secs s"
+        lappend done $step $secs
     }
-    lappend log "ngspice runs started: $forge::ngspice::started"
-    return [join $log \n]
+    set v [check $out [file join $top etc listed-misses.tsv]]
+    Summary $out $head $steps $done {} $v
+    if {![dict get $v pass]} {
+        set names [lmap r [dict get $v failed] {lindex $r 1}]
+        return -code error -errorcode {FORGE RUN GATES} \
+            "run: [llength $names] gate row(s) failed[expr {[llength $names] ? ": [join $names {, }]" : ""}];\
+            [llength [dict get $v problems]] problem(s) with the figures (summary above, OUT/summary.txt)"
+    }
+    return ""
+}
+
+# Summary OUT HEAD STEPS DONE FAILED JUDGED: prints the closing summary of a
+# run on stdout and writes it to OUT/summary.txt. DONE: step seconds ...;
+# FAILED: {} or {step seconds message}; JUDGED: {} or forge::flow::check's dict.
+proc forge::flow::Summary {out head steps done failed judged} {
+    set L [list "== summary of $head"]
+    set ran [lmap {s t} $done {format "%s %s s" $s $t}]
+    lappend L "steps done: [llength [dict keys $done]] of [llength $steps][expr {[llength $ran] ? ": [join $ran {, }]" : ""}]"
+    if {[llength $failed] > 0} {
+        lassign $failed step secs msg
+        lappend L "step failed: $step after $secs s: $msg"
+        set rest [lrange $steps [expr {[lsearch $steps $step] + 1}] end]
+        if {[llength $rest] > 0} { lappend L "steps not run: [join $rest {, }]" }
+        lappend L "what the steps done wrote is kept in $out"
+    } else {
+        # per figure file: rows passed, failed, listed
+        set per [dict create]
+        foreach r [forge::checks::load $out] {
+            lassign $r file figure measured limit verdict
+            dict incr per $file:rows
+            if {$verdict eq "PASS"} { dict incr per $file:pass }
+        }
+        set misses [lmap r [dict get $judged misses] {lindex $r 1}]
+        set failed_rows [lmap r [dict get $judged failed] {lindex $r 1}]
+        lappend L "figures (OUT/checks/FILE.tsv: rows passed of rows):"
+        foreach file [lsort -unique [lmap r [forge::checks::load $out] {lindex $r 0}]] {
+            set n [dict get $per $file:rows]
+            set p [expr {[dict exists $per $file:pass] ? [dict get $per $file:pass] : 0}]
+            set kind [expr {[dict exists $forge::checks::listable $file] ? "fit figures, listable" : "gate"}]
+            lappend L [format "  %-22s %3d of %3d passed (%s)" $file $p $n $kind]
+        }
+        lappend L "gate rows failed: [expr {[llength $failed_rows] ? [join $failed_rows {, }] : "none"}]"
+        lappend L "listed misses: [llength $misses] (etc/listed-misses.tsv; they stand on the list of unmet figures)"
+        set probs [dict get $judged problems]
+        lappend L "problems with the figures: [expr {[llength $probs] ? [join $probs {; }] : "none"}]"
+        lappend L "verdict: [expr {[dict get $judged pass] ? "PASS (exit 0)" : "FAIL (exit 1)"}]"
+    }
+    set dirs [lmap d {tables fit gmid replay liberty xcheck checks reports} {
+        expr {[file isdirectory [file join $out $d]] ? "$d/" : [continue]}}]
+    lappend L "outputs in $out: [join $dirs {, }]; the figures in checks/*.tsv, the reports in reports/ (*.md, *.tsv, *.png)"
+    lappend L "ngspice runs started: $forge::ngspice::started"
+    set text [join $L \n]
+    catch {forge::cli::write_file [file join $out summary.txt] $text\n}
+    puts $text
+    flush stdout
 }
 
 # every (model, W, L) of the first cells and of the fits' other lengths
@@ -391,7 +459,24 @@ forge::flow::expect xcheck xcheck forge::flow::Expected_xcheck
 proc forge::flow::check {out listed} {
     set expected [expected_rows $out]
     return [forge::checks::judge [forge::checks::load_all $out] $expected \
-        [forge::checks::read_listed $listed]]
+        [Listed_for [forge::checks::read_listed $listed] $expected]]
+}
+
+# Listed_for LISTED EXPECTED -> the entries of the list of misses that the run
+# can hold: an entry of a listable kind whose figure file no step of the run
+# writes (a run of some steps only) is left out; every other entry stays, to
+# be judged (a gate's kind listed stays and is refused by the judge).
+proc forge::flow::Listed_for {listed expected} {
+    set out [dict create]
+    dict for {figure l} $listed {
+        set file ""
+        dict for {f kinds} $forge::checks::listable {
+            if {[forge::checks::kind $figure] in $kinds} { set file $f }
+        }
+        if {$file ne "" && ![dict exists $expected $file]} continue
+        dict set out $figure $l
+    }
+    return $out
 }
 
 proc forge::flow::cmd_check {argv} {

@@ -99,7 +99,8 @@ proc forge::flow::pincap {out cell pin models netlist corner temp} {
         DUT [forge::replay::Dut $cell [dict get $c ports] $roles] HOLDS [join $holds \n] \
         NODE [string tolower $pin] T0 $t0 T1 $t1 T2 $t2 T3 $t3 T4 $t4 \
         STEP [expr {$pincap_ramp / 20.0}]]]
-    set dir [forge::ngspice::prepare [file join $out runs] $deck -init [dict get $m init]]
+    set dir [forge::ngspice::prepare [file join $out runs] $deck -init [dict get $m init] \
+        -label "pin capacitance [string map {sky130_fd_sc_hd__ {}} $cell] $pin [dict get $m name] $kind"]
     forge::ngspice::run $dir
     set path [file join $dir pincap.txt]
     if {![file exists $path]} {
@@ -181,7 +182,8 @@ proc forge::flow::pincap_charge {out cell pin corner temp {netlist extracted}} {
     lassign $times t0 t1 t2 t3 t4
     set node [string tolower $pin]
     set lib [forge::kit::model_lib]
-    set dir [forge::ngspice::prepare [file join $out runs] $deck -inputs [list $lib]]
+    set dir [forge::ngspice::prepare [file join $out runs] $deck -inputs [list $lib] \
+        -label "pin charge [string map {sky130_fd_sc_hd__ {}} $cell] $pin $kind"]
     forge::ngspice::run $dir
     set w [Read_waveform [file join $dir pincap_charge.txt] [list time v($node) i(vsense)]]
     set t [dict get $w time]
@@ -536,6 +538,10 @@ proc forge::flow::liberty {out cells corner temp} {
         }
     }
     forge::checks::write $out liberty $rows
+    foreach r $rows {
+        lassign $r figure measured limit verdict
+        lappend lines "$figure $measured (limit $limit) $verdict"
+    }
     return [join $lines \n]
 }
 

@@ -139,8 +139,15 @@ proc forge::gmid::run {tables outdir} {
     set crow {}
     set lines {}
     set fits {}
-    dict for {key paths} [forge::fit::Groups $tables] {
+    set groups [forge::fit::Groups $tables]
+    set gi 0
+    dict for {key paths} $groups {
+        incr gi
+        set t0 [clock milliseconds]
         set fit [forge::fit::fit_group $paths]
+        forge::progress::item gmid $gi [dict size $groups] "[lindex $key 0] L [lindex $key 1] um,\
+            [lindex $key 2] [lindex $key 3] C, [llength $paths] table(s)" \
+            [expr {([clock milliseconds] - $t0) / 1000.0}]
         lappend fits $fit
         foreach c [curve $fit] {
             lappend crow [list [dict get $fit model] [forge::fit::Um [dict get $fit l_um]] \
@@ -187,18 +194,22 @@ proc forge::gmid::run {tables outdir} {
 }
 
 proc forge::gmid::cmd_gmid {argv} {
-    set o [forge::cli::parse gmid $argv {{-out required_path} {-tables path ""}}]
+    set o [forge::cli::parse gmid $argv {{-out required_path} {-tables path ""}
+        {-corner value ""} {-temp value ""}}]
     set out [dict get $o out]
-    set tables [forge::fit::Tables gmid [dict get $o tables] $out]
-    return [join [dict get [run $tables [file join $out gmid]] lines] \n]
+    lassign [forge::fit::Tables gmid [dict get $o tables] $out [dict get $o corner] [dict get $o temp]] \
+        tables from by
+    return [join [linsert [dict get [run $tables [file join $out gmid]] lines] 0 \
+        [forge::fit::What gmid $from $by]] \n]
 }
 
-forge::cli::register gmid "gmid -out DIR ?-tables DIR?" \
+forge::cli::register gmid "gmid -out DIR ?-tables DIR? ?-corner SECTION -temp C?" \
     "gm/ID against IC = ID / Ispec per device (the specification, section 3.3),\
      Ispec from the charge-based fit of the device's model and length, with the\
      boundaries weak | moderate | strong at IC ic_weak_moderate and\
-     ic_moderate_strong. Tables: every *.tbl of -tables DIR, or the default\
-     sweep into DIR/tables. Prints one line per device (IC range, points per\
+     ic_moderate_strong. Tables as for fit: -tables DIR, else DIR/tables (with\
+     -corner and -temp, only that corner's), else the default sweep into\
+     DIR/tables; the first line says what is fitted. Then one line per device (IC range, points per\
      region); writes DIR/gmid/gmid.tsv, gmid_model.tsv and gmid.png." \
     forge::gmid::cmd_gmid
 

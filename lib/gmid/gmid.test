@@ -155,5 +155,17 @@ test gmid-4.5 {cmd_gmid: a plot that cannot be drawn is an error (python that fa
     if {$saved eq ""} { unset -nocomplain forge::kit::python } else { set forge::kit::python $saved }
 } -result {FORGE PLOT FAILED}
 
+test gmid-4.6 {cmd_gmid: without -tables it fits OUT/tables, says so, starts no ngspice run; another corner asked is refused} -body {
+    set out [makeDirectory owngmid]
+    file mkdir [file join $out tables]
+    file copy [file join $dir n64.tbl] [file join $out tables n64.tbl]
+    set before $forge::ngspice::started
+    set lines [split [forge::gmid::cmd_gmid [list -out $out]] \n]
+    set e [errcode {forge::gmid::cmd_gmid [list -out $out -corner ff -temp -40]}]
+    list [lindex $lines 0] [expr {$forge::ngspice::started - $before}] [lindex $e 0] \
+        [string match "*holds tables of tt 25 C, none of ff -40 C*" [lindex $e 1]] \
+        [llength [glob -directory [file join $out tables] *.tbl]]
+} -result [list "gmid: 1 table(s) of [file join [temporaryDirectory] owngmid tables]: 1 at tt 25 C" 0 {FORGE INPUT CORNER} 1 1]
+
 cleanupTests
 file delete -force $tmp

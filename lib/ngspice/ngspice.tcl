@@ -17,6 +17,7 @@
 
 package require sha256
 package require forge::cli
+package require forge::progress
 
 namespace eval forge::ngspice {
     variable spiceinit "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -55,6 +56,9 @@ namespace eval forge::ngspice {
     variable bounds [dict create itl1 100 itl2 50 itl4 10 gminsteps 1 srcsteps 1 \
         timepoints 200000]
     variable guard_s 1800
+    # lines of a passed run's log kept at their first this many occurrences
+    # (forge::ngspice::Slim)
+    variable slim_keep 2
     # count of ngspice processes started by this interpreter (tests read it)
     variable started 0
 }
@@ -125,21 +129,30 @@ proc forge::ngspice::hash {text} {
     return [sha2::sha256 -hex $text]
 }
 
-# prepare ROOT DECK ?-inputs FILES? ?-init TEXT? -> run folder.
-# The key is the bounded deck and .spiceinit text plus the content hashes of
-# the input files. The folder's deck.sp is the deck as run, bound included.
+# prepare ROOT DECK ?-inputs FILES? ?-init TEXT? ?-label TEXT? ?-values FILES?
+# -> run folder. The key is the bounded deck and .spiceinit text plus the
+# content hashes of the input files. The folder's deck.sp is the deck as run,
+# bound included. -label names the run in the progress lines (file "label");
+# -values names the files of the folder that hold the run's measured values:
+# the log of such a run is then not read for values, and once the run passes
+# its repeated lines are dropped (forge::ngspice::Slim). Neither is part of
+# the key.
 proc forge::ngspice::prepare {root deck args} {
     variable spiceinit
     variable guard_s
     set inputs {}
     set init ""
+    set label ""
+    set values {}
     foreach {k v} $args {
         switch -- $k {
             -inputs { set inputs $v }
             -init   { set init $v }
+            -label  { set label $v }
+            -values { set values $v }
             default {
                 return -code error -errorcode {FORGE NGSPICE USAGE} \
-                    "ngspice::prepare: unknown option \"$k\"; expected -inputs or -init"
+                    "ngspice::prepare: unknown option \"$k\"; expected -inputs, -init, -label or -values"
             }
         }
     }
@@ -160,6 +173,11 @@ proc forge::ngspice::prepare {root deck args} {
         return $dir
     }
     file mkdir $dir
+    foreach {name text} [list label $label values [join $values \n]] {
+        set f [open [file join $dir $name] w]
+        puts $f $text
+        close $f
+    }
     set f [open [file join $dir deck.sp] w]
     puts -nonewline $f $deck
     close $f
@@ -194,6 +212,16 @@ proc forge::ngspice::MustHave {} {
     }
 }
 
+# Label DIR -> the run's label (prepare -label), or its folder name
+proc forge::ngspice::Label {dir} {
+    set path [file join $dir label]
+    if {[file exists $path]} {
+        set f [open $path]; set l [string trim [read $f]]; close $f
+        if {$l ne ""} { return $l }
+    }
+    return [file tail $dir]
+}
+
 proc forge::ngspice::is_done {dir} {
     return [file exists [file join $dir done]]
 }
@@ -206,6 +234,7 @@ proc forge::ngspice::is_done {dir} {
 # folder keeps its deck and log and gets no done mark.
 proc forge::ngspice::check {dir} {
     variable bounds
+    if {[is_done $dir]} { return $dir }
     set rcfile [file join $dir rc]
     if {![file exists $rcfile]} {
         return -code error -errorcode {FORGE NGSPICE NORUN} \
@@ -247,8 +276,47 @@ proc forge::ngspice::check {dir} {
         return -code error -errorcode {FORGE NGSPICE FAILED} \
             "ngspice failed in $dir: $why; $kept"
     }
+    Slim $dir
     close [open [file join $dir done] w]
     return $dir
+}
+
+# Slim DIR: a passed run keeps its deck, .spiceinit, run.sh, exit status and
+# the files of its measured values. When the run named those files
+# (prepare -values), its log is not a source of values: each distinct line is
+# kept at its first slim_keep occurrences and the rest dropped, with a last
+# line that counts them (a device sweep's log is some 120000 lines of the
+# same four analysis messages). A run without -values keeps its log whole.
+proc forge::ngspice::Slim {dir} {
+    variable slim_keep
+    set vfile [file join $dir values]
+    if {![file exists $vfile]} return
+    set f [open $vfile]; set values [string trim [read $f]]; close $f
+    if {$values eq ""} return
+    foreach v [split $values \n] {
+        if {![file exists [file join $dir $v]]} {
+            return -code error -errorcode {FORGE NGSPICE OUTPUT} \
+                "ngspice run in $dir wrote no $v, the file of its measured values"
+        }
+    }
+    set log [file join $dir ngspice.out]
+    set f [open $log]; set lines [split [read $f] \n]; close $f
+    set seen [dict create]
+    set kept {}
+    set dropped 0
+    foreach line $lines {
+        if {[dict exists $seen $line] && [dict get $seen $line] >= $slim_keep} {
+            incr dropped
+            continue
+        }
+        dict incr seen $line
+        lappend kept $line
+    }
+    if {$dropped == 0} return
+    lappend kept "* forge-inversion: $dropped repeated lines of this log dropped once the run\
+        passed (each line kept at its first $slim_keep occurrences); measured values in\
+        [join [split $values \n] {, }]"
+    forge::cli::write_file $log [join $kept \n]\n
 }
 
 proc forge::ngspice::Bounds_text {} {
@@ -264,22 +332,39 @@ proc forge::ngspice::run {dir} {
     if {[is_done $dir]} { return $dir }
     MustHave
     incr started
+    set t0 [clock milliseconds]
     catch {exec sh [file join $dir run.sh]}
+    forge::progress::item ngspice 1 1 [Label $dir] [expr {([clock milliseconds] - $t0) / 1000.0}]
     return [check $dir]
 }
 
-# run_many DIRS ?JOBS?: runs the folders not yet done through xargs -P.
+# run_many DIRS ?JOBS?: runs the folders not yet done through xargs -P,
+# printing one progress line a finished run on stderr (forge::progress).
 proc forge::ngspice::run_many {dirs {jobs 0}} {
     variable started
     if {$jobs <= 0} { set jobs [default_jobs] }
     set todo {}
-    foreach d $dirs { if {![is_done $d]} { lappend todo [file join $d run.sh] } }
+    foreach d $dirs { if {![is_done $d]} { lappend todo $d } }
+    set cached [expr {[llength $dirs] - [llength $todo]}]
+    if {$cached > 0} {
+        forge::progress::note "ngspice: $cached of [llength $dirs] runs done before (their\
+            folders hold a done mark), [llength $todo] to run"
+    }
     if {[llength $todo] == 0} { return $dirs }
     MustHave
     incr started [llength $todo]
-    set list [file join [file dirname [lindex $todo 0]] .. runs.list.[pid]]
-    set f [open $list w]; puts $f [join $todo \n]; close $f
-    catch {exec xargs -P $jobs -n 1 sh < $list}
+    set list [file join [file dirname [lindex $todo 0]] runs.list.[pid]]
+    set f [open $list w]; puts $f [join [lmap d $todo {file join $d run.sh}] \n]; close $f
+    # each job prints "finished RUN.SH MILLISECONDS" when its run ends
+    set job {t=$(date +%s%N); sh "$1"; echo "finished $1 $(( ($(date +%s%N) - t) / 1000000 ))"}
+    set chan [open |[list xargs -P $jobs -n 1 sh -c $job sh < $list 2>@1] r]
+    set k 0
+    while {[gets $chan line] >= 0} {
+        if {![regexp {^finished (.*)/run\.sh (\d+)$} $line -> d ms]} continue
+        incr k
+        forge::progress::item ngspice $k [llength $todo] [Label $d] [expr {$ms / 1000.0}]
+    }
+    catch {close $chan}
     file delete $list
     # every folder is checked (each good one marked done), then the first
     # failure is raised

@@ -188,4 +188,62 @@ test ngspice-2.16 {run: a run the outer wall-clock guard kills is a failure (GUA
     set forge::ngspice::guard_s $saved_guard
 } -result {1 {FORGE NGSPICE GUARD} 1 0}
 file delete -force $root
+
+# --- progress lines and slim run folders (what a passed run keeps) ----------
+
+# Capture SCRIPT -> the progress lines SCRIPT printed
+proc Capture {script} {
+    set path [file join [::tcltest::temporaryDirectory] progress-[clock clicks].txt]
+    set ch [open $path w]
+    set save $forge::progress::chan
+    set forge::progress::chan $ch
+    set rc [catch {uplevel 1 $script} m o]
+    set forge::progress::chan $save
+    close $ch
+    set f [open $path]; set t [read $f]; close $f
+    if {$rc} { return -options $o $m }
+    return [split [string trimright $t \n] \n]
+}
+test ngspice-3.1 {run_many: one progress line a finished run, "k of N", its label and time; the runs done before are counted in one line} -body {
+    set ds {}
+    foreach i {1 2 3} { lappend ds [forge::ngspice::prepare $root "$good* progress $i\n" -label "rc divider $i"] }
+    forge::ngspice::run [lindex $ds 0]
+    set lines [Capture {forge::ngspice::run_many $ds 2}]
+    list [lindex $lines 0] [llength $lines] \
+        [lsort [lmap l [lrange $lines 1 end] {lindex [regexp -inline {rc divider \d} $l] 0}]] \
+        [lsort [lmap l [lrange $lines 1 end] {lindex [regexp -inline {ngspice \d of \d} $l] 0}]] \
+        [llength [lsearch -all -regexp $lines {^forge-inversion: ngspice [12] of 2: rc divider [23] \([0-9]+\.[0-9] s\)$}]]
+} -result {{forge-inversion: ngspice: 1 of 3 runs done before (their folders hold a done mark), 2 to run} 3 {{rc divider 2} {rc divider 3}} {{ngspice 1 of 2} {ngspice 2 of 2}} 2}
+test ngspice-3.2 {run: one progress line for a single run, named by its folder when it has no label} -body {
+    set d [forge::ngspice::prepare $root "$good* progress single\n"]
+    set lines [Capture {forge::ngspice::run $d}]
+    list [llength $lines] [regexp "^forge-inversion: ngspice 1 of 1: [file tail $d] \\(\[0-9.\]+ s\\)\$" [lindex $lines 0]]
+} -result {1 1}
+# a deck whose log repeats one line 40 times and whose value goes to a file
+set chatty "* chatty\nv1 a 0 dc 1\nr1 a b 1k\nr2 b 0 1k\n.control\nlet i = 0\nwhile i < 40\necho same line\nlet i = i + 1\nend\nop\nprint v(b) > vb.txt\n.endc\n.end\n"
+test ngspice-3.3 {slim: a passed run that names its value files keeps each log line at most twice, counts what it dropped, keeps its values; the cache still holds} -body {
+    set d [forge::ngspice::prepare $root "$chatty* slim\n" -values vb.txt]
+    forge::ngspice::run $d
+    set log [Slurp [file join $d ngspice.out]]
+    set n0 $forge::ngspice::started
+    set d2 [forge::ngspice::prepare $root "$chatty* slim\n" -values vb.txt]
+    forge::ngspice::run $d2
+    list [llength [regexp -all -inline -line {^same line$} $log]] \
+        [expr {[regexp {\* forge-inversion: (\d+) repeated lines of this log dropped once the run passed \(each line kept at its first 2 occurrences\); measured values in vb.txt} $log -> n] && $n >= 38}] \
+        [regexp {v\(b\) = 5\.0+e-01} [Slurp [file join $d vb.txt]]] \
+        [expr {$d eq $d2}] [expr {$forge::ngspice::started - $n0}] \
+        [lsort [glob -tails -directory $d *]]
+} -result {2 1 1 1 0 {deck.sp done label ngspice.out rc run.sh values vb.txt}}
+test ngspice-3.4 {slim: a run that does not name value files keeps its whole log (its values may be in it)} -body {
+    set d [forge::ngspice::prepare $root "$chatty* whole\n"]
+    forge::ngspice::run $d
+    llength [regexp -all -inline -line {^same line$} [Slurp [file join $d ngspice.out]]]
+} -result 40
+test ngspice-3.5 {slim: a run that did not write a value file it names fails, no done mark, log kept whole} -body {
+    set d [forge::ngspice::prepare $root "$chatty* novalue\n" -values nokit.txt]
+    catch {forge::ngspice::run $d} m o
+    list [dict get $o -errorcode] [string match "*wrote no nokit.txt, the file of its measured values" $m] \
+        [forge::ngspice::is_done $d] [llength [regexp -all -inline -line {^same line$} [Slurp [file join $d ngspice.out]]]]
+} -result {{FORGE NGSPICE OUTPUT} 1 0 40}
+
 cleanupTests

@@ -425,7 +425,7 @@ proc forge::replay::Hash {file} {
 # init optional .spiceinit lines (e.g. the osdi commands of OSDI files).
 proc forge::replay::Models {spec cell corner temp out} {
     if {$spec eq "bsim4"} {
-        set lib [forge::kit::flat_lib $corner [file join $out models]]
+        set lib [forge::kit::flat_lib $corner [file join $out kit]]
         set spec [dict create name bsim4 block ".include \"$lib\"" inputs [list $lib] rewrite {}]
     } elseif {$spec eq "tables"} {
         set spec [Table_models $cell $corner $temp $out]
@@ -640,7 +640,9 @@ proc forge::replay::measure {args} {
             vdd $vdd temp $temp corner $corner slew $sv load $cv netlist $netlabel \
             models_name [dict get $models name] models_block [dict get $models block] \
             subckt $subckt]] text meta
-        lappend dirs [forge::ngspice::prepare [file join $out runs] $text -init [dict get $models init]]
+        lappend dirs [forge::ngspice::prepare [file join $out runs] $text -init [dict get $models init] \
+            -label "replay [string map {sky130_fd_sc_hd__ {}} $cell] [dict get $models name]\
+                $netlabel slew [format %.4g [expr {$sv * 1e12}]] ps load [format %.4g [expr {$cv * 1e15}]] fF"]
         lappend metas $meta
     }
     if {[catch {forge::ngspice::run_many $dirs [dict get $o jobs]} msg opts]} {

@@ -1,6 +1,7 @@
 # forge::table commands: tables, eval, check-tables.
 
 package require forge::cli
+package require forge::progress
 
 namespace eval forge::table {
     variable plotdir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] plot]
@@ -61,11 +62,11 @@ proc forge::table::check_tables {out} {
         set t [read $path]
         lappend items [list $t [unseen_points $t]]
     }
-    puts stderr "check-tables: [llength $files] tables, [llength $files] direct BSIM4 runs\
+    forge::progress::note "check-tables: [llength $files] tables, [llength $files] direct BSIM4 runs\
         ([forge::ngspice::default_jobs] at once)"
     set t0 [clock milliseconds]
     set direct [direct_all $items $out]
-    puts stderr "check-tables: direct runs done in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
+    forge::progress::note "check-tables: direct runs done in [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]] s"
     foreach path $files it $items d $direct {
         set t [lindex $it 0]
         set m [dict get $t meta]

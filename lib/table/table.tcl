@@ -408,8 +408,15 @@ proc forge::table::sweep {devices corner temp out} {
         set path [file join $tabdir [file_name $model $w $l $corner $temp]]
         lappend paths $path
         if {[file exists $path] && [TableHash $path] eq $hash} { continue }
-        set dir [forge::ngspice::prepare $rundir $d]
+        set dir [forge::ngspice::prepare $rundir $d \
+            -label "table $model w[forge::netlist::um $w] l[forge::netlist::um $l] $corner $temp C" \
+            -values {points.txt junction.txt}]
         lappend jobs [list $dir $path $model $w $l $hash]
+    }
+    set cached [expr {[llength $devices] - [llength $jobs]}]
+    if {$cached > 0} {
+        forge::progress::note "tables: $cached of [llength $devices] in $tabdir made before\
+            (their deck hash matches), [llength $jobs] to sweep"
     }
     if {[llength $jobs] > 0} {
         set dirs {}

@@ -70,8 +70,11 @@ proc forge::table::direct_all {items out} {
     foreach it $items {
         lassign $it t pts
         forge::kit::check_section [dict get $t meta corner]
+        set m [dict get $t meta]
         lappend dirs [forge::ngspice::prepare [file join $out runs] [direct_deck $t $pts] \
-            -inputs [list [forge::kit::model_lib]]]
+            -inputs [list [forge::kit::model_lib]] -values direct.txt \
+            -label "direct BSIM4 [dict get $m model] w[dict get $m w_um] l[dict get $m l_um]\
+                [dict get $m corner] [dict get $m temp_c] C, [llength $pts] points"]
     }
     forge::ngspice::run_many $dirs
     return [lmap it $items dir $dirs {Direct_read $dir [llength [lindex $it 1]]}]

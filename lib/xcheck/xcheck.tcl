@@ -528,7 +528,9 @@ proc forge::xcheck::run {args} {
                 state $state th $th vdd $vdd temp $temp corner $corner slew $sv load $cv \
                 edge $edge kind $kind file $file model_lib [forge::kit::model_lib]]] values meta
             set text [forge::deck::render xcheck/clk_to_q_edge.sp $values]
-            lappend dirs [forge::ngspice::prepare [file join $out xcheck runs] $text -inputs $inputs]
+            lappend dirs [forge::ngspice::prepare [file join $out xcheck runs] $text -inputs $inputs \
+                -label "xcheck [string map {sky130_fd_sc_hd__ {}} $cell] $kind $edge slew\
+                    [format %.4g [expr {$sv * 1e12}]] ps load [format %.4g [expr {$cv * 1e15}]] fF"]
             lappend metas $meta
             lappend keys [list $sv $cv $edge]
         }

@@ -1,0 +1,1 @@
+package ifneeded forge::progress 0.1 [list source [file join $dir progress.tcl]]

@@ -2,8 +2,9 @@
 # Runs every test, prints the list of unmet figures, and ends with the line
 # "N passed, N failed". Exit status: 0 only when no test failed.
 # Each error of the map of the unmet list (a scope row mapped to a test that
-# has no verdict, or to figure rows the run lacks) counts as one more
-# failure; a list that cannot be made at all counts as one.
+# has no verdict, or to figure rows the run lacks; the rows of group "error
+# of the map" in $FORGE_BUILD/unmet.tsv) counts as one more failure; a list
+# that cannot be made at all counts as one.
 set -u
 top=$(cd "$(dirname "$0")/.." && pwd)
 export FORGE_BUILD="${FORGE_BUILD:-$top/build}"
@@ -17,13 +18,19 @@ if ! [[ "$summary" =~ ^[0-9]+\ passed,\ [0-9]+\ failed$ ]]; then
 fi
 echo
 echo "==== list of unmet figures"
-run_arg=()
-[ -d "$FORGE_BUILD/run/checks" ] && run_arg=(-out "$FORGE_BUILD/run")
-unmet=$("$top/bin/forge-inversion" unmet "${run_arg[@]}" -results "$FORGE_BUILD/test-results.tsv" 2>&1)
+# the command reads what make test leaves: $FORGE_BUILD/test-results.tsv and
+# test-files.tsv, and the run $FORGE_BUILD/run when it has checks; it writes
+# the same rows as TSV (group, id, kind, measured, limit, lacking)
+tsv="$FORGE_BUILD/unmet.tsv"
+rm -f "$tsv"
+unmet=$("$top/bin/forge-inversion" unmet -tsv "$tsv" 2>&1)
 urc=$?
 printf '%s\n' "$unmet"
-if [ $urc -ne 0 ]; then
-    maperr=$(printf '%s\n' "$unmet" | grep -c $'^[^\t]*\terror of the map\t')
+if [ $urc -ne 0 ] || [ ! -f "$tsv" ]; then
+    maperr=0
+    if [ $urc -ne 0 ] && [ -f "$tsv" ]; then
+        maperr=$(awk -F'\t' 'NR > 1 && $1 == "error of the map"' "$tsv" | wc -l)
+    fi
     if [ "$maperr" -gt 0 ]; then
         echo "the list of unmet figures has $maperr error(s) of the map"
     else

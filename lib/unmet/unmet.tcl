@@ -1,27 +1,40 @@
 # forge::unmet -- the one list of unmet figures.
 #
-# It holds, each with its measured value and reason:
-#  - every row of the specification's scope.tsv that is not built: a row is
-#    built when etc/scope-tests.tsv names the tests that show it and every one
-#    of them passed in the last test run (build/test-results.tsv), and every
-#    figure row of the run that its figures column names passed; a row shown
-#    by figure rows that stand on the list of misses stays, with their
-#    measured values;
-#  - every figure row of a run that failed (OUT/checks/*.tsv), a listed one
-#    (etc/listed-misses.tsv) as a listed miss with its value and reason;
-#  - every find recorded in etc/finds.tsv (what was found in a file that
-#    could not be changed).
-# A scope row mapped to a test that has no verdict although its file's
-# verdicts were all read, or to a figure pattern that matches no row of the
-# run, is an error of the map: it is on the list as such, and the command
-# fails.
-# The list is empty only when all of these are clear.
+# One row a fact, in five groups, in this order:
+#  not built  every row of the specification's scope.tsv that nothing shows
+#             yet: etc/scope-tests.tsv names no test and no figure row for it;
+#  missed     every figure row of the run (OUT/checks/*.tsv) that failed and
+#             is not a listed miss, with its measured value and limit; then
+#             every scope row that is mapped but not shown: one of its tests
+#             did not pass in the last test run (build/test-results.tsv), or
+#             one of the figure rows its figures column names failed (named
+#             there, never repeated: each is a row of its own), or there was
+#             no run to read its figure rows from;
+#  listed     every figure row that failed and stands on etc/listed-misses.tsv
+#             with the value the run measured, with its limit and reason;
+#  find       every find recorded in etc/finds.tsv;
+#  error of the map
+#             every scope row whose map names a test that has no verdict
+#             although its file's verdicts were all read, or a figure pattern
+#             that matches no row of the run: the command fails.
+# Nothing is ever dropped: the list is empty only when all of these are
+# clear. `forge-inversion unmet` prints it as a table (a count per group at
+# the top) and writes the same rows as TSV with -tsv FILE.
 
 package require forge::cli
 package require forge::checks
 
 namespace eval forge::unmet {
     variable top [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # the groups in the order of the list: name, plural label, title
+    variable groups {
+        {{not built} {not built} {scope rows that no test shows yet}}
+        {missed missed {figure rows that missed their limit, then scope rows whose tests or figure rows did not pass}}
+        {listed listed {figure rows that miss and stand on the list of misses (etc/listed-misses.tsv) with the run's measured value}}
+        {find finds {finds recorded in etc/finds.tsv: what was measured and why it stands}}
+        {{error of the map} {errors of the map} {scope rows whose map (etc/scope-tests.tsv) names a test or figure rows that do not exist}}
+    }
+    variable tsv_header "group\tid\tkind\tmeasured\tlimit\tlacking"
 }
 
 proc forge::unmet::spec_dir {} {
@@ -36,6 +49,17 @@ proc forge::unmet::spec_dir {} {
         forge::cli::fail UNMET INPUT "the specification's scope.tsv is not in \"$d\" (set FORGE_SPEC)"
     }
     return $d
+}
+
+# the build folder: $FORGE_BUILD, else build/ of the project (as
+# tools/test.sh and tests/all.tcl have it)
+proc forge::unmet::build_dir {} {
+    global env
+    variable top
+    if {[info exists env(FORGE_BUILD)] && $env(FORGE_BUILD) ne ""} {
+        return [file normalize $env(FORGE_BUILD)]
+    }
+    return [file join $top build]
 }
 
 # Read a tab-separated file with a header into a list of dicts.
@@ -68,18 +92,44 @@ proc forge::unmet::ReadTsv {path {need {}}} {
     return $rows
 }
 
-# list_rows SCOPE MAP RESULTS FILES FINDS ?RUN? ?LISTED? -> rows {id kind
-# measured reason}. RESULTS: per-test verdicts (file, test, verdict); FILES:
-# the test files run (file, total, read, status: READ when every per-test
-# verdict was read); RUN: a run folder whose figure rows are judged; LISTED:
-# etc/listed-misses.tsv. A row of kind "error of the map" is an error.
+# the results of a test run: a missing file says which command makes it
+proc forge::unmet::ReadResults {path need} {
+    if {![file exists $path]} {
+        forge::cli::fail UNMET RESULTS "no test results: \"$path\" is missing; `make test`\
+            (tools/test.sh) writes them (test-results.tsv and test-files.tsv in\
+            \$FORGE_BUILD, else build/), then `forge-inversion unmet` lists what is unmet"
+    }
+    return [ReadTsv $path $need]
+}
+
+# Not_listed LISTED FILE FIGURE MEASURED -> "" when the failed row FIGURE of
+# figure file FILE is a valid listed miss (listable, listed with the value
+# the run measured), else why it is not (empty LISTED entry: "-")
+proc forge::unmet::Not_listed {lst file figure measured} {
+    if {![dict exists $lst $figure]} { return - }
+    if {![forge::checks::listable $file $figure]} {
+        return "it stands on the list of misses, but a row of $file.tsv is a gate's and is never listed"
+    }
+    set lm [dict get $lst $figure measured]
+    if {![forge::checks::same_measured $measured $lm]} {
+        return "the list of misses says $lm, the run measured $measured: not a listed miss"
+    }
+    return ""
+}
+
+# list_rows SCOPE MAP RESULTS FILES FINDS ?RUN? ?LISTED? -> rows {group id
+# kind measured limit lacking}, in the order of the list (the groups of
+# forge::unmet::groups). RESULTS: per-test verdicts (file, test, verdict);
+# FILES: the test files run (file, total, read, status: READ when every
+# per-test verdict was read); RUN: a run folder whose figure rows are judged;
+# LISTED: etc/listed-misses.tsv.
 proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}} {
     set verdict [dict create]
-    foreach r [ReadTsv $results {file test verdict}] {
+    foreach r [ReadResults $results {file test verdict}] {
         dict set verdict [dict get $r file]:[dict get $r test] [dict get $r verdict]
     }
     set status [dict create]
-    foreach r [ReadTsv $files {file total read status}] {
+    foreach r [ReadResults $files {file total read status}] {
         dict set status [dict get $r file] [dict get $r status]
     }
     set tests [dict create]
@@ -95,39 +145,83 @@ proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}
         }
         set figrows [forge::checks::load $run]
     }
-    set out {}
+    # the failed figure rows, each once: figure -> group
+    set figgroup [dict create]
+    set g_missed {}
+    set g_listed {}
+    foreach r $figrows {
+        lassign $r step figure measured limit v detail
+        if {$v eq "PASS"} continue
+        set why [Not_listed $lst $step $figure $measured]
+        if {$why eq ""} {
+            dict set figgroup $figure listed
+            lappend g_listed [list listed $figure "figure row" $measured $limit \
+                [dict get $lst $figure reason]]
+        } else {
+            dict set figgroup $figure missed
+            set text "missed its limit: $detail"
+            if {$why ne "-"} { append text " ($why)" }
+            lappend g_missed [list missed $figure "figure row" $measured $limit $text]
+        }
+    }
+    set g_notbuilt {}
+    set g_scope {}
+    set g_maperr {}
     foreach r [ReadTsv $scope {id kind item release section}] {
         set id [dict get $r id]
+        set kind [dict get $r kind]
+        set what "[dict get $r item] (release [dict get $r release], section [dict get $r section])"
         if {![dict exists $tests $id]} {
-            lappend out [list $id [dict get $r kind] "not built" \
-                "release [dict get $r release], section [dict get $r section]: [dict get $r item]"]
+            lappend g_notbuilt [list {not built} $id $kind - - "no test shows it: $what"]
             continue
         }
         lassign [dict get $tests $id] tlist patterns
+        if {[string trim $tlist] eq "" && [string trim $patterns] eq ""} {
+            lappend g_notbuilt [list {not built} $id $kind - - \
+                "the map names no test and no figure row for it: $what"]
+            continue
+        }
         set bad {}
         set maperr {}
+        # tests that did not pass, grouped by what happened and their file
+        set said [dict create]
         foreach t [split $tlist ,] {
             set t [string trim $t]
-            set file [lindex [split $t :] 0]
+            if {$t eq ""} continue
+            lassign [split $t :] file name
             if {[dict exists $verdict $t]} {
-                if {[dict get $verdict $t] ne "PASSED"} {
-                    lappend bad "$t [string tolower [dict get $verdict $t]]"
+                set v [dict get $verdict $t]
+                if {$v eq "FAILED"} {
+                    dict lappend said [list $file failed] $name
+                } elseif {$v eq "SKIPPED"} {
+                    dict lappend said [list $file "were skipped"] $name
+                } elseif {$v ne "PASSED"} {
+                    dict lappend said [list $file "did not pass ([string tolower $v])"] $name
                 }
             } elseif {![dict exists $status $file]} {
-                lappend bad "$t did not run ($file was not among the test files run)"
+                dict lappend said [list $file "did not run: $file was not among the test files run"] $name
             } elseif {[dict get $status $file] eq "READ"} {
                 lappend maperr "$t has no verdict: $file ran and all its verdicts were read, so it has no such test"
             } else {
-                lappend bad "$t has no verdict: the per-test verdicts of $file could not be read ([string tolower [dict get $status $file]])"
+                dict lappend said [list $file "have no verdict: the per-test verdicts of $file could not be read ([string tolower [dict get $status $file]])"] $name
             }
         }
+        dict for {k names} $said {
+            lassign $k file what
+            set n [llength $names]
+            if {$n == 1} {
+                set what [string map {"were skipped" "was skipped" "have no verdict" "has no verdict"} $what]
+            }
+            lappend bad "its [expr {$n == 1 ? "test" : "tests"}] [join $names {, }] ($file) $what"
+        }
         set missed {}
-        set values {}
+        set lmissed {}
+        set unread {}
         foreach pat [split $patterns ,] {
             set pat [string trim $pat]
             if {$pat eq ""} continue
             if {$run eq ""} {
-                lappend bad "figure rows $pat: no run given to read them from"
+                lappend unread $pat
                 continue
             }
             set m [lmap x $figrows {expr {[string match $pat [lindex $x 1]] ? $x : [continue]}}]
@@ -136,74 +230,189 @@ proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}
                 continue
             }
             foreach x $m {
-                lassign $x - fig measured limit v
-                if {$v eq "PASS" || $fig in $missed} continue
-                lappend missed $fig
-                lappend values "$fig $measured"
+                set fig [lindex $x 1]
+                if {[lindex $x 4] eq "PASS" || $fig in $missed || $fig in $lmissed} continue
+                if {[dict get $figgroup $fig] eq "listed"} {
+                    lappend lmissed $fig
+                } else {
+                    lappend missed $fig
+                }
             }
         }
+        if {[llength $unread] > 0} {
+            lappend bad "its figure rows [join $unread {, }] were not read: no run\
+                (`make test` makes one in \$FORGE_BUILD/run; or give -out RUN)"
+        }
         if {[llength $missed] > 0} {
-            set nl [llength [lmap f $missed {expr {[dict exists $lst $f] ? $f : [continue]}}]]
-            lappend bad "[llength $missed] figure row(s) missed, $nl of them on the list of misses: [join $missed {, }]"
+            lappend bad "its figure rows missed (each a row above): [join $missed {, }]"
+        }
+        if {[llength $lmissed] > 0} {
+            lappend bad "its figure rows are listed misses (each a row below): [join $lmissed {, }]"
         }
         if {[llength $maperr] > 0} {
-            lappend out [list $id "error of the map" - [join $maperr {; }]]
+            lappend g_maperr [list {error of the map} $id $kind - - [join $maperr {; }]]
         } elseif {[llength $bad] > 0} {
-            lappend out [list $id [dict get $r kind] \
-                [expr {[llength $values] ? [join $values {; }] : "not shown"}] [join $bad {; }]]
+            lappend g_scope [list missed $id $kind - - [join $bad {; }]]
         }
     }
-    foreach r $figrows {
-        lassign $r step figure measured limit v detail
-        if {$v eq "PASS"} continue
-        if {[dict exists $lst $figure] && [forge::checks::listable $step $figure]
-            && [forge::checks::same_measured $measured [dict get $lst $figure measured]]} {
-            lappend out [list $figure "listed miss" "$measured (limit $limit)" [dict get $lst $figure reason]]
-        } else {
-            lappend out [list $figure figure "$measured (limit $limit)" $detail]
-        }
-    }
+    set g_finds {}
     foreach r [ReadTsv $finds {id measured reason}] {
-        lappend out [list [dict get $r id] find [dict get $r measured] [dict get $r reason]]
+        lappend g_finds [list find [dict get $r id] find [dict get $r measured] - [dict get $r reason]]
     }
-    return $out
+    return [concat $g_notbuilt $g_missed $g_scope $g_listed $g_finds $g_maperr]
+}
+
+# counts ROWS -> dict group -> number of rows, every group named
+proc forge::unmet::counts {rows} {
+    variable groups
+    set n [dict create]
+    foreach g $groups { dict set n [lindex $g 0] 0 }
+    foreach r $rows {
+        set g [lindex $r 0]
+        if {![dict exists $n $g]} {
+            forge::cli::fail UNMET GROUP "row \"[lindex $r 1]\" has group \"$g\"; expected one of [join [dict keys $n] {, }]"
+        }
+        dict incr n $g
+    }
+    return $n
+}
+
+# the count line: "unmet figures: T (not built: N, missed: N, listed: N,
+# finds: N)", errors of the map added when there are any
+proc forge::unmet::Count_line {rows} {
+    variable groups
+    set n [counts $rows]
+    set parts {}
+    foreach g $groups {
+        lassign $g name label
+        if {$name eq "error of the map" && [dict get $n $name] == 0} continue
+        lappend parts "$label: [dict get $n $name]"
+    }
+    return "unmet figures: [llength $rows] ([join $parts {, }])"
+}
+
+# table ROWS SOURCES -> the list as a table: the count line, the sources
+# read (lines of SOURCES), then each group with its title and its rows in
+# fixed-width columns ID, KIND, MEASURED, LIMIT and the text of what is
+# lacking on one line after them. A measured value or limit too long for its
+# column stands at the head of the text.
+proc forge::unmet::table {rows {sources {}}} {
+    variable groups
+    set cap [dict create id 72 kind 16 measured 14 limit 12]
+    set w [dict create id 2 kind 4 measured 8 limit 5]
+    foreach r $rows {
+        foreach {col i} {id 1 kind 2 measured 3 limit 4} {
+            set l [string length [lindex $r $i]]
+            if {$l <= [dict get $cap $col] && $l > [dict get $w $col]} { dict set w $col $l }
+        }
+    }
+    set fmt "  %-[dict get $w id]s  %-[dict get $w kind]s  %-[dict get $w measured]s  %-[dict get $w limit]s  %s"
+    set out [list [Count_line $rows]]
+    lappend out {*}$sources
+    set n [counts $rows]
+    foreach g $groups {
+        lassign $g name label title
+        if {$name eq "error of the map" && [dict get $n $name] == 0} continue
+        lappend out "" "$label: [dict get $n $name] -- $title"
+        if {[dict get $n $name] == 0} {
+            lappend out "  (none)"
+            continue
+        }
+        lappend out [string trimright [format $fmt ID KIND MEASURED LIMIT "WHAT IS LACKING, OR WHY IT STANDS"]]
+        foreach r $rows {
+            lassign $r group id kind measured limit text
+            if {$group ne $name} continue
+            set head {}
+            if {[string length $measured] > [dict get $cap measured]} {
+                lappend head "measured: $measured"
+                set measured "(see text)"
+            }
+            if {[string length $limit] > [dict get $cap limit]} {
+                lappend head "limit: $limit"
+                set limit "(see text)"
+            }
+            if {[llength $head] > 0} { set text "[join $head {; }]; $text" }
+            lappend out [string trimright [format $fmt $id $kind $measured $limit $text]]
+        }
+    }
+    return [join $out \n]
+}
+
+# tsv ROWS -> the rows as TSV with the header group, id, kind, measured,
+# limit, lacking (tabs and newlines in a field become spaces)
+proc forge::unmet::tsv {rows} {
+    variable tsv_header
+    set out [list $tsv_header]
+    foreach r $rows {
+        lappend out [join [lmap x $r {string map {\t " " \n " "} $x}] \t]
+    }
+    return [join $out \n]\n
 }
 
 proc forge::unmet::cmd_unmet {argv} {
     variable top
     set o [forge::cli::parse unmet $argv {
-        {-out path ""} {-results path ""} {-spec path ""} {-map path ""}}]
+        {-out path ""} {-results path ""} {-spec path ""} {-map path ""}
+        {-listed path ""} {-finds path ""} {-tsv path ""}}]
     set spec [expr {[dict get $o spec] ne "" ? [dict get $o spec] : [spec_dir]}]
+    set build [build_dir]
     set results [dict get $o results]
-    if {$results eq ""} { set results [file join $top build test-results.tsv] }
+    if {$results eq ""} { set results [file join $build test-results.tsv] }
     set map [dict get $o map]
     if {$map eq ""} { set map [file join $top etc scope-tests.tsv] }
-    set rows [list_rows [file join $spec scope.tsv] $map $results \
-        [file join [file dirname $results] test-files.tsv] [file join $top etc finds.tsv] \
-        [dict get $o out] [file join $top etc listed-misses.tsv]]
-    set lines [list "unmet figures: [llength $rows]"]
-    set maperr 0
-    foreach r $rows {
-        lappend lines [join $r \t]
-        if {[lindex $r 1] eq "error of the map"} { incr maperr }
+    set listed [dict get $o listed]
+    if {$listed eq ""} { set listed [file join $top etc listed-misses.tsv] }
+    set finds [dict get $o finds]
+    if {$finds eq ""} { set finds [file join $top etc finds.tsv] }
+    set files [file join [file dirname $results] test-files.tsv]
+    # the run: -out, else $FORGE_BUILD/run when it has checks (as make test)
+    set run [dict get $o out]
+    if {$run ne ""} {
+        set runsaid "given by -out"
+    } elseif {[file isdirectory [file join $build run checks]]} {
+        set run [file join $build run]
+        set runsaid "the run of make test, in \$FORGE_BUILD"
     }
+    set rows [list_rows [file join $spec scope.tsv] $map $results $files $finds $run $listed]
+    set nv [llength [ReadTsv $results]]
+    set nf [llength [ReadTsv $files]]
+    set sources [list "test results: $results ($nv [expr {$nv == 1 ? "verdict" : "verdicts"}]\
+        of $nf test [expr {$nf == 1 ? "file" : "files"}], written\
+        [clock format [file mtime $results] -format {%Y-%m-%d %H:%M:%S}])"]
+    if {$run ne ""} {
+        set nfig [llength [forge::checks::load $run]]
+        lappend sources "run: $run ($runsaid: $nfig figure rows in its checks/)"
+    } else {
+        lappend sources "run: none ([file join $build run checks] is missing; `make test` makes it, or give -out RUN)"
+    }
+    set text [table $rows $sources]
+    if {[dict get $o tsv] ne ""} {
+        forge::cli::write_file [dict get $o tsv] [tsv $rows]
+    }
+    set maperr [dict get [counts $rows] {error of the map}]
     if {$maperr > 0} {
-        lappend lines "unmet: $maperr error(s) of the map (etc/scope-tests.tsv)"
-        return -code error -errorcode {FORGE UNMET MAP} [join $lines \n]
+        append text "\nunmet: $maperr error(s) of the map (etc/scope-tests.tsv)"
+        return -code error -errorcode {FORGE UNMET MAP} $text
     }
-    return [join $lines \n]
+    return $text
 }
 
 forge::cli::register unmet \
-    "unmet ?-out RUN? ?-results FILE? ?-spec DIR? ?-map FILE?" \
-    "Prints the one list of unmet figures: scope rows not built (or whose\
-tests did not pass, or whose figure rows missed), figures a run missed\
-(listed ones as listed misses), and recorded finds; each with its measured\
-value and reason. FILE of -results is the per-test verdicts of a test run;\
-test-files.tsv beside it names the files run. Fails, after the list, when\
-the map (etc/scope-tests.tsv, or -map FILE) names a test that has no verdict\
-in a file whose verdicts were all read, or a figure pattern that matches no\
-row of the run: an error of the map." \
+    "unmet ?-out RUN? ?-results FILE? ?-spec DIR? ?-map FILE? ?-listed FILE? ?-finds FILE? ?-tsv FILE?" \
+    "Prints the one list of unmet figures, one row a fact, a count per group\
+at the top: scope rows not built (no test shows them), figure rows missed\
+with their measured value and limit and the scope rows whose tests or\
+figure rows did not pass (naming those rows), listed misses with the run's\
+measured value and reason, and recorded finds. It reads the test run in\
+\$FORGE_BUILD (else build/): FILE of -results (default test-results.tsv\
+there) is the per-test verdicts, test-files.tsv beside it names the files\
+run; and the run RUN of -out, else \$FORGE_BUILD/run when it has checks (the\
+run of make test); it says which it read. No test results is an error that\
+names `make test`. -tsv FILE writes the same rows as TSV (group, id, kind,\
+measured, limit, lacking). Fails, after the list, when the map\
+(etc/scope-tests.tsv, or -map FILE) names a test that has no verdict in a\
+file whose verdicts were all read, or a figure pattern that matches no row\
+of the run: an error of the map." \
     forge::unmet::cmd_unmet
 
 package provide forge::unmet 0.1

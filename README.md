@@ -303,10 +303,43 @@ conversion, which xcheck catches at more than 5 times its bound.
 
 ## What is not done
 
-The list of unmet figures (`make test` prints it; `bin/forge-inversion unmet`
-prints it from the last test run) holds every scope row not built and every
-figure missed, each with its measured value and reason. No release is cut
-while it holds a row. In short (the run above: 83 rows):
+The list of unmet figures holds every scope row not built, every figure
+missed and every find, one row a fact. No release is cut while it holds a
+row. `make test` prints it after the tests; `bin/forge-inversion unmet`
+prints the same list from what `make test` left in `$FORGE_BUILD` (else
+`build/`): the verdicts `test-results.tsv` and `test-files.tsv`, and the run
+`run/` when it has `checks/` (`-out RUN` reads another run). Without test
+results it fails and says to run `make test`. How to read it:
+
+- Its first line counts the rows: `unmet figures: T (not built: N, missed:
+  N, listed: N, finds: N)`; the next two name the test results (how many
+  verdicts of how many test files, and when they were written) and the run
+  it read (or that there was none).
+- Then the groups, in this order, each under a title with its count and in
+  columns ID, KIND, MEASURED, LIMIT and what is lacking (or why the row
+  stands), the last one on one line of its own length:
+  **not built**: scope rows no test shows yet (`no test shows it: ...`);
+  **missed**: first each figure row that missed its limit, with its
+  measured value and limit, then each scope row whose tests did not pass
+  (`its test flow-2.1 (flow.test) failed`, `... did not run`) or whose
+  figure rows missed: it names them (`its figure rows are listed misses
+  (each a row below): ...`) and never repeats their values, which stand
+  once, on the figure row's own line;
+  **listed**: the figure rows on `etc/listed-misses.tsv` that the run
+  measured with the listed value, with limit and reason (a listed row whose
+  value differs is a miss, under missed, saying both values);
+  **finds**: `etc/finds.tsv`, a measured text too long for its column
+  standing at the head of the reason.
+- `-tsv FILE` writes the same rows as TSV (group, id, kind, measured,
+  limit, lacking); `make test` writes `$FORGE_BUILD/unmet.tsv`.
+- A scope row that the map (`etc/scope-tests.tsv`) ties to a test without a
+  verdict in a file whose verdicts were all read, or to a figure pattern
+  that matches no row of the run, is an **error of the map**: a last group,
+  counted at the top; the command fails, and `make test` counts each as one
+  more failure in its last line `N passed, N failed` (a list that cannot be
+  made counts as one).
+
+In short (the run above: 83 rows):
 
 - every corner other than tt 25 C; the other six first cells and their arcs
   and extracted netlists; whole timed paths; the CharLib peer comparison;

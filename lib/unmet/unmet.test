@@ -97,6 +97,20 @@ test unmet-1.13 {a scope row with figure rows and no run given stays on the list
     lindex [forge::unmet::list_rows $scope $map19 $results $files $empty "" $lst19] 0
 } -result {missed a:1 figure - - {its figure rows g:* were not read: no run (`make test` makes one in $FORGE_BUILD/run; or give -out RUN)}}
 
+# FORGE_BUILD and FORGE_SPEC as they were before a test set them
+set saved_env [dict create]
+foreach v {FORGE_BUILD FORGE_SPEC} {
+    if {[info exists env($v)]} { dict set saved_env $v $env($v) }
+}
+proc restore_env {} {
+    foreach v {FORGE_BUILD FORGE_SPEC} {
+        if {[dict exists $::saved_env $v]} {
+            set ::env($v) [dict get $::saved_env $v]
+        } else {
+            unset -nocomplain ::env($v)
+        }
+    }
+}
 # errors of the map (finding 9)
 test unmet-3.1 {a map naming a test its file does not have, the file's verdicts all read, is an error of the map} -body {
     set m [tsvfile map31.tsv [list "id\ttests\tfigures" "a:1\tx.test:x-1, x.test:x-9\t"]]
@@ -116,28 +130,19 @@ test unmet-3.4 {the command prints the list and fails with FORGE UNMET MAP on an
     set r [tsvfile results34.tsv [list "file\ttest\tverdict" "fit.test\tfit-9.1\tPASSED"]]
     tsvfile test-files.tsv [list "file\ttotal\tread\tstatus" "fit.test\t1\t1\tREAD"]
     set t [file join $tmp unmet34.tsv]
+    # a build folder without a run: the list reads no run
+    file mkdir [file join $tmp build34]
+    set env(FORGE_BUILD) [file join $tmp build34]
     set rc [catch {forge::unmet::cmd_unmet [list -map $m -results $r -tsv $t]} msg o]
+    restore_env
     set f [open $t]; set rows [split [string trim [read $f]] \n]; close $f
     list $rc [dict get $o -errorcode] [lsearch -inline $rows "error of the map\t*"] \
         [string match "*errors of the map: 1)" [lindex [split $msg \n] 0]] [lindex [split $msg \n] end]
-} -result {1 {FORGE UNMET MAP} {error of the map	figure:paper-cs-example	figure	-	-	fit.test:fit-99.1 has no verdict: fit.test ran and all its verdicts were read, so it has no such test} 1 {unmet: 1 error(s) of the map (etc/scope-tests.tsv)}}
+} -cleanup restore_env -result {1 {FORGE UNMET MAP} {error of the map	figure:paper-cs-example	figure	-	-	fit.test:fit-99.1 has no verdict: fit.test ran and all its verdicts were read, so it has no such test} 1 {unmet: 1 error(s) of the map (etc/scope-tests.tsv)}}
 
 # The list as a table (issue 6, finding 7), on the case tests/cases/unmet
 # (its README says what it holds): not built 3, missed 4, listed 2, finds 1.
 set case [file join $top tests cases unmet]
-set saved_env [dict create]
-foreach v {FORGE_BUILD FORGE_SPEC} {
-    if {[info exists env($v)]} { dict set saved_env $v $env($v) }
-}
-proc restore_env {} {
-    foreach v {FORGE_BUILD FORGE_SPEC} {
-        if {[dict exists $::saved_env $v]} {
-            set ::env($v) [dict get $::saved_env $v]
-        } else {
-            unset -nocomplain ::env($v)
-        }
-    }
-}
 # unmet_case ?ARGS? -> {status text} of cmd_unmet on the case: its scope,
 # map, listed misses and finds; FORGE_BUILD its forge_build folder
 proc unmet_case {args} {

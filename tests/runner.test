@@ -107,8 +107,9 @@ proc runsh {t} {
 test runner-2.1 {tools/test.sh: a map naming a test that does not exist is an error of the map; the run fails with one more failure} -body {
     runsh [shtree r21 "one.test:one-1, one.test:one-9"]
 } -cleanup restore_build -result [list 1 {2 passed, 1 failed} [list \
-    "figure:one\terror of the map\t-\tone.test:one-9 has no verdict: one.test ran and all its verdicts were read, so it has no such test" \
-    "unmet: 1 error(s) of the map (etc/scope-tests.tsv)" \
+    "unmet figures: 1 (not built: 0, missed: 0, listed: 0, finds: 0, errors of the map: 1)" \
+    "errors of the map: 1 -- scope rows whose map (etc/scope-tests.tsv) names a test or figure rows that do not exist" \
+    "forge-inversion: unmet: 1 error(s) of the map (etc/scope-tests.tsv)" \
     "the list of unmet figures has 1 error(s) of the map"]]
 test runner-2.2 {tools/test.sh: the map naming tests that exist and pass: the run passes, the list is empty} -body {
     runsh [shtree r22 "one.test:one-1, one.test:one-2"]

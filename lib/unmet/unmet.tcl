@@ -391,8 +391,10 @@ proc forge::unmet::cmd_unmet {argv} {
     }
     set maperr [dict get [counts $rows] {error of the map}]
     if {$maperr > 0} {
-        append text "\nunmet: $maperr error(s) of the map (etc/scope-tests.tsv)"
-        return -code error -errorcode {FORGE UNMET MAP} $text
+        # the list on stdout as always; the error is one line of its own
+        puts $text
+        flush stdout
+        return -code error -errorcode {FORGE UNMET MAP} "unmet: $maperr error(s) of the map (etc/scope-tests.tsv)"
     }
     return $text
 }

@@ -125,7 +125,7 @@ test unmet-3.3 {a figure pattern that matches no row of the run is an error of t
     set m [tsvfile map33.tsv [list "id\ttests\tfigures" "a:1\tx.test:x-1\tfit_id:m:l1, nofig:*"]]
     row_of [forge::unmet::list_rows $scope $m $results $files $empty $run19 $lst19] a:1
 } -result {{error of the map} a:1 figure - - {figure pattern nofig:* matches no figure row of the run}}
-test unmet-3.4 {the command prints the list and fails with FORGE UNMET MAP on an error of the map; the TSV holds the row} -body {
+test unmet-3.4 {the command prints the list on stdout and fails with FORGE UNMET MAP and a one-line message on an error of the map; the TSV holds the row} -body {
     set m [tsvfile map34.tsv [list "id\ttests\tfigures" "figure:paper-cs-example\tfit.test:fit-99.1\t"]]
     set r [tsvfile results34.tsv [list "file\ttest\tverdict" "fit.test\tfit-9.1\tPASSED"]]
     tsvfile test-files.tsv [list "file\ttotal\tread\tstatus" "fit.test\t1\t1\tREAD"]
@@ -136,9 +136,8 @@ test unmet-3.4 {the command prints the list and fails with FORGE UNMET MAP on an
     set rc [catch {forge::unmet::cmd_unmet [list -map $m -results $r -tsv $t]} msg o]
     restore_env
     set f [open $t]; set rows [split [string trim [read $f]] \n]; close $f
-    list $rc [dict get $o -errorcode] [lsearch -inline $rows "error of the map\t*"] \
-        [string match "*errors of the map: 1)" [lindex [split $msg \n] 0]] [lindex [split $msg \n] end]
-} -cleanup restore_env -result {1 {FORGE UNMET MAP} {error of the map	figure:paper-cs-example	figure	-	-	fit.test:fit-99.1 has no verdict: fit.test ran and all its verdicts were read, so it has no such test} 1 {unmet: 1 error(s) of the map (etc/scope-tests.tsv)}}
+    list $rc [dict get $o -errorcode] [lsearch -inline $rows "error of the map\t*"] $msg
+} -cleanup restore_env -match glob -output "unmet figures: *, errors of the map: 1)\n*" -result {1 {FORGE UNMET MAP} {error of the map	figure:paper-cs-example	figure	-	-	fit.test:fit-99.1 has no verdict: fit.test ran and all its verdicts were read, so it has no such test} {unmet: 1 error(s) of the map (etc/scope-tests.tsv)}}
 
 # The list as a table (issue 6, finding 7), on the case tests/cases/unmet
 # (its README says what it holds): not built 3, missed 4, listed 2, finds 1.

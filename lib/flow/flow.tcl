@@ -502,7 +502,14 @@ forge::cli::register run \
     "The main job on the embedded default (dfxtp_1, tt, 25 C): device tables,\
 the table check, fits, gm/ID, replay, the kit comparison, the Liberty and\
 the independent clock-edge testbench (xcheck), each step writing its figures\
-to DIR/checks/ and the run's inputs to DIR/inputs.tsv." \
+to DIR/checks/ and the run's inputs to DIR/inputs.tsv. Progress goes to\
+stderr as the work goes (one line a finished ngspice run, fit and step);\
+each step's results go to stdout when the step ends. A closing summary\
+(also DIR/summary.txt) gives the steps done, the figure rows passed per\
+file, the gate rows that failed by name, the listed misses and where the\
+outputs are. Exit status 1 when a step failed (what the earlier steps\
+wrote is kept), a gate's row failed, or the figures are not those of the\
+inputs; 0 otherwise." \
     forge::flow::cmd_run
 proc forge::flow::Step_args {cmd argv} {
     variable default_cells

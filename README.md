@@ -39,12 +39,12 @@ ngspice runs go at once (default: the number of cores).
 | `tables -cells dfxtp_1 -corner tt -temp 25 -out DIR` | device tables of every (model, W, L) the cells use; one line a table: `<model> <W um> <L um> <corner> <temp C> <file>` |
 | `eval -table FILE -vgs V -vds V -vsb V` | `id <A> gm <S> gds <S> qg <C>` from one table (real terminal differences; negative for a pfet in use) |
 | `check-tables -out DIR` | tables against direct BSIM4 runs at unseen bias points (section 5.1) |
-| `fit -out DIR`, `gmid -out DIR`, `paper` | charge-based fits and their checks; gm/ID against IC; the seed paper's common-source example |
+| `fit -out DIR ?-tables DIR? ?-corner S -temp C?`, `gmid` (the same flags), `paper` | charge-based fits and their checks; gm/ID against IC; the seed paper's common-source example. They fit the tables of `-tables`, else those of `DIR/tables` (grouped by corner and temperature; with `-corner`/`-temp` only that corner's), and sweep the default devices into `DIR/tables` only when it holds no table: a folder with tables of another corner is never swept into (an error names what it holds). Their first output line says what they fit. |
 | `extract -cells dfxtp_1 -out DIR` | the cell extracted with Magic from the kit's layout (wiring capacitance, ad/as/pd/ps) |
 | `measure -cells dfxtp_1 -out DIR -models bsim4\|tables -netlist plain\|extracted\|all` | one replay variant, one row a point |
 | `replay -cells dfxtp_1 -corner tt -temp 25 -out DIR` | all replay variants, the table models against transistor level, both against the kit's tables |
 | `liberty -out DIR` | the one-cell Liberty, read by OpenSTA, mapped by Yosys, compared with transistor level; its pin capacitances read back and compared with an independent measurement and with the kit |
-| `run ?-out DIR? ?-steps LIST?` | every step on the default: `tables tablechk fit gmid replay kit liberty xcheck`; writes `DIR/inputs.tsv` |
+| `run ?-out DIR? ?-steps LIST?` | every step on the default: `tables tablechk fit gmid replay kit liberty xcheck`; writes `DIR/inputs.tsv`, prints each step's results when it ends and a closing summary (`DIR/summary.txt`); exit 1 when a step or a gate row failed |
 | `check -out DIR ?-listed FILE?` | one row a figure: name, measured, limit, verdict, detail; non-zero exit when a gate misses, a row is missing or extra, or the list of misses disagrees with the run |
 | `unmet ?-out DIR?` | the list of unmet figures |
 
@@ -55,6 +55,39 @@ before any run folder is made.
 Bad input (a cell not in the kit netlist, a corner section the model library
 lacks, a temperature outside -40..125 C, a missing kit file, a garbled table)
 stops with an error that names it, a non-zero exit and nothing written.
+
+## What a run prints and leaves
+
+- **Progress** goes to stderr while the work goes: one line a finished
+  ngspice run (`forge-inversion: ngspice 3 of 21: table
+  sky130_fd_pr__nfet_01v8 w0.42 l0.15 tt 25 C (7.5 s)`), fit or gm/ID group
+  (`fit 2 of 14: ...`), and a line as each step of `run` starts and ends.
+  Runs made before are counted in one line (`ngspice: 44 of 44 runs done
+  before ...`, `tables: 21 of 21 in DIR/tables made before ...`).
+- **Results** go to stdout: each step's lines as soon as the step ends
+  (`== fit (8.8 s)` and its lines), so a step that fails leaves the
+  results and the files of the steps before it.
+- **The summary** closes `run` on stdout and in `DIR/summary.txt`: the steps
+  done with their times (or the step that failed, its error, and the steps
+  not run), per figure file the rows passed of the rows (gate, or fit
+  figures, which may be listed), the gate rows that failed by name, the
+  listed misses, any problem with the figures (a missing or extra row), the
+  verdict and its exit status, and where the outputs are. `run` (and so
+  `make run`) exits 1 when a step failed, a gate row failed or the figures
+  are not those of the inputs, else 0.
+- **Disk.** Every ngspice run has its own folder under `DIR/runs/` (or
+  `DIR/xcheck/runs/`), named by the hash of its deck: `deck.sp`,
+  `.spiceinit` and `run.sh` reproduce it, `rc` and `ngspice.out` are its exit
+  status and log, the measured values are the files it wrote. A run that
+  names its value files (the device sweeps, the table check's direct runs)
+  keeps each line of its log at its first two occurrences once it passed,
+  with a last line counting the rest (a device sweep's log was 3.8 MB of
+  four repeated analysis messages); runs whose values are read from the log
+  keep it whole. A failed run keeps everything and gets no done mark. One
+  flat copy of the model section, `DIR/kit/flat_SECTION.lib`, serves the
+  sweeps and the transistor-level replay. A `make run` leaves about 103 MB
+  (tables 27 MB; run folders 60 MB, 58 MB of it the sweeps' measured points),
+  against 180 MB before.
 
 ## Gates and how they are judged
 

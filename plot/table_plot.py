@@ -3,7 +3,7 @@
 defined in lib/table/table.tcl) and draws Id against Vgs at each stored Vds for
 Vsb = 0, and the gate charge against Vgs.
 
-usage: table_plot.py TABLE.tbl OUT.png
+usage: table_plot.py TABLE.tbl OUT.png   (the PNG carries the metadata of forgeplot.py)
        table_plot.py TABLE.tbl --value COLUMN VGS VDS VSB   (prints one stored value)
 
 The reader is read_table(); it checks the header line, the axes, the row
@@ -80,13 +80,19 @@ def main(argv):
         return
     if len(argv) != 3:
         sys.exit(__doc__)
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    meta, axes, columns, rows = read_table(argv[1])
+    import forgeplot as fp
+    fp.PROG = "table_plot.py"
+    try:
+        meta, axes, columns, rows = read_table(argv[1])
+    except (OSError, ValueError, KeyError) as e:
+        fp.fail(str(e))
+    for k in ("model", "w_um", "l_um", "corner", "temp_c"):
+        if k not in meta:
+            fp.fail(f"{argv[1]}: the header has no \"{k}\" line")
     ns = len(axes["vsb"])
     k0 = min(range(ns), key=lambda j: abs(axes["vsb"][j]))
-    fig, (a1, a2) = plt.subplots(1, 2, figsize=(10, 3.8))
+    fig, (row,) = fp.figure(1, 2, 11, 4.4)
+    a1, a2 = row
     nd = len(axes["vds"])
     for j, vds in enumerate(axes["vds"]):
         if j % 3 and j != nd - 1:
@@ -97,19 +103,23 @@ def main(argv):
             vg.append(vgs)
             idv.append(abs(r[columns.index("id")]))
             qg.append(r[columns.index("qg")])
-        a1.semilogy(vg, [max(v, 1e-16) for v in idv], label=f"vds {vds:g} V")
+        a1.semilogy(vg, [max(v, 1e-16) for v in idv], label=f"Vds {vds:g} V",
+                    gid=f"series:|Id| at Vds {vds:g} V")
         if abs(vds) == max(abs(v) for v in axes["vds"]):
-            a2.plot(vg, qg, label=f"vds {vds:g} V")
-    a1.set_xlabel("vgs (V)")
-    a1.set_ylabel("|id| (A)")
+            a2.plot(vg, qg, label=f"Vds {vds:g} V", gid=f"series:Qg at Vds {vds:g} V")
+    a1.set_xlabel("Vgs (V)")
+    a1.set_ylabel("|Id| (A, floor 1e-16)")
+    a1.set_title(f"|Id| against Vgs at Vsb {axes['vsb'][k0]:g} V", fontsize=8)
     a1.legend(fontsize=6)
-    a2.set_xlabel("vgs (V)")
-    a2.set_ylabel("qg (C)")
+    a2.set_xlabel("Vgs (V)")
+    a2.set_ylabel("Qg (C)")
+    a2.set_title(f"gate charge against Vgs at Vsb {axes['vsb'][k0]:g} V", fontsize=8)
     a2.legend(fontsize=6)
-    fig.suptitle(f"{meta.get('model')} W {meta.get('w_um')} um L {meta.get('l_um')} um, "
-                 f"{meta.get('corner')} {meta.get('temp_c')} C, vsb 0", fontsize=9)
-    fig.tight_layout()
-    fig.savefig(argv[2], dpi=110)
+    title = [f"Device table {meta['model']} W {fp.um(meta['w_um'])} L {fp.um(meta['l_um'])} | "
+             f"corner {meta['corner']}, {meta['temp_c']} C",
+             "not judged: the table's stored values (no limit applies; the table check is "
+             "table-vs-bsim4.png)"]
+    fp.save(fig, argv[2], title, [argv[1]], {})
 
 
 if __name__ == "__main__":

@@ -815,7 +815,9 @@ proc forge::fit::run {tables outdir} {
     if {[llength $fits] > 0} {
         set png [file join $outdir fit_errors.png]
         lappend files [Plot fit_errors.py $etsv $png \
-                           "analytic fit: Id error for IC $lo..$hi (limit [forge::spec::limit fit_id_rel])"]
+                           --corner [join [lsort -unique [lmap f $fits {dict get $f corner}]] ,] \
+                           --temp=[join [lsort -unique [lmap f $fits {dict get $f temp_c}]] ,] \
+                           --limit fit_id_rel=[forge::spec::limit fit_id_rel] --limit fit_ic_lo=$lo --limit fit_ic_hi=$hi]
     }
     set tsv [file join $outdir fit_checks.tsv]
     set f [open $tsv.tmp[pid] w]

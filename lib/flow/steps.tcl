@@ -67,7 +67,9 @@ proc forge::flow::replay {out cells corner temp} {
             set base [file join $out reports replay-vs-transistor-[string map {sky130_fd_sc_hd__ {}} $cell]-$netlist]
             file mkdir [file dirname $base]
             forge::replay::write_compare_tsv $base.tsv $c
-            forge::replay::plot replay_compare.py $base.tsv $base.png
+            forge::replay::plot replay_compare.py $base.tsv $base.png --cell $cell --netlist $netlist \
+                --corner $corner --temp=$temp --limit unseen_rel=[forge::spec::limit unseen_rel] \
+                --limit unseen_abs_s=[forge::spec::limit unseen_abs_s]
             set w [dict get $c worst]
             set name "replay-vs-transistor:$cell:[dict get [lindex $a 0] arc]:$netlist"
             lappend rows [forge::checks::row $name [format %.6g [expr {[dict get $w error] / [dict get $w bound]}]] 1 \
@@ -127,8 +129,10 @@ proc forge::flow::kit {out cells corner temp} {
         set base [file join $out reports kit-compare-[string map {sky130_fd_sc_hd__ {}} $cell]]
         file mkdir [file dirname $base]
         forge::replay::write_kit_tsv $base.tsv $k
-        forge::replay::plot replay_kit_errors.py $base.tsv $base.png \
-            plain=[forge::spec::limit kit_median_plain] extracted=[forge::spec::limit kit_median_extracted]
+        forge::replay::plot replay_kit_errors.py $base.tsv $base.png --cell $cell --corner $corner \
+            --temp=$temp --liberty [file tail $liberty] --limit kit_median_plain=[forge::spec::limit kit_median_plain] \
+            --limit kit_median_extracted=[forge::spec::limit kit_median_extracted] \
+            {*}[lmap g [dict get $k gates] {format --median=%s:%s=%.4f [dict get $g netlist] [dict get $g models] [dict get $g median]}]
         foreach g [dict get $k gates] {
             set name "kit-median:$cell:[dict get $g netlist]:[dict get $g models]"
             set meds [Medians [dict get $k items] [dict get $g netlist] [dict get $g models]]

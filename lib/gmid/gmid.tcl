@@ -178,7 +178,10 @@ proc forge::gmid::run {tables outdir} {
     package require forge::kit
     set script [file join $plotdir gmid_plot.py]
     if {[catch {exec [forge::kit::python] $script $pts $cur $png \
-                    [forge::spec::limit ic_weak_moderate] [forge::spec::limit ic_moderate_strong] 2>@1} msg]} {
+                    --corner [join [lsort -unique [lmap f $fits {dict get $f corner}]] ,] \
+                    --temp=[join [lsort -unique [lmap f $fits {dict get $f temp_c}]] ,] \
+                    --limit ic_weak_moderate=[forge::spec::limit ic_weak_moderate] \
+                    --limit ic_moderate_strong=[forge::spec::limit ic_moderate_strong] 2>@1} msg]} {
         forge::cli::fail PLOT FAILED "gmid_plot.py $pts failed: $msg"
     }
     if {![file exists $png]} { forge::cli::fail PLOT FAILED "gmid_plot.py wrote no \"$png\"" }

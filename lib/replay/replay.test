@@ -468,18 +468,25 @@ test replay-7.7 {plots: kit errors and replay-vs-transistor-level histograms are
     set c [forge::replay::kit_compare -cell dfxtp_1 -liberty $tiny -results [list \
         [res fall 0.055e-9 0.0055e-12 0.36e-9 0.041e-9] [res rise 0.3e-9 0.055e-12 1.1e-9 0.5e-9]]]
     set t1 [forge::replay::write_kit_tsv [file join $work kit.tsv] $c]
-    set p1 [forge::replay::plot replay_kit_errors.py $t1 [file join $work kit.png] extracted=0.10]
+    set p1 [forge::replay::plot replay_kit_errors.py $t1 [file join $work kit.png] --cell sky130_fd_sc_hd__dfxtp_1 \
+        --corner tt --temp=25 --liberty tiny.lib --limit kit_median_plain=[forge::spec::limit kit_median_plain] \
+        --limit kit_median_extracted=[forge::spec::limit kit_median_extracted] \
+        --median=extracted:bsim4=[format %.4f [dict get [lindex [dict get $c gates] 0] median]]]
     set t2 [forge::replay::write_compare_tsv [file join $work cmp.tsv] \
         [forge::replay::compare [list [item rise 50e-12 5e-15 101e-12 40.5e-12]] \
              [list [item rise 50e-12 5e-15 100e-12 40e-12]]]]
-    set p2 [forge::replay::plot replay_compare.py $t2 [file join $work cmp.png]]
+    set p2 [forge::replay::plot replay_compare.py $t2 [file join $work cmp.png] --cell sky130_fd_sc_hd__dfxtp_1 \
+        --netlist plain --corner tt --temp=25 --limit unseen_rel=[forge::spec::limit unseen_rel] \
+        --limit unseen_abs_s=[forge::spec::limit unseen_abs_s]]
     list [llength [split [string trim [readf $t1]] \n]] [file size $p1] [file size $p2]
 } -match glob -result {5 [1-9]* [1-9]*}
 
 test replay-7.8 {plots: an empty TSV fails the plot} -body {
     set t [file join $work empty.tsv]
     set h [open $t w]; puts $h "netlist\tmodels\tcell\tarc\tedge\tquantity\tslew_ps\tload_fF\tours_ps\tkit_ps\trel"; close $h
-    lindex [errcode {forge::replay::plot replay_kit_errors.py $t [file join $work e.png]}] 0
+    lindex [errcode {forge::replay::plot replay_kit_errors.py $t [file join $work e.png] --cell sky130_fd_sc_hd__dfxtp_1 \
+        --corner tt --temp=25 --liberty tiny.lib --limit kit_median_plain=[forge::spec::limit kit_median_plain] \
+        --limit kit_median_extracted=[forge::spec::limit kit_median_extracted]}] 0
 } -result {FORGE REPLAY PLOT}
 
 # ---------------------------------------------- measure: inputs and a real run

@@ -93,8 +93,12 @@ proc forge::table::check_tables {out} {
     close $f
     forge::table::Histogram [file join $out reports table-vs-bsim4.tsv] \
         [file join $out reports table-vs-bsim4.png] \
-        "tables vs direct BSIM4 at unseen points: error / bound (bound: 5% or 1 nA, 1 nA/V)" \
-        {id_err_over_bound gm_err_over_bound}
+        --what "Device tables vs direct BSIM4 at bias points not stored" --ours table --reference BSIM4 \
+        --corner [join [lsort -unique [lmap l $lines {lindex [split [lindex $l 0] :] 3}]] ,] \
+        --temp=[join [lsort -unique [lmap l $lines {lindex [split [lindex $l 0] :] 4}]] ,] \
+        --devices device --column id_err_over_bound=Id:table_rel:table_abs_id:A \
+        --column gm_err_over_bound=gm:table_rel:table_abs_gm:A/V \
+        --limit table_rel=$rel --limit table_abs_id=$absid --limit table_abs_gm=$absgm
     variable unseen_count
     variable unseen_seed
     set md [list "# Tables against direct BSIM4 at unseen bias points" "" \
@@ -134,11 +138,12 @@ forge::cli::register check-tables \
 (the specification, section 5.1); writes DIR/checks/table-vs-bsim4.tsv." \
     forge::table::cmd_check_tables
 
-# Draw a histogram PNG of report columns (python3 + matplotlib only draws).
-proc forge::table::Histogram {tsv png title cols} {
+# Draw a histogram PNG of report columns (python3 + matplotlib only draws;
+# ARGS: the options of plot/histogram.py).
+proc forge::table::Histogram {tsv png args} {
     variable plotdir
     set script [file join $plotdir histogram.py]
-    if {[catch {exec [forge::kit::python] $script $tsv $png $title {*}$cols 2>@1} msg]} {
+    if {[catch {exec [forge::kit::python] $script $tsv $png {*}$args 2>@1} msg]} {
         forge::cli::fail PLOT FAILED "histogram of $tsv failed: $msg"
     }
     return $png

@@ -1,0 +1,380 @@
+# The plots (plot/*.py) say what they show. Each script is run on a small
+# input of tests/cases/plots/ (made-up values for drawing, all different; not
+# results of a run) at corner ff, -40 C, with the specification's limits from
+# forge::spec::limit, as the Tcl callers pass them. The PNG's tEXt chunks
+# (Title, Description: written by plot/forgeplot.py from the drawn artists)
+# are read back here with binary scan and judged: the title names the corner,
+# temperature, netlist, cell or devices and the limits with their values;
+# axis labels carry units and W and L are in um; each limit line is drawn at
+# its value and labelled with it in the legend; bars of two series never
+# share x positions. A script that fails, or a PNG without the metadata,
+# fails the test.
+package require tcltest 2.5
+namespace import ::tcltest::*
+set top [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $top lib]
+package require forge::spec
+package require forge::kit
+
+set cases [file join $top tests cases plots]
+set work [makeDirectory plots]
+set cell sky130_fd_sc_hd__dfxtp_1
+
+proc lim {name} { return [forge::spec::limit $name] }
+proc limarg {args} { lmap n $args { string cat --limit= $n = [lim $n] } }
+
+# the arguments of each plot, as its Tcl caller gives them; @PNG@ is the output
+set plots [dict create \
+    table_check [list histogram.py [file join $cases table_check.tsv] @PNG@ \
+        --what "Device tables vs direct BSIM4 at bias points not stored" --ours table --reference BSIM4 \
+        --corner ff --temp=-40 --devices device --column id_err_over_bound=Id:table_rel:table_abs_id:A \
+        --column gm_err_over_bound=gm:table_rel:table_abs_gm:A/V \
+        {*}[limarg table_rel table_abs_id table_abs_gm]] \
+    fit_errors [list fit_errors.py [file join $cases fit_errors.tsv] @PNG@ --corner ff --temp=-40 \
+        {*}[limarg fit_id_rel fit_ic_lo fit_ic_hi]] \
+    gmid [list gmid_plot.py [file join $cases gmid.tsv] [file join $cases gmid_model.tsv] @PNG@ \
+        --corner ff --temp=-40 {*}[limarg ic_weak_moderate ic_moderate_strong]] \
+    replay_compare [list replay_compare.py [file join $cases replay_compare.tsv] @PNG@ \
+        --cell $cell --netlist extracted --corner ff --temp=-40 {*}[limarg unseen_rel unseen_abs_s]] \
+    kit [list replay_kit_errors.py [file join $cases kit_compare.tsv] @PNG@ --cell $cell \
+        --corner ff --temp=-40 --liberty sky130_fd_sc_hd__ff_n40C_1v95.lib \
+        {*}[limarg kit_median_plain kit_median_extracted] \
+        --median=plain:bsim4=0.3245 --median=plain:tables=0.3312 \
+        --median=extracted:bsim4=0.0550 --median=extracted:tables=0.0560] \
+    table [list table_plot.py [file join $cases table.tbl] @PNG@]]
+
+# run SCRIPT ARGS -> what the script printed; a failing script is an error
+# carrying its message
+proc run {script args} {
+    exec [forge::kit::python] [file join $::top plot $script] {*}$args 2>@1
+}
+
+# png_text PATH -> dict keyword text of the PNG's tEXt chunks; a file that is
+# not a PNG, a cut chunk or a missing Title or Description is an error
+proc png_text {path} {
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    if {[string range $data 0 7] ne "\x89PNG\r\n\x1a\n"} {
+        error "$path: not a PNG (the signature differs)"
+    }
+    set out [dict create]
+    set pos 8
+    set n [string length $data]
+    while {1} {
+        if {$pos + 12 > $n} { error "$path: ends inside a chunk at byte $pos (no IEND)" }
+        binary scan $data @${pos}Iua4 len type
+        if {$pos + 12 + $len > $n} { error "$path: chunk $type at byte $pos runs past the end" }
+        if {$type eq "tEXt"} {
+            set body [string range $data [expr {$pos + 8}] [expr {$pos + 7 + $len}]]
+            set z [string first \x00 $body]
+            if {$z < 1} { error "$path: tEXt chunk at byte $pos has no keyword" }
+            dict set out [string range $body 0 [expr {$z - 1}]] \
+                [encoding convertfrom iso8859-1 [string range $body [expr {$z + 1}] end]]
+        }
+        if {$type eq "IEND"} break
+        incr pos [expr {12 + $len}]
+    }
+    foreach k {Title Description} {
+        if {![dict exists $out $k]} {
+            error "$path: no tEXt chunk \"$k\" (expected Title and Description, see plot/forgeplot.py)"
+        }
+    }
+    return $out
+}
+
+# draw NAME -> the metadata of plot NAME (drawn once; a failure is an error)
+set drawn [dict create]
+proc draw {name} {
+    global drawn plots work
+    if {![dict exists $drawn $name]} {
+        set png [file join $work $name.png]
+        file delete $png
+        set a [lmap x [dict get $plots $name] {expr {$x eq "@PNG@" ? $png : $x}}]
+        run {*}$a
+        dict set drawn $name [png_text $png]
+    }
+    return [dict get $drawn $name]
+}
+
+# facts META -> the Description's lines as lists of fields
+proc facts {meta} {
+    lmap l [split [dict get $meta Description] \n] { split $l \t }
+}
+
+# missing META WORDS -> the words the title lacks
+proc missing {meta words} {
+    set t [dict get $meta Title]
+    lmap w $words { expr {[string first $w $t] >= 0 ? [continue] : $w} }
+}
+
+# panel_titles META -> the panels' titles
+proc panel_titles {meta} {
+    lmap f [facts $meta] { expr {[lrange $f 0 0] eq "axes" && [lindex $f 2] eq "title" ? [lindex $f 3] : [continue]} }
+}
+
+# unit_problems META -> axis labels without a unit in parentheses at their
+# end, and W or L values without "um" (title and description)
+proc unit_problems {meta} {
+    set bad {}
+    foreach f [facts $meta] {
+        if {[lindex $f 0] eq "axes" && [lindex $f 2] in {xlabel ylabel}} {
+            if {![regexp {\([^()]+\)$} [lindex $f 3]]} {
+                lappend bad "axes [lindex $f 1] [lindex $f 2] \"[lindex $f 3]\" has no unit"
+            }
+        }
+    }
+    set text "[dict get $meta Title]\n[dict get $meta Description]"
+    foreach {all wl v unit} [regexp -all -inline {\m([WL]) ([0-9][0-9.]*)( um)?} $text] {
+        if {$unit eq ""} { lappend bad "\"$all\" has no um" }
+    }
+    return $bad
+}
+
+# wl_count META -> how many W or L values the title and description name
+proc wl_count {meta} {
+    llength [regexp -all -inline {\m[WL] [0-9][0-9.]* um} "[dict get $meta Title]\n[dict get $meta Description]"]
+}
+
+# line_problems META WANT -> for each panel and each {NAME VALUE X WORDS} of
+# WANT: a line drawn for NAME = VALUE at x = X, in the legend, whose label
+# holds every one of WORDS; what is not so
+proc line_problems {meta want} {
+    set lines [dict create]
+    set panels {}
+    foreach f [facts $meta] {
+        if {[lindex $f 0] ne "axes"} continue
+        set i [lindex $f 1]
+        if {$i ni $panels} { lappend panels $i }
+        if {[lindex $f 2] eq "line"} { dict lappend lines $i [lrange $f 3 end] }
+    }
+    set bad {}
+    if {[llength $panels] == 0} { lappend bad "no panel described" }
+    foreach i $panels {
+        foreach w $want {
+            lassign $w name value x words
+            set ok 0
+            foreach l [expr {[dict exists $lines $i] ? [dict get $lines $i] : {}}] {
+                lassign $l n v lx inl label
+                if {$n ne $name || $v ne $value || abs($lx - $x) > 1e-9 * max(1.0, abs($x))} continue
+                set ok [expr {$inl == 1 ? 2 : 1}]
+                foreach word $words { if {[string first $word $label] < 0} { set ok 3; set lack $word } }
+                if {$ok == 2} break
+            }
+            switch $ok {
+                0 { lappend bad "panel $i: no line for $name = $value at x $x" }
+                1 { lappend bad "panel $i: the line for $name at x $x is not in the legend" }
+                3 { lappend bad "panel $i: the label of the line for $name at x $x lacks \"$lack\"" }
+            }
+        }
+    }
+    return $bad
+}
+
+# bars META -> {panel series points bars_total overlaps} a series: the
+# points binned, the sum of its bar counts, and how many of its bars
+# overlap a bar of another series of the panel
+proc bars {meta} {
+    set by [dict create]
+    foreach f [facts $meta] {
+        if {[lindex $f 0] eq "axes" && [lindex $f 2] eq "bars"} {
+            lassign $f - i - series n geo counts
+            set iv [lmap g [split $geo ,] { split $g : }]
+            set sum 0
+            foreach c [split $counts ,] { set sum [expr {$sum + $c}] }
+            dict lappend by $i [list $series $n $sum $iv]
+        }
+    }
+    set out {}
+    dict for {i ss} $by {
+        foreach s $ss {
+            lassign $s name n sum iv
+            set over 0
+            foreach o $ss {
+                if {[lindex $o 0] eq $name} continue
+                foreach a $iv {
+                    foreach b [lindex $o 3] {
+                        lassign $a al ar
+                        lassign $b bl br
+                        set eps [expr {1e-9 * max(abs($ar - $al), abs($br - $bl))}]
+                        if {$al < $br - $eps && $bl < $ar - $eps} { incr over }
+                    }
+                }
+            }
+            lappend out [list $i $name $n [format %g $sum] $over]
+        }
+    }
+    return $out
+}
+
+# --------------------------------------------------- table check (histogram.py)
+
+test plots-1.1 {table check: the title names corner, temperature, devices with um and the bound's limits} -body {
+    missing [draw table_check] [list "corner ff" "-40 C" "nfet_01v8 (2: W 0.42..0.65 um, L 0.15..0.50 um)" \
+        "pfet_01v8_hvt (1: W 0.84 um, L 0.18 um)" "table_rel [lim table_rel]" \
+        "table_abs_id [lim table_abs_id] A" "table_abs_gm [lim table_abs_gm] A/V"]
+} -result {}
+test plots-1.2 {table check: axis labels carry units; every W and L is in um} -body {
+    list [unit_problems [draw table_check]] [expr {[wl_count [draw table_check]] >= 6}]
+} -result {{} 1}
+test plots-1.3 {table check: each panel draws the gate error = bound at 1, labelled with the limits' values} -body {
+    set m [draw table_check]
+    list [line_problems $m [list [list bound 1 1 [list "table_rel [lim table_rel]"]]]] \
+         [lmap t [panel_titles $m] {lindex [regexp -inline {^\S+ \S+ of \d+} $t] 0}]
+} -result {{} {{Id: 1 of 9} {gm: 0 of 9}}}
+test plots-1.4 {table check: the Id bound names table_abs_id, the gm bound table_abs_gm} -body {
+    list [line_problems [dict create Title - Description [join [lmap f [facts [draw table_check]] {
+            expr {[lrange $f 0 1] eq {axes 1} ? [join $f \t] : [continue]}}] \n]] \
+            [list [list bound 1 1 [list "Id max(" "table_abs_id [lim table_abs_id] A"]]]] \
+         [line_problems [dict create Title - Description [join [lmap f [facts [draw table_check]] {
+            expr {[lrange $f 0 1] eq {axes 2} ? [join $f \t] : [continue]}}] \n]] \
+            [list [list bound 1 1 [list "gm max(" "table_abs_gm [lim table_abs_gm] A/V"]]]]
+} -result {{} {}}
+test plots-1.5 {table check: one series a model, side by side (no shared x), every point binned} -body {
+    bars [draw table_check]
+} -result {{1 {nfet_01v8 (6 points)} 6 6 0} {1 {pfet_01v8_hvt (3 points)} 3 3 0} {2 {nfet_01v8 (6 points)} 6 6 0} {2 {pfet_01v8_hvt (3 points)} 3 3 0}}
+
+# ------------------------------------------------------------- fit errors
+
+test plots-2.1 {fit errors: the title names corner, temperature, devices with um, the IC window and fit_id_rel} -body {
+    missing [draw fit_errors] [list "corner ff" "-40 C" "nfet_01v8 (W 0.42 um, L 0.15..0.50 um)" \
+        "pfet_01v8_hvt (W 0.84 um, L 0.18 um)" "fit_ic_lo [lim fit_ic_lo]" "fit_ic_hi [lim fit_ic_hi]" \
+        "fit_id_rel [lim fit_id_rel]"]
+} -result {}
+test plots-2.2 {fit errors: axis labels carry units; W and L of the worst points in um} -body {
+    list [unit_problems [draw fit_errors]] [panel_titles [draw fit_errors]]
+} -result {{} {{nfet_01v8: 1 of 6 points beyond the limit; worst +12.3 % at W 0.42 um L 0.15 um, IC 9.37} {pfet_01v8_hvt: 1 of 4 points beyond the limit; worst -15.7 % at W 0.84 um L 0.18 um, IC 88.1}}}
+test plots-2.3 {fit errors: lines at -fit_id_rel and +fit_id_rel (%) in each panel, labelled with the value} -body {
+    set v [lim fit_id_rel]
+    line_problems [draw fit_errors] [list [list fit_id_rel $v [expr {-100 * $v}] [list "fit_id_rel $v"]] \
+                                          [list fit_id_rel $v [expr {100 * $v}] [list "fit_id_rel $v"]]]
+} -result {}
+test plots-2.4 {fit errors: one series a device class, every point binned} -body {
+    bars [draw fit_errors]
+} -result {{1 {nfet_01v8 (6 points)} 6 6 0} {2 {pfet_01v8_hvt (4 points)} 4 4 0}}
+
+# ------------------------------------------------------------- gm/ID
+
+test plots-3.1 {gm/ID: the title names corner, temperature, devices with um and both boundaries} -body {
+    missing [draw gmid] [list "corner ff" "-40 C" "nfet_01v8 (W 0.42 um, L 0.15 um)" \
+        "pfet_01v8_hvt (W 0.84 um, L 0.18 um)" "ic_weak_moderate [lim ic_weak_moderate]" \
+        "ic_moderate_strong [lim ic_moderate_strong]"]
+} -result {}
+test plots-3.2 {gm/ID: axis labels carry units; series named by L and W in um} -body {
+    list [unit_problems [draw gmid]] [lmap f [facts [draw gmid]] {
+        expr {[lindex $f 2] eq "series" ? [list [lindex $f 1] {*}[lrange $f 3 end]] : [continue]}}]
+} -result {{} {{1 {table L 0.15 um W 0.42 um} points 4} {1 {table L 0.15 um W 0.42 um, leakage-dominated} points 1} {1 {fit L 0.15 um (eq. 19)} curve 10} {2 {table L 0.18 um W 0.84 um} points 4} {2 {table L 0.18 um W 0.84 um, leakage-dominated} points 1} {2 {fit L 0.18 um (eq. 19)} curve 10}}}
+test plots-3.3 {gm/ID: the boundaries drawn at their IC in each panel and labelled with their values} -body {
+    line_problems [draw gmid] [list \
+        [list ic_weak_moderate [lim ic_weak_moderate] [lim ic_weak_moderate] [list "ic_weak_moderate [lim ic_weak_moderate]"]] \
+        [list ic_moderate_strong [lim ic_moderate_strong] [lim ic_moderate_strong] [list "ic_moderate_strong [lim ic_moderate_strong]"]]]
+} -result {}
+
+# ------------------------------------------------- replay vs transistor level
+
+test plots-4.1 {replay vs transistor level: the title names cell, arc, netlist, corner, temperature and the bound} -body {
+    missing [draw replay_compare] [list $cell CLK->Q "extracted netlist" "corner ff" "-40 C" \
+        "unseen_rel [lim unseen_rel]" "unseen_abs_s [lim unseen_abs_s] s"]
+} -result {}
+test plots-4.2 {replay vs transistor level: axis labels carry units} -body {
+    unit_problems [draw replay_compare]
+} -result {}
+test plots-4.3 {replay vs transistor level: the gate at error = bound (x 1), labelled with both limits} -body {
+    line_problems [draw replay_compare] [list [list bound 1 1 \
+        [list "unseen_rel [lim unseen_rel]" "unseen_abs_s [lim unseen_abs_s]"]]]
+} -result {}
+test plots-4.4 {replay vs transistor level: delay and transition bars side by side, every point binned} -body {
+    bars [draw replay_compare]
+} -result {{1 {delay (3 points)} 3 3 0} {1 {transition (3 points)} 3 3 0}}
+
+# ---------------------------------------------------- replay vs the kit's tables
+
+test plots-5.1 {kit: the title names cell, Liberty, corner, temperature, both netlists and their limits} -body {
+    missing [draw kit] [list $cell sky130_fd_sc_hd__ff_n40C_1v95.lib "corner ff" "-40 C" \
+        "kit_median_plain [lim kit_median_plain]" "plain netlists" \
+        "kit_median_extracted [lim kit_median_extracted]" "extracted netlists"]
+} -result {}
+test plots-5.2 {kit: each panel's title names its netlist, models, median and limit} -body {
+    panel_titles [draw kit]
+} -result [list "plain netlist, transistor level (BSIM4): median |error| 32.5 %, limit kit_median_plain [lim kit_median_plain] (25 %)" \
+    "plain netlist, table models: median |error| 33.1 %, limit kit_median_plain [lim kit_median_plain] (25 %)" \
+    "extracted netlist, transistor level (BSIM4): median |error| 5.5 %, limit kit_median_extracted [lim kit_median_extracted] (10 %)" \
+    "extracted netlist, table models: median |error| 5.6 %, limit kit_median_extracted [lim kit_median_extracted] (10 %)"]
+test plots-5.3 {kit: axis labels carry units} -body {
+    unit_problems [draw kit]
+} -result {}
+test plots-5.4 {kit: the limit of each panel's netlist at -limit and +limit (%), labelled with its value} -body {
+    set m [draw kit]
+    set p [lim kit_median_plain]
+    set e [lim kit_median_extracted]
+    set out {}
+    foreach {panel name v} [list 1 kit_median_plain $p 2 kit_median_plain $p 3 kit_median_extracted $e 4 kit_median_extracted $e] {
+        set one [dict create Title - Description [join [lmap f [facts $m] {
+            expr {[lrange $f 0 1] eq [list axes $panel] ? [join $f \t] : [continue]}}] \n]]
+        lappend out [line_problems $one [list [list $name $v [expr {-100 * $v}] [list "$name $v"]] \
+                                              [list $name $v [expr {100 * $v}] [list "$name $v"]]]]
+    }
+    set out
+} -result {{} {} {} {}}
+test plots-5.5 {kit: the median of each panel drawn at -median and +median (%), labelled with its value} -body {
+    set m [draw kit]
+    set out {}
+    foreach {panel v} {1 0.3245 2 0.3312 3 0.0550 4 0.0560} {
+        set one [dict create Title - Description [join [lmap f [facts $m] {
+            expr {[lrange $f 0 1] eq [list axes $panel] ? [join $f \t] : [continue]}}] \n]]
+        lappend out [line_problems $one [list [list median $v [expr {-100 * $v}] [list "median |error| $v"]] \
+                                              [list median $v [expr {100 * $v}] [list "median |error| $v"]]]]
+    }
+    set out
+} -result {{} {} {} {}}
+test plots-5.6 {kit: delay and transition bars side by side in every panel (the extracted panels too)} -body {
+    bars [draw kit]
+} -result {{1 {delay (2 points)} 2 2 0} {1 {transition (2 points)} 2 2 0} {2 {delay (2 points)} 2 2 0} {2 {transition (2 points)} 2 2 0} {3 {delay (2 points)} 2 2 0} {3 {transition (2 points)} 2 2 0} {4 {delay (2 points)} 2 2 0} {4 {transition (2 points)} 2 2 0}}
+
+# ------------------------------------------------------------- a device table
+
+test plots-6.1 {table: the title names model, W and L in um, corner, temperature and that no limit applies} -body {
+    list [missing [draw table] [list synthetic_nfet "W 0.55 um" "L 0.18 um" "corner ff" "-40 C" "no limit applies"]] \
+         [unit_problems [draw table]] \
+         [lmap f [facts [draw table]] {expr {[lindex $f 0] eq "limit" || [lindex $f 2] eq "line" ? $f : [continue]}}]
+} -result {{} {} {}}
+
+# ------------------------------------------------------------- bad input
+
+test plots-7.1 {a missing limit fails the plot, naming it} -body {
+    catch {run replay_kit_errors.py [file join $cases kit_compare.tsv] [file join $work e1.png] --cell $cell \
+        --corner ff --temp=-40 --liberty x.lib --limit=kit_median_plain=[lim kit_median_plain] \
+        --median=plain:bsim4=0.3245 --median=plain:tables=0.3312 \
+        --median=extracted:bsim4=0.0550 --median=extracted:tables=0.0560} msg
+    list [regexp -inline {missing --limit [^\n]*} $msg] [file exists [file join $work e1.png]]
+} -result {{{missing --limit kit_median_extracted (expected kit_median_plain kit_median_extracted)}} 0}
+test plots-7.2 {a row at a corner other than --corner fails the plot, naming the line} -body {
+    catch {run fit_errors.py [file join $cases fit_errors.tsv] [file join $work e2.png] --corner tt --temp=-40 \
+        {*}[limarg fit_id_rel fit_ic_lo fit_ic_hi]} msg
+    regexp -inline {line 2: corner [^\n]*} $msg
+} -result {{line 2: corner "ff" is not among --corner tt}}
+test plots-7.3 {a kit panel without its median fails the plot} -body {
+    catch {run replay_kit_errors.py [file join $cases kit_compare.tsv] [file join $work e3.png] --cell $cell \
+        --corner ff --temp=-40 --liberty x.lib {*}[limarg kit_median_plain kit_median_extracted] \
+        --median=plain:bsim4=0.3245 --median=plain:tables=0.3312 --median=extracted:bsim4=0.0550} msg
+    regexp -inline {no --median [^\n]*} $msg
+} -result {{no --median extracted:tables for the panel of extracted netlist, tables models}}
+test plots-7.4 {replay items of another netlist kind than --netlist fail the plot} -body {
+    catch {run replay_compare.py [file join $cases replay_compare.tsv] [file join $work e4.png] --cell $cell \
+        --netlist plain --corner ff --temp=-40 {*}[limarg unseen_rel unseen_abs_s]} msg
+    regexp -inline {line 2: item [^\n]*} $msg
+} -result {{line 2: item "sky130_fd_sc_hd__dfxtp_1 CLK->Q extracted rise delay slew=53.13ps load=3.435fF" is not of cell sky130_fd_sc_hd__dfxtp_1, plain netlist}}
+test plots-7.5 {a limit that is not a number fails the plot} -body {
+    catch {run gmid_plot.py [file join $cases gmid.tsv] [file join $cases gmid_model.tsv] [file join $work e5.png] \
+        --corner ff --temp=-40 --limit=ic_weak_moderate=ten --limit=ic_moderate_strong=[lim ic_moderate_strong]} msg
+    regexp -inline -- {--limit ic_weak_moderate [^\n]*} $msg
+} -result {{--limit ic_weak_moderate value "ten" is not a number}}
+test plots-7.6 {the reader: a PNG without the Title and Description chunks is an error} -body {
+    set png [file join $work bare.png]
+    exec [forge::kit::python] -c "import matplotlib; matplotlib.use('Agg'); import matplotlib.pyplot as p; p.plot(\[1,2\]); p.savefig('$png')"
+    catch {png_text $png} msg
+    set msg
+} -match glob -result {*bare.png: no tEXt chunk "Title" (expected Title and Description, see plot/forgeplot.py)}
+
+removeDirectory plots
+cleanupTests

@@ -1,0 +1,11 @@
+Inputs of tests/plots.test: small files in the formats the Tcl program writes
+for the plot scripts (plot/*.py), with made-up values, all different, at
+corner ff, -40 C. They test the drawing and the PNG metadata only; no figure
+of the project comes from them.
+
+- table_check.tsv: forge::table::check_tables' report (plot/histogram.py)
+- fit_errors.tsv: forge::fit::run's per-point Id errors (plot/fit_errors.py)
+- gmid.tsv, gmid_model.tsv: forge::gmid::run's points and curves (plot/gmid_plot.py)
+- replay_compare.tsv: forge::replay::write_compare_tsv, extracted netlist (plot/replay_compare.py)
+- kit_compare.tsv: forge::replay::write_kit_tsv (plot/replay_kit_errors.py)
+- table.tbl: a 4 x 3 x 2 device table of a made-up model (plot/table_plot.py)

@@ -17,7 +17,8 @@ class, corner and temperature.
 import argparse
 import sys
 
-import forgeplot as fp
+sys.dont_write_bytecode = True  # no plot/__pycache__ in the source tree
+import forgeplot as fp  # noqa: E402
 
 
 def main(argv):

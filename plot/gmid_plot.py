@@ -20,7 +20,8 @@ import argparse
 import math
 import sys
 
-import forgeplot as fp
+sys.dont_write_bytecode = True  # no plot/__pycache__ in the source tree
+import forgeplot as fp  # noqa: E402
 
 
 def num(path, n, text):

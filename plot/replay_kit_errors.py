@@ -21,7 +21,8 @@ error.
 import argparse
 import sys
 
-import forgeplot as fp
+sys.dont_write_bytecode = True  # no plot/__pycache__ in the source tree
+import forgeplot as fp  # noqa: E402
 
 MODELS = {"bsim4": "transistor level (BSIM4)", "tables": "table models"}
 

@@ -80,6 +80,7 @@ def main(argv):
         return
     if len(argv) != 3:
         sys.exit(__doc__)
+    sys.dont_write_bytecode = True  # no plot/__pycache__ in the source tree
     import forgeplot as fp
     fp.PROG = "table_plot.py"
     try:

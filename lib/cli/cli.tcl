@@ -4,6 +4,12 @@
 
 namespace eval forge::cli {
     variable commands [dict create]
+    # flags that name a folder in every command (an output or a table folder)
+    variable folder_flags {-out -tables}
+    # the command dispatch runs ("" outside it) and the flags parse returned
+    # for it (the corner checks word their choices by the command)
+    variable running ""
+    variable given [dict create]
     namespace export parse check_float check_positive check_range \
         register fail
 }
@@ -17,8 +23,12 @@ proc forge::cli::fail {area kind msg} {
 # "value" (takes one argument), "flag" (boolean), "required", or "path" and
 # "required_path": a file or folder, made absolute against the working folder
 # here, so that a relative one still names the same place once ngspice runs
-# in its own run folder. Returns a dict without the leading dashes.
+# in its own run folder. A folder flag (-out, -tables) that names a file, or
+# a place below a file, is refused here. Returns a dict without the leading
+# dashes.
 proc forge::cli::parse {cmd argv spec} {
+    variable folder_flags
+    variable given
     set out [dict create]
     set kinds [dict create]
     foreach item $spec {
@@ -53,6 +63,7 @@ proc forge::cli::parse {cmd argv spec} {
         if {$kind in {path required_path}} {
             if {$v eq ""} { fail INPUT FLAG "$cmd: flag \"$key\" needs a file or folder, not an empty string" }
             set v [Path $v]
+            if {$key in $folder_flags} { Folder_flag $cmd $key $v }
         }
         dict set out [string range $key 1 end] $v
         incr i 2
@@ -63,7 +74,61 @@ proc forge::cli::parse {cmd argv spec} {
             fail INPUT FLAG "$cmd: flag \"$key\" is required"
         }
     }
+    dict set given $cmd $out
     return $out
+}
+
+# Folder_flag CMD KEY PATH: PATH (absolute) must be a folder or a place where
+# one can be made: neither it nor a folder above it may be a file.
+proc forge::cli::Folder_flag {cmd key path} {
+    if {[file exists $path] && ![file isdirectory $path]} {
+        fail INPUT PATH "$cmd: $key \"$path\" is a file; expected a folder"
+    }
+    set up [Existing_above $path]
+    if {![file isdirectory $up]} {
+        fail INPUT PATH "$cmd: $key \"$path\" lies below \"$up\", which is a file;\
+            expected a folder"
+    }
+    return $path
+}
+
+# the path itself when it exists, else the nearest folder above it that does
+proc forge::cli::Existing_above {path} {
+    set up $path
+    while {![file exists $up] && [file dirname $up] ne $up} {
+        set up [file dirname $up]
+    }
+    return $up
+}
+
+# check_out CMD KEY DIR: DIR (absolute) is a folder the command may write
+# into: it is a folder this user can write to, or it can be made in one.
+# Nothing is written; call it after every other check of the command.
+proc forge::cli::check_out {cmd key dir} {
+    Folder_flag $cmd $key $dir
+    set up [Existing_above $dir]
+    if {![file writable $up]} {
+        if {$up eq $dir} {
+            fail INPUT PATH "$cmd: $key \"$dir\" is a read-only folder; expected a folder\
+                this user can write to"
+        }
+        fail INPUT PATH "$cmd: $key \"$dir\" cannot be made: \"$up\" is a read-only\
+            folder; expected a folder this user can write to"
+    }
+    return $dir
+}
+
+# running -> the command dispatch runs now ("" when none)
+proc forge::cli::running {} {
+    variable running
+    return $running
+}
+
+# given CMD -> the flags parse last returned for CMD (an empty dict if none)
+proc forge::cli::given {cmd} {
+    variable given
+    if {[dict exists $given $cmd]} { return [dict get $given $cmd] }
+    return [dict create]
 }
 
 # an absolute path, or "" for none
@@ -108,6 +173,17 @@ proc forge::cli::register {name synopsis help procname} {
     dict set commands $name [dict create synopsis $synopsis help $help proc $procname]
 }
 
+# precheck NAME PREFIX: before command NAME runs, PREFIX ARGV checks its
+# arguments (and refuses bad ones before anything is written); it returns the
+# argv the command gets.
+proc forge::cli::precheck {name prefix} {
+    variable commands
+    if {![dict exists $commands $name]} {
+        error "precheck: no command \"$name\" is registered"
+    }
+    dict set commands $name precheck $prefix
+}
+
 proc forge::cli::names {} {
     variable commands
     return [lsort [dict keys $commands]]
@@ -137,7 +213,18 @@ proc forge::cli::dispatch {argv} {
     if {![dict exists $commands $name]} {
         fail INPUT COMMAND "unknown command \"$name\"; expected one of [join [names] {, }]"
     }
-    return [[dict get $commands $name proc] [lrange $argv 1 end]]
+    variable running
+    set outer $running
+    set running $name
+    try {
+        set args [lrange $argv 1 end]
+        if {[dict exists $commands $name precheck]} {
+            set args [{*}[dict get $commands $name precheck] $args]
+        }
+        return [[dict get $commands $name proc] $args]
+    } finally {
+        set running $outer
+    }
 }
 
 # write_file PATH TEXT: write the whole text through a temporary file renamed

@@ -7,6 +7,8 @@ package require forge::spec
 
 namespace eval forge::kit {
     variable prefix sky130_fd_sc_hd__
+    # commands whose corner must be a pair with a kit Liberty (needs_liberty)
+    variable liberty_users [dict create]
 }
 
 proc forge::kit::pdk_root {} {
@@ -68,25 +70,106 @@ proc forge::kit::sections {} {
     return $out
 }
 
-proc forge::kit::check_section {section} {
-    set have [sections]
-    if {$section ni $have} {
-        forge::cli::fail INPUT CORNER "corner \"$section\" is not a section of\
-            [model_lib]; expected one of [join $have {, }]"
+# The sections a command can use: those of the model library that have a
+# corner pair (a supply) in the specification, in the library's order.
+proc forge::kit::usable_sections {} {
+    set paired {}
+    foreach row [forge::spec::corners] {
+        lassign $row k s
+        if {$k eq "sky130A"} { lappend paired $s }
     }
-    return $section
+    return [lmap s [sections] {expr {$s in $paired ? $s : [continue]}}]
+}
+
+# liberty_pairs -> {{section temp liberty-name} ...}: the specification's
+# sky130A corner pairs that name a kit Liberty present in the kit, in the
+# order of corners.tsv.
+proc forge::kit::liberty_pairs {} {
+    set dir [::file join [pdk_root] libs.ref sky130_fd_sc_hd lib]
+    set out {}
+    foreach row [forge::spec::corners] {
+        lassign $row k s v t lib
+        if {$k eq "sky130A" && $lib ne "-" && [::file exists [::file join $dir $lib.lib]]} {
+            lappend out [list $s $t $lib]
+        }
+    }
+    return $out
+}
+
+# "tt:25, tt:100, ...": the pairs of liberty_pairs as section:temperature
+proc forge::kit::Pair_names {} {
+    return [join [lmap p [liberty_pairs] {expr {"[lindex $p 0]:[lindex $p 1]"}}] {, }]
+}
+
+# Commands whose corner must be a pair with a kit Liberty: name -> command
+# prefix called with the flags forge::cli::parse gave the command, returning
+# 1 when they need one. The corner and temperature errors of such a command
+# list those pairs instead of every section (registered by forge::flow).
+proc forge::kit::needs_liberty {cmd prefix} {
+    variable liberty_users
+    dict set liberty_users $cmd $prefix
+}
+
+# 1 when the command dispatch runs now needs a kit Liberty
+proc forge::kit::Liberty_needed {} {
+    variable liberty_users
+    set cmd [forge::cli::running]
+    if {$cmd eq "" || ![dict exists $liberty_users $cmd]} { return 0 }
+    return [{*}[dict get $liberty_users $cmd] [forge::cli::given $cmd]]
+}
+
+# "CMD: " for the command dispatch runs, "" outside one
+proc forge::kit::Pre {} {
+    set cmd [forge::cli::running]
+    return [expr {$cmd eq "" ? "" : "$cmd: "}]
+}
+
+proc forge::kit::check_section {section} {
+    set have [usable_sections]
+    if {$section in $have} { return $section }
+    set what "[Pre]corner \"$section\" is not a section of [model_lib]"
+    if {$section in [sections]} {
+        set what "[Pre]corner \"$section\" is a section of [model_lib] without a corner pair\
+            in the specification"
+    }
+    if {[Liberty_needed]} {
+        forge::cli::fail INPUT CORNER "$what; expected the section of a corner pair with a kit\
+            Liberty (section:temperature C): [Pair_names]"
+    }
+    forge::cli::fail INPUT CORNER "$what; expected one of [join $have {, }]"
 }
 
 proc forge::kit::check_temp {temp} {
     set lo [forge::spec::limit temp_min_c]
     set hi [forge::spec::limit temp_max_c]
-    if {![string is double -strict $temp]} {
-        forge::cli::fail INPUT TEMP "temperature \"$temp\" is not a number; expected $lo..$hi C"
+    set expected "$lo..$hi C"
+    if {[Liberty_needed]} {
+        set expected "the temperature of a corner pair with a kit Liberty (section:temperature C):\
+            [Pair_names]"
+    }
+    if {![forge::cli::finite $temp]} {
+        forge::cli::fail INPUT TEMP "[Pre]temperature \"$temp\" is not a number; expected $expected"
     }
     if {$temp < $lo || $temp > $hi} {
-        forge::cli::fail INPUT TEMP "temperature $temp C is outside $lo..$hi C"
+        forge::cli::fail INPUT TEMP "[Pre]temperature $temp C is outside $lo..$hi C[expr {[Liberty_needed] ?
+            "; expected $expected" : ""}]"
     }
     return $temp
+}
+
+# check_liberty_pair SECTION TEMP ?CMD? -> the kit Liberty file of the pair;
+# a section and temperature that are not a pair with a kit Liberty present
+# are an error listing the pairs that are.
+proc forge::kit::check_liberty_pair {section temp {cmd ""}} {
+    set pre [expr {$cmd eq "" ? "" : "$cmd: "}]
+    foreach p [liberty_pairs] {
+        lassign $p s t lib
+        if {$s eq $section && [forge::cli::finite $temp] && $t == $temp} {
+            return [liberty_file $lib]
+        }
+    }
+    forge::cli::fail INPUT CORNER "${pre}corner $section at $temp C has no kit Liberty; expected\
+        a corner pair with one (section:temperature C): [Pair_names]"
 }
 
 # Write a flat copy of one section of the model library into dir and return

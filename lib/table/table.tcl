@@ -275,17 +275,107 @@ proc forge::table::write {path t} {
     return $path
 }
 
-# One data row of a table file: n numbers, or an error naming the line.
+# One data row of a table file: n finite numbers, or an error naming the line.
 proc forge::table::Row {path ln line n} {
     if {[llength $line] != $n} {
         forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: [llength $line] fields, expected $n"
     }
-    foreach v $line {
-        if {![string is double -strict $v]} {
-            forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: \"$v\" is not a number"
+    foreach v $line { Number $path $ln $v "" }
+    return $line
+}
+
+# Number PATH LN V WHAT: V must be a finite number ("nan", "inf" and values
+# beyond the double range such as 1e999 are not); WHAT names it in the error.
+proc forge::table::Number {path ln v what} {
+    if {![string is double -strict $v]} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: $what\"$v\" is not a number"
+    }
+    if {![forge::cli::finite $v]} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: $what\"$v\" is not a finite\
+            number; expected one within +-1.8e308"
+    }
+    return $v
+}
+
+# The header keys of a table file and what each value must be.
+namespace eval forge::table {
+    variable header {
+        model word polarity polarity w_um positive l_um positive kit word corner word
+        temp_c temperature vdd positive freq_hz positive deck_hash word sign sign
+    }
+    variable header_required {model polarity w_um l_um corner temp_c vdd}
+}
+
+# Header PATH LN KEY VALUE: one header line checked; returns VALUE.
+proc forge::table::Header {path ln key value} {
+    variable header
+    set at "table \"$path\" line $ln"
+    if {![dict exists $header $key]} {
+        forge::cli::fail TABLE FORMAT "$at: unknown header key \"$key\"; expected one of\
+            [join [dict keys $header] {, }]"
+    }
+    switch -- [dict get $header $key] {
+        word {
+            if {![regexp {^\S+$} $value]} {
+                forge::cli::fail TABLE FORMAT "$at: $key \"$value\"; expected one word"
+            }
+        }
+        polarity {
+            if {$value ni {n p}} {
+                forge::cli::fail TABLE FORMAT "$at: polarity \"$value\"; expected n or p"
+            }
+        }
+        sign {
+            if {$value ne "real"} {
+                forge::cli::fail TABLE FORMAT "$at: sign \"$value\"; expected real (real\
+                    terminal differences)"
+            }
+        }
+        positive {
+            if {![forge::cli::finite $value] || $value <= 0} {
+                forge::cli::fail TABLE FORMAT "$at: $key \"$value\"; expected a finite number\
+                    greater than 0"
+            }
+        }
+        temperature {
+            set lo [forge::spec::limit temp_min_c]
+            set hi [forge::spec::limit temp_max_c]
+            if {![forge::cli::finite $value] || $value < $lo || $value > $hi} {
+                forge::cli::fail TABLE FORMAT "$at: temp_c \"$value\"; expected a number in\
+                    $lo..$hi (C)"
+            }
         }
     }
-    return $line
+    return $value
+}
+
+# Axis PATH LN NAME N VALUES: an axis line checked: a bias axis named once,
+# N (two or more) finite values, strictly ascending; returns the values.
+proc forge::table::Axis {path ln name n vals axes} {
+    set at "table \"$path\" line $ln"
+    if {$name ni {vgs vds vsb}} {
+        forge::cli::fail TABLE FORMAT "$at: axis \"$name\"; expected vgs, vds or vsb"
+    }
+    if {[dict exists $axes $name]} {
+        forge::cli::fail TABLE FORMAT "$at: axis $name is given twice"
+    }
+    if {[catch {llength $vals} count] || $count != $n} {
+        forge::cli::fail TABLE FORMAT "$at: axis $name holds [regexp -all {\S+} $vals]\
+            values, expected $n"
+    }
+    if {$n < 2} {
+        forge::cli::fail TABLE FORMAT "$at: axis $name holds $n values; expected 2 or more"
+    }
+    set prev ""
+    foreach v $vals {
+        Number $path $ln $v "axis $name value "
+        if {$prev ne "" && $v <= $prev} {
+            forge::cli::fail TABLE FORMAT "$at: axis $name value \"$v\" does not exceed the one\
+                before it ($prev); expected ascending values"
+        }
+        set prev $v
+    }
+    return $vals
 }
 
 # read PATH -> dict {meta axes data junction}; any garbled line is an error
@@ -293,8 +383,16 @@ proc forge::table::Row {path ln line n} {
 proc forge::table::read {path} {
     variable columns
     variable jcolumns
+    variable header_required
     if {![file exists $path]} {
         forge::cli::fail TABLE MISSING "table \"$path\" is missing"
+    }
+    if {![file isfile $path]} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" is a folder; expected a table file"
+    }
+    if {![file readable $path]} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" cannot be read by this user; expected a\
+            readable table file"
     }
     set f [open $path]
     set text [::read $f]
@@ -316,18 +414,22 @@ proc forge::table::read {path} {
         switch -- $state {
             head {
                 if {[regexp {^axis (\S+) (\d+) (.*)$} $line -> name n vals]} {
-                    if {[llength $vals] != $n} {
-                        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: axis $name holds [llength $vals] values, expected $n"
-                    }
-                    dict set axes $name $vals
+                    dict set axes $name [Axis $path $ln $name $n $vals $axes]
                 } elseif {[regexp {^columns (.*)$} $line -> cols]} {
                     if {$cols ne $columns} {
                         forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: columns \"$cols\", expected \"$columns\""
                     }
                 } elseif {$line eq "data"} {
                     set state data
+                } elseif {[regexp {^axis\M} $line]} {
+                    forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: cannot read \"$line\";\
+                        expected \"axis NAME COUNT VALUES...\""
                 } elseif {[regexp {^(\S+) (.*)$} $line -> k v]} {
-                    dict set meta $k $v
+                    if {[dict exists $meta $k]} {
+                        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: header key $k is\
+                            given twice"
+                    }
+                    dict set meta $k [Header $path $ln $k $v]
                 } else {
                     forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: cannot read \"$line\""
                 }
@@ -335,6 +437,7 @@ proc forge::table::read {path} {
             data {
                 if {[regexp {^junction vj (\d+)$} $line -> nj]} {
                     set state jhead
+                    set jline $ln
                     continue
                 }
                 lappend rows [Row $path $ln $line [llength $columns]]
@@ -356,7 +459,7 @@ proc forge::table::read {path} {
     if {!$ended} {
         forge::cli::fail TABLE FORMAT "table \"$path\" ends before its \"end\" line (cut short?)"
     }
-    foreach k {model polarity w_um l_um corner temp_c vdd} {
+    foreach k $header_required {
         if {![dict exists $meta $k]} {
             forge::cli::fail TABLE FORMAT "table \"$path\" has no \"$k\" line"
         }
@@ -383,6 +486,19 @@ proc forge::table::read {path} {
         foreach cn [lrange $columns 3 end] v [lrange $row 3 end] { dict lappend data $cn $v }
         incr k
     }}}
+    if {[llength $jrows] != $nj} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" holds [llength $jrows] junction rows,\
+            expected $nj (line $jline)"
+    }
+    set prev ""
+    foreach row $jrows {
+        set v [lindex $row 0]
+        if {$prev ne "" && $v <= $prev} {
+            forge::cli::fail TABLE FORMAT "table \"$path\": junction vj value \"$v\" does not\
+                exceed the one before it ($prev); expected ascending values"
+        }
+        set prev $v
+    }
     set jdata [dict create]
     foreach c $jcolumns { dict set jdata $c {} }
     foreach row $jrows { foreach cn $jcolumns v $row { dict lappend jdata $cn $v } }

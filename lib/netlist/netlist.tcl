@@ -272,6 +272,27 @@ proc forge::netlist::read_cell {cell args} {
     return [Subckt $file [forge::kit::cell_name $cell] $cell]
 }
 
+# cells CMD TEXT -- the cells of a -cells value: names separated by commas
+# and/or spaces, each with or without the sky130_fd_sc_hd__ prefix, each
+# checked against the kit's netlist. Returns the names without the prefix,
+# in the order given, each once. A value that names no cell is an error.
+# Every command that takes -cells reads it with this command.
+proc forge::netlist::cells {cmd text} {
+    set out {}
+    foreach c [regexp -all -inline {[^\s,]+} $text] {
+        if {[catch {read_cell $c} msg opts]} {
+            return -options $opts "$cmd: -cells: $msg"
+        }
+        set short [string range [forge::kit::cell_name $c] [string length $forge::kit::prefix] end]
+        if {$short ni $out} { lappend out $short }
+    }
+    if {[llength $out] == 0} {
+        forge::cli::fail INPUT CELL "$cmd: -cells \"$text\" names no cell; expected one or more\
+            cells of sky130_fd_sc_hd (with or without the prefix), separated by commas or spaces"
+    }
+    return $out
+}
+
 # read_spice FILE CELL -- the same dict from any SPICE file, e.g. an
 # extracted netlist; CELL is looked up as written.
 proc forge::netlist::read_spice {file cell} {
@@ -579,12 +600,9 @@ proc forge::netlist::Write {path text} {
 
 proc forge::netlist::cmd_extract {argv} {
     set opts [forge::cli::parse extract $argv {{-cells required} {-out required_path}}]
-    set cells [regexp -all -inline {[^\s,]+} [dict get $opts cells]]
-    if {[llength $cells] == 0} {
-        forge::cli::fail INPUT CELL "extract: -cells is empty; expected cell names"
-    }
     # Every cell is checked against the kit netlist before Magic runs.
-    foreach cell $cells { read_cell $cell }
+    set cells [cells extract [dict get $opts cells]]
+    forge::cli::check_out extract -out [dict get $opts out]
     set lines {}
     foreach cell $cells {
         set path [extract $cell -out [dict get $opts out]]

@@ -355,7 +355,13 @@ test netlist-6.1 {forge-inversion extract: one line per cell} -body {
 test netlist-6.2 {forge-inversion extract: an unknown cell among good ones writes nothing} -body {
     set d [file join $work cli-bad]
     list [errcode [list forge::cli::dispatch [list extract -cells dfxtp_1,nokit_cell -out $d]]] [file exists $d]
-} -result [list [list {FORGE INPUT CELL} "cell \"nokit_cell\" is not in $kitnet"] 0]
+} -result [list [list {FORGE INPUT CELL} "extract: -cells: cell \"nokit_cell\" is not in $kitnet"] 0]
+test netlist-6.5 {cells: commas and/or spaces, with or without the prefix, each once, in order} -body {
+    forge::netlist::cells extract " dfxtp_1, sky130_fd_sc_hd__inv_1 dfxtp_1,,sky130_fd_sc_hd__dfxtp_1 "
+} -result {dfxtp_1 inv_1}
+test netlist-6.6 {cells: a value that names no cell is an error} -body {
+    errcode {forge::netlist::cells extract " , "}
+} -result {{FORGE INPUT CELL} {extract: -cells " , " names no cell; expected one or more cells of sky130_fd_sc_hd (with or without the prefix), separated by commas or spaces}}
 test netlist-6.3 {forge-inversion extract: -out is required} -body {
     errcode {forge::cli::dispatch {extract -cells dfxtp_1}}
 } -result {{FORGE INPUT FLAG} {extract: flag "-out" is required}}

@@ -9,11 +9,13 @@ namespace eval forge::table {
 proc forge::table::cmd_tables {argv} {
     set o [forge::cli::parse tables $argv {
         {-cells required} {-corner value tt} {-temp value 25} {-out required_path}}]
+    set cells [forge::netlist::cells tables [dict get $o cells]]
     set corner [forge::kit::check_section [dict get $o corner]]
     set temp [forge::kit::check_temp [dict get $o temp]]
     forge::spec::vdd $corner
+    forge::cli::check_out tables -out [dict get $o out]
     set devs {}
-    foreach cell [split [dict get $o cells] ,] {
+    foreach cell $cells {
         foreach d [forge::netlist::devices $cell] {
             if {$d ni $devs} { lappend devs $d }
         }
@@ -49,6 +51,7 @@ proc forge::table::check_tables {out} {
     if {[llength $files] == 0} {
         forge::cli::fail CHECK INPUT "no device tables in [file join $out tables]"
     }
+    forge::cli::check_out check-tables -out $out
     set rows {}
     set lines {}
     set report [list "device\tvgs\tvds\tvsb\tid_bsim4\tid_table\tgm_bsim4\tgm_table\tid_err_over_bound\tgm_err_over_bound"]
@@ -117,9 +120,12 @@ proc forge::table::check_tables {out} {
 }
 
 forge::cli::register tables \
-    "tables -cells CELLS -corner SECTION -temp C -out DIR" \
+    "tables -cells CELLS ?-corner SECTION? ?-temp C? -out DIR" \
     "Device tables (Id, terminal gm, gds, gmb, terminal charges) for every\
 (model, W, L) the cells' kit netlists use; one ngspice session a device.\
+CELLS: sky130_fd_sc_hd cells, with or without the prefix, separated by commas\
+or spaces. SECTION: a section of the kit's model library with a corner pair in\
+the specification (default tt); C: -40..125 (default 25).\
 Prints one line a table: <model> <W um> <L um> <corner> <temp C> <file>." \
     forge::table::cmd_tables
 forge::cli::register eval \

@@ -73,6 +73,7 @@ proc forge::flow::run {args} {
     set cells [split [dict get $o cells] ,]
     set corner [forge::kit::check_section [dict get $o corner]]
     set temp [forge::kit::check_temp [dict get $o temp]]
+    set cells [preflight run $cells $corner $temp [dict get $o steps] $out]
     forge::spec::vdd $corner
     foreach c $cells { forge::netlist::read_cell $c }
     set steps [dict get $o steps]

@@ -67,8 +67,6 @@ namespace eval forge::replay {
     # Extra load-dependent time given to each clock phase (s/F), on top of
     # 2 ns and two ramps, so that the output settles before the next event.
     variable settle_s_per_f 3e4
-    # Simultaneous ngspice runs (the machine is shared).
-    variable jobs 2
     # Content hashes of model files: path -> {size mtime hash}.
     variable hashes [dict create]
     namespace export thresholds ramp_time lib_transition deck parse_measures \
@@ -513,12 +511,14 @@ proc forge::replay::Netlist {cell netlist out} {
     return [list $kind $c]
 }
 
-# The kit Liberty of a corner (section, temperature).
+# The kit Liberty of a corner (section, temperature); a pair without one is
+# an error listing the pairs that have one.
 proc forge::replay::Kit_liberty {corner temp} {
     set name [forge::spec::liberty $corner $temp]
     if {$name eq "-"} {
         forge::cli::fail REPLAY LIBERTY "section $corner at $temp C has no kit Liberty in the\
-            corner pairs; expected one of the pairs with a Liberty (pass -liberty)"
+            corner pairs; expected one of the pairs with one (section:temperature C):\
+            [forge::kit::Pair_names]"
     }
     return [forge::kit::liberty_file $name]
 }
@@ -600,11 +600,12 @@ proc forge::replay::default_points {liberty cell} {
 # One ngspice run folder a point below DIR/runs (run in parallel); returns a
 # list of dicts {cell arc related pin edge slew load delay transition netlist
 # models corner temp vdd dir sim_s}, two (rise, fall) a point, in s and F.
+# -jobs: simultaneous ngspice runs (default forge::ngspice::default_jobs).
 proc forge::replay::measure {args} {
-    variable jobs
     set o [forge::cli::parse replay::measure $args [list {-cell required} \
         {-netlist value plain} {-corner value tt} {-temp value 25} {-points value {}} \
-        {-out required_path} {-models value bsim4} {-liberty path {}} [list -jobs value $jobs]]]
+        {-out required_path} {-models value bsim4} {-liberty path {}} \
+        [list -jobs value [forge::ngspice::default_jobs]]]]
     set cell [forge::kit::cell_name [dict get $o cell]]
     set roles [roles $cell]
     set corner [forge::kit::check_section [dict get $o corner]]
@@ -1042,10 +1043,9 @@ proc forge::replay::row {r} {
 }
 
 proc forge::replay::cmd {argv} {
-    variable jobs
-    set o [forge::cli::parse replay $argv [list {-cells required} {-corner value tt} \
+    set o [forge::cli::parse measure $argv [list {-cells required} {-corner value tt} \
         {-temp value 25} {-out required_path} {-models value bsim4} {-netlist value all} \
-        [list -jobs value $jobs]]]
+        [list -jobs value [forge::ngspice::default_jobs]]]]
     set models [dict get $o models]
     if {$models ni {bsim4 tables}} {
         forge::cli::fail INPUT MODELS "replay: -models \"$models\"; expected bsim4 or tables"
@@ -1058,24 +1058,24 @@ proc forge::replay::cmd {argv} {
                 or all"
         }
     }
-    forge::cli::check_positive replay -jobs [dict get $o jobs]
-    set corner [forge::kit::check_section [dict get $o corner]]
-    set temp [forge::kit::check_temp [dict get $o temp]]
-    set cells {}
-    foreach c [split [dict get $o cells] ", "] {
-        if {$c eq ""} continue
-        set full [forge::kit::cell_name $c]
-        forge::netlist::read_cell $full
-        roles $full
-        lappend cells $full
+    set jobs [dict get $o jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        forge::cli::fail INPUT NUMBER "measure: -jobs \"$jobs\"; expected a whole number of 1 or more"
     }
+    # cells, corner pair, testbenches and -out, before anything is written
+    package require forge::flow
+    set short [forge::flow::preflight measure [split [dict get $o cells] ,] \
+        [dict get $o corner] [dict get $o temp] replay [dict get $o out]]
+    set corner [dict get $o corner]
+    set temp [dict get $o temp]
+    set cells [lmap c $short {forge::kit::cell_name $c}]
     set out [dict get $o out]
     set rows {}
     set all {}
     foreach cell $cells {
         foreach n $netlists {
             set res [measure -cell $cell -netlist $n -corner $corner -temp $temp -out $out \
-                         -models $models -jobs [dict get $o jobs]]
+                         -models $models -jobs $jobs]
             lappend all {*}$res
             foreach r $res { lappend rows [row $r] }
         }
@@ -1093,14 +1093,17 @@ proc forge::replay::cmd {argv} {
 }
 
 forge::cli::register measure \
-    "measure -cells LIST -corner SECTION -temp C -out DIR ?-models bsim4|tables? ?-netlist plain|extracted|all? ?-jobs N?" \
+    "measure -cells LIST ?-corner SECTION? ?-temp C? -out DIR ?-models bsim4|tables? ?-netlist plain|extracted|all? ?-jobs N?" \
     "Measure the clock-to-output arc of each cell (CLK->Q rise and fall: delay and\
 transition at the Liberty's thresholds) at the default points (2 clock slews x 2 loads\
 from the kit Liberty's indices and 2 points off that grid), on the plain and the\
 extracted netlist, with the kit's BSIM4 models or the table models. One ngspice\
 run folder a point below DIR/runs. Prints one row a point and edge:\
 <cell> <arc> <netlist> <models> <edge> <slew ps> <load fF> <delay ps> <trans ps>;\
-writes DIR/replay_<models>.tsv." \
+writes DIR/replay_<models>.tsv. LIST: cells with a testbench, with or without the\
+sky130_fd_sc_hd__ prefix, separated by commas or spaces; SECTION and C: a corner\
+pair with a kit Liberty (default tt, 25); N: simultaneous ngspice runs (default\
+FORGE_JOBS, else the number of processors)." \
     forge::replay::cmd
 
 package provide forge::replay 0.1

@@ -1,0 +1,87 @@
+# forge::flow::preflight -- the checks a command makes of its cells, corner,
+# temperature and -out folder before any ngspice run and before any folder
+# is made: a cell list that names no cell, a cell without a testbench or a
+# corner pair without a kit Liberty is refused at once, not after the tables
+# and fits. Called by replay, measure, liberty and run.
+
+package require forge::cli
+package require forge::kit
+package require forge::netlist
+package require forge::replay
+
+namespace eval forge::flow {
+    # the steps that replay a cell on its testbench at the kit Liberty's points
+    variable liberty_steps {replay kit liberty xcheck}
+}
+
+# preflight CMD CELLS CORNER TEMP STEPS ?OUT? -> the cells (without the
+# sky130_fd_sc_hd__ prefix, each once). CELLS: a list of -cells texts (each
+# read by forge::netlist::cells: commas and/or spaces); STEPS: the steps CMD
+# runs ("all" for every step of run). When a step replays cells (replay, kit,
+# liberty, xcheck) the corner must be a pair with a kit Liberty and every
+# cell must have a testbench; otherwise any usable section and -40..125 C.
+# OUT, when given, must be a folder this user can write or make. Writes
+# nothing.
+proc forge::flow::preflight {cmd cells corner temp steps {out ""}} {
+    set cells [forge::netlist::cells $cmd [join $cells ,]]
+    if {[Replays $steps]} {
+        forge::kit::check_section $corner
+        forge::kit::check_temp $temp
+        forge::kit::check_liberty_pair $corner $temp $cmd
+        set have [lmap c [dict keys $forge::replay::cells] {Short $c}]
+        set lack [lmap c $cells {expr {$c in $have ? [continue] : $c}}]
+        if {[llength $lack] > 0} {
+            forge::cli::fail INPUT CELL "$cmd: no testbench for [join $lack {, }] (the replay\
+                knows its clock, data and output pins only for some cells); expected cells\
+                with a testbench: [join $have {, }]"
+        }
+    } else {
+        forge::kit::check_section $corner
+        forge::kit::check_temp $temp
+    }
+    if {$out ne ""} { forge::cli::check_out $cmd -out $out }
+    return $cells
+}
+
+# 1 when STEPS (a list, or "all") hold a step that replays cells
+proc forge::flow::Replays {steps} {
+    variable liberty_steps
+    if {$steps eq "all"} { return 1 }
+    foreach s $steps {
+        if {$s in $liberty_steps} { return 1 }
+    }
+    return 0
+}
+
+proc forge::flow::Short {cell} {
+    return [string range [forge::kit::cell_name $cell] [string length $forge::kit::prefix] end]
+}
+
+# Precheck CMD STEPS ARGV -> ARGV with -cells as the checked list: the
+# preflight of the replay and liberty commands, whose flags are those of
+# forge::flow::Step_args.
+proc forge::flow::Precheck {cmd steps argv} {
+    variable default_cells
+    variable default_corner
+    variable default_temp
+    set o [forge::cli::parse $cmd $argv [list {-out required_path} \
+        [list -cells value $default_cells] [list -corner value $default_corner] \
+        [list -temp value $default_temp]]]
+    set cells [preflight $cmd [split [dict get $o cells] ,] [dict get $o corner] \
+        [dict get $o temp] $steps [dict get $o out]]
+    return [list -out [dict get $o out] -cells [join $cells ,] \
+        -corner [dict get $o corner] -temp [dict get $o temp]]
+}
+
+# run needs a kit Liberty when its steps replay cells
+proc forge::flow::Run_needs_liberty {flags} {
+    if {![dict exists $flags steps]} { return 1 }
+    return [Replays [dict get $flags steps]]
+}
+
+forge::cli::precheck replay [list forge::flow::Precheck replay {replay kit}]
+forge::cli::precheck liberty [list forge::flow::Precheck liberty liberty]
+forge::kit::needs_liberty replay {apply {flags {return 1}}}
+forge::kit::needs_liberty measure {apply {flags {return 1}}}
+forge::kit::needs_liberty liberty {apply {flags {return 1}}}
+forge::kit::needs_liberty run forge::flow::Run_needs_liberty

@@ -73,4 +73,87 @@ test cli-1.11 {make run OUT=DIR: the extension still builds into lib/forgenum, n
     set cmds [exec make -n -B -C [file join $top ext] OUT=$dir]
     list [string match "*-o ../lib/forgenum/libforgenum.so *" $cmds] [string match "*$dir*" $cmds]
 } -result {1 0}
+
+# --- relative paths: every command run from a working folder of its own --------
+# tables and check-tables really run (sky130_fd_sc_hd__inv_1: two devices, two
+# ngspice sweeps and two direct BSIM4 runs); fit, gmid, eval, run (its gmid
+# step), extract and check then work on what they made, through relative
+# paths. replay, measure, liberty and unmet are stopped by a deliberate bad
+# input after their paths are made absolute; the error names the absolute path.
+
+# runin DIR ARGS -> {exit-status output}, run with DIR as the working folder
+proc runin {dir args} {
+    set here [pwd]
+    cd $dir
+    try {
+        return [run {*}$args]
+    } finally {
+        cd $here
+    }
+}
+set work [file join $tmp rel]
+file mkdir $work
+proc stacked {msg} {
+    expr {[string match "*while executing*" $msg] || [string match "*invoked from within*" $msg]}
+}
+
+test cli-2.1 {relative -out: tables writes below the working folder and prints absolute paths} -body {
+    lassign [runin $work tables -cells inv_1 -out out] st msg
+    set lines [split [string trim $msg] \n]
+    set ok 0
+    foreach l $lines {
+        set p [lindex $l end]
+        if {[string match [file join $work out tables]/*.tbl $p] && [file isfile $p]} { incr ok }
+    }
+    list $st [llength $lines] $ok
+} -result {0 2 2}
+test cli-2.2 {relative -out: check-tables runs the direct BSIM4 runs and writes its report below the working folder} -body {
+    lassign [runin $work check-tables -out out] st msg
+    list $st [regexp -all -line {^\S+:w\S+:l0.15:tt:25 id \S+ gm \S+ (PASS|FAIL)$} $msg] \
+        [file isfile [file join $work out reports table-vs-bsim4.tsv]] \
+        [file isfile [file join $work out checks table-vs-bsim4.tsv]]
+} -result {0 2 1 1}
+test cli-2.3 {relative -out and -tables: fit} -body {
+    lassign [runin $work fit -out fitout -tables out/tables] st msg
+    list $st [llength [glob -nocomplain -directory [file join $work fitout fit] *]] [stacked $msg]
+} -match glob -result {0 [1-9]* 0}
+test cli-2.4 {relative -out and -tables: gmid} -body {
+    lassign [runin $work gmid -out gmidout -tables out/tables] st msg
+    list $st [file isfile [file join $work gmidout gmid gmid.tsv]] \
+        [string match "*wrote [file join $work gmidout gmid gmid.tsv]*" $msg]
+} -result {0 1 1}
+test cli-2.5 {relative -table: eval} -body {
+    set t [file tail [lindex [glob -directory [file join $work out tables] *nfet*.tbl] 0]]
+    lassign [runin $work eval -table out/tables/$t -vgs 0.9 -vds 0.9 -vsb 0] st msg
+    list $st [regexp {^id \S+ gm \S+ gds \S+ qg \S+$} $msg]
+} -result {0 1}
+test cli-2.6 {relative -out: run (its gmid step on the tables made above) records its inputs below the working folder} -body {
+    lassign [runin $work run -out out -cells inv_1 -steps gmid] st msg
+    list $st [file isfile [file join $work out inputs.tsv]] [file isfile [file join $work out gmid gmid.png]] \
+        [string match "*ngspice runs started: 0*" $msg]
+} -result {0 1 1 1}
+test cli-2.7 {relative -out: check reads the run below the working folder (its extra table-check file is named)} -body {
+    set listed [file join $work listed.tsv]
+    set f [open $listed w]; puts $f "figure\tmeasured\treason"; close $f
+    lassign [runin $work check -out out -listed listed.tsv] st msg
+    list $st [string match "*extra figure file table-vs-bsim4.tsv*" $msg] [stacked $msg]
+} -result {1 1 0}
+test cli-2.8 {relative -out: extract} -body {
+    lassign [runin $work extract -cells inv_1 -out ext] st msg
+    list $st [lindex $msg 0] [expr {[lindex $msg end] eq [file join $work ext sky130_fd_sc_hd__inv_1.ext.spice]}]
+} -result {0 sky130_fd_sc_hd__inv_1 1}
+test cli-2.9 {relative -out for replay, measure, liberty: a relative file given as -out is named by its absolute path} -body {
+    close [open [file join $work afile] w]
+    set out {}
+    foreach cmd {replay measure liberty} {
+        lassign [runin $work $cmd -cells dfxtp_1 -out afile] st msg
+        lappend out $st [string match "*-out \"[file join $work afile]\" is a file; expected a folder" $msg]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+test cli-2.10 {relative -results: unmet names the missing file by its absolute path} -body {
+    lassign [runin $work unmet -results none.tsv] st msg
+    list $st [string match "*[file join $work none.tsv]*missing*" $msg] [stacked $msg]
+} -result {1 1 0}
+file delete -force $work
 cleanupTests

@@ -6,10 +6,25 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set top [file dirname [file dirname [file normalize [info script]]]]
 set fi [file join $top bin forge-inversion]
-# every file of these tests goes below one folder, removed at the end
-set tmp [file join [::tcltest::temporaryDirectory] errors-work]
-file delete -force $tmp
-file mkdir $tmp
+# every file of these tests goes below one folder, removed at the end. As
+# the superuser some commands run as user nobody (see runro), who must reach
+# that folder and the program: the folder is then made below /tmp, open to
+# every user, and holds a copy of bin/ and lib/ that those commands run.
+if {[exec id -u] == 0} {
+    set tmp [file join /tmp forge-errors-[pid]-[clock clicks]]
+    file delete -force $tmp
+    file mkdir $tmp
+    file attributes $tmp -permissions 0755
+    file mkdir [file join $tmp code]
+    file copy [file join $top bin] [file join $tmp code bin]
+    file copy [file join $top lib] [file join $tmp code lib]
+    set fi_ro [file join $tmp code bin forge-inversion]
+} else {
+    set tmp [file join [::tcltest::temporaryDirectory] errors-work]
+    file delete -force $tmp
+    file mkdir $tmp
+    set fi_ro $fi
+}
 lappend auto_path [file join $top lib]
 package require forge::main
 
@@ -106,7 +121,7 @@ proc runro {args} {
     set path $env(PATH)
     set env(PATH) $::fakebin:$path
     try {
-        set rc [catch {exec {*}$::asuser [info nameofexecutable] $::fi {*}$args 2>@1} out opts]
+        set rc [catch {exec {*}$::asuser [info nameofexecutable] $::fi_ro {*}$args 2>@1} out opts]
     } finally {
         set env(PATH) $path
     }
@@ -137,11 +152,11 @@ test err-2.2 {a -out to make inside a read-only folder: refused by name} -body {
     lassign [runro tables -cells inv_1 -out [file join $ro sub]] st msg
     list $st $msg [file exists [file join $ro sub]] [started]
 } -result [list 1 "forge-inversion: tables: -out \"[file join $ro sub]\" cannot be made: \"$ro\" is a read-only folder; expected a folder this user can write to" 0 0]
-test err-2.3 {fit and gmid into a read-only folder: the system's refusal names the folder, no stack trace} -body {
+test err-2.3 {fit and gmid into a read-only folder: refused by name before any fit, no stack trace} -body {
     set out {}
     foreach cmd {fit gmid} {
         lassign [runro $cmd -out $ro -tables [file join $ro tables]] st msg
-        lappend out $st [string match "forge-inversion: *\"[file join $ro $cmd]\"*; expected a folder this user can write to" $msg] [stacked $msg]
+        lappend out $st [expr {$msg eq "forge-inversion: $cmd: -out \"$ro\" is a read-only folder; expected a folder this user can write to"}] [stacked $msg]
     }
     list $out [lsort [glob -tails -directory $ro *]]
 } -result {{1 1 0 1 1 0} tables}

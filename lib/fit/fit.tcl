@@ -963,7 +963,7 @@ proc forge::fit::What {cmd from by} {
 proc forge::fit::cmd_fit {argv} {
     set o [forge::cli::parse fit $argv {{-out required_path} {-tables path ""}
         {-corner value ""} {-temp value ""}}]
-    set out [dict get $o out]
+    set out [forge::cli::check_out fit -out [dict get $o out]]
     lassign [Tables fit [dict get $o tables] $out [dict get $o corner] [dict get $o temp]] tables from by
     set r [run $tables [file join $out fit]]
     return [join [linsert [dict get $r lines] 0 [What fit $from $by]] \n]

@@ -537,7 +537,7 @@ proc forge::flow::cmd_liberty {argv} {
 }
 
 forge::cli::register replay \
-    "replay -cells LIST -corner SECTION -temp C -out DIR" \
+    "replay -cells LIST ?-corner SECTION? ?-temp C? -out DIR" \
     "Replays each cell on the kit's BSIM4 models and on the table models, plain\
 and extracted netlists, at a grid of clock slews and loads from the kit\
 Liberty's indices and two points off it; writes DIR/replay/<cell>.tsv, the\

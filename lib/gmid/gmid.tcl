@@ -199,7 +199,7 @@ proc forge::gmid::run {tables outdir} {
 proc forge::gmid::cmd_gmid {argv} {
     set o [forge::cli::parse gmid $argv {{-out required_path} {-tables path ""}
         {-corner value ""} {-temp value ""}}]
-    set out [dict get $o out]
+    set out [forge::cli::check_out gmid -out [dict get $o out]]
     lassign [forge::fit::Tables gmid [dict get $o tables] $out [dict get $o corner] [dict get $o temp]] \
         tables from by
     return [join [linsert [dict get [run $tables [file join $out gmid]] lines] 0 \

@@ -723,7 +723,8 @@ test xcheck-9.2 {planted fault: transitions 5/3 of their value fail on both edge
     puts $h "puts \[[string trim $replay_point]\]"
     close $h
     set n0 [llength [glob -nocomplain -directory [file join $work replay runs] *]]
-    set faulty [exec [info nameofexecutable] [file join $dir run.tcl] 2>@1]
+    # progress lines go to stderr, the result alone to stdout
+    set faulty [exec [info nameofexecutable] [file join $dir run.tcl] 2>@stderr]
     set w [forge::xcheck::compare $real $faulty fault]
     set ratios {}
     foreach label [dict get $w fails] {

@@ -115,6 +115,21 @@ test flow-0.7 {a gate that fails makes the run exit non-zero and names the row i
         [llength [lsearch -all -glob $ll "forge-inversion: run: 2 gate row(s) failed: *"]]
 } -result {1 {gate rows failed: kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4, kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables} 1 1}
 
+test flow-0.8 {disk: one flat copy of the model section (OUT/kit) for the sweeps and the transistor-level replay; the passed sweeps and direct runs keep a slim log beside their value files} -body {
+    set flat [lsort [glob -nocomplain -tails -directory $run */flat_*.lib */*/flat_*.lib]]
+    set big {}
+    set slim 0
+    foreach d [glob -directory [file join $run runs] *] {
+        if {![file exists [file join $d values]]} continue
+        set f [open [file join $d values]]; set vals [string trim [read $f]]; close $f
+        if {$vals eq ""} continue
+        incr slim
+        foreach v [split $vals \n] { if {![file exists [file join $d $v]]} { lappend big "$d lacks $v" } }
+        if {[file size [file join $d ngspice.out]] > 65536} { lappend big "$d ngspice.out [file size [file join $d ngspice.out]] bytes" }
+    }
+    list $flat [file exists [file join $run models]] $slim $big
+} -result {kit/flat_tt.lib 0 42 {}}
+
 # --- device tables (the specification, 3.1 and 5.1) -------------------------
 # table_ok DEV -> {model id-verdict gm-verdict} of the table of DEV at L 0.15
 proc table_ok {dev} {

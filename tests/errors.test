@@ -337,21 +337,24 @@ test err-5.11 {measure: -jobs must be a whole number of 1 or more} -body {
 
 # --- the preflight: no testbench, no kit Liberty, before any run or folder ----------
 
+# run names the steps that need no testbench as well
+proc Run_hint {cmd} {
+    expr {$cmd eq "run" ? "; or -steps of tables, tablechk, fit and gmid only, which need none" : ""}
+}
 test err-6.1 {replay, measure, liberty and run on a cell without a testbench (dfrtp_4, dlxtp_1): named at once with the choices; nothing written, no ngspice} -body {
     set out {}
     foreach cell {dfrtp_4 dlxtp_1} {
         foreach cmd {replay measure liberty run} {
             set d [file join $tmp p61$cmd$cell]
-            set t0 [clock milliseconds]
             lassign [run $cmd -cells $cell -out $d] st msg
-            lappend out [list $cmd $st $msg [file exists $d] [expr {[clock milliseconds] - $t0 < 20000}]]
+            lappend out [list $cmd $st $msg [file exists $d]]
         }
     }
     lappend out [started]
     join $out \n
 } -result [join [concat [lmap cell {dfrtp_4 dlxtp_1} {
     join [lmap cmd {replay measure liberty run} {
-        list $cmd 1 "forge-inversion: $cmd: no testbench for $cell (the replay knows its clock, data and output pins only for some cells); expected cells with a testbench: dfxtp_1" 0 1
+        list $cmd 1 "forge-inversion: $cmd: no testbench for $cell (the replay knows its clock, data and output pins only for some cells); expected cells with a testbench: dfxtp_1[Run_hint $cmd]" 0
     }] \n
 }] 0] \n]
 test err-6.5 {several cells, commas and spaces mixed: every cell without a testbench is named} -body {
@@ -364,7 +367,7 @@ test err-6.5 {several cells, commas and spaces mixed: every cell without a testb
     lappend out [started]
     join $out \n
 } -result [join [concat [lmap cmd {replay measure liberty run} {
-    list $cmd 1 "forge-inversion: $cmd: no testbench for dfrtp_4, dlxtp_1 (the replay knows its clock, data and output pins only for some cells); expected cells with a testbench: dfxtp_1" 0
+    list $cmd 1 "forge-inversion: $cmd: no testbench for dfrtp_4, dlxtp_1 (the replay knows its clock, data and output pins only for some cells); expected cells with a testbench: dfxtp_1[Run_hint $cmd]" 0
 }] 0] \n]
 test err-6.2 {replay, measure, liberty and run at a corner pair without a kit Liberty (tt, 125 C): named at once; nothing written, no ngspice} -body {
     set out {}

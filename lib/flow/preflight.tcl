@@ -33,7 +33,8 @@ proc forge::flow::preflight {cmd cells corner temp steps {out ""}} {
         if {[llength $lack] > 0} {
             forge::cli::fail INPUT CELL "$cmd: no testbench for [join $lack {, }] (the replay\
                 knows its clock, data and output pins only for some cells); expected cells\
-                with a testbench: [join $have {, }]"
+                with a testbench: [join $have {, }][expr {$cmd eq "run" ? "; or -steps of tables,\
+                tablechk, fit and gmid only, which need none" : ""}]"
         }
     } else {
         forge::kit::check_section $corner

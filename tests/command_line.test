@@ -99,7 +99,8 @@ proc stacked {msg} {
 
 test cli-2.1 {relative -out: tables writes below the working folder and prints absolute paths} -body {
     lassign [runin $work tables -cells inv_1 -out out] st msg
-    set lines [split [string trim $msg] \n]
+    # the result lines; the progress lines (stderr) begin "forge-inversion: "
+    set lines [lsearch -all -inline -not -glob [split [string trim $msg] \n] "forge-inversion: *"]
     set ok 0
     foreach l $lines {
         set p [lindex $l end]

@@ -106,7 +106,12 @@ proc forge::flow::run {args} {
         forge::progress::note "step $k of [llength $steps]: $step done in $secs s"
         lappend done $step $secs
     }
-    set v [check $out [file join $top etc listed-misses.tsv]]
+    if {[dict size [expected_rows $out]] == 0} {
+        # steps that write no figure rows (tables, gmid): nothing to judge
+        set v [dict create pass 1 failed {} misses {} problems {} none 1]
+    } else {
+        set v [check $out [file join $top etc listed-misses.tsv]]
+    }
     Summary $out $head $steps $done {} $v
     if {![dict get $v pass]} {
         set names [lmap r [dict get $v failed] {lindex $r 1}]
@@ -133,15 +138,19 @@ proc forge::flow::Summary {out head steps done failed judged} {
     } else {
         # per figure file: rows passed, failed, listed
         set per [dict create]
-        foreach r [forge::checks::load $out] {
+        foreach r [expr {[dict exists $judged none] ? {} : [forge::checks::load $out]}] {
             lassign $r file figure measured limit verdict
             dict incr per $file:rows
             if {$verdict eq "PASS"} { dict incr per $file:pass }
         }
         set misses [lmap r [dict get $judged misses] {lindex $r 1}]
         set failed_rows [lmap r [dict get $judged failed] {lindex $r 1}]
-        lappend L "figures (OUT/checks/FILE.tsv: rows passed of rows):"
-        foreach file [lsort -unique [lmap r [forge::checks::load $out] {lindex $r 0}]] {
+        if {[dict exists $judged none]} {
+            lappend L "figures: none (the steps run write no figure rows)"
+        } else {
+            lappend L "figures (OUT/checks/FILE.tsv: rows passed of rows):"
+        }
+        foreach file [lsort -unique [lmap r [expr {[dict exists $judged none] ? {} : [forge::checks::load $out]}] {lindex $r 0}]] {
             set n [dict get $per $file:rows]
             set p [expr {[dict exists $per $file:pass] ? [dict get $per $file:pass] : 0}]
             set kind [expr {[dict exists $forge::checks::listable $file] ? "fit figures, listable" : "gate"}]

@@ -203,15 +203,18 @@ replay on table models of the extracted netlist.
 
 Every figure below comes from one run: `.ci/run` (that is `make test`, whose
 `tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
-clone of commit 5cda566 with an empty HOME, pinned to 2 cores with
+clone of commit 72efbaf with an empty HOME, pinned to 2 cores with
 `taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
-`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 23 min 20 s
-there (1400 s; limit `ci_minutes` 60); it ended `1042 passed, 0 failed`, with
-29 listed misses (all fit rows) and 83 rows on the list of unmet figures.
-The commits after 5cda566 change only this README and `reports/`.
-`bin/forge-inversion check -out build/run` prints every row with its detail;
-its output, the reports, plots and the Liberty of that run are in
-`reports/dfxtp_1-tt-25/` (`check.txt` holds every figure quoted here).
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 13 min 10 s
+there (790 s; limit `ci_minutes` 60), its main job 185 s (102 ngspice runs);
+it ended `1141 passed, 0 failed`, with 29 listed misses (all fit rows) and
+83 rows on the list of unmet figures. The commits after 72efbaf change only
+this README and `reports/`. Every figure row equals that of the earlier CI
+run of 5cda566 (`check.txt` is unchanged). `bin/forge-inversion check -out
+build/run` prints every row with its detail; its output, the run's closing
+summary, the list of unmet figures as `make test` printed it, the reports,
+plots and the Liberty of that run are in `reports/dfxtp_1-tt-25/`
+(`check.txt` holds every figure quoted here).
 
 **Tables against direct BSIM4 (section 5.1, a gate).** 21 tables (the 8
 (model, W) of dfxtp_1 and 2 more of the other first cells at L 0.15, and

@@ -52,9 +52,18 @@ Every file or folder flag (`-out`, `-tables`, `-table`, `-listed`, ...) may be
 relative to the working folder; the shared flag parser makes it absolute
 before any run folder is made.
 
-Bad input (a cell not in the kit netlist, a corner section the model library
-lacks, a temperature outside -40..125 C, a missing kit file, a garbled table)
-stops with an error that names it, a non-zero exit and nothing written.
+Bad input (a cell not in the kit netlist, an empty cell list, a corner
+section the model library lacks, a temperature outside -40..125 C, a missing
+kit file, a garbled table header or axis value, `-out` naming a file or a
+read-only folder) stops with an error that names it and what was expected,
+a non-zero exit, no Tcl stack trace and nothing written. `-cells` takes
+commas and/or spaces, with or without the `sky130_fd_sc_hd__` prefix, for
+every command. Before any ngspice run or folder, `replay`, `measure`,
+`liberty` and `run` (with a replay step) check that each cell has a
+testbench and the corner pair a kit Liberty, and name the choices there are
+(today dfxtp_1; tt:25, tt:100, ss:100, ss:-40, ff:-40, ff:100); a `-corner`
+error lists the sections or pairs that work with the command given. A stack
+trace is printed only for an internal fault.
 
 ## What a run prints and leaves
 
@@ -146,8 +155,11 @@ limit, verdict, detail). `check` judges a run as a whole:
   corner pairs, compared with the specification by `tests/spec.test`), `kit`,
   `deck` (templates), `ngspice` (run folders keyed by the deck hash, run
   bounds), `table`, `fit`, `gmid`, `netlist`, `veriloga`, `replay`,
-  `liberty`, `checks`, `unmet`, `flow` (the main job, the expected rows and
-  the `check` command), `xcheck` (the independent clock-edge testbench).
+  `liberty`, `checks`, `unmet`, `flow` (the main job and its summary, the
+  preflight, the expected rows and the `check` command), `xcheck` (the
+  independent clock-edge testbench), `progress` (the progress lines on
+  stderr; it has no test file of its own: `ngspice.test` 3.x and `flow.test`
+  0.3-0.4 read its lines).
 - `ext/`: the C++ Tcl extension `forgenum` (Eigen): C2 cubic spline and
   multilinear table interpolation, the Levenberg-Marquardt fitter and the
   charge-based model equations. Numerics only. Plain Makefile, no
@@ -157,7 +169,10 @@ limit, verdict, detail). `check` judges a run as a whole:
 - `plot/`: Python scripts that only draw (matplotlib).
 - `tests/`: `all.tcl` (runs every `.test`; a file whose per-test verdicts
   cannot be read fails), flow, gate-edge (`gates.test`), fault, interval,
-  runner and command-line tests; `tests/cases/` holds inputs the project
+  runner, command-line (every command with relative paths), errors (each
+  ordinary error: its message, no stack trace, nothing written, no ngspice)
+  and plot (`plots.test`: the titles, units, limit lines and bars each PNG
+  says it drew, read from its text chunks) tests; `tests/cases/` holds inputs the project
   writes, `tests/faults/` the planted faults as patches.
 - `etc/`: `scope-tests.tsv` (which passing tests, and which figure rows,
   show a scope row built), `listed-misses.tsv` (figure rows that miss and

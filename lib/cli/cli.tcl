@@ -173,17 +173,6 @@ proc forge::cli::register {name synopsis help procname} {
     dict set commands $name [dict create synopsis $synopsis help $help proc $procname]
 }
 
-# precheck NAME PREFIX: before command NAME runs, PREFIX ARGV checks its
-# arguments (and refuses bad ones before anything is written); it returns the
-# argv the command gets.
-proc forge::cli::precheck {name prefix} {
-    variable commands
-    if {![dict exists $commands $name]} {
-        error "precheck: no command \"$name\" is registered"
-    }
-    dict set commands $name precheck $prefix
-}
-
 proc forge::cli::names {} {
     variable commands
     return [lsort [dict keys $commands]]
@@ -217,11 +206,7 @@ proc forge::cli::dispatch {argv} {
     set outer $running
     set running $name
     try {
-        set args [lrange $argv 1 end]
-        if {[dict exists $commands $name precheck]} {
-            set args [{*}[dict get $commands $name precheck] $args]
-        }
-        return [[dict get $commands $name proc] $args]
+        return [[dict get $commands $name proc] [lrange $argv 1 end]]
     } finally {
         set running $outer
     }

@@ -521,27 +521,30 @@ outputs are. Exit status 1 when a step failed (what the earlier steps\
 wrote is kept), a gate's row failed, or the figures are not those of the\
 inputs; 0 otherwise." \
     forge::flow::cmd_run
-proc forge::flow::Step_args {cmd argv} {
+# Step_args CMD STEPS ARGV -> {out cells corner temp} of the replay and
+# liberty commands, after the preflight (forge::flow::preflight) of the
+# steps they run: bad input is refused before anything is written
+proc forge::flow::Step_args {cmd steps argv} {
     variable default_cells
     variable default_corner
     variable default_temp
     set o [forge::cli::parse $cmd $argv [list {-out required_path} \
         [list -cells value $default_cells] [list -corner value $default_corner] \
         [list -temp value $default_temp]]]
+    set cells [preflight $cmd [split [dict get $o cells] ,] [dict get $o corner] \
+        [dict get $o temp] $steps [dict get $o out]]
     set corner [forge::kit::check_section [dict get $o corner]]
     set temp [forge::kit::check_temp [dict get $o temp]]
-    set cells [split [dict get $o cells] ,]
-    foreach c $cells { forge::netlist::read_cell $c }
     return [list [dict get $o out] $cells $corner $temp]
 }
 
 proc forge::flow::cmd_replay {argv} {
-    lassign [Step_args replay $argv] out cells corner temp
+    lassign [Step_args replay {replay kit} $argv] out cells corner temp
     return "[replay $out $cells $corner $temp]\n[kit $out $cells $corner $temp]"
 }
 
 proc forge::flow::cmd_liberty {argv} {
-    lassign [Step_args liberty $argv] out cells corner temp
+    lassign [Step_args liberty liberty $argv] out cells corner temp
     return [liberty $out $cells $corner $temp]
 }
 

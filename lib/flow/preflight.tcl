@@ -58,30 +58,12 @@ proc forge::flow::Short {cell} {
     return [string range [forge::kit::cell_name $cell] [string length $forge::kit::prefix] end]
 }
 
-# Precheck CMD STEPS ARGV -> ARGV with -cells as the checked list: the
-# preflight of the replay and liberty commands, whose flags are those of
-# forge::flow::Step_args.
-proc forge::flow::Precheck {cmd steps argv} {
-    variable default_cells
-    variable default_corner
-    variable default_temp
-    set o [forge::cli::parse $cmd $argv [list {-out required_path} \
-        [list -cells value $default_cells] [list -corner value $default_corner] \
-        [list -temp value $default_temp]]]
-    set cells [preflight $cmd [split [dict get $o cells] ,] [dict get $o corner] \
-        [dict get $o temp] $steps [dict get $o out]]
-    return [list -out [dict get $o out] -cells [join $cells ,] \
-        -corner [dict get $o corner] -temp [dict get $o temp]]
-}
-
 # run needs a kit Liberty when its steps replay cells
 proc forge::flow::Run_needs_liberty {flags} {
     if {![dict exists $flags steps]} { return 1 }
     return [Replays [dict get $flags steps]]
 }
 
-forge::cli::precheck replay [list forge::flow::Precheck replay {replay kit}]
-forge::cli::precheck liberty [list forge::flow::Precheck liberty liberty]
 forge::kit::needs_liberty replay {apply {flags {return 1}}}
 forge::kit::needs_liberty measure {apply {flags {return 1}}}
 forge::kit::needs_liberty liberty {apply {flags {return 1}}}

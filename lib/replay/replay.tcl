@@ -1050,13 +1050,13 @@ proc forge::replay::cmd {argv} {
         [list -jobs value [forge::ngspice::default_jobs]]]]
     set models [dict get $o models]
     if {$models ni {bsim4 tables}} {
-        forge::cli::fail INPUT MODELS "replay: -models \"$models\"; expected bsim4 or tables"
+        forge::cli::fail INPUT MODELS "measure: -models \"$models\"; expected bsim4 or tables"
     }
     set netlists [dict get $o netlist]
     if {$netlists eq "all"} { set netlists {plain extracted} }
     foreach n $netlists {
         if {$n ni {plain extracted}} {
-            forge::cli::fail INPUT NETLIST "replay: -netlist \"$n\"; expected plain, extracted\
+            forge::cli::fail INPUT NETLIST "measure: -netlist \"$n\"; expected plain, extracted\
                 or all"
         }
     }

@@ -516,10 +516,10 @@ test replay-8.5 {measure: unknown models are an error} -body {
     lindex [errcode {forge::replay::measure -cell dfxtp_1 -points {{5e-11 5e-15}} -models nokit -out $out}] 0
 } -result {FORGE REPLAY MODELS}
 
-test replay-8.6 {CLI: bad -models and -netlist are errors} -body {
+test replay-8.6 {CLI: bad -models and -netlist are errors naming the command measure} -body {
     list [errcode {forge::cli::dispatch {measure -cells dfxtp_1 -out x -models nokit}}] \
          [errcode {forge::cli::dispatch {measure -cells dfxtp_1 -out x -netlist both}}]
-} -result {{{FORGE INPUT MODELS} {replay: -models "nokit"; expected bsim4 or tables}} {{FORGE INPUT NETLIST} {replay: -netlist "both"; expected plain, extracted or all}}}
+} -result {{{FORGE INPUT MODELS} {measure: -models "nokit"; expected bsim4 or tables}} {{FORGE INPUT NETLIST} {measure: -netlist "both"; expected plain, extracted or all}}}
 
 test replay-8.7 {CLI row: cell arc netlist models edge slew(ps) load(fF) delay(ps) trans(ps)} -body {
     forge::replay::row [dict create cell sky130_fd_sc_hd__dfxtp_1 arc CLK->Q netlist plain \

@@ -6,10 +6,9 @@ namespace eval forge::cli {
     variable commands [dict create]
     # flags that name a folder in every command (an output or a table folder)
     variable folder_flags {-out -tables}
-    # the command dispatch runs ("" outside it) and the flags parse returned
-    # for it (the corner checks word their choices by the command)
+    # the command dispatch runs ("" outside it): the corner and temperature
+    # checks name it in their errors
     variable running ""
-    variable given [dict create]
     namespace export parse check_float check_positive check_range \
         register fail
 }
@@ -28,7 +27,6 @@ proc forge::cli::fail {area kind msg} {
 # dashes.
 proc forge::cli::parse {cmd argv spec} {
     variable folder_flags
-    variable given
     set out [dict create]
     set kinds [dict create]
     foreach item $spec {
@@ -74,7 +72,6 @@ proc forge::cli::parse {cmd argv spec} {
             fail INPUT FLAG "$cmd: flag \"$key\" is required"
         }
     }
-    dict set given $cmd $out
     return $out
 }
 
@@ -122,13 +119,6 @@ proc forge::cli::check_out {cmd key dir} {
 proc forge::cli::running {} {
     variable running
     return $running
-}
-
-# given CMD -> the flags parse last returned for CMD (an empty dict if none)
-proc forge::cli::given {cmd} {
-    variable given
-    if {[dict exists $given $cmd]} { return [dict get $given $cmd] }
-    return [dict create]
 }
 
 # an absolute path, or "" for none

@@ -68,12 +68,11 @@ proc forge::flow::run {args} {
         [list -cells value $default_cells] [list -corner value $default_corner] \
         [list -temp value $default_temp] {-steps value all}]]
     set out [dict get $o out]
-    set cells [split [dict get $o cells] ,]
+    set cells [preflight run [split [dict get $o cells] ,] [dict get $o corner] \
+        [dict get $o temp] [dict get $o steps] $out]
     set corner [forge::kit::check_section [dict get $o corner]]
     set temp [forge::kit::check_temp [dict get $o temp]]
-    set cells [preflight run $cells $corner $temp [dict get $o steps] $out]
     forge::spec::vdd $corner
-    foreach c $cells { forge::netlist::read_cell $c }
     set steps [dict get $o steps]
     if {$steps eq "all"} { set steps $forge::flow::steps }
     foreach step $steps {

@@ -25,9 +25,10 @@ namespace eval forge::flow {
 proc forge::flow::preflight {cmd cells corner temp steps {out ""}} {
     set cells [forge::netlist::cells $cmd [join $cells ,]]
     if {[Replays $steps]} {
+        # the pair first: its errors list the pairs with a kit Liberty
+        forge::kit::check_liberty_pair $corner $temp $cmd
         forge::kit::check_section $corner
         forge::kit::check_temp $temp
-        forge::kit::check_liberty_pair $corner $temp $cmd
         set have [lmap c [dict keys $forge::replay::cells] {Short $c}]
         set lack [lmap c $cells {expr {$c in $have ? [continue] : $c}}]
         if {[llength $lack] > 0} {
@@ -58,13 +59,3 @@ proc forge::flow::Short {cell} {
     return [string range [forge::kit::cell_name $cell] [string length $forge::kit::prefix] end]
 }
 
-# run needs a kit Liberty when its steps replay cells
-proc forge::flow::Run_needs_liberty {flags} {
-    if {![dict exists $flags steps]} { return 1 }
-    return [Replays [dict get $flags steps]]
-}
-
-forge::kit::needs_liberty replay {apply {flags {return 1}}}
-forge::kit::needs_liberty measure {apply {flags {return 1}}}
-forge::kit::needs_liberty liberty {apply {flags {return 1}}}
-forge::kit::needs_liberty run forge::flow::Run_needs_liberty

@@ -7,8 +7,6 @@ package require forge::spec
 
 namespace eval forge::kit {
     variable prefix sky130_fd_sc_hd__
-    # commands whose corner must be a pair with a kit Liberty (needs_liberty)
-    variable liberty_users [dict create]
 }
 
 proc forge::kit::pdk_root {} {
@@ -101,23 +99,6 @@ proc forge::kit::Pair_names {} {
     return [join [lmap p [liberty_pairs] {expr {"[lindex $p 0]:[lindex $p 1]"}}] {, }]
 }
 
-# Commands whose corner must be a pair with a kit Liberty: name -> command
-# prefix called with the flags forge::cli::parse gave the command, returning
-# 1 when they need one. The corner and temperature errors of such a command
-# list those pairs instead of every section (registered by forge::flow).
-proc forge::kit::needs_liberty {cmd prefix} {
-    variable liberty_users
-    dict set liberty_users $cmd $prefix
-}
-
-# 1 when the command dispatch runs now needs a kit Liberty
-proc forge::kit::Liberty_needed {} {
-    variable liberty_users
-    set cmd [forge::cli::running]
-    if {$cmd eq "" || ![dict exists $liberty_users $cmd]} { return 0 }
-    return [{*}[dict get $liberty_users $cmd] [forge::cli::given $cmd]]
-}
-
 # "CMD: " for the command dispatch runs, "" outside one
 proc forge::kit::Pre {} {
     set cmd [forge::cli::running]
@@ -132,36 +113,36 @@ proc forge::kit::check_section {section} {
         set what "[Pre]corner \"$section\" is a section of [model_lib] without a corner pair\
             in the specification"
     }
-    if {[Liberty_needed]} {
-        forge::cli::fail INPUT CORNER "$what; expected the section of a corner pair with a kit\
-            Liberty (section:temperature C): [Pair_names]"
-    }
     forge::cli::fail INPUT CORNER "$what; expected one of [join $have {, }]"
 }
 
 proc forge::kit::check_temp {temp} {
     set lo [forge::spec::limit temp_min_c]
     set hi [forge::spec::limit temp_max_c]
-    set expected "$lo..$hi C"
-    if {[Liberty_needed]} {
-        set expected "the temperature of a corner pair with a kit Liberty (section:temperature C):\
-            [Pair_names]"
-    }
     if {![forge::cli::finite $temp]} {
-        forge::cli::fail INPUT TEMP "[Pre]temperature \"$temp\" is not a number; expected $expected"
+        forge::cli::fail INPUT TEMP "[Pre]temperature \"$temp\" is not a number; expected $lo..$hi C"
     }
     if {$temp < $lo || $temp > $hi} {
-        forge::cli::fail INPUT TEMP "[Pre]temperature $temp C is outside $lo..$hi C[expr {[Liberty_needed] ?
-            "; expected $expected" : ""}]"
+        forge::cli::fail INPUT TEMP "[Pre]temperature $temp C is outside $lo..$hi C"
     }
     return $temp
 }
 
 # check_liberty_pair SECTION TEMP ?CMD? -> the kit Liberty file of the pair;
 # a section and temperature that are not a pair with a kit Liberty present
-# are an error listing the pairs that are.
+# (a section the library lacks, a temperature that is not a number among
+# them) are an error listing the pairs that are.
 proc forge::kit::check_liberty_pair {section temp {cmd ""}} {
     set pre [expr {$cmd eq "" ? "" : "$cmd: "}]
+    set choices "a corner pair with a kit Liberty (section:temperature C): [Pair_names]"
+    if {$section ni [sections]} {
+        forge::cli::fail INPUT CORNER "${pre}corner \"$section\" is not a section of [model_lib];\
+            expected the section of $choices"
+    }
+    if {![forge::cli::finite $temp]} {
+        forge::cli::fail INPUT TEMP "${pre}temperature \"$temp\" is not a number; expected the\
+            temperature of $choices"
+    }
     foreach p [liberty_pairs] {
         lassign $p s t lib
         if {$s eq $section && [forge::cli::finite $temp] && $t == $temp} {

@@ -1,6 +1,6 @@
 # A small list of unmet figures, for lib/unmet/unmet.test
 
-Made up by hand for the tests (no run of the kit): a scope of 7 rows, a map
+Written for the tests, not made by a run of the kit: a scope of 7 rows, a map
 of 4 of them, the test results and the figure rows of one made-up run.
 
 - `scope.tsv`: the specification's columns (id, kind, item, release,

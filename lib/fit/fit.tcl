@@ -935,21 +935,10 @@ proc forge::fit::Tables {cmd tabdir out corner temp} {
     return [list $tables $from $by]
 }
 
-# Table_corner PATH -> {section temperature} from the table's header lines
+# Table_corner PATH -> {section temperature} of a table, from its header
+# (forge::table::header: read and checked without the data)
 proc forge::fit::Table_corner {path} {
-    if {[catch {open $path} f]} {
-        forge::cli::fail TABLE MISSING "table \"$path\" cannot be read: $f"
-    }
-    set m [dict create]
-    while {[gets $f line] >= 0 && $line ne "data"} {
-        if {[regexp {^(corner|temp_c) (\S+)$} $line -> k v]} { dict set m $k $v }
-    }
-    close $f
-    foreach k {corner temp_c} {
-        if {![dict exists $m $k]} {
-            forge::cli::fail TABLE FORMAT "table \"$path\": its header has no $k line"
-        }
-    }
+    set m [forge::table::header $path]
     return [list [dict get $m corner] [dict get $m temp_c]]
 }
 

@@ -515,7 +515,7 @@ test fit-8.15 {cmd_fit: a table whose header has no corner line is named} -body 
     set f [open [file join $rundir n42.tbl]]; set t [read $f]; close $f
     set f [open [file join $d x.tbl] w]; puts -nonewline $f [string map {"\ncorner tt\n" "\n"} $t]; close $f
     errcode {forge::fit::cmd_fit [list -out [makeDirectory nocornerout] -tables $d]}
-} -result [list {FORGE TABLE FORMAT} "table \"[file join [temporaryDirectory] nocorner x.tbl]\": its header has no corner line"]
+} -result [list {FORGE TABLE FORMAT} "table \"[file join [temporaryDirectory] nocorner x.tbl]\" has no \"corner\" line"]
 
 cleanupTests
 file delete -force $tmp

@@ -378,6 +378,71 @@ proc forge::table::Axis {path ln name n vals axes} {
     return $vals
 }
 
+# Head PATH LINES -> {meta axes N}: the header of a table file's LINES (its
+# first line already checked) read and checked up to its "data" line, N the
+# number of lines before the first data row. A header without a "data" line
+# or without a required key is an error naming the file.
+proc forge::table::Head {path lines} {
+    variable columns
+    variable header_required
+    set meta [dict create]
+    set axes [dict create]
+    set ln 1
+    set data 0
+    foreach line [lrange $lines 1 end] {
+        incr ln
+        if {$line eq ""} continue
+        if {[regexp {^axis (\S+) (\d+) (.*)$} $line -> name n vals]} {
+            dict set axes $name [Axis $path $ln $name $n $vals $axes]
+        } elseif {[regexp {^columns (.*)$} $line -> cols]} {
+            if {$cols ne $columns} {
+                forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: columns \"$cols\", expected \"$columns\""
+            }
+        } elseif {$line eq "data"} {
+            set data 1
+            break
+        } elseif {[regexp {^axis\M} $line]} {
+            forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: cannot read \"$line\";\
+                expected \"axis NAME COUNT VALUES...\""
+        } elseif {[regexp {^(\S+) (.*)$} $line -> k v]} {
+            if {[dict exists $meta $k]} {
+                forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: header key $k is\
+                    given twice"
+            }
+            dict set meta $k [Header $path $ln $k $v]
+        } else {
+            forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: cannot read \"$line\""
+        }
+    }
+    if {!$data} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" ends before its \"data\" line (cut short?)"
+    }
+    foreach k $header_required {
+        if {![dict exists $meta $k]} {
+            forge::cli::fail TABLE FORMAT "table \"$path\" has no \"$k\" line"
+        }
+    }
+    return [list $meta $axes $ln]
+}
+
+# header PATH -> the header dict (model, corner, temp_c, ...) of a table
+# file, read and checked as read does, without its data
+proc forge::table::header {path} {
+    if {[catch {open $path} f]} {
+        forge::cli::fail TABLE MISSING "table \"$path\" cannot be read: $f"
+    }
+    set lines {}
+    while {[gets $f line] >= 0} {
+        lappend lines $line
+        if {$line eq "data"} break
+    }
+    close $f
+    if {[lindex $lines 0] ne "# forge-inversion device table 1"} {
+        forge::cli::fail TABLE FORMAT "table \"$path\": line 1 is not \"# forge-inversion device table 1\""
+    }
+    return [lindex [Head $path $lines] 0]
+}
+
 # read PATH -> dict {meta axes data junction}; any garbled line is an error
 # naming the file and the line.
 proc forge::table::read {path} {
@@ -401,39 +466,15 @@ proc forge::table::read {path} {
     if {[lindex $lines 0] ne "# forge-inversion device table 1"} {
         forge::cli::fail TABLE FORMAT "table \"$path\": line 1 is not \"# forge-inversion device table 1\""
     }
-    set meta [dict create]
-    set axes [dict create]
-    set state head
-    set ln 1
+    lassign [Head $path $lines] meta axes ln
+    set state data
     set rows {}
     set jrows {}
     set ended 0
-    foreach line [lrange $lines 1 end] {
+    foreach line [lrange $lines $ln end] {
         incr ln
         if {$line eq ""} continue
         switch -- $state {
-            head {
-                if {[regexp {^axis (\S+) (\d+) (.*)$} $line -> name n vals]} {
-                    dict set axes $name [Axis $path $ln $name $n $vals $axes]
-                } elseif {[regexp {^columns (.*)$} $line -> cols]} {
-                    if {$cols ne $columns} {
-                        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: columns \"$cols\", expected \"$columns\""
-                    }
-                } elseif {$line eq "data"} {
-                    set state data
-                } elseif {[regexp {^axis\M} $line]} {
-                    forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: cannot read \"$line\";\
-                        expected \"axis NAME COUNT VALUES...\""
-                } elseif {[regexp {^(\S+) (.*)$} $line -> k v]} {
-                    if {[dict exists $meta $k]} {
-                        forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: header key $k is\
-                            given twice"
-                    }
-                    dict set meta $k [Header $path $ln $k $v]
-                } else {
-                    forge::cli::fail TABLE FORMAT "table \"$path\" line $ln: cannot read \"$line\""
-                }
-            }
             data {
                 if {[regexp {^junction vj (\d+)$} $line -> nj]} {
                     set state jhead
@@ -458,11 +499,6 @@ proc forge::table::read {path} {
     }
     if {!$ended} {
         forge::cli::fail TABLE FORMAT "table \"$path\" ends before its \"end\" line (cut short?)"
-    }
-    foreach k $header_required {
-        if {![dict exists $meta $k]} {
-            forge::cli::fail TABLE FORMAT "table \"$path\" has no \"$k\" line"
-        }
     }
     foreach a {vgs vds vsb} {
         if {![dict exists $axes $a]} {

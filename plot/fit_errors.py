@@ -51,8 +51,7 @@ def main(argv):
     subject = []
     for m in sorted({k[0] for k in keys}):
         pts = [q for k in keys if k[0] == m for q in by[k]]
-        subject.append(f"{fp.short(m)} (W {fp.span([q[1] for q in pts])}, "
-                       f"L {fp.span([q[2] for q in pts])})")
+        subject.append(fp.device_text(m, [q[1] for q in pts], [q[2] for q in pts]))
     title = [f"Analytic charge-based fit vs device tables: Id error for IC fit_ic_lo "
              f"{lim['fit_ic_lo'][0]} .. fit_ic_hi {lim['fit_ic_hi'][0]} | {fp.place(corners, temps)}",
              "devices: " + "; ".join(subject),
@@ -74,10 +73,7 @@ def main(argv):
         ax.set_title(f"{fp.short(key[0])}{where}: {out} of {len(vals)} points beyond the limit; "
                      f"worst {worst[0]:+.1f} %\nat W {fp.um(worst[1])} L {fp.um(worst[2])}, "
                      f"IC {float(worst[3]):.3g}", fontsize=8)
-        ax.set_xlabel("Id model / Id table - 1 (%)")
-        ax.set_ylabel("points per bin (count)")
-        fp.headroom(ax)
-        ax.legend(fontsize=7, loc="upper left")
+        fp.finish_histogram(ax, "Id model / Id table - 1 (%)")
     fp.save(fig, args.png, title, [args.tsv], lim)
 
 

@@ -228,6 +228,19 @@ def headroom(ax, frac=0.45):
     ax.set_ylim(lo, hi * (1 + frac))
 
 
+def finish_histogram(ax, xlabel, frac=0.45, fontsize=7, **legend):
+    """The x label given, counts on y, room above the bars, the legend upper left."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("points per bin (count)")
+    headroom(ax, frac)
+    ax.legend(fontsize=fontsize, loc="upper left", **legend)
+
+
+def device_text(model, ws, ls):
+    """"nfet_01v8 (W 0.42..0.65 um, L 0.15 um)": a model and the spans of its W and L."""
+    return f"{short(model)} (W {span(ws)}, L {span(ls)})"
+
+
 def describe(fig, limits_used):
     """The Description lines of FIG, read back from its artists."""
     out = [f"limit\t{n}\t{t}" for n, (t, _) in sorted(limits_used.items())]

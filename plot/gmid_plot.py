@@ -76,8 +76,8 @@ def main(argv):
     subject = []
     for m in sorted({k[0] for k in panels}):
         ks = [k for k in series if k[0] == m]
-        subject.append(f"{fp.short(m)} (W {fp.span([k[4] for k in ks])}, "
-                       f"L {fp.span([k[3] for k in ks])})" if ks else fp.short(m))
+        subject.append(fp.device_text(m, [k[4] for k in ks], [k[3] for k in ks])
+                       if ks else fp.short(m))
     t1, t2 = lim["ic_weak_moderate"][0], lim["ic_moderate_strong"][0]
     title = [f"gm/ID against IC = ID / Ispec (Vsb 0, |Vds| = supply): device tables and "
              f"the charge-based fit (eq. 19) | {fp.place(corners, temps)}",

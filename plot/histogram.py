@@ -96,10 +96,7 @@ def main(argv):
         beyond = sum(1 for v in vals if v > 1.0)
         ax.set_title(f"{q}: {beyond} of {len(vals)} points beyond the bound; worst error/bound "
                      f"{vals[w]:.3g}\nat {fp.short(m)} W {fp.um(wd)} L {fp.um(ld)}", fontsize=8)
-        ax.set_xlabel(f"|{q} {args.ours} - {q} {args.reference}| / bound (1, log scale)")
-        ax.set_ylabel("points per bin (count)")
-        fp.headroom(ax)
-        ax.legend(fontsize=7, loc="upper left")
+        fp.finish_histogram(ax, f"|{q} {args.ours} - {q} {args.reference}| / bound (1, log scale)")
     fp.save(fig, args.png, title, [args.tsv], lim)
 
 

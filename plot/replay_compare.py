@@ -68,10 +68,7 @@ def main(argv):
     beyond = sum(1 for v in every if v > 1.0)
     ax.set_title(f"{beyond} of {len(every)} points beyond the bound; worst error/bound "
                  f"{worst[0]:.3g}:\n{worst[1]}", fontsize=7)
-    ax.set_xlabel("|table models - transistor level| / bound (1, log scale)")
-    ax.set_ylabel("points per bin (count)")
-    fp.headroom(ax)
-    ax.legend(fontsize=7, loc="upper left")
+    fp.finish_histogram(ax, "|table models - transistor level| / bound (1, log scale)")
     fp.save(fig, args.png, title, [args.tsv], lim)
 
 

@@ -105,10 +105,7 @@ def main(argv):
                           linestyle=(0, (1, 3)))
             ax.set_title(f"{nl} netlist, {MODELS.get(models, models)}: median |error| "
                          f"{100 * mval:.1f} %, limit {name} {text} ({fp.pct(text)})", fontsize=8)
-            ax.set_xlabel("(ours - kit) / kit (%)")
-            ax.set_ylabel("points per bin (count)")
-            fp.headroom(ax, 0.7)
-            ax.legend(fontsize=6.5, loc="upper left", framealpha=1)
+            fp.finish_histogram(ax, "(ours - kit) / kit (%)", 0.7, 6.5, framealpha=1)
     fp.save(fig, args.png, title, [args.tsv], lim)
 
 

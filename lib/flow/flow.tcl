@@ -105,12 +105,7 @@ proc forge::flow::run {args} {
         forge::progress::note "step $k of [llength $steps]: $step done in $secs s"
         lappend done $step $secs
     }
-    if {[dict size [expected_rows $out]] == 0} {
-        # steps that write no figure rows (tables, gmid): nothing to judge
-        set v [dict create pass 1 failed {} misses {} problems {} none 1]
-    } else {
-        set v [check $out [file join $top etc listed-misses.tsv]]
-    }
+    set v [check $out [file join $top etc listed-misses.tsv]]
     Summary $out $head $steps $done {} $v
     if {![dict get $v pass]} {
         set names [lmap r [dict get $v failed] {lindex $r 1}]
@@ -135,23 +130,23 @@ proc forge::flow::Summary {out head steps done failed judged} {
         if {[llength $rest] > 0} { lappend L "steps not run: [join $rest {, }]" }
         lappend L "what the steps done wrote is kept in $out"
     } else {
-        # per figure file: rows passed, failed, listed
+        # per figure file: rows, rows passed
         set per [dict create]
-        foreach r [expr {[dict exists $judged none] ? {} : [forge::checks::load $out]}] {
+        foreach r [dict get $judged rows] {
             lassign $r file figure measured limit verdict
             dict incr per $file:rows
-            if {$verdict eq "PASS"} { dict incr per $file:pass }
+            dict incr per $file:pass [expr {$verdict eq "PASS"}]
         }
         set misses [lmap r [dict get $judged misses] {lindex $r 1}]
         set failed_rows [lmap r [dict get $judged failed] {lindex $r 1}]
-        if {[dict exists $judged none]} {
+        if {[dict size $per] == 0} {
             lappend L "figures: none (the steps run write no figure rows)"
         } else {
             lappend L "figures (OUT/checks/FILE.tsv: rows passed of rows):"
         }
-        foreach file [lsort -unique [lmap r [expr {[dict exists $judged none] ? {} : [forge::checks::load $out]}] {lindex $r 0}]] {
+        foreach file [lsort -unique [lmap r [dict get $judged rows] {lindex $r 0}]] {
             set n [dict get $per $file:rows]
-            set p [expr {[dict exists $per $file:pass] ? [dict get $per $file:pass] : 0}]
+            set p [dict get $per $file:pass]
             set kind [expr {[dict exists $forge::checks::listable $file] ? "fit figures, listable" : "gate"}]
             lappend L [format "  %-22s %3d of %3d passed (%s)" $file $p $n $kind]
         }
@@ -462,13 +457,21 @@ forge::flow::expect kit kit-median forge::flow::Expected_kit
 forge::flow::expect liberty liberty forge::flow::Expected_liberty
 forge::flow::expect xcheck xcheck forge::flow::Expected_xcheck
 
-# check OUT LISTED -> dict of forge::checks::judge: the run's figures against
+# check OUT LISTED -> dict of forge::checks::judge, with the run's figure
+# rows added (rows: {file figure measured limit verdict detail}): the run's figures against
 # the rows its inputs give and against the list of misses (a file; see
 # forge::checks::read_listed)
 proc forge::flow::check {out listed} {
     set expected [expected_rows $out]
-    return [forge::checks::judge [forge::checks::load_all $out] $expected \
+    if {[dict size $expected] == 0 && ![file isdirectory [file join $out checks]]} {
+        # a run of steps that write no figure rows (tables, gmid): nothing to judge
+        return [dict create lines {} problems {} failed {} misses {} pass 1 rows {}]
+    }
+    set loaded [forge::checks::load_all $out]
+    set v [forge::checks::judge $loaded $expected \
         [Listed_for [forge::checks::read_listed $listed] $expected]]
+    dict set v rows [dict get $loaded rows]
+    return $v
 }
 
 # Listed_for LISTED EXPECTED -> the entries of the list of misses that the run

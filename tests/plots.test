@@ -377,4 +377,31 @@ test plots-7.6 {the reader: a PNG without the Title and Description chunks is an
 } -match glob -result {*bare.png: no tEXt chunk "Title" (expected Title and Description, see plot/forgeplot.py)}
 
 removeDirectory plots
+
+# ------------------------------------------- the worst point, rows in either order
+
+# reversed NAME -> the panel titles of plot NAME drawn from its case TSV with
+# the data rows in reverse order (the worst point must not depend on it)
+proc reversed {name} {
+    global plots cases work
+    set a [dict get $plots $name]
+    set i [lsearch -glob $a *.tsv]
+    set f [open [lindex $a $i]]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set copy [file join $work rev_[file tail [lindex $a $i]]]
+    set f [open $copy w]; puts $f [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]; close $f
+    set png [file join $work rev_$name.png]
+    file delete $png
+    run {*}[lmap x [lreplace $a $i $i $copy] {expr {$x eq "@PNG@" ? $png : $x}}]
+    panel_titles [png_text $png]
+}
+test plots-8.1 {the worst point of each panel is the same with the rows in either order (table check, fit errors, replay)} -body {
+    lmap name {table_check fit_errors replay_compare} {
+        expr {[reversed $name] eq [panel_titles [draw $name]] ? "same" : [list $name [reversed $name]]}
+    }
+} -result {same same same}
+test plots-8.2 {the worst point is the greatest error over bound (table check: Id 1.37 of 6.4e-12..1.37, gm 0.531 of 4.1e-07..0.531), and the greatest |error| for the fit, whichever its sign (nfet +12.3 % over -4.71 %, pfet -15.7 % over +3.95 %)} -body {
+    list [lmap t [panel_titles [draw table_check]] {lindex [regexp -inline {worst error/bound \S+} $t] 0}] \
+        [lmap t [panel_titles [draw fit_errors]] {lindex [regexp -inline {worst \S+ %} $t] 0}]
+} -result {{{worst error/bound 1.37} {worst error/bound 0.531}} {{worst +12.3 %} {worst -15.7 %}}}
+
 cleanupTests

@@ -387,6 +387,7 @@ proc reversed {name} {
     set a [dict get $plots $name]
     set i [lsearch -glob $a *.tsv]
     set f [open [lindex $a $i]]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    file mkdir $work
     set copy [file join $work rev_[file tail [lindex $a $i]]]
     set f [open $copy w]; puts $f [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]; close $f
     set png [file join $work rev_$name.png]

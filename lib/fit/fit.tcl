@@ -924,6 +924,11 @@ proc forge::fit::Tables {cmd tabdir out corner temp} {
         set tables [forge::table::sweep $devs $corner $temp $out]
         set by [dict create "$corner $temp" $tables]
     } elseif {$asked} {
+        # the tables' temperature as written (25 for an asked 25.0)
+        foreach k [dict keys $by] {
+            lassign $k s t
+            if {$s eq $corner && $t == $temp} { set temp $t }
+        }
         if {![dict exists $by "$corner $temp"]} {
             forge::cli::fail INPUT CORNER "$cmd: $from holds tables of\
                 [join [lmap k [dict keys $by] {format "%s %s C" {*}$k}] {, }], none of $corner $temp C;\

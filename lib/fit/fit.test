@@ -500,13 +500,13 @@ test fit-8.13 {cmd_fit: -tables of two corners fits each corner on its own and s
     set lines [split [forge::fit::cmd_fit [list -out [makeDirectory twoout] -tables $d]] \n]
     list [lindex $lines 0] [lsort [lmap l [lsearch -all -inline -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 \S+ \S+ n=}] {lrange $l 2 3}]]
 } -result [list "fit: 2 table(s) of [file join [temporaryDirectory] twocorners]: 1 at tt 25 C, 1 at ss 100 C" {{ss 100} {tt 25}}]
-test fit-8.14 {cmd_fit: -corner and -temp take only that corner's tables of a mixed folder} -body {
+test fit-8.14 {cmd_fit: -corner and -temp take only that corner's tables of a mixed folder (-temp 100.0 finds temp_c 100)} -body {
     set out [makeDirectory own3]
     file mkdir [file join $out tables]
     file copy [file join $rundir n42.tbl] [file join $out tables a_tt.tbl]
     file copy [file join $rundir n64.tbl] [file join $out tables b_tt.tbl]
     corner_copy [file join $rundir n42.tbl] [file join $out tables c_ss.tbl] ss 100
-    set lines [split [forge::fit::cmd_fit [list -out $out -corner ss -temp 100]] \n]
+    set lines [split [forge::fit::cmd_fit [list -out $out -corner ss -temp 100.0]] \n]
     list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 ss 100 n=}]] \
         [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=}]]
 } -result [list "fit: 1 table(s) of [file join [temporaryDirectory] own3 tables]: 1 at ss 100 C" 1 0]

@@ -105,7 +105,14 @@ proc forge::flow::run {args} {
         forge::progress::note "step $k of [llength $steps]: $step done in $secs s"
         lappend done $step $secs
     }
-    set v [check $out [file join $top etc listed-misses.tsv]]
+    set expected [expected_rows $out]
+    if {[dict size $expected] == 0} {
+        # steps that write no figure rows (tables, gmid): nothing to judge;
+        # figure files another command left in the folder are not the run's
+        set v [dict create lines {} problems {} failed {} misses {} pass 1 rows {}]
+    } else {
+        set v [Judge $out $expected [file join $top etc listed-misses.tsv]]
+    }
     Summary $out $head $steps $done {} $v
     if {![dict get $v pass]} {
         set names [lmap r [dict get $v failed] {lindex $r 1}]
@@ -462,9 +469,14 @@ forge::flow::expect xcheck xcheck forge::flow::Expected_xcheck
 # the rows its inputs give and against the list of misses (a file; see
 # forge::checks::read_listed)
 proc forge::flow::check {out listed} {
-    set expected [expected_rows $out]
+    return [Judge $out [expected_rows $out] $listed]
+}
+
+# Judge OUT EXPECTED LISTED: check's verdict on the rows EXPECTED (of
+# expected_rows). Expecting no file, a folder without checks/ passes: there
+# is nothing to judge.
+proc forge::flow::Judge {out expected listed} {
     if {[dict size $expected] == 0 && ![file isdirectory [file join $out checks]]} {
-        # a run of steps that write no figure rows (tables, gmid): nothing to judge
         return [dict create lines {} problems {} failed {} misses {} pass 1 rows {}]
     }
     set loaded [forge::checks::load_all $out]

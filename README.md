@@ -218,14 +218,13 @@ replay on table models of the extracted netlist.
 
 Every figure below comes from one run: `.ci/run` (that is `make test`, whose
 `tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
-clone of commit 9317fe0 with an empty HOME, pinned to 2 cores with
+clone of commit da31a4e with an empty HOME, pinned to 2 cores with
 `taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
-`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 16 min 2 s
-there (962 s; limit `ci_minutes` 60), its main job 226 s over its eight
-steps (102 ngspice runs); it ended `1141 passed, 0 failed`, with 29 listed
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 11 min 4 s
+there (664 s; limit `ci_minutes` 60), its main job 172 s over its eight
+steps (102 ngspice runs); it ended `1143 passed, 0 failed`, with 29 listed
 misses (all fit rows) and 83 rows on the list of unmet figures. The commits
-after 9317fe0 change this README, `reports/`, and the wording of two error
-messages of `measure` (b307887), which makes no figure. Every figure row
+after da31a4e change only this README and `reports/`. Every figure row
 equals that of the earlier CI run of 5cda566 (`check.txt` is unchanged). `bin/forge-inversion check -out
 build/run` prints every row with its detail; its output, the run's closing
 summary, the list of unmet figures as `make test` printed it, the reports,

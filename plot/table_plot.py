@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Reads a forge-inversion device table (format "forge-inversion device table 1",
+"""Reads a forge-inversion device table (format "forge-inversion device table 2",
 defined in lib/table/table.tcl) and draws Id against Vgs at each stored Vds for
 Vsb = 0, and the gate charge against Vgs.
 
@@ -16,8 +16,8 @@ import sys
 def read_table(path):
     with open(path) as f:
         lines = f.read().split("\n")
-    if lines[0] != "# forge-inversion device table 1":
-        raise ValueError(f"{path}: line 1 is not '# forge-inversion device table 1'")
+    if lines[0] != "# forge-inversion device table 2":
+        raise ValueError(f"{path}: line 1 is not '# forge-inversion device table 2'")
     meta, axes, columns, rows = {}, {}, None, []
     state = "head"
     for n, line in enumerate(lines[1:], start=2):

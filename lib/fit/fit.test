@@ -420,7 +420,7 @@ test fit-8.6 {cmd_fit: -out is required} -body {
 test fit-8.7 {cmd_fit: a garbled table among good ones stops the run with its error} -body {
     set d [makeDirectory garbledrun]
     file copy -force [file join $rundir n42.tbl] [file join $d n42.tbl]
-    set f [open [file join $d bad.tbl] w]; puts $f "# forge-inversion device table 1\nmodel x"; close $f
+    set f [open [file join $d bad.tbl] w]; puts $f "# forge-inversion device table 2\nmodel x"; close $f
     lindex [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $d]}] 0
 } -result {FORGE TABLE FORMAT}
 test fit-8.8 {unmet: the failing checks and every fit's lambda_c} -body {

@@ -1,14 +1,14 @@
 # forge::table -- device tables: the bias grid, the sweep deck of one device
 # and corner, the table file it becomes, and look-ups in it.
 #
-# Table file (format "forge-inversion device table 1"), text, SI units:
-#   # forge-inversion device table 1
+# Table file (format "forge-inversion device table 2"), text, SI units:
+#   # forge-inversion device table 2
 #   key value            header: model polarity w_um l_um kit corner temp_c
 #                        vdd freq_hz deck_hash sign
 #   axis vgs N v...      the three bias axes, ascending
 #   axis vds N v...
 #   axis vsb N v...
-#   columns vgs vds vsb id is gm gds gmb qg qd qs qb cgg
+#   columns vgs vds vsb id is gm gds gmb qg qd qs qb cgg gmis
 #   data                 one row a bias point: vgs outer, vds, vsb innermost
 #   ...
 #   junction vj N        drain-bulk junction block: v = V(d)-V(b)
@@ -19,7 +19,8 @@
 # Sign: real terminal differences vgs = V(g)-V(s), vds = V(d)-V(s),
 # vsb = V(s)-V(b) (negative for a pfet in use); id and is are the currents
 # into the drain and the source terminal; gm = d id/d vgs, gds = d id/d vds,
-# gmb = d id/d V(b), all terminal quantities of the kit's subcircuit (its
+# gmb = d id/d V(b), gmis = d is/d vgs (the source terminal's: at low Vgs the
+# channel's, where id holds drain leakage), all terminal quantities of the kit's subcircuit (its
 # series resistances included), taken from small-signal runs at freq_hz.
 # qg qd qs qb are the terminal charges, zero at vgs = vds = vsb = 0,
 # integrated from the small-signal capacitances along vsb, then vds, then vgs;
@@ -36,7 +37,8 @@ package require forge::spec
 package require forge::netlist
 
 namespace eval forge::table {
-    variable columns {vgs vds vsb id is gm gds gmb qg qd qs qb cgg}
+    variable format "# forge-inversion device table 2"
+    variable columns {vgs vds vsb id is gm gds gmb qg qd qs qb cgg gmis}
     variable jcolumns {vj qa qp ca cp}
     variable freq 1e3
     variable reltol 1e-6
@@ -173,7 +175,7 @@ proc forge::table::FromRun {dir meta} {
         forge::cli::fail NGSPICE OUTPUT "$dir/points.txt holds [llength [dict get $raw vgs_v]] points, expected $npts"
     }
     # place every raw point at its C-order index (vgs, vds, vsb)
-    set names {id is ig gm gds gmb cgg cdg csg cbg cgd cdd csd cbd cgb cdb csb cbb}
+    set names {id is ig gm gmis gds gmb cgg cdg csg cbg cgd cdd csd cbd cgb cdb csb cbb}
     foreach c $names { set col($c) [lrepeat $npts 0.0] }
     set seen [lrepeat $npts 0]
     set r 0
@@ -219,7 +221,7 @@ proc forge::table::FromRun {dir meta} {
         }
     }
     set data [dict create id $col(id) is $col(is) gm $col(gm) gds $col(gds) gmb $col(gmb) \
-        qg $q(g) qd $q(d) qs $q(s) qb $q(b) cgg $col(cgg)]
+        qg $q(g) qd $q(d) qs $q(s) qb $q(b) cgg $col(cgg) gmis $col(gmis)]
     # junctions
     variable ja
     variable jp_lo
@@ -243,7 +245,8 @@ proc forge::table::write {path t} {
     variable jcolumns
     set tmp $path.tmp[pid]
     set f [open $tmp w]
-    puts $f "# forge-inversion device table 1"
+    variable format
+    puts $f $format
     dict for {k v} [dict get $t meta] { puts $f "$k $v" }
     foreach a {vgs vds vsb} {
         set ax [dict get $t axes $a]
@@ -378,6 +381,18 @@ proc forge::table::Axis {path ln name n vals axes} {
     return $vals
 }
 
+# First PATH LINE: LINE, the first line of a table file, must name the
+# format; a table of format 1 (before the gmis column) is named as such.
+proc forge::table::First {path line} {
+    variable format
+    if {$line eq $format} return
+    if {$line eq "# forge-inversion device table 1"} {
+        forge::cli::fail TABLE FORMAT "table \"$path\" is of format 1, which has no gmis column;\
+            expected \"$format\": sweep it again (forge-inversion tables)"
+    }
+    forge::cli::fail TABLE FORMAT "table \"$path\": line 1 is not \"$format\""
+}
+
 # Head PATH LINES -> {meta axes N}: the header of a table file's LINES (its
 # first line already checked) read and checked up to its "data" line, N the
 # number of lines before the first data row. A header without a "data" line
@@ -437,9 +452,7 @@ proc forge::table::header {path} {
         if {$line eq "data"} break
     }
     close $f
-    if {[lindex $lines 0] ne "# forge-inversion device table 1"} {
-        forge::cli::fail TABLE FORMAT "table \"$path\": line 1 is not \"# forge-inversion device table 1\""
-    }
+    First $path [lindex $lines 0]
     return [lindex [Head $path $lines] 0]
 }
 
@@ -463,9 +476,7 @@ proc forge::table::read {path} {
     set text [::read $f]
     close $f
     set lines [split $text \n]
-    if {[lindex $lines 0] ne "# forge-inversion device table 1"} {
-        forge::cli::fail TABLE FORMAT "table \"$path\": line 1 is not \"# forge-inversion device table 1\""
-    }
+    First $path [lindex $lines 0]
     lassign [Head $path $lines] meta axes ln
     set state data
     set rows {}

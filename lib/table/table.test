@@ -87,8 +87,11 @@ test table-2.6 {read: a row out of order is an error} -body {
     forge::table::read [garble "\n0.3 0.2 0.8 " "\n0.3 0.2 0.9 "]
 } -returnCodes error -match glob -result {table "*garbled.tbl" row * is at (0.3 0.2 0.9), expected (0.3 0.2 0.8)}
 test table-2.7 {read: wrong first line} -body {
-    forge::table::read [garble "# forge-inversion device table 1" "# some table"]
-} -returnCodes error -match glob -result {table "*garbled.tbl": line 1 is not "# forge-inversion device table 1"}
+    forge::table::read [garble "# forge-inversion device table 2" "# some table"]
+} -returnCodes error -match glob -result {table "*garbled.tbl": line 1 is not "# forge-inversion device table 2"}
+test table-2.7b {read: a table of format 1 (before the gmis column) is named as such, and what to do} -body {
+    forge::table::read [garble "# forge-inversion device table 2" "# forge-inversion device table 1"]
+} -returnCodes error -match glob -result {table "*garbled.tbl" is of format 1, which has no gmis column; expected "# forge-inversion device table 2": sweep it again (forge-inversion tables)}
 test table-2.8 {write and read round trip keeps every value} -body {
     set path [file join [::tcltest::temporaryDirectory] rt.tbl]
     forge::table::write $path $ntab
@@ -319,7 +322,7 @@ test table-7.3 {Python: a garbled row is an error} -body {
     set path [file join [::tcltest::temporaryDirectory] pyrow.tbl]
     set f [open $path w]; puts -nonewline $f [string map {"\ndata\n" "\ndata\n1 2\n"} $t]; close $f
     pyvalue $path qg 0.3 0.2 0.8
-} -returnCodes error -match glob -result {*line *: 2 fields, expected 13*}
+} -returnCodes error -match glob -result {*line *: 2 fields, expected 14*}
 test table-6.1 {sweep: one ngspice session a device; a second sweep starts none (deck-hash cache)} -body {
     set out [file join [::tcltest::temporaryDirectory] s61]
     set devs {{sky130_fd_pr__nfet_01v8 0.42 0.15} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15}}

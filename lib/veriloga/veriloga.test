@@ -514,7 +514,7 @@ test veriloga-3.7 {generate: a garbled table (a row cut short) is an error, noth
     file delete -force $dir
     catch {forge::veriloga::generate $bad -out $dir} msg opts
     list [dict get $opts -errorcode] $msg [file exists $dir]
-} -result [list {FORGE TABLE FORMAT} "table \"[file join $work garbled.tbl]\" line 22: 8 fields, expected 13" 0]
+} -result [list {FORGE TABLE FORMAT} "table \"[file join $work garbled.tbl]\" line 22: 8 fields, expected 14" 0]
 
 test veriloga-3.8 {generate: a table cut before its end is an error} -body {
     set text [Slurp $ntab]

@@ -35,6 +35,7 @@ let id_v = vector({{NPOINTS}})
 let is_v = vector({{NPOINTS}})
 let ig_v = vector({{NPOINTS}})
 let gm_v = vector({{NPOINTS}})
+let gmis_v = vector({{NPOINTS}})
 let gds_v = vector({{NPOINTS}})
 let gmb_v = vector({{NPOINTS}})
 let cgg_v = vector({{NPOINTS}})
@@ -79,6 +80,7 @@ foreach vb {{VB_LIST}}
       let is_v[n] = -{$p0}.vs#branch
       let ig_v[n] = -{$p0}.vg#branch
       let gm_v[n] = -real({$pg}.vd#branch)
+      let gmis_v[n] = -real({$pg}.vs#branch)
       let gds_v[n] = -real({$pd}.vd#branch)
       let gmb_v[n] = -real({$pb}.vd#branch)
       let cgg_v[n] = -imag({$pg}.vg#branch)/w
@@ -98,7 +100,7 @@ foreach vb {{VB_LIST}}
     end
   end
 end
-wrdata points.txt vgs_v vds_v vsb_v id_v is_v ig_v gm_v gds_v gmb_v cgg_v cdg_v csg_v cbg_v cgd_v cdd_v csd_v cbd_v cgb_v cdb_v csb_v cbb_v
+wrdata points.txt vgs_v vds_v vsb_v id_v is_v ig_v gm_v gmis_v gds_v gmb_v cgg_v cdg_v csg_v cbg_v cgd_v cdd_v csd_v cbd_v cgb_v cdb_v csb_v cbb_v
 * junctions: drain-bulk voltage swept with the channel off, one small-signal run a point
 setplot new
 set store = $curplot

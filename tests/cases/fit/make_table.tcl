@@ -1,5 +1,5 @@
 # Synthetic device tables made by the charge-based model itself (forgenum::ekv),
-# in the device-table format of forge::table ("# forge-inversion device table 1"),
+# in the device-table format of forge::table ("# forge-inversion device table 2"),
 # for the tests of forge::fit and forge::gmid. Sourced by those tests.
 #
 # make_table PATH MODEL POL W L PARAMS ?OPTIONS? -> PATH
@@ -13,12 +13,14 @@
 #   as the kit's pfet_01v8_hvt shows),
 #   sleak A: a source-side leakage (A) added to the source current only (id
 #   carries none),
-#   gmscale {lo hi factor}: gm alone multiplied by factor for lo <= vgs_n <= hi.
+#   gmscale {lo hi factor}: gm and gmis (not the currents) multiplied by
+#   factor for lo <= vgs_n <= hi.
 # Grid (n-type sign): vgs -0.4..1.8 step 0.05, vds {0.9 1.8}, vsb {0 0.9};
 # a pfet gets every voltage and current negated (axes ascending). Every
 # point is in forward saturation of the model (no vds term). gm is the
-# model's exact d id/d vgs = Ispec gms / (n UT) (seed eq. 17); the other
-# columns are 0.
+# model's exact d id/d vgs = Ispec gms / (n UT) (seed eq. 17), plus the
+# derivative of gidl; gmis = d is/d vgs (real sign) = -(the channel's gm, gidl
+# left out: the source does not carry it); the other columns are 0.
 proc make_table {path model pol w l params {options {}}} {
     set o [dict merge {temp 25 leak 0 bump {} novsb0 0 gidl {} sleak 0 gmscale {}} $options]
     set s [expr {$pol eq "p" ? -1.0 : 1.0}]
@@ -35,13 +37,13 @@ proc make_table {path model pol w l params {options {}}} {
             dict set ax $k [lmap v [lreverse [dict get $ax $k]] {format %.6g [expr {-$v}]}]
         }
     }
-    set t "# forge-inversion device table 1\n"
+    set t "# forge-inversion device table 2\n"
     append t "model $model\npolarity $pol\nw_um $w\nl_um $l\nkit sky130A\ncorner tt\n"
     append t "temp_c [dict get $o temp]\nvdd 1.80\nfreq_hz 1e3\ndeck_hash synthetic\nsign real\n"
     foreach k {vgs vds vsb} {
         append t "axis $k [llength [dict get $ax $k]] [dict get $ax $k]\n"
     }
-    append t "columns vgs vds vsb id is gm gds gmb qg qd qs qb cgg\ndata\n"
+    append t "columns vgs vds vsb id is gm gds gmb qg qd qs qb cgg gmis\ndata\n"
     foreach a [dict get $ax vgs] { foreach b [dict get $ax vds] { foreach c [dict get $ax vsb] {
         set vg [expr {$s * $a}]
         set vb [expr {$s * $c}]
@@ -62,6 +64,7 @@ proc make_table {path model pol w l params {options {}}} {
             lassign $gs lo hi f
             if {$vg >= $lo - 1e-9 && $vg <= $hi + 1e-9} { set gm [expr {$gm * $f}] }
         }
+        set gmch $gm
         set id [expr {$ich + [dict get $o leak]}]
         if {[llength [dict get $o gidl]] == 2} {
             lassign [dict get $o gidl] ga gb
@@ -69,8 +72,8 @@ proc make_table {path model pol w l params {options {}}} {
             set gm [expr {$gm - $ga * $gb * exp(-$gb * $vg)}]
         }
         set isrc [expr {$ich + [dict get $o sleak]}]
-        append t [format "%s %s %s %.9g %.9g %.9g 0 0 0 0 0 0 0\n" $a $b $c \
-                      [expr {$s * $id}] [expr {-$s * $isrc}] $gm]
+        append t [format "%s %s %s %.9g %.9g %.9g 0 0 0 0 0 0 0 %.9g\n" $a $b $c \
+                      [expr {$s * $id}] [expr {-$s * $isrc}] $gm [expr {-$gmch}]]
     }}}
     append t "junction vj 1\njcolumns vj qa qp ca cp\njdata\n0 0 0 0 0\nend\n"
     set f [open $path w]

@@ -1,5 +1,5 @@
 # Synthetic device tables for tests/gates.test, in the device-table format of
-# forge::table ("# forge-inversion device table 1"), written with
+# forge::table ("# forge-inversion device table 2"), written with
 # forge::table::write. Sourced by that test; it needs forge::table loaded.
 #
 # gate_table PATH MODEL POL W L -> PATH
@@ -10,7 +10,7 @@
 #   id  = s F (1 + 0.08 B) phi(B),  phi = 1 - exp(-B / UT)
 #   gm  = d id/d vgs = F'(A) (1 + 0.08 B) phi(B)
 #   gds = d id/d vds (exact; F / UT at B = 0, as forge::table::lookup expects)
-#   is  = -id; gmb, charges and cgg are 0.
+#   is  = -id, gmis = -gm; gmb, charges and cgg are 0.
 # Is = 2e-7 W / L A, n = 1.4, UT at 25 C. The currents span from under 1 pA
 # (A = -0.4 V) to about 1 mA (A = 1.8 V), so a test finds points where the
 # relative term of the table bound governs and points where the absolute
@@ -31,7 +31,7 @@ proc gate_table {path model pol w l} {
             dict set ax $k [lmap v [lreverse [dict get $ax $k]] {expr {$v == 0 ? 0 : -$v}}]
         }
     }
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { set d($c) {} }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { set d($c) {} }
     foreach a [dict get $ax vgs] { foreach b [dict get $ax vds] { foreach c [dict get $ax vsb] {
         set A [expr {$s * $a}]
         set B [expr {$s * $b}]
@@ -45,13 +45,14 @@ proc gate_table {path model pol w l} {
         lappend d(id) [expr {$s * $F * $m * $phi}]
         lappend d(is) [expr {-$s * $F * $m * $phi}]
         lappend d(gm) [expr {$dF * $m * $phi}]
+        lappend d(gmis) [expr {-$dF * $m * $phi}]
         lappend d(gds) [expr {$F * (0.08 * $phi + $m * exp(-$B / $ut) / $ut)}]
         foreach c {gmb qg qd qs qb cgg} { lappend d($c) 0.0 }
     }}}
     set meta [dict create model $model polarity $pol w_um $w l_um $l kit sky130A \
         corner tt temp_c 25 vdd 1.80 freq_hz 1e3 deck_hash synthetic sign real]
     set data [dict create]
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { dict set data $c $d($c) }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { dict set data $c $d($c) }
     set t [dict create meta $meta axes $ax data $data junction \
         [dict create vj {0 1.8} qa {0 0} qp {0 0} ca {0 0} cp {0 0}]]
     return [forge::table::write $path $t]

@@ -235,7 +235,7 @@ proc icase::write_device {kind pol path} {
     lassign [DeviceAxes] vgs vds vsb
     if {$kind eq "lookup"} { set ut [Ut] } else { set ut [UtExact] }
     set P [DeviceFn P]; set Q [DeviceFn Q]; set L [DeviceFn L]
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { set d($c) {} }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { set d($c) {} }
     foreach a $vgs { foreach b $vds { foreach c $vsb {
         set phi [expr {1.0 - exp(-$b / $ut)}]
         set q [expr {1e-16 * [Value $Q [list $a $b $c]]}]
@@ -256,8 +256,9 @@ proc icase::write_device {kind pol path} {
         }
         lappend d(id) $id
         lappend d(is) $is
-        # gm, gmb and cgg are not read by the tests; kept so the table is complete
+        # gm, gmb, cgg and gmis are not read by the tests; kept so the table is complete
         lappend d(gm) [expr {1e-6 * (1.0 + $a)}]
+        lappend d(gmis) [expr {-1e-6 * (1.0 + $a)}]
         lappend d(gds) $gds
         lappend d(gmb) [expr {1e-7 * (1.0 + $a)}]
         lappend d(qg) $q
@@ -272,14 +273,14 @@ proc icase::write_device {kind pol path} {
     if {$pol eq "p"} {
         set vgs [Mirror $vgs]; set vds [Mirror $vds]; set vsb [Mirror $vsb]
         foreach c {id is qg qd qs qb} { set d($c) [Mirror $d($c)] }
-        foreach c {gm gds gmb cgg} { set d($c) [lreverse $d($c)] }
+        foreach c {gm gds gmb cgg gmis} { set d($c) [lreverse $d($c)] }
         set j [dict create vj [Mirror $vj] qa [Mirror [dict get $j qa]] qp [Mirror [dict get $j qp]] \
             ca [lreverse [dict get $j ca]] cp [lreverse [dict get $j cp]]]
     }
     set meta [dict create model synthetic_${kind}_${pol}fet polarity $pol w_um 1.00 l_um 0.15 \
         kit sky130A corner tt temp_c 25 vdd 1.5 freq_hz 1e3 deck_hash none sign real]
     set data [dict create]
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { dict set data $c $d($c) }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { dict set data $c $d($c) }
     forge::table::write $path [dict create meta $meta \
         axes [dict create vgs $vgs vds $vds vsb $vsb] data $data junction $j]
     return $path

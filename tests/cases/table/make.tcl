@@ -2,7 +2,7 @@
 # top: tclsh tests/cases/table/make.tcl). Every column is an analytic function
 # of (vgs, vds, vsb) whose corners all differ:
 #   id  = 1e-12 sinh(P) phi(vds)       P cubic in each axis
-#   gm  = d id/d vgs = 1e-12 cosh(P) dP/dA phi(vds)
+#   gm  = d id/d vgs = 1e-12 cosh(P) dP/dA phi(vds); is = -id, gmis = -gm
 #   gds = (1e-12 sinh(P(vgs,0,vsb)) / (s UT)) at vds = 0, R elsewhere
 #   qg  = C(vgs, vds, vsb)             cubic in each axis
 # so that a C2 not-a-knot spline of the shaped values reproduces P and C.
@@ -26,7 +26,7 @@ proc make {pol path} {
         corner tt temp_c 25 vdd 1.4 freq_hz 1e3 deck_hash none sign real]
     set t [dict create meta $meta path $path]
     set ut [expr {8.617333262e-5 * 298.15}]
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { set d($c) {} }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { set d($c) {} }
     foreach a $vgs { foreach b $vds { foreach c $vsb {
         # polynomials are taken in the magnitudes, so n and p tables mirror
         set A [expr {$s*$a}]; set B [expr {$s*$b}]; set Cc [expr {$s*$c}]
@@ -34,6 +34,7 @@ proc make {pol path} {
         lappend d(id) [expr {$s * 1e-12 * sinh([P $A $B $Cc]) * $phi}]
         lappend d(is) [expr {-[lindex $d(id) end]}]
         lappend d(gm) [expr {1e-12 * cosh([P $A $B $Cc]) * [PA $A $B $Cc] * $phi}]
+        lappend d(gmis) [expr {-[lindex $d(gm) end]}]
         if {$b == 0} {
             lappend d(gds) [expr {$s * 1e-12 * sinh([P $A 0 $Cc]) / ($s * $ut)}]
         } else {
@@ -48,7 +49,7 @@ proc make {pol path} {
     }}}
     dict set t axes [dict create vgs $vgs vds $vds vsb $vsb]
     dict set t data [dict create id $d(id) is $d(is) gm $d(gm) gds $d(gds) gmb $d(gmb) \
-        qg $d(qg) qd $d(qd) qs $d(qs) qb $d(qb) cgg $d(cgg)]
+        qg $d(qg) qd $d(qd) qs $d(qs) qb $d(qb) cgg $d(cgg) gmis $d(gmis)]
     dict set t junction [dict create vj {-0.2 0 0.5 1.0 1.5} qa {-2e-16 0 4e-16 7e-16 9e-16} \
         qp {-1e-17 0 2e-17 3e-17 4e-17} ca {1e-15 1e-15 0.8e-15 0.6e-15 0.5e-15} cp {1e-17 1e-17 1e-17 1e-17 1e-17}]
     forge::table::write $path $t

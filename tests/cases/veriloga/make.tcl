@@ -13,7 +13,7 @@
 #   qa(v) = QA(v), qp(v) = QP(v) cubic, zero at v = 0.
 # The pfet table holds the same device in real sign: every axis negated and
 # reversed, id, is and the charges negated (junction: v and q negated).
-# gm, gds, gmb and cgg are the analytic derivatives (unused by the
+# gm, gds, gmb, cgg and gmis (= d is/d vgs) are the analytic derivatives (unused by the
 # generator, kept so the table is complete).
 set top [pwd]
 lappend auto_path [file join $top lib]
@@ -27,13 +27,14 @@ proc synth::make {pol path} {
     set vj {-0.2 0 0.3 0.6 1.0 1.4}
     set meta [dict create model synthetic_${pol}fet polarity $pol w_um 1.00 l_um 0.15 \
         kit sky130A corner tt temp_c 25 vdd 1.2 freq_hz 1e3 deck_hash none sign real]
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { set d($c) {} }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { set d($c) {} }
     foreach a $vgs { foreach b $vds { foreach c $vsb {
         set ich [Ich $a $b $c]
         set e [expr {exp([P $a $b $c])}]
         lappend d(id) [expr {$ich + [Leak $b]}]
         lappend d(is) [expr {-$ich + [Leak $b]}]
         lappend d(gm) [expr {$ich * [Pa $a $b $c]}]
+        lappend d(gmis) [expr {-$ich * [Pa $a $b $c]}]
         lappend d(gds) [expr {$ich * [Pb $a $b $c] + $e * exp(-$b / $synth::ut) / $synth::ut + 1e-14}]
         lappend d(gmb) [expr {-$ich * [Pc $a $b $c]}]
         lappend d(qg) [G $a $b $c]
@@ -48,12 +49,12 @@ proc synth::make {pol path} {
         # real sign: axes negated and reversed; the flat C-order lists reverse
         set vgs [Neg $vgs]; set vds [Neg $vds]; set vsb [Neg $vsb]
         foreach c {id is qg qd qs qb} { set d($c) [Neg $d($c)] }
-        foreach c {gm gds gmb cgg} { set d($c) [lreverse $d($c)] }
+        foreach c {gm gds gmb cgg gmis} { set d($c) [lreverse $d($c)] }
         set j [dict create vj [Neg $vj] qa [Neg [dict get $j qa]] qp [Neg [dict get $j qp]] \
             ca [lreverse [dict get $j ca]] cp [lreverse [dict get $j cp]]]
     }
     set data [dict create]
-    foreach c {id is gm gds gmb qg qd qs qb cgg} { dict set data $c $d($c) }
+    foreach c {id is gm gds gmb qg qd qs qb cgg gmis} { dict set data $c $d($c) }
     set t [dict create meta $meta axes [dict create vgs $vgs vds $vds vsb $vsb] \
         data $data junction $j]
     forge::table::write $path $t

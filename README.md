@@ -183,14 +183,16 @@ limit, verdict, detail). `check` judges a run as a whole:
 
 ## Formats
 
-**Device table** (`*.tbl`, "forge-inversion device table 1"): text; a header
+**Device table** (`*.tbl`, "forge-inversion device table 2"): text; a header
 of `key value` lines (model, polarity, w_um, l_um, kit, corner, temp_c, vdd,
 freq_hz, deck_hash, sign), three `axis` lines (vgs, vds, vsb, ascending), the
-columns `vgs vds vsb id is gm gds gmb qg qd qs qb cgg`, one row a bias point
+columns `vgs vds vsb id is gm gds gmb qg qd qs qb cgg gmis`, one row a bias point
 (vgs outer, vsb innermost), then a junction block (charge per um2 of drain
 area and per um of drain perimeter beyond W, against V(d)-V(b)). Voltages are
 real terminal differences, so pfet tables are negative throughout; currents
-are into the terminal. gm, gds and gmb are terminal derivatives (through the
+are into the terminal. gm, gds, gmb and gmis (d is/d vgs, the source
+terminal's: the channel's gate transconductance where the drain terminal
+carries leakage) are terminal derivatives (through the
 kit subcircuit's series resistances), from small-signal runs; charges are
 integrated from the small-signal capacitance matrix. The header comment of
 `lib/table/table.tcl` is the full definition; `forge::table::read` reads it

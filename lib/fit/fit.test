@@ -83,10 +83,13 @@ test fit-2.2 {fit_device: recovers a pfet's (n-type sign) and its Id error is ne
     concat [lmap k {n ispec_sq vt0 lambda_ck} {dict get $f $k}] \
         [expr {abs([dict get $f id_check measured]) < 1e-6}] [dict get $f id_check verdict]
 } -match rel6 -result {1.4 7e-8 0.65 0.1 1 PASS}
-test fit-2.3 {fit_group: two widths share one Ispec_sq} -body {
-    set f [forge::fit::fit_group [list $tn42 $tn64]]
-    list [dict get $f ispec_sq] [dict get $f widths] [dict get $f lambda_c] [dict get $f k2]
-} -match rel6 -result {9e-7 {0.42 0.64} unidentified unidentified}
+test fit-2.3 {fit_group: the reference width (the smallest) has all four free; the other width, n and lambda_ck held, recovers its own Ispec_sq and VT0} -body {
+    set f [forge::fit::fit_group [list $tn64 $tn42]]
+    set w [dict get $f width 0.64]
+    list [dict get $f reference_w] [dict get $f widths] [dict get $f ispec_sq] [dict get $w ispec_sq] \
+        [dict get $w vt0] [dict get $w n] [dict get $w lambda_ck] [dict get $f failed] [dict get $w failed] \
+        [dict exists $f lambda_c]
+} -match rel6 -result {0.42 {0.42 0.64} 9e-7 9e-7 0.67 1.45 0.3 {} {} 0}
 test fit-2.4 {fit_group: tables of different lengths are refused} -body {
     set t [T n42l18.tbl $nfet n 0.42 0.18 $pn]
     lindex [errcode {forge::fit::fit_group [list $tn42 $t]}] 0
@@ -115,35 +118,69 @@ test fit-2.9 {fit_device: a bump of 25% on Vgs 0.9..1.2 V is seen as an Id error
     list [expr {abs([dict get $c measured]) > 0.1}] [dict get $c verdict]
 } -result {1 FAIL}
 
-test fit-2.10 {fit_device: every point of the judged window was fitted in the window set, the weak set is below weak_ic_max, the selection settled} -body {
+test fit-2.10 {fit_device: the fitted points are those with IC = id / Ispec in points_ic_lo..fit_ic_hi (0.01..100), every judged point among them; the selection settled} -body {
     set t [T bump2.tbl $nfet n 0.42 0.15 $pn {leak 1e-14 bump {0.9 1.2 1.25}}]
     set f [forge::fit::fit_device -table $t]
-    set judged 0; set unfitted 0; set weakbad 0
+    set judged 0; set unfitted 0; set wrong 0
     foreach r [dict get $f rows] {
-        lassign $r w vgs id ich gm ic m err in ch used
-        if {$in} { incr judged; if {$used ne "window"} { incr unfitted } }
-        if {$used eq "weak" && !($ich / ([dict get $f ispec_sq] * 0.42 / 0.15) < 0.01 && $ch)} { incr weakbad }
-        if {!$in && $used eq "window"} { incr unfitted }
+        lassign $r w vgs id ich gm gmch ic m err in ch fitted
+        if {$in} { incr judged; if {!$fitted} { incr unfitted } }
+        if {$fitted != ($ic >= 0.01 && $ic <= 100)} { incr wrong }
     }
-    list [expr {$judged > 10}] [expr {$judged == [dict get $f id_check count]}] $unfitted $weakbad \
-        [dict get $f selection] [expr {[llength [dict get $f fit_weak]] > 3}]
-} -result {1 1 0 0 fixed 1}
+    list $forge::fit::points_ic_lo [expr {$judged > 10}] [expr {$judged == [dict get $f id_check count]}] \
+        $unfitted $wrong [dict get $f selection] [expr {[llength [dict get $f fitted]] > $judged}]
+} -result {0.01 1 1 0 0 settled 1}
 test fit-2.11 {selection_step: a repeat of the last selection settles, a new one is fitted} -body {
-    list [dict get [forge::fit::selection_step {{{1 2} {7}}} {{1 2} {7}}] action] \
-        [dict get [forge::fit::selection_step {{{1 2} {7}}} {{1 2 3} {7}}] action] \
-        [dict get [forge::fit::selection_step {} {{1 2} {7}}] action] \
-        [dict get [forge::fit::selection_step {} {{1 2} {7}}] sets]
-} -result {fixed fit fit {{1 2} {7}}}
+    list [dict get [forge::fit::selection_step {{1 2 7}} {1 2 7}] action] \
+        [dict get [forge::fit::selection_step {{1 2 7}} {1 2 3 7}] action] \
+        [dict get [forge::fit::selection_step {} {1 2 7}] action] \
+        [dict get [forge::fit::selection_step {} {1 2 7}] sets]
+} -result {fixed fit fit {1 2 7}}
 test fit-2.12 {selection_step: a repeat of an earlier selection is a cycle, fitted on the union from it on} -body {
-    set h {{{0 1} {9}} {{1 2} {7 8}} {{2 3} {8}}}
-    set c [forge::fit::selection_step $h {{1 2} {7 8}}]
+    set h {{0 1 9} {1 2 7 8} {2 3 8}}
+    set c [forge::fit::selection_step $h {1 2 7 8}]
     list [dict get $c action] [dict get $c length] [dict get $c sets]
-} -result {cycle 2 {{1 2 3} {7 8}}}
+} -result {cycle 2 {1 2 3 7 8}}
 test fit-2.13 {fit_device: a table with no channel-dominated point (drain leakage 1 mA) cannot be fitted} -body {
     set t [T allleak.tbl $nfet n 0.42 0.15 $pn {leak 1e-3}]
     errcode {forge::fit::fit_device -table $t}
-} -result [list {FORGE FIT INPUT} "sky130_fd_pr__nfet_01v8 L 0.15 W 0.42 tt 25 C: 0 channel-dominated points (|id - ich| <= 0.005 ich, gm > 0); the fit needs at least 4"]
+} -result [list {FORGE FIT INPUT} "sky130_fd_pr__nfet_01v8 L 0.15 tt 25 C W 0.42: 0 channel-dominated points (|id - ich| <= 0.005 ich, gm > 0); the fit needs at least 4"]
 
+# --- failed fits: never a result
+test fit-2.14 {a fit whose lambda_ck stops at the fitter's bound 0 is a failed fit with its reason; its parameters and Id error are still reported; the group's Id check fails on it} -body {
+    set t [T lck0.tbl $nfet n 0.42 0.15 [dict replace $pn lambda_ck 0]]
+    set f [forge::fit::fit_device -table $t]
+    set c [forge::fit::group_id_check $f]
+    list [dict get $f failed] [dict get $f lambda_ck] [expr {abs([dict get $c measured]) < 1e-6}] \
+        [dict get $c verdict] [dict get $c reason]
+} -result {{lambda_ck stopped at its lower bound 0 (0)} 0.0 1 FAIL {W 0.42: failed fit: lambda_ck stopped at its lower bound 0 (0)}}
+test fit-2.15 {a fit that does not converge is a failed fit; with lambda_ck held at 1, 10, 100, 1000 the cost falls throughout, and the reason says why (eq. 15's velocity-saturated limit)} -body {
+    set t [T lckbig.tbl $nfet n 0.42 0.15 {n 1.45 ispec_sq 9e-4 vt0 0.67 lambda_ck 3000}]
+    set f [forge::fit::fit_device -table $t]
+    list [string match "no convergence (*no convergence after 200 iterations*); with lambda_ck held the cost falls throughout (* at 1, * at 10, * at 100, * at 1000): the points follow eq. 15's velocity-saturated limit, where Ispec_sq and lambda_ck are not told apart" [dict get $f failed]] \
+        [dict get [forge::fit::group_id_check $f] verdict]
+} -result {1 FAIL}
+test fit-2.16 {a fit whose n stops at the fitter's bound 10 (data of n 12) is a failed fit} -body {
+    set t [T n12.tbl $nfet n 0.42 0.15 {n 12 ispec_sq 9e-7 vt0 0.3 lambda_ck 0.3}]
+    set f [forge::fit::fit_device -table $t]
+    list [string match "n stopped at its upper bound 10 (10)*" [dict get $f failed]] [dict get $f n]
+} -result {1 10.0}
+test fit-2.17 {Bound_reason: just inside and just past each bound, on each side; a held parameter is not judged; VT0 outside the swept Vgs range} -body {
+    set s [forge::fit::series [forge::table::read $tn42]]
+    set ok {n 1.5 ispec_sq 1e-6 vt0 0.6 lambda_ck 0.3}
+    set out {}
+    foreach {k v} {n 1.000002 n 1.0000005 n 9.99998 n 9.999995 lambda_ck 2e-6 lambda_ck 5e-7
+                   lambda_ck 999.998 lambda_ck 999.9995 vt0 1.8 vt0 1.81 vt0 -0.4 vt0 -0.41} {
+        lappend out [forge::fit::Bound_reason [dict replace $ok $k $v] $s {}]
+    }
+    lappend out [forge::fit::Bound_reason [dict replace $ok n 1.0 lambda_ck 0.0] $s {n lambda_ck}]
+    set out
+} -result {{} {n stopped at its lower bound 1 (1)} {} {n stopped at its upper bound 10 (9.99999)} {} {lambda_ck stopped at its lower bound 0 (5e-07)} {} {lambda_ck stopped at its upper bound 1000 (1000)} {} {VT0 1.81 V left the swept Vgs range -0.4..1.8 V it started in} {} {VT0 -0.41 V left the swept Vgs range -0.4..1.8 V it started in} {}}
+test fit-2.18 {Noconverge_reason: a cost falling throughout names the velocity-saturated limit; one that rises does not; no trend: the message alone} -body {
+    list [string match "*falls throughout (0.3 at 1, 0.2 at 10)*velocity-saturated limit*" \
+              [forge::fit::Noconverge_reason m {{1 0.3} {10 0.2}}]] \
+        [forge::fit::Noconverge_reason m {{1 0.2} {10 0.3}}] [forge::fit::Noconverge_reason m {}]
+} -result {1 {no convergence (m); with lambda_ck held the cost is 0.2 at 1, 0.3 at 10} {no convergence (m)}}
 # ---------------------------------------------------------------- Id error check
 # limits: fit_id_rel 0.10, window fit_ic_lo 0.1 .. fit_ic_hi 100
 test fit-3.1 {id_error_check: the limits are the specification's} -body {
@@ -209,52 +246,72 @@ test fit-4.7 {median: odd and even counts, any order} -body {
         [forge::fit::median {1 2 3 4}]
 } -result {2 2 2.5 2.5}
 
-# ---------------------------------------------------------------- weak check
-# limits weak_gmid_rel 0.05, weak_ic_max 0.01; n 1.5 so 1/n = 2/3
-test fit-5.1 {weak_check: the limits are the specification's} -body {
-    list [forge::spec::limit weak_gmid_rel] [forge::spec::limit weak_ic_max] \
-        [dict get [forge::fit::weak_check {{1e-5 0.6}} 1.5] limit]
-} -result {0.05 0.01 0.05}
-test fit-5.2 {weak_check: Gm UT/ID 5.01% above 1/n fails} -body {
-    dict get [forge::fit::weak_check [list [list 1e-5 [expr {1.0501 / 1.5}]]] 1.5] verdict
-} -result FAIL
-test fit-5.3 {weak_check: 5.01% below 1/n fails} -body {
-    dict get [forge::fit::weak_check [list [list 1e-5 [expr {0.9499 / 1.5}]]] 1.5] verdict
-} -result FAIL
-test fit-5.4 {weak_check: 4.99% above and below pass} -body {
-    list [dict get [forge::fit::weak_check [list [list 1e-5 [expr {1.0499 / 1.5}]]] 1.5] verdict] \
-        [dict get [forge::fit::weak_check [list [list 1e-5 [expr {0.9501 / 1.5}]]] 1.5] verdict]
-} -result {PASS PASS}
-test fit-5.5 {weak_check: the lowest IC is used, in both orders} -body {
-    set good [expr {1.0 / 1.5}]
-    set a [forge::fit::weak_check [list {1e-3 0.3} [list 1e-5 $good]] 1.5]
-    set b [forge::fit::weak_check [list [list 1e-5 $good] {1e-3 0.3}] 1.5]
-    list [dict get $a ic] [dict get $a verdict] [dict get $b ic] [dict get $b verdict]
-} -result {1e-5 PASS 1e-5 PASS}
-test fit-5.6 {weak_check: lowest IC at weak_ic_max is not below it: FAIL; just below: PASS} -body {
-    set good [expr {1.0 / 1.5}]
-    list [dict get [forge::fit::weak_check [list [list 0.01 $good]] 1.5] verdict] \
-        [dict get [forge::fit::weak_check [list [list 0.00999 $good]] 1.5] verdict]
-} -result {FAIL PASS}
-test fit-5.7 {weak_check: no point: FAIL} -body {
-    dict get [forge::fit::weak_check {} 1.5] verdict
-} -result FAIL
-test fit-5.8 {WeakPoints: on a model-made table with drain leakage 1e-14 A, the lowest channel-dominated point (ich >= 2e-12 A, Vgs 0.2 V) gives 1/n within 1e-5} -body {
-    set f [forge::fit::fit_device -table $tn42]
-    set s [lindex [dict get $f series] 0]
-    set w [forge::fit::WeakPoints $s [dict get $f ispec_sq] [dict get $f ut]]
-    set c [forge::fit::weak_check $w [dict get $f n]]
-    # the point below the chosen one: drain and source differ by more than 0.5%
-    set below {}
-    foreach r [dict get $s rows] {
-        if {[lindex $r 0] < [dict get $c at]} { set below $r }
-        if {[lindex $r 0] == [dict get $c at]} { set ich [lindex $r 2] }
+# ---------------------------------------------------------------- weak-inversion plateau
+# limits weak_gmid_rel 0.05, weak_ic_max 0.01, weak_plateau_points 3,
+# weak_plateau_rel 0.01 (the specification, section 4.3)
+# Hseries GS ?ICS?: a series of made-up points whose channel Gm UT/ID are GS
+# (UT 0.025, ich 1e-12 a point unless ICS gives IC = ich / (Ispec_sq W/L) with
+# Ispec_sq 1e-6, W/L 1); a G of "-" is a point with gmch <= 0
+proc Hseries {gs {ics {}}} {
+    set rows {}
+    set v -0.4
+    set k 0
+    foreach g $gs {
+        set ich [expr {[llength $ics] ? [lindex $ics $k] * 1e-6 : 1e-12}]
+        set gmch [expr {$g eq "-" ? -1e-12 : $g * $ich / 0.025}]
+        lappend rows [list [format %.2f $v] $ich $ich 1e-9 $gmch]
+        set v [expr {$v + 0.05}]
+        incr k
     }
-    lassign $below bv bid bich
-    list [dict get $c at] [expr {abs([dict get $c measured]) < 1e-5}] [dict get $c verdict] \
-        [expr {$ich >= 2e-12}] \
-        [expr {($bid - $bich) / $bich > 0.005}] [forge::fit::LeakBelow $s [dict get $c at]]
-} -result {0.2 1 PASS 1 1 12}
+    return [dict create meta {w_um 1 l_um 1} rows $rows vds 1.8 sign 1.0 path made-up]
+}
+test fit-5.1 {plateau and weak_check: the limits are the specification's} -body {
+    list [forge::spec::limit weak_gmid_rel] [forge::spec::limit weak_ic_max] \
+        [forge::spec::limit weak_plateau_points] [forge::spec::limit weak_plateau_rel] \
+        [dict get [forge::fit::weak_check [forge::fit::plateau [Hseries {0.6 0.6 0.6}] 1e-6 0.025] 1.5] limit]
+} -result {0.05 0.01 3 0.01 0.05}
+test fit-5.2 {weak_check: n Gm UT/ID 5.01% above or below 1 fails, 4.99% passes (both sides)} -body {
+    set out {}
+    foreach r {1.0501 0.9499 1.0499 0.9501} {
+        set pl [forge::fit::plateau [Hseries [lrepeat 3 [expr {$r / 1.5}]]] 1e-6 0.025]
+        lappend out [dict get [forge::fit::weak_check $pl 1.5] verdict]
+    }
+    set out
+} -result {FAIL FAIL PASS PASS}
+test fit-5.3 {weak_check: a sweep with no plateau fails, measured none, with the plateau's reason} -body {
+    set pl [forge::fit::plateau [Hseries {0.5 0.6 0.7 0.8}] 1e-6 0.025]
+    set c [forge::fit::weak_check $pl 1.5]
+    list [dict get $pl found] [dict get $c verdict] [dict get $c measured] [dict get $c reason]
+} -result {0 FAIL none {no 3 consecutive swept points below IC 0.01 agree within 1.0%: the lowest give Gm UT/ID -0.40 V 0.5, -0.35 V 0.6, -0.30 V 0.7, -0.25 V 0.8}}
+test fit-5.4 {plateau: three points 0.99% apart agree, 1.01% apart do not (largest / smallest - 1)} -body {
+    set a [forge::fit::plateau [Hseries [list 0.7 [expr {0.7 * 1.0099}] 0.7]] 1e-6 0.025]
+    set b [forge::fit::plateau [Hseries [list 0.7 [expr {0.7 * 1.0101}] 0.7]] 1e-6 0.025]
+    list [dict get $a found] [dict get $b found]
+} -result {1 0}
+test fit-5.5 {plateau: the lowest run of three is taken, its mean and span reported; a first point off moves it up one} -body {
+    set a [forge::fit::plateau [Hseries {0.70 0.701 0.702 0.60 0.60 0.60}] 1e-6 0.025]
+    set b [forge::fit::plateau [Hseries {0.50 0.70 0.701 0.702 0.60 0.60}] 1e-6 0.025]
+    list [dict get $a vgs_lo] [dict get $a vgs_hi] [dict get $a gmut] [dict get $b vgs_lo] [dict get $b gmut] \
+        [expr {abs([dict get $a n] * [dict get $a gmut] - 1) < 1e-12}]
+} -match rel6 -result {-0.40 -0.30 0.701 -0.35 0.701 1}
+test fit-5.6 {plateau: a point at IC weak_ic_max is not below it (no plateau of three); at 0.99 of it, it is} -body {
+    set a [forge::fit::plateau [Hseries {0.7 0.7 0.7} {1e-4 1e-3 0.01}] 1e-6 0.025]
+    set b [forge::fit::plateau [Hseries {0.7 0.7 0.7} {1e-4 1e-3 0.0099}] 1e-6 0.025]
+    list [dict get $a found] [dict get $b found] [dict get $b ic_hi]
+} -match rel6 -result {0 1 0.0099}
+test fit-5.7 {plateau: the points must be consecutive on the sweep: one with gmch <= 0 between breaks the run} -body {
+    set a [forge::fit::plateau [Hseries {0.7 0.7 - 0.7 0.6 0.6 0.6}] 1e-6 0.025]
+    list [dict get $a vgs_lo] [dict get $a gmut]
+} -match rel6 -result {-0.20 0.6}
+test fit-5.8 {plateau on a model-made nfet table with drain leakage 1e-14 A: the channel current's plateau sits at the lowest points (where id is leakage) and meets 1/n within 1e-4} -body {
+    set f [forge::fit::fit_device -table $tn42]
+    set pl [dict get $f plateau 0.42]
+    set s [lindex [dict get $f series] 0]
+    lassign [lindex [dict get $s rows] 0] v0 id0 ich0
+    set c [forge::fit::weak_check $pl [dict get $f n]]
+    list [dict get $pl vgs_lo] [dict get $pl vgs_hi] [expr {$id0 > 100 * $ich0}] [dict get $c verdict] \
+        [expr {abs([dict get $c measured]) < 1e-4}]
+} -result {-0.4 -0.3 1 PASS 1}
 test fit-5.9 {leak_max: a tenth of weak_gmid_rel} -body {
     forge::fit::leak_max
 } -match rel6 -result 0.005
@@ -266,35 +323,30 @@ test fit-5.11 {channel: gm <= 0 or ich <= 0 is not channel-dominated} -body {
     list [forge::fit::channel 1e-6 1e-6 0] [forge::fit::channel 1e-6 1e-6 -1e-9] \
         [forge::fit::channel 0 0 1e-5] [forge::fit::channel 1e-6 -1e-6 1e-5]
 } -result {0 0 0 0}
-test fit-5.12 {weak check: gate-induced drain leakage (negative gm at the off end) is left out; the fit recovers the parameters within 0.1% and Gm UT/ID meets 1/n within 0.2% (the leakage's share of gm at the points kept)} -body {
+test fit-5.12 {plateau: gate-induced drain leakage (negative drain gm at the off end) does not touch the channel's plateau; the fit recovers the parameters within 0.1%} -body {
     set t [T gidl.tbl $pfet p 0.42 0.15 $pp {gidl {2e-12 4}}]
     set f [forge::fit::fit_device -table $t]
     set s [lindex [dict get $f series] 0]
     set gmneg 0
     foreach r [dict get $s rows] { if {[lindex $r 3] < 0} { incr gmneg } }
-    set c [forge::fit::weak_check [forge::fit::WeakPoints $s [dict get $f ispec_sq] [dict get $f ut]] [dict get $f n]]
+    set c [forge::fit::weak_check [dict get $f plateau 0.42] [dict get $f n]]
     concat [lmap k {n ispec_sq vt0 lambda_ck} {dict get $f $k}] [expr {$gmneg > 0}] [dict get $c verdict] \
-        [expr {abs([dict get $c measured]) < 2e-3}]
-} -match rel3 -result {1.4 7e-8 0.65 0.1 1 PASS 1}
-test fit-5.13 {weak check: a source-side leakage of 1e-15 A is left out where it exceeds 0.5% of ich and the check passes within that share; taking the lowest point with ich > 0 would fail} -body {
+        [expr {abs([dict get $c measured]) < 1e-4}] [dict get $c vgs_lo]
+} -match rel3 -result {1.4 7e-8 0.65 0.1 1 PASS 1 -0.4}
+test fit-5.13 {plateau: a source-side leakage of 1e-15 A lowers Gm UT/ID where it is a share of ich: the plateau sits above it, within 1% of 1/n} -body {
     set t [T sleak.tbl $nfet n 0.42 0.15 $pn {sleak 1e-15}]
     set f [forge::fit::fit_device -table $t]
-    set s [lindex [dict get $f series] 0]
-    set c [forge::fit::weak_check [forge::fit::WeakPoints $s [dict get $f ispec_sq] [dict get $f ut]] [dict get $f n]]
-    # the old choice: the lowest point with ich > 0, Gm UT/ID = gm UT / ich there
-    lassign [lindex [dict get $s rows] 0] v0 id0 ich0 gm0
-    set old [expr {[dict get $f n] * $gm0 * [dict get $f ut] / $ich0 - 1.0}]
-    list [dict get $c verdict] [expr {abs([dict get $c measured]) < 0.006}] [expr {$old < -0.05}] \
-        [expr {[forge::fit::LeakBelow $s [dict get $c at]] > 0}]
-} -result {PASS 1 1 1}
-test fit-5.14 {weak check: Gm 8% high at the lowest channel-dominated point only: the check fails there, the fit's n hardly moves} -body {
-    # the lowest channel-dominated Vgs of n42 with leak 1e-14 is 0.2 V (fit-5.8)
-    set t [T gmbump.tbl $nfet n 0.42 0.15 $pn {leak 1e-14 gmscale {0.19 0.21 1.08}}]
-    set f [forge::fit::fit_device -table $t]
-    set c [forge::fit::weak_check [forge::fit::WeakPoints [lindex [dict get $f series] 0] [dict get $f ispec_sq] [dict get $f ut]] [dict get $f n]]
-    list [dict get $c at] [dict get $c verdict] [expr {[dict get $c measured] > 0.05}] \
-        [expr {abs([dict get $f n] / 1.45 - 1) < 0.02}]
-} -result {0.2 FAIL 1 1}
+    set c [forge::fit::weak_check [dict get $f plateau 0.42] [dict get $f n]]
+    list [dict get $c verdict] [expr {abs([dict get $c measured]) < 0.01}] [expr {[dict get $c vgs_lo] > -0.4}]
+} -result {PASS 1 1}
+test fit-5.14 {plateau: Gm 8% high at the lowest point only moves the plateau up one point (PASS); 8% high at the three lowest is the plateau (FAIL, +8%)} -body {
+    set a [forge::fit::fit_device -table [T gm1.tbl $nfet n 0.42 0.15 $pn {gmscale {-0.41 -0.39 1.08}}]]
+    set b [forge::fit::fit_device -table [T gm3.tbl $nfet n 0.42 0.15 $pn {gmscale {-0.41 -0.29 1.08}}]]
+    set ca [forge::fit::weak_check [dict get $a plateau 0.42] [dict get $a n]]
+    set cb [forge::fit::weak_check [dict get $b plateau 0.42] [dict get $b n]]
+    list [dict get $ca vgs_lo] [dict get $ca verdict] [dict get $cb vgs_lo] [dict get $cb verdict] \
+        [expr {abs([dict get $cb measured] - 0.08) < 1e-3}]
+} -result {-0.35 PASS -0.4 FAIL 1}
 test fit-5.15 {worst_weak: a FAIL before a PASS, then the larger |measured|, in both orders} -body {
     set a [dict create verdict PASS measured 0.03 w a]
     set b [dict create verdict PASS measured -0.04 w b]
@@ -308,22 +360,52 @@ test fit-5.15 {worst_weak: a FAIL before a PASS, then the larger |measured|, in 
 } -result {b b c c d d e e}
 
 # ---------------------------------------------------------------- class check
-test fit-6.1 {class_check: worst over the fits of a class, in both orders of the fits} -body {
-    set a [dict create model m corner tt temp_c 25 l_um 0.15 rows {{0.42 0.5 1e-6 1e-6 0 1 0 0.04 1} {0.42 0.6 1e-6 1e-6 0 2 0 -0.06 1}}]
-    set b [dict create model m corner tt temp_c 25 l_um 0.18 rows {{0.42 0.5 1e-6 1e-6 0 1 0 0.09 1}}]
+# Cfit MODEL L W ROWS FAILED: a made-up fit with one width
+proc Cfit {model l w rows failed} {
+    dict create model $model corner tt temp_c 25 l_um $l width [dict create $w [dict create rows $rows failed $failed]]
+}
+test fit-6.1 {class_check: worst over every width of the fits of a class, in both orders of the fits} -body {
+    set a [Cfit m 0.15 0.42 {{0.42 0.5 1e-6 1e-6 0 0 1 0 0.04 1} {0.42 0.6 1e-6 1e-6 0 0 2 0 -0.06 1}} {}]
+    dict set a width 0.64 [dict create rows {{0.64 0.5 1e-6 1e-6 0 0 1 0 -0.07 1}} failed {}]
+    set b [Cfit m 0.18 0.42 {{0.42 0.5 1e-6 1e-6 0 0 1 0 0.065 1}} {}]
     set x [lindex [forge::fit::class_check [list $a $b]] 0 3]
     set y [lindex [forge::fit::class_check [list $b $a]] 0 3]
-    list [dict get $x measured] [dict get $x at] [dict get $y measured] [dict get $y at]
-} -result {0.09 l0.18:w0.42:vgs0.5 0.09 l0.18:w0.42:vgs0.5}
+    list [dict get $x measured] [dict get $x at] [dict get $y measured] [dict get $y at] [dict get $x verdict]
+} -result {-0.07 l0.15:w0.64:vgs0.5 -0.07 l0.15:w0.64:vgs0.5 PASS}
+test fit-6.2 {class_check: one failed fit in a class fails it and is named, its errors inside the limit} -body {
+    set a [Cfit m 0.15 0.42 {{0.42 0.5 1e-6 1e-6 0 0 1 0 0.01 1}} {}]
+    set b [Cfit m 0.18 0.42 {{0.42 0.5 1e-6 1e-6 0 0 1 0 0.02 1}} {lambda_ck stopped at its lower bound 0 (0)}]
+    set c [Cfit q 0.18 0.42 {{0.42 0.5 1e-6 1e-6 0 0 1 0 0.02 1}} {}]
+    set r [forge::fit::class_check [list $a $b $c]]
+    list [dict get [lindex $r 0 3] verdict] [dict get [lindex $r 0 3] reason] [dict get [lindex $r 1 3] verdict]
+} -result {FAIL {failed fits: L 0.18 W 0.42} PASS}
+
+# ---------------------------------------------------------------- lambda_c
+test fit-6.3 {lambda_c_check: k2 = lambda_c / lambda_ck; 0.9999 fails (eq. 12c: k2 >= 1), 1.0001 and 1 pass; lambda_ck 0 or none cannot give k2} -body {
+    list [dict get [forge::fit::lambda_c_check 0.09999 0.1] verdict] [dict get [forge::fit::lambda_c_check 0.10001 0.1] verdict] \
+        [dict get [forge::fit::lambda_c_check 0.1 0.1] verdict] [dict get [forge::fit::lambda_c_check 0.067 0.43] k2] \
+        [dict get [forge::fit::lambda_c_check 0.067 0] verdict] [dict get [forge::fit::lambda_c_check 0.067 none] k2]
+} -match rel6 -result {FAIL PASS PASS 0.155814 FAIL none}
+test fit-6.4 {Lambda_c: the reference width's ngspice values give lambda_c, its inputs and k2; a failed fit's row fails with its reason; a device without values is an error} -body {
+    set f [forge::fit::fit_group [list $tn42 $tn64]]
+    set dp [dict create [list $nfet 0.42 0.15] {lambda_c 0.06 u0_t 0.032 vsat_t 1.93e5 leff 1.26e-7 bin b.48} \
+                        [list $nfet 0.64 0.15] {lambda_c 0.5 u0_t 1 vsat_t 1 leff 1 bin x}]
+    set g [forge::fit::Lambda_c $f $dp]
+    set h [forge::fit::Lambda_c [dict replace $f failed "stopped"] $dp]
+    list [dict get $g lambda_c] [dict get $g k2] [dict get $g lambda_c_check verdict] [dict get $g lambda_c_inputs] \
+        [dict get $h lambda_c_check verdict] [dict get $h lambda_c_check reason] \
+        [errcode {forge::fit::Lambda_c $f [dict create [list $nfet 0.64 0.15] {}]}]
+} -result [list 0.06 0.2 FAIL {u0 0.032 m2/Vs, vsat 193000 m/s, Leff 1.26e-07 m (bin b.48, tt 25 C), UT 0.0256926 V} FAIL {the fit failed: stopped} [list {FORGE FIT INPUT} "no ngspice values (forge::devparam) for $nfet 0.42 0.15"]]
 
 # ---------------------------------------------------------------- files
-test fit-7.1 {write_params / read_params: round trip of the parameters and rows} -body {
+test fit-7.1 {write_params / read_params: round trip of the parameters, both widths and the rows} -body {
     set f [forge::fit::fit_group [list $tn42 $tn64]]
     set p [forge::fit::write_params [file join $dir p.fit] $f]
     set d [forge::fit::read_params $p]
-    list [dict get $d model] [dict get $d l_um] [dict get $d widths] [dict get $d n] \
-        [dict get $d ispec_sq_a] [dict get $d lambda_c] [llength [dict get $d rows]] [dict get $d sign]
-} -match rel6 -result {sky130_fd_pr__nfet_01v8 0.15 {0.42 0.64} 1.45 9e-7 unidentified 90 n-type}
+    list [dict get $d model] [dict get $d l_um] [dict get $d widths] [dict get $d reference_w] [dict get $d n] \
+        [dict get $d ispec_sq_a] [dict get $d lambda_c] [dict get $d failed] [llength [dict get $d rows]] [dict get $d sign] \
+        [dict get $d width 0.64 ispec_sq_a] [dict get $d width 0.64 failed] [dict get $d n_plateau]
+} -match rel6 -result {sky130_fd_pr__nfet_01v8 0.15 {0.42 0.64} 0.42 1.45 9e-7 {not measured} no 90 n-type 9e-7 no 1.45}
 test fit-7.2 {read_params: a file cut before "end" is an error} -body {
     set f [open [file join $dir p.fit]]; set text [read $f]; close $f
     set g [file join $dir cut.fit]
@@ -334,22 +416,23 @@ test fit-7.3 {read_params: a missing file is an error} -body {
     lindex [errcode {forge::fit::read_params [file join $dir none.fit]}] 0
 } -result {FORGE FIT MISSING}
 
-test fit-7.4 {read_params: rows hold 11 fields (window, channel, fitted set); a row of 10 is an error naming the line} -body {
+test fit-7.4 {read_params: rows hold 12 fields (gmch, window, channel, fitted); a row of 11 is an error naming the line} -body {
     set d [forge::fit::read_params [file join $dir p.fit]]
     set r0 [lindex [dict get $d rows] 0]
     set f [open [file join $dir p.fit]]; set text [read $f]; close $f
     set lines [split $text \n]
     set k [expr {[lsearch -exact $lines data] + 1}]
     set g [file join $dir short.fit]
-    set f [open $g w]; puts -nonewline $f [join [lreplace $lines $k $k [lrange [lindex $lines $k] 0 9]] \n]; close $f
+    set f [open $g w]; puts -nonewline $f [join [lreplace $lines $k $k [lrange [lindex $lines $k] 0 10]] \n]; close $f
     lassign [errcode {forge::fit::read_params $g}] code msg
     list [llength $r0] [lindex $r0 9] [lindex $r0 10] $code \
-        [expr {$msg eq "fit file \"$g\" line [expr {$k + 1}]: 10 fields, expected 11"}]
-} -result {11 0 - {FORGE FIT FORMAT} 1}
-test fit-7.5 {write_params: the fitted-set keys} -body {
+        [expr {$msg eq "fit file \"$g\" line [expr {$k + 1}]: 11 fields, expected 12"}]
+} -result {12 0 0 {FORGE FIT FORMAT} 1}
+test fit-7.5 {write_params: the fitted-set keys and the points' IC range} -body {
     set d [forge::fit::read_params [file join $dir p.fit]]
-    list [dict get $d leak_max] [dict get $d selection] [expr {[dict get $d fitted_window_points] + [dict get $d fitted_weak_points] == [dict get $d fitted_points]}]
-} -result {0.005 fixed 1}
+    list [dict get $d points_ic] [dict get $d ic_window] [dict get $d selection] \
+        [expr {[dict get $d fitted_points] > [dict get $d window_points] / 2}]
+} -result {{0.01 100} {0.1 100} settled 1}
 
 # ---------------------------------------------------------------- run and CLI
 # Three classes: nfet two widths (pass), pfet two widths (pass), special nfet
@@ -376,7 +459,7 @@ test fit-8.1 {run: one device fails its Id check, the others pass; files written
     weak_gmid:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 PASS \
     fit_class:sky130_fd_pr__nfet_01v8:tt:25 PASS fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 PASS \
     fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 FAIL] \
-    {fit_checks.tsv fit_errors.png fit_errors.tsv sky130_fd_pr__nfet_01v8_l0.15_tt_25.fit sky130_fd_pr__pfet_01v8_hvt_l0.15_tt_25.fit sky130_fd_pr__special_nfet_01v8_l0.15_tt_25.fit}]
+    {fit_checks.tsv fit_errors.png fit_errors.tsv fit_hist.png fit_weak.tsv fit_widths.tsv sky130_fd_pr__nfet_01v8_l0.15_tt_25.fit sky130_fd_pr__pfet_01v8_hvt_l0.15_tt_25.fit sky130_fd_pr__special_nfet_01v8_l0.15_tt_25.fit}]
 test fit-8.2 {run: an Ispec_sq 20% off on one width fails the Ispec check naming that width} -body {
     set d [makeDirectory ispectables]
     make_table [file join $d a.tbl] $nfet n 0.42 0.15 $pn
@@ -386,7 +469,7 @@ test fit-8.2 {run: an Ispec_sq 20% off on one width fails the Ispec check naming
     set c [lsearch -inline -index 0 [dict get $r checks] ispec_sq:*]
     list [lindex $c 3] [string match "widths w0.42:* w0.64:* w0.65:0.2 *" [lindex $c 4]]
 } -result {FAIL 1}
-test fit-8.2b {run: widths that differ only in VT0 (a narrow-width threshold shift of 30 mV) pass the Ispec check: n and lambda_ck are held at the length's fit, VT0 and Ispec_sq fitted per width (VT0 30 +- 2 mV apart)} -body {
+test fit-8.2b {run: widths that differ only in VT0 (a narrow-width threshold shift of 30 mV) pass the Ispec check: n and lambda_ck are held at the reference width's fit, VT0 and Ispec_sq fitted per width (VT0 30 +- 2 mV apart)} -body {
     set d [makeDirectory vt0tables]
     make_table [file join $d a.tbl] $nfet n 0.42 0.15 [dict replace $pn vt0 0.70]
     make_table [file join $d b.tbl] $nfet n 0.64 0.15 $pn
@@ -395,50 +478,80 @@ test fit-8.2b {run: widths that differ only in VT0 (a narrow-width threshold shi
     set r [forge::fit::run [lsort [glob -directory $d *.tbl]] $out]
     set c [lsearch -inline -index 0 [dict get $r checks] ispec_sq:*]
     set p [forge::fit::read_params [file join $out sky130_fd_pr__nfet_01v8_l0.15_tt_25.fit]]
-    set f [dict get $r fits]
     list [lindex $c 3] [expr {abs([lindex $c 1]) < 1e-3}] \
-        [expr {[dict get $p width 0.42 n] == [dict get $p n] && [dict get $p width 0.64 lambda_ck] == [dict get $p lambda_ck]}] \
+        [expr {[dict get $p width 0.64 n] == [dict get $p n] && [dict get $p width 0.64 lambda_ck] == [dict get $p lambda_ck]}] \
         [expr {abs([dict get $p width 0.42 vt0_v] - [dict get $p width 0.64 vt0_v] - 0.03) < 2e-3}]
 } -result {PASS 1 1 1}
-
-test fit-8.3 {cmd_fit: one line per fit in the documented form} -body {
-    set lines [split [forge::fit::cmd_fit [list -out [makeDirectory cliout] -tables $rundir]] \n]
+test fit-8.3 {run: the lines of a length, a width and the per-class line in the documented form} -body {
+    set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] [makeDirectory runout3]]
+    set lines [dict get $r lines]
     set fitlines [lsearch -all -inline -regexp $lines {^sky130_fd_pr__\S+ [0-9.]+ tt 25 n=}]
-    list [llength $fitlines] [regexp {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=1.45 ispec_sq=9e-07 vt0=0.67 lambda_c=unidentified lambda_ck=0.3 worst_id_err=\S+ PASS$} [lindex $fitlines 0]] \
-        [regexp {^sky130_fd_pr__special_nfet_01v8 0.15 tt 25 n=\S+ .* worst_id_err=-?0\.[1-9]\S* FAIL$} [lindex $fitlines 2]]
-} -result {3 1 1}
-test fit-8.4 {cmd_fit: -tables that is not a folder} -body {
-    errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables [file join $dir nofolder]]}
-} -result [list {FORGE INPUT MISSING} "fit: -tables \"[file join $dir nofolder]\" is not a directory"]
-test fit-8.5 {cmd_fit: -tables with no table} -body {
-    set e [makeDirectory emptytables]
-    errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $e]}
-} -result [list {FORGE INPUT MISSING} "fit: -tables \"[file join [temporaryDirectory] emptytables]\" holds no .tbl file"]
+    list [llength $fitlines] \
+        [regexp {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=1.45 ispec_sq=9e-07 vt0=0.67 lambda_ck=0.3 n_plateau=1.45 lambda_c=not_measured k2=not_measured worst_id_err=\S+ PASS$} [lindex $fitlines 0]] \
+        [regexp {^sky130_fd_pr__special_nfet_01v8 0.15 tt 25 n=\S+ .* worst_id_err=-?0\.[1-9]\S* FAIL$} [lindex $fitlines 2]] \
+        [regexp {^width sky130_fd_pr__nfet_01v8 0.15 tt 25 W 0.64 ispec_sq=9e-07 vt0=0.67 worst_id_err=\S+ PASS$} [lsearch -inline $lines width*]] \
+        [regexp {^fitset sky130_fd_pr__nfet_01v8 0.15 tt 25 W 0.42 points=\d+ rounds=\d+ selection=settled iterations=\d+$} [lsearch -inline $lines fitset*]] \
+        [regexp {^weak_gmid sky130_fd_pr__nfet_01v8 0.15 tt 25 w=0.\d+ n_fit=1.45 n_plateau=1.45 gmut_plateau=0.689655 vgs=-0.4..-0.3 ic_hi=\S+ rel=\S+ PASS$} [lsearch -inline $lines weak_gmid*]] \
+        [regexp {^class sky130_fd_pr__special_nfet_01v8 tt 25 worst_id_err=\S+ at=l0.15:w0.36:vgs\S+ FAIL$} [lindex $lines end]]
+} -result {3 1 1 1 1 1 1}
+test fit-8.4 {run: fit_widths.tsv holds each width's Ispec_sq against the median, fit_weak.tsv each width's plateau against 1/n} -body {
+    set out [makeDirectory runout4]
+    forge::fit::run [lsort [glob -directory $rundir *.tbl]] $out
+    set f [open [file join $out fit_widths.tsv]]; set w [split [string trim [read $f]] \n]; close $f
+    set f [open [file join $out fit_weak.tsv]]; set k [split [string trim [read $f]] \n]; close $f
+    set r1 [split [lindex $w 1] \t]
+    set k1 [split [lindex $k 1] \t]
+    list [lindex $w 0] [llength $w] [lrange $r1 0 4] [lindex $r1 end] \
+        [lindex $k 0] [llength $k] [lrange $k1 0 4] [lindex $k1 9] [lindex $k1 end]
+} -result [list "model\tl_um\tw_um\tcorner\ttemp_c\tispec_sq_a\tmedian_a\tdev\tvt0_v\tworst_id_err\tverdict" 5 \
+    {sky130_fd_pr__nfet_01v8 0.15 0.42 tt 25} PASS \
+    "model\tl_um\tw_um\tcorner\ttemp_c\tn_fit\tn_plateau\tgmut_plateau\trel\tvgs_lo\tvgs_hi\tic_hi\tverdict" 6 \
+    {sky130_fd_pr__nfet_01v8 0.15 0.42 tt 25} -0.4 PASS]
+test fit-8.5 {run: a group that cannot be fitted at all (no channel-dominated point) fails each of its rows, measured none, and its class; the run goes on} -body {
+    set d [makeDirectory cannottables]
+    make_table [file join $d a.tbl] $nfet n 0.42 0.15 $pn {leak 1e-3}
+    make_table [file join $d b.tbl] $pfet p 0.42 0.15 $pp
+    set r [forge::fit::run [lsort [glob -directory $d *.tbl]] [makeDirectory cannotout]]
+    lmap c [dict get $r checks] {list [lindex $c 0] [lindex $c 1] [lindex $c 3]}
+} -result {{fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 none FAIL} {weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 none FAIL} {fit_id:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 0 PASS} {weak_gmid:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 -1.11022e-16 PASS} {fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 0 PASS} {fit_class:sky130_fd_pr__nfet_01v8:tt:25 none FAIL}}
 test fit-8.6 {cmd_fit: -out is required} -body {
     errcode {forge::fit::cmd_fit {}}
 } -result {{FORGE INPUT FLAG} {fit: flag "-out" is required}}
-test fit-8.7 {cmd_fit: a garbled table among good ones stops the run with its error} -body {
+test fit-8.7 {cmd_fit: -tables that is not a folder} -body {
+    errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables [file join $dir nofolder]]}
+} -result [list {FORGE INPUT MISSING} "fit: -tables \"[file join $dir nofolder]\" is not a directory"]
+test fit-8.8 {cmd_fit: the device set comes from the cells asked: a -tables folder that lacks some of dfxtp_1's devices at the corner is an error naming them} -body {
+    lassign [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $rundir]}] code msg
+    list $code [string match "fit: -tables \"$rundir\" has no table at tt 25 C of 18 device(s) of dfxtp_1: sky130_fd_pr__nfet_01v8 W 0.65 L 0.15, sky130_fd_pr__pfet_01v8_hvt W 0.75 L 0.15, *; expected one a device (forge-inversion tables, or fit without -tables)" $msg]
+} -result {{FORGE INPUT MISSING} 1}
+test fit-8.9 {cmd_fit: a cell not in the kit's netlists is an error naming it} -body {
+    lindex [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $rundir -cells nosuchcell]}] 0
+} -result {FORGE INPUT CELL}
+test fit-8.10 {cmd_fit: a garbled table header in -tables stops the run with its error} -body {
     set d [makeDirectory garbledrun]
     file copy -force [file join $rundir n42.tbl] [file join $d n42.tbl]
     set f [open [file join $d bad.tbl] w]; puts $f "# forge-inversion device table 2\nmodel x"; close $f
     lindex [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $d]}] 0
 } -result {FORGE TABLE FORMAT}
-test fit-8.8 {unmet: the failing checks and every fit's lambda_c} -body {
+test fit-8.11 {unmet: the failing checks' rows, each with its measured value and reason} -body {
     set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] [makeDirectory unmetout]]
-    lmap u [forge::fit::unmet $r] {lindex $u 0}
-} -result {fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 lambda_c:sky130_fd_pr__nfet_01v8:l0.15:tt:25 lambda_c:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 lambda_c:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25}
-
-test fit-8.9 {cmd_fit: the fitted-set and weak-inversion lines} -body {
-    set lines [split [forge::fit::cmd_fit [list -out [makeDirectory cliout2] -tables $rundir]] \n]
-    list [regexp {^fitset sky130_fd_pr__nfet_01v8 0.15 tt 25 window=\d+ weak=\d+ rounds=\d+ selection=fixed round0_n=\S+$} [lindex [lsearch -all -inline $lines fitset*] 0]] \
-        [regexp {^weak_gmid sky130_fd_pr__nfet_01v8 0.15 tt 25 w=0.\d+ vgs=\S+ ic=\S+ gmut_id=\S+ inv_n=\S+ rel=\S+ left_out=\d+ PASS$} [lindex [lsearch -all -inline $lines weak_gmid*] 0]]
-} -result {1 1}
-test fit-8.10 {unmet: lambda_c's reason names what k2 needs and the fitted lambda_ck} -body {
-    set r [forge::fit::run [list [file join $rundir n42.tbl]] [makeDirectory unmetout2]]
-    set u [lsearch -inline -index 0 [forge::fit::unmet $r] lambda_c:*]
-    list [lindex $u 1] [regexp {k2 \(eq\. 12c\) needs theta and psip: .* no k1 qi term.* body factor.*; lambda_ck 0\.3 is fitted$} [lindex $u 2]]
-} -result {unidentified 1}
-
+    lmap u [forge::fit::unmet $r] {list [lindex $u 0] [string match "limit 0.1*: worst at *" [lindex $u 2]]}
+} -result {{fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 1} {fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 1}}
+test fit-8.12 {Tables: with -tables, the device set's tables at the corner asked; tables of other devices or corners in the folder are not fitted} -body {
+    set d [makeDirectory settables]
+    set n 0
+    foreach dev [forge::fit::cells_devices dfxtp_1] {
+        lassign $dev model w l
+        set pol [forge::table::polarity $model]
+        make_table [file join $d [forge::table::file_name $model $w $l tt 25]] $model $pol $w $l [expr {$pol eq "p" ? $pp : $pn}]
+        incr n
+    }
+    make_table [file join $d extra.tbl] $nfet n 1.00 0.15 $pn
+    make_table [file join $d hot.tbl] $nfet n 0.42 0.15 $pn {temp 100}
+    lassign [forge::fit::Tables fit dfxtp_1 $d [makeDirectory setout] "" ""] tables from devs
+    list $n [llength $tables] [llength $devs] [expr {[file join $d extra.tbl] in $tables}] \
+        [expr {[file join $d hot.tbl] in $tables}] [expr {$from eq $d}]
+} -result {20 20 20 0 0 1}
 # ---------------------------------------------------------------- the paper
 test fit-9.1 {paper: lambda_ck from (ICopt, wopt) and from (ICopt, idbopt)} -body {
     set p [forge::fit::paper]
@@ -464,58 +577,22 @@ test fit-9.5 {cmd_paper: says where the minimum falls} -body {
 } -result {1 1 1}
 
 
-# --- which tables fit fits (the folder's own, by corner; never a sweep into a
-# folder that holds tables of another corner)
-# corner_copy SRC DST SECTION TEMP: a copy of table SRC said to be of SECTION, TEMP
-proc corner_copy {src dst section temp} {
-    set f [open $src]; set t [read $f]; close $f
-    regsub -line {^corner tt$} $t "corner $section" t
-    regsub -line {^temp_c 25$} $t "temp_c $temp" t
-    set f [open $dst w]; puts -nonewline $f $t; close $f
-    return $dst
-}
-test fit-8.11 {cmd_fit: without -tables it fits the tables of OUT/tables, says so, and starts no ngspice run} -body {
-    set out [makeDirectory own]
-    file mkdir [file join $out tables]
-    foreach n {n42 n64} { file copy [file join $rundir $n.tbl] [file join $out tables $n.tbl] }
-    set before $forge::ngspice::started
-    set lines [split [forge::fit::cmd_fit [list -out $out]] \n]
-    list [lindex $lines 0] [expr {$forge::ngspice::started - $before}] \
-        [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=}]] \
-        [llength [glob -directory [file join $out tables] *.tbl]]
-} -result [list "fit: 2 table(s) of [file join [temporaryDirectory] own tables]: 2 at tt 25 C" 0 1 2]
-test fit-8.12 {cmd_fit: a folder of tt 25 C tables is never swept into at ss 100 C; the error names what it holds} -body {
-    set out [makeDirectory own2]
-    file mkdir [file join $out tables]
-    file copy [file join $rundir n42.tbl] [file join $out tables n42.tbl]
-    set before $forge::ngspice::started
-    set e [errcode {forge::fit::cmd_fit [list -out $out -corner ss -temp 100]}]
-    list {*}$e [expr {$forge::ngspice::started - $before}] [llength [glob -directory [file join $out tables] *.tbl]] \
-        [file exists [file join $out fit]]
-} -result [list {FORGE INPUT CORNER} "fit: [file join [temporaryDirectory] own2 tables] holds tables of tt 25 C, none of ss 100 C; it is not swept into: give -corner and -temp of its tables, or another -out" 0 1 0]
-test fit-8.13 {cmd_fit: -tables of two corners fits each corner on its own and says which} -body {
-    set d [makeDirectory twocorners]
-    file copy [file join $rundir n42.tbl] [file join $d a_tt.tbl]
-    corner_copy [file join $rundir n42.tbl] [file join $d b_ss.tbl] ss 100
-    set lines [split [forge::fit::cmd_fit [list -out [makeDirectory twoout] -tables $d]] \n]
-    list [lindex $lines 0] [lsort [lmap l [lsearch -all -inline -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 \S+ \S+ n=}] {lrange $l 2 3}]]
-} -result [list "fit: 2 table(s) of [file join [temporaryDirectory] twocorners]: 1 at tt 25 C, 1 at ss 100 C" {{ss 100} {tt 25}}]
-test fit-8.14 {cmd_fit: -corner and -temp take only that corner's tables of a mixed folder (-temp 100.0 finds temp_c 100)} -body {
-    set out [makeDirectory own3]
-    file mkdir [file join $out tables]
-    file copy [file join $rundir n42.tbl] [file join $out tables a_tt.tbl]
-    file copy [file join $rundir n64.tbl] [file join $out tables b_tt.tbl]
-    corner_copy [file join $rundir n42.tbl] [file join $out tables c_ss.tbl] ss 100
-    set lines [split [forge::fit::cmd_fit [list -out $out -corner ss -temp 100.0]] \n]
-    list [lindex $lines 0] [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 ss 100 n=}]] \
-        [llength [lsearch -all -regexp $lines {^sky130_fd_pr__nfet_01v8 0.15 tt 25 n=}]]
-} -result [list "fit: 1 table(s) of [file join [temporaryDirectory] own3 tables]: 1 at ss 100 C" 1 0]
-test fit-8.15 {cmd_fit: a table whose header has no corner line is named} -body {
-    set d [makeDirectory nocorner]
-    set f [open [file join $rundir n42.tbl]]; set t [read $f]; close $f
-    set f [open [file join $d x.tbl] w]; puts -nonewline $f [string map {"\ncorner tt\n" "\n"} $t]; close $f
-    errcode {forge::fit::cmd_fit [list -out [makeDirectory nocornerout] -tables $d]}
-} -result [list {FORGE TABLE FORMAT} "table \"[file join [temporaryDirectory] nocorner x.tbl]\" has no \"corner\" line"]
+test fit-9.6 {paper: which printed figures agree with one lambda_ck: at lambda_ck 0.4556 the minimum of idb is 8.7793 (the printed 8.78) at IC 5.413; idb within 1% of it for IC 4.76..6.22, 1.18% above it at the printed 6.3} -body {
+    set p [forge::fit::paper]
+    lassign [dict get $p flat_w] lo hi
+    set t [forge::fit::cmd_paper {}]
+    list [dict get $p opt_w idbopt] $lo $hi [expr {[dict get $p idb_at_icopt_w] / [dict get $p opt_w idbopt] - 1}] \
+        [regexp {which printed figures agree with one lambda_ck: at lambda_ck 0\.4556 .* minimum of idb is 8\.7793, the printed idbopt 8\.78 to its rounding, but at IC 5\.413, not the printed ICopt 6\.3; idb stays within 1% of its minimum for IC 4\.76\.\.6\.22 and is 8\.8830 \(\+1\.18%\) at IC 6\.3} $t]
+} -match rel3 -result {8.7793 4.76 6.22 0.0118 1}
+test fit-9.7 {Flat: idb at each end of the range is 1% above the minimum (eq. 24), the ends on each side of it} -body {
+    set p [forge::fit::paper]
+    set l [dict get $p lck_from_w]
+    set o [dict get $p opt_w]
+    lassign [forge::fit::Flat 0.83 1 $l [dict get $o icopt] [dict get $o idbopt] 0.01] lo hi
+    list [expr {[forgenum::ekv cs_idb $lo 0.83 1 $l] / [dict get $o idbopt]}] \
+        [expr {[forgenum::ekv cs_idb $hi 0.83 1 $l] / [dict get $o idbopt]}] \
+        [expr {$lo < [dict get $o icopt] && [dict get $o icopt] < $hi}]
+} -match rel6 -result {1.01 1.01 1}
 
 cleanupTests
 file delete -force $tmp

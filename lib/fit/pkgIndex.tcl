@@ -1,1 +1,1 @@
-package ifneeded forge::fit 0.1 [list source [file join $dir fit.tcl]]
+package ifneeded forge::fit 0.2 [list source [file join $dir fit.tcl]]

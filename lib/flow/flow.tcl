@@ -198,21 +198,19 @@ proc forge::flow::Step_tablechk {out cells corner temp} {
     return [forge::table::check_tables $out]
 }
 
-# fits on the tables of the first cells' devices and of the other lengths;
-# their figures are listed (the unmet list) when they miss, not gates
+# fits on the tables of the cells' devices and the fits' other lengths
+# (forge::fit::cells_devices, as `fit -cells` fits them); their figures are
+# listed (the unmet list) when they miss, not gates
 proc forge::flow::Step_fit {out cells corner temp} {
-    set tables [forge::table::sweep [Table_devices $cells] $corner $temp $out]
-    set r [forge::fit::run $tables [file join $out fit]]
+    package require forge::devparam
+    set devs [forge::fit::cells_devices $cells]
+    set tables [forge::table::sweep $devs $corner $temp $out]
+    set dp [forge::devparam::measure $devs $corner $temp $out]
+    set r [forge::fit::run $tables [file join $out fit] $dp]
     set rows {}
     foreach c [dict get $r checks] {
         lassign $c name measured limit verdict detail
         lappend rows [forge::checks::row $name $measured $limit [expr {$verdict eq "PASS"}] $detail]
-    }
-    foreach u [forge::fit::unmet $r] {
-        lassign $u name measured reason
-        if {[string match lambda_c:* $name]} {
-            lappend rows [forge::checks::row $name $measured "a value" 0 $reason]
-        }
     }
     forge::checks::write $out fit $rows
     file mkdir [file join $out reports]
@@ -223,7 +221,8 @@ proc forge::flow::Step_fit {out cells corner temp} {
 }
 
 proc forge::flow::Step_gmid {out cells corner temp} {
-    return [forge::cli::dispatch [list gmid -out $out -tables [file join $out tables]]]
+    return [forge::cli::dispatch [list gmid -out $out -cells [join $cells ,] -tables [file join $out tables] \
+        -corner $corner -temp $temp]]
 }
 
 proc forge::flow::Step_replay {out cells corner temp} {
@@ -363,12 +362,14 @@ proc forge::flow::Expected_tablechk {in} {
     return $rows
 }
 
-# one fit a model and length (fit_id, weak_gmid, lambda_c; ispec_sq when the
-# length has two widths or more), one fit_class a model
+# one fit a model and length of the cells' fit device set
+# (forge::fit::cells_devices): fit_id, weak_gmid, lambda_c; ispec_sq when
+# the length has two widths or more; one fit_class a model. "none" where a
+# failed fit or a sweep without a plateau leaves nothing to measure.
 proc forge::flow::Expected_fit {in} {
     set ct [dict get $in corner]:[dict get $in temp]
     set widths [dict create]
-    foreach d [Table_devices [dict get $in cells]] {
+    foreach d [forge::fit::cells_devices [dict get $in cells]] {
         lassign $d model w l
         set k [list $model [format %.2f $l]]
         if {![dict exists $widths $k] || [format %.3f $w] ni [dict get $widths $k]} {
@@ -379,13 +380,11 @@ proc forge::flow::Expected_fit {in} {
     set models {}
     dict for {k ws} $widths {
         lassign $k model l
-        dict set rows fit_id:$model:l$l:$ct [Spec number]
-        dict set rows weak_gmid:$model:l$l:$ct [Spec number]
-        dict set rows lambda_c:$model:l$l:$ct [Spec {number unidentified}]
-        if {[llength $ws] >= 2} { dict set rows ispec_sq:$model:l$l:$ct [Spec number] }
+        foreach f {fit_id weak_gmid lambda_c} { dict set rows $f:$model:l$l:$ct [Spec {number none}] }
+        if {[llength $ws] >= 2} { dict set rows ispec_sq:$model:l$l:$ct [Spec {number none}] }
         if {$model ni $models} { lappend models $model }
     }
-    foreach model $models { dict set rows fit_class:$model:$ct [Spec number] }
+    foreach model $models { dict set rows fit_class:$model:$ct [Spec {number none}] }
     return $rows
 }
 

@@ -7,18 +7,21 @@
 #
 # Data: each table's forward-saturation series (Vsb = 0, |Vds| = the supply,
 # the whole Vgs axis; forge::fit::series), in n-type sign. Ispec =
-# Ispec_sq W/L with the Ispec_sq of the device's (model, length) fit
-# (forge::fit::fit_group over every width of that length). Per point:
+# Ispec_sq W/L with the Ispec_sq of the width's own fit (forge::fit::fit_group:
+# the reference width's, or the width's with n and lambda_ck held). Per point:
 #   ic            id / Ispec (drain-terminal id)
+#   ic_ch         ich / Ispec (channel current, source terminal)
 #   gm_over_id    gm / id, 1/V: the table's terminal gm and id, what a cell sees
 #                 (at the off end it holds the drain leakage; see forge::fit)
-#   gm_over_ich   d ln ich / d vgs of the channel current (source terminal),
-#                 central difference (one-sided at the axis ends), 1/V
+#   gm_over_ich   gmch / ich of the channel current, 1/V (gmch = d ich / d vgs,
+#                 the table's gmis column)
 #   fit_gm_over_id  the fit's gm/ID at that IC: gms/id (eq. 19) / (n UT), 1/V
 #   region        weak | moderate | strong by ic
 #   channel       1 if the point is channel-dominated (forge::fit::channel:
 #                 ich > 0, gm > 0, |id - ich| <= leak_max ich), else 0: there
 #                 the terminal gm/ID holds the drain or source leakage
+#   plateau       1 on the points of the width's weak-inversion plateau
+#                 (forge::fit::plateau, the specification, section 4.3)
 # A value that cannot be formed (id <= 0, gm <= 0) is written "nan" and not
 # drawn.
 #
@@ -58,24 +61,23 @@ proc forge::gmid::model_gmid {fit ic} {
                       ([dict get $fit n] * [dict get $fit ut])}]
 }
 
-# rows FIT -> list of point dicts of every table of the fit group
+# rows FIT -> list of point dicts of every table of the fit group, each
+# width at its own Ispec_sq (forge::fit::fit_group's width fits)
 proc forge::gmid::rows {fit} {
-    set isq [dict get $fit ispec_sq]
     set out {}
     foreach s [dict get $fit series] {
         set w [dict get $s meta w_um]
+        set isq [dict get $fit width $w ispec_sq]
         set wl [expr {double($w) / [dict get $s meta l_um]}]
-        set rs [dict get $s rows]
-        set n [llength $rs]
-        for {set k 0} {$k < $n} {incr k} {
-            lassign [lindex $rs $k] vgs id ich gm
-            set ka [expr {$k > 0 ? $k - 1 : $k}]
-            set kb [expr {$k + 1 < $n ? $k + 1 : $k}]
-            lassign [lindex $rs $ka] va - ia
-            lassign [lindex $rs $kb] vb - ib
+        set pl [dict get $fit plateau $w]
+        set pv [lmap p [dict get $pl points] {lindex $p 0}]
+        foreach r [dict get $s rows] {
+            lassign $r vgs id ich gm gmch
             set gch nan
-            if {$ia > 0 && $ib > 0 && $vb > $va} {
-                set gch [expr {(log($ib) - log($ia)) / ($vb - $va)}]
+            set icc nan
+            if {$ich > 0} {
+                set icc [expr {$ich / ($isq * $wl)}]
+                if {$gmch > 0} { set gch [expr {$gmch / $ich}] }
             }
             if {$id > 0} {
                 set ic [expr {$id / ($isq * $wl)}]
@@ -89,11 +91,13 @@ proc forge::gmid::rows {fit} {
                 set mod nan
                 set goi nan
             }
+            set onp 0
+            foreach v $pv { if {abs($v - $vgs) < 1e-9} { set onp 1 } }
             lappend out [dict create model [dict get $fit model] l_um [forge::fit::Um [dict get $fit l_um]] w_um $w \
                              corner [dict get $fit corner] temp_c [dict get $fit temp_c] \
-                             vgs_v $vgs id_a $id ich_a $ich gm_s $gm ic $ic gm_over_id $goi \
-                             gm_over_ich $gch fit_gm_over_id $mod region $reg \
-                             channel [forge::fit::channel $id $ich $gm]]
+                             vgs_v $vgs id_a $id ich_a $ich gm_s $gm gmch_s $gmch ic $ic ic_ch $icc \
+                             gm_over_id $goi gm_over_ich $gch fit_gm_over_id $mod region $reg \
+                             channel [forge::fit::channel $id $ich $gm] plateau $onp]
         }
     }
     return $out
@@ -134,7 +138,8 @@ proc forge::gmid::WriteTsv {path head rows} {
 proc forge::gmid::run {tables outdir} {
     variable plotdir
     file mkdir $outdir
-    set cols {model l_um w_um corner temp_c vgs_v id_a ich_a gm_s ic gm_over_id gm_over_ich fit_gm_over_id region channel}
+    set cols {model l_um w_um corner temp_c vgs_v id_a ich_a gm_s gmch_s ic ic_ch gm_over_id gm_over_ich
+        fit_gm_over_id region channel plateau}
     set prow {}
     set crow {}
     set lines {}
@@ -157,7 +162,7 @@ proc forge::gmid::run {tables outdir} {
         foreach r [rows $fit] {
             set row {}
             foreach c $cols {
-                if {$c in {l_um w_um channel}} { lappend row [dict get $r $c] } else { lappend row [G [dict get $r $c]] }
+                if {$c in {l_um w_um channel plateau}} { lappend row [dict get $r $c] } else { lappend row [G [dict get $r $c]] }
             }
             lappend prow $row
             dict lappend byw [dict get $r w_um] $r
@@ -174,7 +179,7 @@ proc forge::gmid::run {tables outdir} {
             lappend lines [format "%s %s %s %s %s ispec=%s ic=%s..%s weak=%d moderate=%d strong=%d max_gm_over_id=%s" \
                                [dict get $fit model] $w [forge::fit::Um [dict get $fit l_um]] \
                                [dict get $fit corner] [dict get $fit temp_c] \
-                               [G [expr {[dict get $fit ispec_sq] * $w / [dict get $fit l_um]}]] \
+                               [G [expr {[dict get $fit width $w ispec_sq] * $w / [dict get $fit l_um]}]] \
                                [G [lindex $ics 0]] [G [lindex $ics end]] [dict get $cnt weak] \
                                [dict get $cnt moderate] [dict get $cnt strong] [G $gmax]]
         }
@@ -197,23 +202,29 @@ proc forge::gmid::run {tables outdir} {
 }
 
 proc forge::gmid::cmd_gmid {argv} {
-    set o [forge::cli::parse gmid $argv {{-out required_path} {-tables path ""}
+    set o [forge::cli::parse gmid $argv {{-out required_path} {-tables path ""} {-cells value dfxtp_1}
         {-corner value ""} {-temp value ""}}]
     set out [forge::cli::check_out gmid -out [dict get $o out]]
-    lassign [forge::fit::Tables gmid [dict get $o tables] $out [dict get $o corner] [dict get $o temp]] \
-        tables from by
+    package require forge::netlist
+    set cells [forge::netlist::cells gmid [dict get $o cells]]
+    lassign [forge::fit::Tables gmid $cells [dict get $o tables] $out [dict get $o corner] [dict get $o temp]] \
+        tables from devs
+    set m [forge::table::header [lindex $tables 0]]
     return [join [linsert [dict get [run $tables [file join $out gmid]] lines] 0 \
-        [forge::fit::What gmid $from $by]] \n]
+        [forge::fit::What gmid $cells $from $tables [dict get $m corner] [dict get $m temp_c]]] \n]
 }
 
-forge::cli::register gmid "gmid -out DIR ?-tables DIR? ?-corner SECTION -temp C?" \
+forge::cli::register gmid "gmid -out DIR ?-cells LIST? ?-tables DIR? ?-corner SECTION? ?-temp C?" \
     "gm/ID against IC = ID / Ispec per device (the specification, section 3.3),\
-     Ispec from the charge-based fit of the device's model and length, with the\
-     boundaries weak | moderate | strong at IC ic_weak_moderate and\
-     ic_moderate_strong. Tables as for fit: -tables DIR, else DIR/tables (with\
-     -corner and -temp, only that corner's), else the default sweep into\
-     DIR/tables; the first line says what is fitted. Then one line per device (IC range, points per\
-     region); writes DIR/gmid/gmid.tsv, gmid_model.tsv and gmid.png." \
+     Ispec = Ispec_sq W/L of the charge-based fit of the device's model, length\
+     and width, with the boundaries weak | moderate | strong at IC\
+     ic_weak_moderate and ic_moderate_strong: the drain terminal's gm/ID\
+     against IC = id / Ispec, and the channel's (source terminal: gmis and is\
+     of the table) against ich / Ispec down to the weak-inversion plateau,\
+     whose points are marked. Tables as for fit (the device set of -cells,\
+     default dfxtp_1; -tables DIR, else DIR/tables, swept when missing); the\
+     first line says what is fitted. Then one line per device (IC range,\
+     points per region); writes DIR/gmid/gmid.tsv, gmid_model.tsv and gmid.png." \
     forge::gmid::cmd_gmid
 
 package provide forge::gmid 0.1

@@ -293,3 +293,80 @@ def save(fig, out, title, sources, limits_used):
     if not meta["Description"].isascii():
         fail("the description of the drawn figure is not ASCII")
     fig.savefig(out, dpi=110, metadata=meta)
+
+
+def need_columns(path, need):
+    """Fails, naming the file, line 1 and the column, if the header of PATH
+    lacks a column of NEED (read_tsv then reads the rows)."""
+    try:
+        with open(path) as f:
+            head = f.readline().rstrip("\n").split("\t")
+    except OSError as e:
+        fail(f"cannot read {path}: {e.strerror}")
+    for c in need:
+        if c not in head:
+            fail(f"{path} line 1: no column {c} (expected {' '.join(need)})")
+
+
+def cell(path, n, col, text, words=()):
+    """The number in column COL of line N of PATH; one of WORDS (such as
+    "none" or "nan", the file's word for a value that could not be formed)
+    gives None. Anything else is an error naming the file, line and column."""
+    if text in words:
+        return None
+    try:
+        v = float(text)
+    except ValueError:
+        v = None
+    if v is None or not math.isfinite(v):
+        want = "a finite number" + "".join(f" nor \"{w}\"" for w in words)
+        fail(f"{path} line {n} column {col}: \"{text}\" is {'neither ' if words else 'not '}{want}")
+    return v
+
+
+def place_at(path, head, rows, corners, temps, ccol="corner", tcol="temp_c"):
+    """check_place naming the column: every row's corner and temperature
+    (a number) must be among those passed."""
+    ic, it = head.index(ccol), head.index(tcol)
+    for n, r in enumerate(rows, start=2):
+        if r[ic] not in corners:
+            fail(f"{path} line {n} column {ccol}: \"{r[ic]}\" is not among --corner {','.join(corners)}")
+        t = cell(path, n, tcol, r[it])
+        if not any(t == float(x) for x in temps):
+            fail(f"{path} line {n} column {tcol}: \"{r[it]}\" is not among --temp {','.join(temps)}")
+
+
+def check_words(path, n, col, text, words):
+    """Column COL of line N must hold one of WORDS."""
+    if text not in words:
+        fail(f"{path} line {n} column {col}: \"{text}\" is not {' or '.join(words)}")
+    return text
+
+
+def unique_rows(path, head, rows, key):
+    """Each value of the columns KEY appears on one line only."""
+    ix = [head.index(c) for c in key]
+    seen = {}
+    for n, r in enumerate(rows, start=2):
+        k = tuple(r[i] for i in ix)
+        if k in seen:
+            fail(f"{path} line {n}: {' '.join(key)} \"{' '.join(k)}\" again (first on line {seen[k]})")
+        seen[k] = n
+
+
+def pick_worst(items, value, order):
+    """The item of largest |value(item)|; items of equal |value| are told
+    apart by order(item) (the largest wins), never by their row order."""
+    return max(items, key=lambda q: (abs(value(q)), order(q)))
+
+
+def mark_worst(ax, x, y, text, note):
+    """A marker at (X, Y), the worst point of a panel, in the legend as TEXT
+    (the series TEXT of one point in the Description), and NOTE written
+    beside it. Draw it before the legend is made."""
+    ax.plot([x], [y], "v", color="k", ms=5, label=text, gid=f"series:{flat(text)}")
+    lo, hi = ax.get_xlim()
+    right = (x - lo) > 0.5 * (hi - lo)
+    ax.annotate(note, (x, y), xytext=(-4 if right else 4, 8), textcoords="offset points",
+                ha="right" if right else "left", va="bottom", fontsize=6,
+                arrowprops=dict(arrowstyle="-", color="k", lw=0.5))

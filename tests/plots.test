@@ -405,4 +405,265 @@ test plots-8.2 {the worst point is the greatest error over bound (table check: I
         [lmap t [panel_titles [draw fit_errors]] {lindex [regexp -inline {worst \S+ %} $t] 0}]
 } -result {{{worst error/bound 1.37} {worst error/bound 0.531}} {{worst +12.3 %} {worst -15.7 %}}}
 
+# ------------------------------------------- the fit's histograms (fit_hist.py)
+# fit_widths.tsv and fit_weak.tsv of tests/cases/plots hold the worst width
+# of each device class as the first row of that class (plots-9.6 checks it);
+# the copies with the rows reversed hold it as the last. One width of
+# nfet_01v8 (W 0.65 um, L 0.15 um) has no plateau ("none", FAIL).
+
+file mkdir $work
+dict set plots fit_hist [list fit_hist.py [file join $cases fit_widths.tsv] [file join $cases fit_weak.tsv] @PNG@ \
+    --corner ff --temp=-40 {*}[limarg ispec_sq_spread weak_gmid_rel]]
+
+# arglist NAME PNG FILES ARGMAP -> the arguments of plot NAME drawing PNG,
+# each input whose file name is a key of the dict FILES replaced by its
+# value, each argument that is a key of the dict ARGMAP by its value (a list:
+# none, one or more arguments)
+proc arglist {name png files argmap} {
+    global plots
+    set out {}
+    foreach x [dict get $plots $name] {
+        if {$x eq "@PNG@"} {
+            lappend out $png
+        } elseif {[dict exists $files [file tail $x]]} {
+            lappend out [dict get $files [file tail $x]]
+        } elseif {[dict exists $argmap $x]} {
+            lappend out {*}[dict get $argmap $x]
+        } else {
+            lappend out $x
+        }
+    }
+    return $out
+}
+
+# redraw NAME TAG ?FILES? ?ARGMAP? -> the metadata of plot NAME drawn to
+# TAG.png (see arglist); a failure is an error
+proc redraw {name tag {files {}} {argmap {}}} {
+    global work
+    set png [file join $work $tag.png]
+    file delete $png
+    run {*}[arglist $name $png $files $argmap]
+    png_text $png
+}
+
+# refusal NAME TAG ?FILES? ?ARGMAP? -> {message png_written} of plot NAME that
+# must fail: the last line of its message, folders left out, and whether it
+# wrote its PNG
+proc refusal {name tag {files {}} {argmap {}}} {
+    global work cases
+    set png [file join $work $tag.png]
+    file delete $png
+    if {![catch {run {*}[arglist $name $png $files $argmap]} msg]} {
+        return [list "drawn, expected a failure" [file exists $png]]
+    }
+    set lines [lsearch -all -inline -not -exact [split [string trim $msg] \n] "child process exited abnormally"]
+    list [string map [list $work/ "" $cases/ ""] [lindex $lines end]] [file exists $png]
+}
+
+# edited TAG SRC FROM TO ?FROM TO ...? -> a copy TAG-SRC (in the work folder)
+# of the case file SRC (or the file at the absolute path SRC), each text FROM
+# (which occurs in it once) replaced by TO
+proc edited {tag src args} {
+    global cases work
+    set f [open [file join $cases $src]]; set text [read $f]; close $f
+    set src [file tail $src]
+    foreach {from to} $args {
+        set i [string first $from $text]
+        if {$i < 0 || [string first $from $text [expr {$i + 1}]] >= 0} {
+            error "$src: \"$from\" does not occur once"
+        }
+        set text [string replace $text $i [expr {$i + [string length $from] - 1}] $to]
+    }
+    set dst [file join $work $tag-$src]
+    set f [open $dst w]; puts -nonewline $f $text; close $f
+    return $dst
+}
+
+# rows_map TAG SRC LAMBDA -> a copy TAG-SRC of the case file SRC whose data
+# rows (a list of lines) are passed through LAMBDA; the header is kept
+proc rows_map {tag src fn} {
+    global cases work
+    set f [open [file join $cases $src]]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set dst [file join $work $tag-$src]
+    set f [open $dst w]
+    puts $f [join [concat [lrange $lines 0 0] [apply $fn [lrange $lines 1 end]]] \n]
+    close $f
+    return $dst
+}
+
+# first_last PATH COL ORDER -> per model of the TSV PATH: {P N}, P the place
+# (1..N) among that model's N rows of the row of largest |COL| ("none" rows
+# skipped), or, with ORDER "lowest", of the row of lowest COL
+proc first_last {path col {order abs}} {
+    set f [open $path]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set head [split [lindex $lines 0] \t]
+    set ic [lsearch -exact $head $col]
+    set out [dict create]
+    foreach l [lrange $lines 1 end] {
+        set r [split $l \t]
+        dict lappend rows [lindex $r 0] [lindex $r $ic]
+    }
+    dict for {m vs} $rows {
+        set best -1
+        set i 0
+        foreach v $vs {
+            incr i
+            if {$v eq "none"} continue
+            set s [expr {$order eq "abs" ? abs($v) : -$v}]
+            if {$best < 0 || $s > $bs} { set best $i; set bs $s }
+        }
+        dict set out [string map {sky130_fd_pr__ ""} $m] [list $best [llength $vs]]
+    }
+    lsort -stride 2 $out
+}
+
+# without TAG SRC COL -> a copy TAG-SRC of the case file SRC without its column COL
+proc without {tag src col} {
+    global cases work
+    set f [open [file join $cases $src]]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set i [lsearch -exact [split [lindex $lines 0] \t] $col]
+    if {$i < 0} { error "$src has no column $col" }
+    set dst [file join $work $tag-$src]
+    set f [open $dst w]
+    foreach l $lines { puts $f [join [lreplace [split $l \t] $i $i] \t] }
+    close $f
+    return $dst
+}
+
+# reversed_files TAG NAMES -> dict file name -> a copy (TAG-NAME) of the case
+# file with its data rows in reverse order
+proc reversed_files {tag names} {
+    set out [dict create]
+    foreach n $names { dict set out $n [rows_map $tag $n {rows {lreverse $rows}}] }
+    return $out
+}
+
+# legends NAME TAG ?FILES? -> {panel text} of each legend entry of plot NAME
+# drawn to TAG.png: the script is run with forgeplot.save wrapped so that it
+# prints the legends' texts before it saves (the script itself unchanged)
+proc legends {name tag {files {}}} {
+    global work top
+    set a [arglist $name [file join $work $tag.png] $files {}]
+    set code {
+import runpy, sys
+sys.dont_write_bytecode = True
+sys.path.insert(0, sys.argv[1])
+import forgeplot as fp
+save = fp.save
+def spy(fig, *rest):
+    for i, ax in enumerate(fig.axes, start=1):
+        legend = ax.get_legend()
+        for t in (legend.get_texts() if legend else []):
+            print(f"{i}\t{t.get_text()}")
+    save(fig, *rest)
+fp.save = spy
+sys.argv = sys.argv[2:]
+runpy.run_path(sys.argv[0], run_name="__main__")
+}
+    set out [exec [forge::kit::python] -c $code [file join $top plot] \
+                 [file join $top plot [lindex $a 0]] {*}[lrange $a 1 end] 2>@1]
+    lmap l [split $out \n] { split $l \t }
+}
+
+# panel META I -> the metadata of panel I alone (Title "-")
+proc panel {meta i} {
+    dict create Title - Description [join [lmap f [facts $meta] {
+        expr {[lrange $f 0 1] eq [list axes $i] ? [join $f \t] : [continue]}}] \n]
+}
+
+# series_of META -> {panel name kind n} of each series of points or curve
+proc series_of {meta} {
+    lmap f [facts $meta] { expr {[lindex $f 2] eq "series" ? [list [lindex $f 1] {*}[lrange $f 3 end]] : [continue]} }
+}
+
+test plots-9.1 {fit histograms: the title names corner, temperature, devices with um and both limits with their values} -body {
+    missing [draw fit_hist] [list "corner ff" "-40 C" "nfet_01v8 (W 0.42..1.00 um, L 0.15..0.50 um)" \
+        "pfet_01v8_hvt (W 0.42..1.00 um, L 0.18 um)" "ispec_sq_spread [lim ispec_sq_spread]" \
+        "weak_gmid_rel [lim weak_gmid_rel]" "without a plateau"]
+} -result {}
+test plots-9.2 {fit histograms: axis labels carry units; each panel counts its widths beyond the limit and those without a plateau, and names its worst (model, W, L)} -body {
+    list [unit_problems [draw fit_hist]] [panel_titles [draw fit_hist]]
+} -result {{} {{nfet_01v8: 1 of 5 beyond the limit; worst +12.37 % at nfet_01v8 (W 0.42 um, L 0.15 um)} {pfet_01v8_hvt: 1 of 4 beyond the limit; worst -12.35 % at pfet_01v8_hvt (W 0.42 um, L 0.18 um)} {nfet_01v8: 1 of 5 beyond the limit, 1 without a plateau (no bar); worst +7.36 % at nfet_01v8 (W 0.42 um, L 0.18 um)} {pfet_01v8_hvt: 1 of 4 beyond the limit, 0 without a plateau (no bar); worst -6.21 % at pfet_01v8_hvt (W 0.42 um, L 0.18 um)}}}
+test plots-9.3 {fit histograms: the spread panels draw -ispec_sq_spread and +ispec_sq_spread (%), the plateau panels -weak_gmid_rel and +weak_gmid_rel, labelled with the values} -body {
+    set m [draw fit_hist]
+    set s [lim ispec_sq_spread]
+    set w [lim weak_gmid_rel]
+    set out {}
+    foreach {i name v} [list 1 ispec_sq_spread $s 2 ispec_sq_spread $s 3 weak_gmid_rel $w 4 weak_gmid_rel $w] {
+        lappend out [line_problems [panel $m $i] [list [list $name $v [expr {-100 * $v}] [list "$name $v"]] \
+                                                     [list $name $v [expr {100 * $v}] [list "$name $v"]]]]
+    }
+    list $out [lmap f [facts $m] {expr {[lindex $f 2] eq "line" ? [lrange $f 1 3] : [continue]}}]
+} -result {{{} {} {} {}} {{1 line ispec_sq_spread} {1 line ispec_sq_spread} {2 line ispec_sq_spread} {2 line ispec_sq_spread} {3 line weak_gmid_rel} {3 line weak_gmid_rel} {4 line weak_gmid_rel} {4 line weak_gmid_rel}}}
+test plots-9.4 {fit histograms: one series a panel, every width binned; the width without a plateau counted in the label, not binned} -body {
+    bars [draw fit_hist]
+} -result {{1 {nfet_01v8 (5 widths)} 5 5 0} {2 {pfet_01v8_hvt (4 widths)} 4 4 0} {3 {nfet_01v8 (5 widths with a plateau); 1 without a plateau, not drawn} 5 5 0} {4 {pfet_01v8_hvt (4 widths with a plateau)} 4 4 0}}
+test plots-9.5 {fit histograms: the worst of each panel marked (one point), in the legend with its model, W and L} -body {
+    list [series_of [draw fit_hist]] \
+        [lmap l [legends fit_hist legend_fit_hist] {expr {[string match worst* [lindex $l 1]] ? $l : [continue]}}]
+} -result {{{1 {worst +12.37 %: nfet_01v8 (W 0.42 um, L 0.15 um)} points 1} {2 {worst -12.35 %: pfet_01v8_hvt (W 0.42 um, L 0.18 um)} points 1} {3 {worst +7.36 %: nfet_01v8 (W 0.42 um, L 0.18 um)} points 1} {4 {worst -6.21 %: pfet_01v8_hvt (W 0.42 um, L 0.18 um)} points 1}} {{1 {worst +12.37 %: nfet_01v8 (W 0.42 um, L 0.15 um)}} {2 {worst -12.35 %: pfet_01v8_hvt (W 0.42 um, L 0.18 um)}} {3 {worst +7.36 %: nfet_01v8 (W 0.42 um, L 0.18 um)}} {4 {worst -6.21 %: pfet_01v8_hvt (W 0.42 um, L 0.18 um)}}}}
+test plots-9.6 {fit histograms: the worst of each class is its first row in the case files and its last with the rows reversed; both orders draw the same figure} -body {
+    set rev [reversed_files rev9 {fit_widths.tsv fit_weak.tsv}]
+    list [first_last [file join $cases fit_widths.tsv] dev] [first_last [file join $cases fit_weak.tsv] rel] \
+        [first_last [dict get $rev fit_widths.tsv] dev] [first_last [dict get $rev fit_weak.tsv] rel] \
+        [expr {[dict get [redraw fit_hist rev_fit_hist $rev] Description] eq [dict get [draw fit_hist] Description]}]
+} -result {{nfet_01v8 {1 5} pfet_01v8_hvt {1 4}} {nfet_01v8 {1 6} pfet_01v8_hvt {1 4}} {nfet_01v8 {5 5} pfet_01v8_hvt {4 4}} {nfet_01v8 {6 6} pfet_01v8_hvt {4 4}} 1}
+test plots-9.7 {fit histograms: a width without a plateau is counted in its class and not drawn; a class without any plateau gets no bar and says so} -body {
+    set none "none\tnone\tnone\tnone\tnone\tnone\tFAIL"
+    set one [edited none1 fit_weak.tsv "1.6247\t0.6155\t-0.0083064\t0.2\t0.3\t0.0089\tPASS" $none]
+    set all [edited none4 fit_weak.tsv "1.6247\t0.6155\t-0.0083064\t0.2\t0.3\t0.0089\tPASS" $none \
+        "1.71792\t0.5821\t-0.0621205\t0.15\t0.25\t0.0073\tFAIL" $none \
+        "1.59591\t0.6266\t0.00957792\t0.1\t0.2\t0.0034\tPASS" $none \
+        "1.60231\t0.6241\t0.00554992\t0.05\t0.15\t0.0019\tPASS" $none]
+    set m1 [redraw fit_hist none1 [dict create fit_weak.tsv $one]]
+    set m4 [redraw fit_hist none4 [dict create fit_weak.tsv $all]]
+    list [lindex [panel_titles $m1] 3] [lindex [bars $m1] 3] [lindex [panel_titles $m4] 3] \
+        [lmap b [bars $m4] {lindex $b 0}] [line_problems [panel $m4 4] [list \
+            [list weak_gmid_rel [lim weak_gmid_rel] [expr {-100 * [lim weak_gmid_rel]}] {}]]]
+} -result {{pfet_01v8_hvt: 1 of 3 beyond the limit, 1 without a plateau (no bar); worst -6.21 % at pfet_01v8_hvt (W 0.42 um, L 0.18 um)} {4 {pfet_01v8_hvt (3 widths with a plateau); 1 without a plateau, not drawn} 3 3 0} {pfet_01v8_hvt: no width with a plateau, 4 without a plateau (no bar)} {1 2 3} {}}
+test plots-9.8 {fit histograms: several corners, two panels a device class, corner and temperature} -body {
+    set f [dict create]
+    foreach n {fit_widths.tsv fit_weak.tsv} {
+        dict set f $n [rows_map ss $n {rows {lmap r $rows {expr {[string match *pfet* $r] ? [string map {\tff\t \tss\t} $r] : $r}}}}]
+    }
+    set m [redraw fit_hist ss_fit_hist $f [dict create ff ff,ss]]
+    list [missing $m {"corners ff, ss" "-40 C"}] [lmap t [panel_titles $m] {lindex [split $t :] 0}]
+} -result {{} {{nfet_01v8, ff -40 C} {pfet_01v8_hvt, ss -40 C} {nfet_01v8, ff -40 C} {pfet_01v8_hvt, ss -40 C}}}
+
+test plots-9.9 {fit histograms: two widths of equal |dev| (+12.37 % and -12.37 %): the same one is marked in either row order (the positive)} -body {
+    set tie [edited tie fit_widths.tsv "1.1812e-06\t-0.0202337" "1.1812e-06\t-0.123708"]
+    set rev [rows_map tierev fit_widths.tsv {rows {lreverse $rows}}]
+    set rev [edited tierev2 $rev "1.1812e-06\t-0.0202337" "1.1812e-06\t-0.123708"]
+    lmap f [list $tie $rev] {
+        lindex [series_of [redraw fit_hist [file rootname [file tail $f]] [dict create fit_widths.tsv $f]]] 0
+    }
+} -result {{1 {worst +12.37 %: nfet_01v8 (W 0.42 um, L 0.15 um)} points 1} {1 {worst +12.37 %: nfet_01v8 (W 0.42 um, L 0.15 um)} points 1}}
+
+test plots-10.1 {fit histograms: a missing column fails the plot, naming the file, line and column} -body {
+    list [refusal fit_hist e10 [dict create fit_widths.tsv [without nodev fit_widths.tsv dev]]] \
+        [refusal fit_hist e10 [dict create fit_weak.tsv [without norel fit_weak.tsv rel]]]
+} -result {{{fit_hist.py: nodev-fit_widths.tsv line 1: no column dev (expected model l_um w_um corner temp_c ispec_sq_a median_a dev vt0_v worst_id_err verdict)} 0} {{fit_hist.py: norel-fit_weak.tsv line 1: no column rel (expected model l_um w_um corner temp_c n_fit n_plateau gmut_plateau rel vgs_lo vgs_hi ic_hi verdict)} 0}}
+test plots-10.2 {fit histograms: a garbled number fails the plot, naming the file, line and column} -body {
+    list [refusal fit_hist e10 [dict create fit_widths.tsv [edited garbled fit_widths.tsv 0.6544 0.65.44]]] \
+        [refusal fit_hist e10 [dict create fit_weak.tsv [edited garbled fit_weak.tsv 0.00957792 0.0095779z]]]
+} -result {{{fit_hist.py: garbled-fit_widths.tsv line 6 column vt0_v: "0.65.44" is not a finite number} 0} {{fit_hist.py: garbled-fit_weak.tsv line 10 column rel: "0.0095779z" is neither a finite number nor "none"} 0}}
+test plots-10.3 {fit histograms: a corner or temperature not asked fails the plot, naming the file, line and column} -body {
+    list [refusal fit_hist e10 {} {ff tt}] [refusal fit_hist e10 {} {--temp=-40 --temp=25}] \
+        [refusal fit_hist e10 [dict create fit_weak.tsv [edited ss fit_weak.tsv "0.15\t0.42\tff" "0.15\t0.42\tss"]]]
+} -result {{{fit_hist.py: fit_widths.tsv line 2 column corner: "ff" is not among --corner tt} 0} {{fit_hist.py: fit_widths.tsv line 2 column temp_c: "-40" is not among --temp 25} 0} {{fit_hist.py: ss-fit_weak.tsv line 3 column corner: "ss" is not among --corner ff} 0}}
+test plots-10.4 {fit histograms: "none" where no value may be missing, or beside a number of the same plateau, fails the plot} -body {
+    list [refusal fit_hist e10 [dict create fit_widths.tsv [edited none fit_widths.tsv 0.123708 none]]] \
+        [refusal fit_hist e10 [dict create fit_weak.tsv [edited none fit_weak.tsv "1.3895\t1.40805" "none\t1.40805"]]] \
+        [refusal fit_hist e10 [dict create fit_weak.tsv [edited none fit_weak.tsv -0.0131771 none]]]
+} -result {{{fit_hist.py: none-fit_widths.tsv line 2 column dev: "none" is not a finite number} 0} {{fit_hist.py: none-fit_weak.tsv line 6 column n_fit: "none" is not a finite number} 0} {{fit_hist.py: none-fit_weak.tsv line 6 column rel: "none" beside a number in column n_plateau (a width without a plateau has n_plateau gmut_plateau rel vgs_lo vgs_hi ic_hi all "none")} 0}}
+test plots-10.5 {fit histograms: a width without a plateau that passes, or a verdict other than PASS or FAIL, fails the plot} -body {
+    list [refusal fit_hist e10 [dict create fit_weak.tsv [edited pass fit_weak.tsv "none\tFAIL" "none\tPASS"]]] \
+        [refusal fit_hist e10 [dict create fit_widths.tsv [edited ok fit_widths.tsv "0.0834\tFAIL" "0.0834\tfail"]]]
+} -result {{{fit_hist.py: pass-fit_weak.tsv line 5 column verdict: "PASS" for a width without a plateau (expected FAIL: a check that cannot run fails)} 0} {{fit_hist.py: ok-fit_widths.tsv line 2 column verdict: "fail" is not PASS or FAIL} 0}}
+test plots-10.6 {fit histograms: a missing --limit fails the plot, naming it} -body {
+    refusal fit_hist e10 {} [dict create --limit=weak_gmid_rel=[lim weak_gmid_rel] {}]
+} -result {{fit_hist.py: missing --limit weak_gmid_rel (expected ispec_sq_spread weak_gmid_rel)} 0}
+
+removeDirectory plots
+
 cleanupTests

@@ -263,7 +263,7 @@ test plots-3.1 {gm/ID: the title names corner, temperature, devices with um and 
 test plots-3.2 {gm/ID: axis labels carry units; series named by L and W in um} -body {
     list [unit_problems [draw gmid]] [lmap f [facts [draw gmid]] {
         expr {[lindex $f 2] eq "series" ? [list [lindex $f 1] {*}[lrange $f 3 end]] : [continue]}}]
-} -result {{} {{1 {table L 0.15 um W 0.42 um} points 4} {1 {table L 0.15 um W 0.42 um, leakage-dominated} points 1} {1 {fit L 0.15 um (eq. 19)} curve 10} {2 {table L 0.18 um W 0.84 um} points 4} {2 {table L 0.18 um W 0.84 um, leakage-dominated} points 1} {2 {fit L 0.18 um (eq. 19)} curve 10}}}
+} -result {{} {{1 {channel L 0.15 um W 0.42 um} curve 7} {1 {plateau L 0.15 um W 0.42 um} points 3} {1 {drain terminal L 0.15 um W 0.42 um, leakage-dominated} points 1} {1 {fit L 0.15 um (eq. 19)} curve 10} {2 {channel L 0.18 um W 0.84 um} curve 5} {2 {drain terminal L 0.18 um W 0.84 um, leakage-dominated} points 2} {2 {fit L 0.18 um (eq. 19)} curve 10}}}
 test plots-3.3 {gm/ID: the boundaries drawn at their IC in each panel and labelled with their values} -body {
     line_problems [draw gmid] [list \
         [list ic_weak_moderate [lim ic_weak_moderate] [lim ic_weak_moderate] [list "ic_weak_moderate [lim ic_weak_moderate]"]] \
@@ -663,6 +663,39 @@ test plots-10.5 {fit histograms: a width without a plateau that passes, or a ver
 test plots-10.6 {fit histograms: a missing --limit fails the plot, naming it} -body {
     refusal fit_hist e10 {} [dict create --limit=weak_gmid_rel=[lim weak_gmid_rel] {}]
 } -result {{fit_hist.py: missing --limit weak_gmid_rel (expected ispec_sq_spread weak_gmid_rel)} 0}
+
+# ------------------------------------------- gm/ID: the channel down to the plateau
+# gmid.tsv of tests/cases/plots: nfet_01v8 W 0.42 um L 0.15 um, 7 swept
+# points, its plateau the lowest 3, the lowest 2 leakage-dominated at the
+# drain (the lowest without a drain-terminal gm/ID: "nan"); pfet_01v8_hvt W
+# 0.84 um L 0.18 um, 6 swept points, no plateau, the lowest without a channel
+# value (ich below 0), the lowest 2 leakage-dominated. Rows in sweep order.
+
+test plots-11.1 {gm/ID: each panel counts the plateau's devices and points, names the lowest channel IC, the devices without a plateau and the points not drawn} -body {
+    panel_titles [draw gmid]
+} -result {{nfet_01v8: plateau on 1 of 1 devices (3 points); lowest IC_ch 2.23e-09; not drawn (no value or not positive): 0 channel, 1 drain-terminal point(s)} {pfet_01v8_hvt: plateau on 0 of 1 devices (0 points); lowest IC_ch 5.72e-07; no plateau: pfet_01v8_hvt (W 0.84 um, L 0.18 um); not drawn (no value or not positive): 1 channel, 0 drain-terminal point(s)}}
+test plots-11.2 {gm/ID: the legend names the channel curves, the plateau and the leakage-dominated drain terminal} -body {
+    legends gmid legend_gmid
+} -result {{1 {channel L 0.15 um W 0.42 um}} {1 {fit L 0.15 um (eq. 19)}} {1 {ic_weak_moderate 0.1: weak | moderate}} {1 {ic_moderate_strong 10: moderate | strong}} {1 {weak-inversion plateau (channel)}} {1 {drain terminal: leakage-dominated}} {2 {channel L 0.18 um W 0.84 um}} {2 {fit L 0.18 um (eq. 19)}} {2 {ic_weak_moderate 0.1: weak | moderate}} {2 {ic_moderate_strong 10: moderate | strong}} {2 {drain terminal: leakage-dominated}}}
+test plots-11.3 {gm/ID: the lowest swept point of each device is its first row in the case file and its last with the rows reversed; both orders draw the same figure} -body {
+    set rev [reversed_files rev11 {gmid.tsv gmid_model.tsv}]
+    list [first_last [file join $cases gmid.tsv] vgs_v lowest] [first_last [dict get $rev gmid.tsv] vgs_v lowest] \
+        [expr {[dict get [redraw gmid rev_gmid $rev] Description] eq [dict get [draw gmid] Description]}]
+} -result {{nfet_01v8 {1 7} pfet_01v8_hvt {1 6}} {nfet_01v8 {7 7} pfet_01v8_hvt {6 6}} 1}
+test plots-11.4 {gm/ID: points without a value ("nan" or "none") are counted and not drawn, on the plateau too} -body {
+    set f [edited nan gmid.tsv "6.8001\t6.8\tnan" "6.8001\tnone\tnan" "4.5924e-08" nan]
+    set m [redraw gmid nan_gmid [dict create gmid.tsv $f]]
+    list [lindex [panel_titles $m] 0] [lrange [series_of $m] 0 1]
+} -result {{nfet_01v8: plateau on 1 of 1 devices (2 points); lowest IC_ch 2.23e-09; not drawn (no value or not positive): 2 channel, 1 drain-terminal point(s), 1 of them on the plateau} {{1 {channel L 0.15 um W 0.42 um} curve 5} {1 {plateau L 0.15 um W 0.42 um} points 2}}}
+test plots-11.5 {gm/ID: a file of the old column set fails the plot, naming the first missing column} -body {
+    refusal gmid e11 [dict create gmid.tsv [file join $cases gmid_old.tsv]]
+} -result {{gmid_plot.py: gmid_old.tsv line 1: no column gmch_s (expected model l_um w_um corner temp_c vgs_v id_a ich_a gm_s gmch_s ic ic_ch gm_over_id gm_over_ich fit_gm_over_id region channel plateau)} 0}
+test plots-11.6 {gm/ID: a garbled number, a channel or plateau flag other than 0 or 1, a corner not asked fail the plot, naming the file, line and column} -body {
+    list [refusal gmid e11 [dict create gmid.tsv [edited garbled gmid.tsv 26.899 26.8g9]]] \
+        [refusal gmid e11 [dict create gmid_model.tsv [edited garbled gmid_model.tsv 23.0860 x]]] \
+        [refusal gmid e11 [dict create gmid.tsv [edited flag gmid.tsv "weak\t1\t1" "weak\t1\tyes"]]] \
+        [refusal gmid e11 {} {ff tt}]
+} -result {{{gmid_plot.py: garbled-gmid.tsv line 4 column gm_over_ich: "26.8g9" is neither a finite number nor "nan" nor "none"} 0} {{gmid_plot.py: garbled-gmid_model.tsv line 12 column fit_gm_over_id: "x" is not a finite number} 0} {{gmid_plot.py: flag-gmid.tsv line 4 column plateau: "yes" is not 0 or 1} 0} {{gmid_plot.py: gmid.tsv line 2 column corner: "ff" is not among --corner tt} 0}}
 
 removeDirectory plots
 

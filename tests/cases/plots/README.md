@@ -5,7 +5,10 @@ of the project comes from them.
 
 - table_check.tsv: forge::table::check_tables' report (plot/histogram.py)
 - fit_errors.tsv: forge::fit::run's per-point Id errors (plot/fit_errors.py)
-- gmid.tsv, gmid_model.tsv: forge::gmid::run's points and curves (plot/gmid_plot.py)
+- gmid.tsv, gmid_model.tsv: forge::gmid::run's points and curves (plot/gmid_plot.py),
+  with the channel columns gmch_s, ic_ch and the plateau flag
+- gmid_old.tsv: the points in the column set before gmch_s, ic_ch and plateau
+  (plot/gmid_plot.py must refuse it)
 - fit_widths.tsv, fit_weak.tsv: forge::fit::run's per-width Ispec_sq spread and
   weak-inversion plateau check (plot/fit_hist.py); the worst width of each
   device class is the first row of that class; one width has no plateau

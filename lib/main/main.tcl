@@ -2,7 +2,7 @@
 package require forge::cli
 foreach pkg {
     forge::table forge::netlist forge::fit forge::gmid forge::veriloga
-    forge::replay forge::liberty forge::checks forge::unmet forge::flow
+    forge::replay forge::liberty forge::checks forge::unmet forge::flow forge::devparam
 } {
     package require $pkg
 }

@@ -40,11 +40,11 @@ KCOLS = ("model", "l_um", "w_um", "corner", "temp_c", "n_fit", "n_plateau", "gmu
 PLATEAU = ("n_plateau", "gmut_plateau", "rel", "vgs_lo", "vgs_hi", "ic_hi")
 
 
-def read(path, cols, corners, temps):
+def read(path, cols, corners, temps, empty_ok=False):
     """The rows of PATH as dicts of text, each checked for its place and its
     W, L and temperature as numbers; one row a (model, L, W, corner, temp)."""
     fp.need_columns(path, cols)
-    head, rows = fp.read_tsv(path, cols)
+    head, rows = fp.read_tsv(path, cols, empty_ok)
     out = []
     for n, r in enumerate(rows, start=2):
         d = {c: r[head.index(c)] for c in cols}
@@ -72,7 +72,8 @@ def main(argv):
 
     # panel 1: dev of every width (a number, in %)
     spread = {}
-    for d in read(wpath, WCOLS, corners, temps):
+    # a run whose lengths each have one width has no Ispec_sq spread to draw
+    for d in read(wpath, WCOLS, corners, temps, empty_ok=True):
         n = d["line"]
         for c in ("ispec_sq_a", "median_a", "dev", "vt0_v"):
             fp.cell(wpath, n, c, d[c])

@@ -104,8 +104,9 @@ def place(corners, temps):
     return f"{c}, {', '.join(t + ' C' for t in temps)}"
 
 
-def read_tsv(path, need):
-    """(header, rows) of a TSV; a missing column or a short row is an error."""
+def read_tsv(path, need, empty_ok=False):
+    """(header, rows) of a TSV; a missing column or a short row is an error,
+    and so is a file without rows unless empty_ok."""
     try:
         with open(path) as f:
             head = f.readline().rstrip("\n").split("\t")
@@ -118,7 +119,7 @@ def read_tsv(path, need):
     for n, r in enumerate(rows, start=2):
         if len(r) != len(head):
             fail(f"{path} line {n}: {len(r)} fields, expected {len(head)}")
-    if not rows:
+    if not rows and not empty_ok:
         fail(f"{path} holds no rows")
     return head, rows
 

@@ -917,21 +917,29 @@ proc forge::fit::Groups {tables} {
     return $out
 }
 
-# Lambda_c FIT DEVPARAM -> FIT with lambda_c, lambda_c_inputs, k2 and
-# lambda_c_check set from forge::devparam's values of the reference width
-# (DEVPARAM: {model w l} -> dict; empty: "not measured")
+# Devparam DEVPARAM MODEL W L -> forge::devparam's dict of that device, ""
+# when DEVPARAM has none
+proc forge::fit::Devparam {devparam model w l} {
+    dict for {k v} $devparam {
+        lassign $k m dw dl
+        if {$m eq $model && abs($dw - $w) < 1e-6 && abs($dl - $l) < 1e-6} { return $v }
+    }
+    return ""
+}
+
+# Lambda_c FIT DEVPARAM -> FIT with lambda_c, lambda_c_inputs, k2,
+# lambda_c_check and kit_check set from forge::devparam's values (DEVPARAM:
+# {model w l} -> dict; empty: none set, "not measured"). lambda_c is the
+# reference width's; a lambda_c whose independent check (the bin altered to
+# the computed u0 and vsat) disagrees fails its row. kit_check: "" or what
+# BSIM4's parameter check says of a width's bin that it refuses.
 proc forge::fit::Lambda_c {fit devparam} {
     if {[dict size $devparam] == 0} { return $fit }
-    set key [list [dict get $fit model] [dict get $fit reference_w] [dict get $fit l_um]]
-    set found {}
-    dict for {k v} $devparam {
-        lassign $k m w l
-        if {$m eq [lindex $key 0] && abs($w - [lindex $key 1]) < 1e-6 && abs($l - [lindex $key 2]) < 1e-6} {
-            set found $v
-        }
-    }
+    set model [dict get $fit model]
+    set l [dict get $fit l_um]
+    set found [Devparam $devparam $model [dict get $fit reference_w] $l]
     if {$found eq ""} {
-        forge::cli::fail FIT INPUT "no ngspice values (forge::devparam) for [join $key { }]"
+        forge::cli::fail FIT INPUT "no ngspice values (forge::devparam) for $model [dict get $fit reference_w] $l"
     }
     set lc [dict get $found lambda_c]
     dict set fit lambda_c $lc
@@ -942,8 +950,23 @@ proc forge::fit::Lambda_c {fit devparam} {
     if {[dict get $fit failed] ne ""} {
         dict set c reason "the fit failed: [dict get $fit failed]"
     }
+    if {[dict exists $found check verdict] && [dict get $found check verdict] ne "agrees"} {
+        dict set c verdict FAIL
+        dict set c reason [string trimleft "[dict get $c reason]; the independent check of u0 and vsat\
+            (the bin altered to them) disagrees: drain current off by [G [dict get $found check flat_err]]" "; "]
+    }
     dict set fit k2 [dict get $c k2]
     dict set fit lambda_c_check $c
+    set kit {}
+    foreach w [dict get $fit widths] {
+        set d [Devparam $devparam $model $w $l]
+        if {$d eq "" || ![dict exists $d modcheck verdict]} continue
+        if {[dict get $d modcheck verdict] eq "refused"} {
+            lappend kit "W $w: BSIM4's parameter check refuses bin [dict get $d modcheck bin]\
+                ([join [dict get $d modcheck messages] {; }]); the kit's .spiceinit (ng_nomodcheck) runs it anyway"
+        }
+    }
+    dict set fit kit_check [join $kit "; "]
     return $fit
 }
 
@@ -994,12 +1017,17 @@ proc forge::fit::run {tables outdir {devparam {}}} {
         if {[dict get $fit failed] ne ""} {
             lappend lines "failed $head W $ref: [dict get $fit failed]"
         }
+        set kit ""
+        if {[dict exists $fit kit_check] && [dict get $fit kit_check] ne ""} {
+            set kit "; the kit's model: [dict get $fit kit_check]"
+            lappend lines "modcheck $head [dict get $fit kit_check]"
+        }
         lappend lines [format "fitset %s W %s points=%d rounds=%d selection=%s iterations=%s" $head $ref \
                            [llength [dict get $fit fitted]] [dict get $fit rounds] \
                            [string map {" " _} [dict get $fit selection]] [dict get $fit iterations]]
         lappend checks [list "fit_id:$model:l$l:$corner:$temp" [G [dict get $c measured]] \
                             [dict get $c limit] [dict get $c verdict] \
-                            [string trimright "worst at [dict get $c at] over [dict get $c count] points with IC in window, each width at its own Ispec_sq and VT0; [dict get $c reason]" "; "]]
+                            [string trimright "worst at [dict get $c at] over [dict get $c count] points with IC in window, each width at its own Ispec_sq and VT0; [dict get $c reason]" "; "]$kit]
         # every width's own Ispec_sq and VT0
         set items {}
         dict for {w wf} [dict get $fit width] {
@@ -1057,7 +1085,7 @@ proc forge::fit::run {tables outdir {devparam {}}} {
             set detail "W [dict get $worst w]: Gm UT/ID of the channel current [G [dict get $worst gmut]] at its plateau (Vgs [dict get $worst vgs_lo]..[dict get $worst vgs_hi] V, IC up to [G [dict get $worst ic_hi]]), n_plateau [G [dict get $worst n_plateau]], against 1/n of the fitted n [G [dict get $fit n]]"
         }
         lappend checks [list "weak_gmid:$model:l$l:$corner:$temp" [G [dict get $worst measured]] \
-                            $weak_lim [dict get $worst verdict] $detail]
+                            $weak_lim [dict get $worst verdict] $detail$kit]
         if {[dict exists $fit lambda_c_check]} {
             set lc [dict get $fit lambda_c_check]
             lappend lines [format "lambda_c %s W %s lambda_c=%s lambda_ck=%s k2=%s %s (%s)" $head $ref \

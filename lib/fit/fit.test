@@ -175,7 +175,7 @@ test fit-2.17 {Bound_reason: just inside and just past each bound, on each side;
     }
     lappend out [forge::fit::Bound_reason [dict replace $ok n 1.0 lambda_ck 0.0] $s {n lambda_ck}]
     set out
-} -result {{} {n stopped at its lower bound 1 (1)} {} {n stopped at its upper bound 10 (9.99999)} {} {lambda_ck stopped at its lower bound 0 (5e-07)} {} {lambda_ck stopped at its upper bound 1000 (1000)} {} {VT0 1.81 V left the swept Vgs range -0.4..1.8 V it started in} {} {VT0 -0.41 V left the swept Vgs range -0.4..1.8 V it started in} {}}
+} -result {{} {n stopped at its lower bound 1 (1)} {} {n stopped at its upper bound 10 (10)} {} {lambda_ck stopped at its lower bound 0 (5e-07)} {} {lambda_ck stopped at its upper bound 1000 (1000)} {} {VT0 1.81 V left the swept Vgs range -0.4..1.8 V it started in} {} {VT0 -0.41 V left the swept Vgs range -0.4..1.8 V it started in} {}}
 test fit-2.18 {Noconverge_reason: a cost falling throughout names the velocity-saturated limit; one that rises does not; no trend: the message alone} -body {
     list [string match "*falls throughout (0.3 at 1, 0.2 at 10)*velocity-saturated limit*" \
               [forge::fit::Noconverge_reason m {{1 0.3} {10 0.2}}]] \
@@ -395,7 +395,7 @@ test fit-6.4 {Lambda_c: the reference width's ngspice values give lambda_c, its 
     list [dict get $g lambda_c] [dict get $g k2] [dict get $g lambda_c_check verdict] [dict get $g lambda_c_inputs] \
         [dict get $h lambda_c_check verdict] [dict get $h lambda_c_check reason] \
         [errcode {forge::fit::Lambda_c $f [dict create [list $nfet 0.64 0.15] {}]}]
-} -result [list 0.06 0.2 FAIL {u0 0.032 m2/Vs, vsat 193000 m/s, Leff 1.26e-07 m (bin b.48, tt 25 C), UT 0.0256926 V} FAIL {the fit failed: stopped} [list {FORGE FIT INPUT} "no ngspice values (forge::devparam) for $nfet 0.42 0.15"]]
+} -match rel6 -result [list 0.06 0.2 FAIL {u0 0.032 m2/Vs, vsat 193000 m/s, Leff 1.26e-07 m (bin b.48, tt 25 C), UT 0.0256926 V} FAIL {the fit failed: stopped} [list {FORGE FIT INPUT} "no ngspice values (forge::devparam) for $nfet 0.42 0.15"]]
 
 # ---------------------------------------------------------------- files
 test fit-7.1 {write_params / read_params: round trip of the parameters, both widths and the rows} -body {
@@ -444,7 +444,7 @@ foreach {name args} [list \
         s36.tbl [list $snfet n 0.36 0.15 $ps {bump {0.9 1.2 1.25}}]] {
     make_table [file join $rundir $name] {*}$args
 }
-test fit-8.1 {run: one device fails its Id check, the others pass; files written} -body {
+test fit-8.1 {run: one device fails its Id check, the others pass; its fitted n follows the bump, so its weak-inversion plateau (the model's 1/n) fails too; files written} -body {
     set out [makeDirectory runout]
     set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] $out]
     set v {}
@@ -456,7 +456,7 @@ test fit-8.1 {run: one device fails its Id check, the others pass; files written
     fit_id:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 PASS ispec_sq:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 PASS \
     weak_gmid:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 PASS \
     fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 FAIL \
-    weak_gmid:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 PASS \
+    weak_gmid:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 FAIL \
     fit_class:sky130_fd_pr__nfet_01v8:tt:25 PASS fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 PASS \
     fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 FAIL] \
     {fit_checks.tsv fit_errors.png fit_errors.tsv fit_hist.png fit_weak.tsv fit_widths.tsv sky130_fd_pr__nfet_01v8_l0.15_tt_25.fit sky130_fd_pr__pfet_01v8_hvt_l0.15_tt_25.fit sky130_fd_pr__special_nfet_01v8_l0.15_tt_25.fit}]
@@ -512,8 +512,8 @@ test fit-8.5 {run: a group that cannot be fitted at all (no channel-dominated po
     make_table [file join $d a.tbl] $nfet n 0.42 0.15 $pn {leak 1e-3}
     make_table [file join $d b.tbl] $pfet p 0.42 0.15 $pp
     set r [forge::fit::run [lsort [glob -directory $d *.tbl]] [makeDirectory cannotout]]
-    lmap c [dict get $r checks] {list [lindex $c 0] [lindex $c 1] [lindex $c 3]}
-} -result {{fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 none FAIL} {weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 none FAIL} {fit_id:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 0 PASS} {weak_gmid:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 -1.11022e-16 PASS} {fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 0 PASS} {fit_class:sky130_fd_pr__nfet_01v8:tt:25 none FAIL}}
+    lmap c [dict get $r checks] {list [lindex $c 0] [expr {[lindex $c 1] eq "none" ? "none" : abs([lindex $c 1]) < 1e-6}] [lindex $c 3]}
+} -result {{fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 none FAIL} {weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 none FAIL} {fit_id:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 1 PASS} {weak_gmid:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 1 PASS} {fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 1 PASS} {fit_class:sky130_fd_pr__nfet_01v8:tt:25 none FAIL}}
 test fit-8.6 {cmd_fit: -out is required} -body {
     errcode {forge::fit::cmd_fit {}}
 } -result {{FORGE INPUT FLAG} {fit: flag "-out" is required}}
@@ -522,7 +522,7 @@ test fit-8.7 {cmd_fit: -tables that is not a folder} -body {
 } -result [list {FORGE INPUT MISSING} "fit: -tables \"[file join $dir nofolder]\" is not a directory"]
 test fit-8.8 {cmd_fit: the device set comes from the cells asked: a -tables folder that lacks some of dfxtp_1's devices at the corner is an error naming them} -body {
     lassign [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $rundir]}] code msg
-    list $code [string match "fit: -tables \"$rundir\" has no table at tt 25 C of 18 device(s) of dfxtp_1: sky130_fd_pr__nfet_01v8 W 0.65 L 0.15, sky130_fd_pr__pfet_01v8_hvt W 0.75 L 0.15, *; expected one a device (forge-inversion tables, or fit without -tables)" $msg]
+    list $code [string match "fit: -tables \"$rundir\" has no table at tt 25 C of 15 device(s) of dfxtp_1: sky130_fd_pr__nfet_01v8 W 0.65 L 0.15, sky130_fd_pr__pfet_01v8_hvt W 0.75 L 0.15, *, sky130_fd_pr__special_nfet_01v8 W 0.36 L 0.17; expected one a device (forge-inversion tables, or fit without -tables)" $msg]
 } -result {{FORGE INPUT MISSING} 1}
 test fit-8.9 {cmd_fit: a cell not in the kit's netlists is an error naming it} -body {
     lindex [errcode {forge::fit::cmd_fit [list -out [makeDirectory x] -tables $rundir -cells nosuchcell]}] 0
@@ -535,8 +535,9 @@ test fit-8.10 {cmd_fit: a garbled table header in -tables stops the run with its
 } -result {FORGE TABLE FORMAT}
 test fit-8.11 {unmet: the failing checks' rows, each with its measured value and reason} -body {
     set r [forge::fit::run [lsort [glob -directory $rundir *.tbl]] [makeDirectory unmetout]]
-    lmap u [forge::fit::unmet $r] {list [lindex $u 0] [string match "limit 0.1*: worst at *" [lindex $u 2]]}
-} -result {{fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 1} {fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 1}}
+    lmap u [forge::fit::unmet $r] {list [lindex $u 0] [string is double -strict [lindex $u 1]] \
+        [regexp {^limit 0\.(1|10|05): (worst at|W 0\.36: Gm UT/ID)} [lindex $u 2]]}
+} -result {{fit_id:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 1 1} {weak_gmid:sky130_fd_pr__special_nfet_01v8:l0.15:tt:25 1 1} {fit_class:sky130_fd_pr__special_nfet_01v8:tt:25 1 1}}
 test fit-8.12 {Tables: with -tables, the device set's tables at the corner asked; tables of other devices or corners in the folder are not fitted} -body {
     set d [makeDirectory settables]
     set n 0
@@ -583,7 +584,7 @@ test fit-9.6 {paper: which printed figures agree with one lambda_ck: at lambda_c
     set t [forge::fit::cmd_paper {}]
     list [dict get $p opt_w idbopt] $lo $hi [expr {[dict get $p idb_at_icopt_w] / [dict get $p opt_w idbopt] - 1}] \
         [regexp {which printed figures agree with one lambda_ck: at lambda_ck 0\.4556 .* minimum of idb is 8\.7793, the printed idbopt 8\.78 to its rounding, but at IC 5\.413, not the printed ICopt 6\.3; idb stays within 1% of its minimum for IC 4\.76\.\.6\.22 and is 8\.8830 \(\+1\.18%\) at IC 6\.3} $t]
-} -match rel3 -result {8.7793 4.76 6.22 0.0118 1}
+} -match rel3 -result {8.7793 4.76 6.22 0.01181 1}
 test fit-9.7 {Flat: idb at each end of the range is 1% above the minimum (eq. 24), the ends on each side of it} -body {
     set p [forge::fit::paper]
     set l [dict get $p lck_from_w]

@@ -125,7 +125,7 @@ test gmid-4.1 {run: writes the points, the curves and the PNG; one line per devi
     list [lmap p [dict get $r files] {file tail $p}] [llength $rows] [lindex $rows 0] \
         [llength [lsearch -all -regexp [dict get $r lines] {^sky130_fd_pr__\S+ [0-9.]+ 0.15 tt 25 ispec=}]] \
         [expr {[file size [file join $out gmid.png]] > 0}]
-} -result {{gmid.tsv gmid_model.tsv gmid.png} 136 {model	l_um	w_um	corner	temp_c	vgs_v	id_a	ich_a	gm_s	ic	gm_over_id	gm_over_ich	fit_gm_over_id	region	channel} 3 1}
+} -result {{gmid.tsv gmid_model.tsv gmid.png} 136 {model	l_um	w_um	corner	temp_c	vgs_v	id_a	ich_a	gm_s	gmch_s	ic	ic_ch	gm_over_id	gm_over_ich	fit_gm_over_id	region	channel	plateau} 3 1}
 test gmid-4.2 {run: the device line counts the points of each region} -body {
     set r [forge::gmid::run [list [file join $dir n64.tbl]] [makeDirectory gmidout2]]
     set line [lindex [dict get $r lines] 0]
@@ -155,17 +155,34 @@ test gmid-4.5 {cmd_gmid: a plot that cannot be drawn is an error (python that fa
     if {$saved eq ""} { unset -nocomplain forge::kit::python } else { set forge::kit::python $saved }
 } -result {FORGE PLOT FAILED}
 
-test gmid-4.6 {cmd_gmid: without -tables it fits OUT/tables, says so, starts no ngspice run; another corner asked is refused} -body {
-    set out [makeDirectory owngmid]
-    file mkdir [file join $out tables]
-    file copy [file join $dir n64.tbl] [file join $out tables n64.tbl]
+test gmid-4.6 {cmd_gmid: the device set of the cells asked (dfxtp_1) from -tables, said in the first line, no ngspice run; a folder lacking some is an error naming them} -body {
+    set d [makeDirectory setgmid]
+    foreach dev [forge::fit::cells_devices dfxtp_1] {
+        lassign $dev model w l
+        set pol [forge::table::polarity $model]
+        make_table [file join $d [forge::table::file_name $model $w $l tt 25]] $model $pol $w $l \
+            [expr {$pol eq "p" ? {n 1.4 ispec_sq 7e-8 vt0 0.65 lambda_ck 0.1} : {n 1.45 ispec_sq 9e-7 vt0 0.67 lambda_ck 0.3}}]
+    }
     set before $forge::ngspice::started
-    set lines [split [forge::gmid::cmd_gmid [list -out $out]] \n]
-    set e [errcode {forge::gmid::cmd_gmid [list -out $out -corner ff -temp -40]}]
+    set lines [split [forge::gmid::cmd_gmid [list -out [makeDirectory setgmidout] -tables $d]] \n]
+    file delete [file join $d [forge::table::file_name sky130_fd_pr__nfet_01v8 0.42 2 tt 25]]
+    set e [errcode {forge::gmid::cmd_gmid [list -out [makeDirectory setgmidout2] -tables $d]}]
     list [lindex $lines 0] [expr {$forge::ngspice::started - $before}] [lindex $e 0] \
-        [string match "*holds tables of tt 25 C, none of ff -40 C*" [lindex $e 1]] \
-        [llength [glob -directory [file join $out tables] *.tbl]]
-} -result [list "gmid: 1 table(s) of [file join [temporaryDirectory] owngmid tables]: 1 at tt 25 C" 0 {FORGE INPUT CORNER} 1 1]
+        [string match "gmid: -tables \"$d\" has no table at tt 25 C of 1 device(s) of dfxtp_1: sky130_fd_pr__nfet_01v8 W 0.42 L 2;*" [lindex $e 1]]
+} -result [list "gmid: 20 table(s) of dfxtp_1 (their devices and the fits' lengths) at tt 25 C, from [file join [temporaryDirectory] setgmid]" 0 {FORGE INPUT MISSING} 1]
+test gmid-4.7 {rows: gm_over_ich is gmch / ich of the channel, ic_ch = ich / Ispec; plateau marks the width's plateau points, and only them} -body {
+    set fit [forge::fit::fit_group [list [file join $dir n42.tbl]]]
+    set pl [lmap p [dict get $fit plateau 0.42 points] {lindex $p 0}]
+    set marked {}
+    set bad 0
+    set isq [dict get $fit width 0.42 ispec_sq]
+    foreach r [forge::gmid::rows $fit] {
+        if {[dict get $r plateau]} { lappend marked [dict get $r vgs_v] }
+        if {abs([dict get $r gm_over_ich] / ([dict get $r gmch_s] / [dict get $r ich_a]) - 1) > 1e-9} { incr bad }
+        if {abs([dict get $r ic_ch] / ([dict get $r ich_a] / ($isq * 0.42 / 0.15)) - 1) > 1e-9} { incr bad }
+    }
+    list $marked $pl $bad
+} -result {{-0.4 -0.35 -0.3} {-0.4 -0.35 -0.3} 0}
 
 cleanupTests
 file delete -force $tmp

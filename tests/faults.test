@@ -425,104 +425,77 @@ test faults-6.1 {fault 6 (a wrong timing sense) fails the Liberty functions row,
 # --- faults 1 and 2: the charge-based fit (the extension) ------------------
 #
 # Judged on the main job's tables of nfet_01v8 at L 0.15 (every width of the
-# fit group, linked from the run): the weak-inversion figure of that group,
-# weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25, read from its line in the
-# fit listing (rel = n Gm UT/ID - 1 at the lowest channel-dominated point of
-# the worst width), which passes on the unpatched copy (faults-1.0), must
-# fail.
+# fit group, linked from the run), fitted by forge::fit::run of the copy:
+# the Id figure of that group, fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25,
+# read from the group's fit line (worst_id_err, the worst |model/id - 1|
+# over IC 0.1..100 of every width), which passes on the unpatched copy
+# (faults-1.0), must fail. The fit follows ln Id (eqs. 1, 15) and ln(Gm
+# UT/ID) against gms/id / n (eq. 19) over IC 0.01..100.
 #
-# Fault 1: UT from Celsius is 25 / 298.15 of the right one, in the fit and
-# in the check alike, so the check's Gm UT/ID is 25 / 298.15 of the
-# control's at the same point. The fit would need n x 298.15 / 25 (1.50 x
-# 11.93 = 17.9 on the main job) to follow it and stops at the fitter's bound
-# n <= 10 (ext/fit.cpp), so rel = 10 x (25 / 298.15) x Gm UT/ID - 1: -0.44
-# at W 0.65, Vgs 0.15 V on the main job (the control: +0.044 at W 0.42).
+# Fault 1: UT from Celsius is 25 / 298.15 of the right one. The fit would
+# need n x 298.15 / 25 to follow the slope of ln Id and stops at the
+# fitter's bound n <= 10 (ext/fit.cpp): a failed fit, and its Id error at
+# the parameters where it stopped is far past the limit. The plateau's Gm
+# UT/ID, taken with the same UT, is 25 / 298.15 of the control's.
 #
-# Fault 2: the check's Gm UT/ID does not change (the same point, the same
-# UT); only the fitted n moves, because with n dropped the gm/ID rows no
-# longer hold it and the Id window rows alone set it (main job: n 1.704
-# against 1.501, rel +0.186 against +0.044). No unpatched figure predicts
-# that n (it is the fit of another residual set), so the test asserts that
-# the row's value is n x the control's Gm UT/ID - 1 with the listing's n.
+# Fault 2: with n dropped from Gm = Gms / n, the gm/ID rows pull n and
+# lambda_ck away from what Id needs: the Id error passes the limit. The
+# plateau's Gm UT/ID (measured, the same UT) is the control's.
 
-# Weak_line NAME -> dict of the weak-inversion line (w vgs ic gmut_id inv_n
-# rel left_out verdict) and n of the fit line of nfet_01v8 L 0.15, from the
-# fit command of the copy with fault NAME ("none": the control), run once
-proc Weak_line {name} {
-    global base weak_lines
-    if {[info exists weak_lines($name)]} { return $weak_lines($name) }
+# Fit_line NAME -> dict n worst verdict failed (the failed line's reason or
+# "") of the fit line of nfet_01v8 L 0.15 and gmut (the plateau Gm UT/ID of
+# W 0.42, fit_weak.tsv), from forge::fit::run of the copy with fault NAME
+# ("none": the control), run once
+proc Fit_line {name} {
+    global base fit_lines
+    if {[info exists fit_lines($name)]} { return $fit_lines($name) }
     set dir [copy_with_fault $name -fit]
     # the control's extension is built from its sources, as a faulted one is
     if {$name eq "none"} { exec make -s -C [file join $dir ext] 2>@1 }
-    set tabs [file join $dir tables-nfet-l0.15]
-    file mkdir $tabs
     set paths [glob -nocomplain [file join $base tables sky130_fd_pr__nfet_01v8_w*_l0.15_tt_25.tbl]]
     if {[llength $paths] == 0} {
         return -code error -errorcode {FORGE FAULT INPUT} "the run $base has no nfet_01v8 L 0.15 table"
     }
-    foreach p $paths { file link -symbolic [file join $tabs [file tail $p]] $p }
-    set out [exec [info nameofexecutable] [file join $dir bin forge-inversion] fit \
-        -out [file join $dir out] -tables $tabs 2>@1]
+    set out [run_in $dir {
+        package require forge::fit
+        puts [join [dict get [forge::fit::run [lrange $argv 1 end] [lindex $argv 0]] lines] \n]
+    } [file join $dir out] {*}$paths]
     set head {sky130_fd_pr__nfet_01v8 0.15 tt 25}
-    if {![regexp -line "^weak_gmid $head (.*) (PASS|FAIL)\$" $out -> kv v]
-        || ![regexp -line "^$head n=(\\S+) " $out -> n]} {
+    set gmut none
+    set f [open [file join $dir out fit_weak.tsv]]
+    foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
+        set r [split $line \t]
+        if {[lindex $r 0] eq "sky130_fd_pr__nfet_01v8" && [lindex $r 2] == 0.42} { set gmut [lindex $r 7] }
+    }
+    close $f
+    if {![regexp -line "^$head n=(\\S+) .* worst_id_err=(\\S+) (PASS|FAIL)\$" $out -> n worst v]
+        || ![string is double -strict $gmut]} {
         return -code error -errorcode {FORGE FAULT OUTPUT} \
             "no fit or weak-inversion line for nfet_01v8 L 0.15 in: [string range $out 0 2000]"
     }
-    set d [dict create verdict $v n $n]
-    foreach f $kv {
-        if {![regexp {^([a-z_]+)=(\S+)$} $f -> k x]} {
-            return -code error -errorcode {FORGE FAULT OUTPUT} "weak-inversion line field \"$f\" is not key=value"
-        }
-        dict set d $k $x
-    }
-    set weak_lines($name) $d
-    return $d
+    set failed ""
+    regexp -line "^failed $head W \\S+: (.*)\$" $out -> failed
+    set fit_lines($name) [dict create n $n worst $worst verdict $v failed $failed gmut $gmut]
+    return $fit_lines($name)
 }
 
-# Gmut_control W VGS -> Gm UT/ID of the run's unpatched table of nfet_01v8 W
-# L 0.15 at VGS (the fit's series: Vsb 0, the largest Vds), UT = k T / q at
-# 298.15 K (SI 2019 constants, computed here, not by the extension), ID the
-# channel current: the value the weak-inversion check measures there on the
-# unpatched code
-proc Gmut_control {w vgs} {
-    global base
-    package require forge::fit
-    set ut [expr {1.380649e-23 * (273.15 + 25.0) / 1.602176634e-19}]
-    set t [forge::table::read [file join $base tables [forge::table::file_name sky130_fd_pr__nfet_01v8 $w 0.15 tt 25]]]
-    foreach r [dict get [forge::fit::series $t] rows] {
-        lassign $r v id ich gm
-        if {abs($v - $vgs) < 1e-9} { return [expr {$gm * $ut / $ich}] }
-    }
-    return -code error -errorcode {FORGE FAULT INPUT} "no series point at Vgs $vgs in the W $w table"
-}
-
-test faults-1.0 {control of faults 1 and 2: the weak-inversion row of nfet_01v8 L 0.15 passes on the unpatched copy, and its Gm UT/ID is the one of the run's table} -body {
-    set c [Weak_line none]
-    list [dict get $c verdict] [expr {abs([dict get $c rel]) <= [forge::spec::limit weak_gmid_rel]}] \
-        [Near [dict get $c gmut_id] [Gmut_control [dict get $c w] [dict get $c vgs]] 1e-5]
-} -result {PASS 1 ok}
-test faults-1.1 {fault 1 (thermal voltage from Celsius) fails the weak-inversion row: Gm UT/ID is 25/298.15 of the control's at the same point, n stops at the fitter's bound 10 (compensating it would take n x 298.15/25), so rel = 10 x Gm UT/ID - 1} -body {
-    set c [Weak_line none]
-    set f [Weak_line ut-from-celsius]
-    set g0 [Gmut_control [dict get $f w] [dict get $f vgs]]
-    set ratio [expr {25.0 / (273.15 + 25.0)}]
-    list [dict get $f verdict] \
-        [expr {abs([dict get $f rel]) > [forge::spec::limit weak_gmid_rel]}] \
-        [Near [dict get $f gmut_id] [expr {$g0 * $ratio}] 1e-5] \
-        [expr {[dict get $c n] / $ratio > 10.0}] [Near [dict get $f n] 10.0 0 1e-9] \
-        [Near [dict get $f rel] [expr {10.0 * $g0 * $ratio - 1.0}] 0 1e-4]
-} -result {FAIL 1 ok 1 ok ok}
-test faults-2.1 {fault 2 (n dropped from Gspec / n) fails the weak-inversion row: the same point and Gm UT/ID as the control (UT is unchanged), only the fitted n moves: rel = n x Gm UT/ID - 1} -body {
-    set c [Weak_line none]
-    set f [Weak_line n-dropped-from-gspec]
-    set g0 [Gmut_control [dict get $f w] [dict get $f vgs]]
-    list [dict get $f verdict] \
-        [expr {abs([dict get $f rel]) > [forge::spec::limit weak_gmid_rel]}] \
-        [expr {[dict get $f w] == [dict get $c w] && [dict get $f vgs] == [dict get $c vgs]}] \
-        [Near [dict get $f gmut_id] $g0 1e-5] \
-        [Near [dict get $f rel] [expr {[dict get $f n] * $g0 - 1.0}] 0 1e-4]
-} -result {FAIL 1 1 ok ok}
+test faults-1.0 {control of faults 1 and 2: the Id row of nfet_01v8 L 0.15 passes on the unpatched copy, no fit failed} -body {
+    set c [Fit_line none]
+    list [dict get $c verdict] [expr {abs([dict get $c worst]) <= [forge::spec::limit fit_id_rel]}] [dict get $c failed]
+} -result {PASS 1 {}}
+test faults-1.1 {fault 1 (thermal voltage from Celsius) fails the Id row: n stops at the fitter's bound 10 (a failed fit), its Id error past the limit; the plateau's Gm UT/ID is 25/298.15 of the control's} -body {
+    set c [Fit_line none]
+    set f [Fit_line ut-from-celsius]
+    list [dict get $f verdict] [expr {abs([dict get $f worst]) > [forge::spec::limit fit_id_rel]}] \
+        [dict get $f n] [string match "n stopped at its upper bound 10*" [dict get $f failed]] \
+        [Near [dict get $f gmut] [expr {[dict get $c gmut] * 25.0 / 298.15}] 1e-5]
+} -result {FAIL 1 10 1 ok}
+test faults-2.1 {fault 2 (n dropped from Gspec / n) fails the Id row: the gm/ID rows move n and the Id error passes the limit; the plateau's Gm UT/ID is the control's} -body {
+    set c [Fit_line none]
+    set f [Fit_line n-dropped-from-gspec]
+    list [dict get $f verdict] [expr {abs([dict get $f worst]) > [forge::spec::limit fit_id_rel]}] \
+        [expr {[dict get $f n] != [dict get $c n]}] [Near [dict get $f gmut] [dict get $c gmut] 1e-9]
+} -result {FAIL 1 1 ok}
 
 # --- the patches themselves -----------------------------------------------
 test faults-9.1 {every planted-fault patch starts by saying it is a deliberate test bug} -body {

@@ -85,7 +85,8 @@
 #   # forge-inversion fit parameters 2
 #   key value           model polarity l_um widths reference_w corner temp_c
 #                       ut_v sign fit_vds_v fit_vsb_v ic_window points_ic
-#                       n ispec_sq_a vt0_v lambda_ck n_plateau lambda_c
+#                       n ispec_sq_a vt0_v lambda_ck n_plateau
+#                       plateau_holds_to_ic lambda_c
 #                       lambda_c_inputs k2 failed iterations points
 #                       fitted_points selection_rounds selection
 #                       window_points rms_ln worst_id_err worst_at tables
@@ -93,7 +94,7 @@
 #                       lambda_c, k2: "not measured" without forge::devparam)
 #   width W key value   each width's fit: ispec_sq_a vt0_v (fitted), n
 #                       lambda_ck (the reference's), worst_id_err, failed,
-#                       n_plateau (or "none")
+#                       n_plateau plateau_holds_to_ic (or "none")
 #   columns w_um vgs_v id_a ich_a gm_s gmch_s ic model_a rel_err window channel fitted
 #   data                one row a series point (n-type sign): window 1/0 (in
 #                       the judged window of its width), channel 1/0,
@@ -202,7 +203,8 @@ proc forge::fit::channel {id ich gm} {
 
 # plateau SERIES ISPEC_SQ UT -> dict found (1/0), gmut (the mean Gm UT/ID of
 # the plateau's points), n (1 / gmut), points {{vgs ic gmut} ..}, vgs_lo,
-# vgs_hi, ic_hi, lowest (the series' lowest points below weak_ic_max, up to
+# vgs_hi, ic_hi, ic_holds (the IC of the last point, going up the sweep from
+# the plateau, whose Gm UT/ID is still within weak_gmid_rel of gmut), lowest (the series' lowest points below weak_ic_max, up to
 # five {vgs ic gmut}, for the reason when none is found), reason.
 # Gm UT/ID = gmch UT / ich of the channel current; IC = ich / (Ispec_sq W/L).
 # The plateau is the lowest run of weak_plateau_points consecutive swept
@@ -236,12 +238,26 @@ proc forge::fit::plateau {s isq ut} {
         set sum 0.0
         foreach g $gs { set sum [expr {$sum + $g}] }
         set mean [expr {$sum / $k}]
+        # how far up the sweep Gm UT/ID stays within weak_gmid_rel of it
+        set holds [lindex $run end 2]
+        set last [lindex $run end 0]
+        set i 0
+        foreach r [dict get $s rows] {
+            if {$i > $last} {
+                lassign $r vgs id ich gm gmch
+                if {!($ich > 0 && $gmch > 0)} break
+                if {abs($gmch * $ut / $ich / $mean - 1.0) > [forge::spec::limit weak_gmid_rel]} break
+                set holds [expr {$ich / ($isq * $wl)}]
+            }
+            incr i
+        }
         return [dict create found 1 gmut $mean n [expr {1.0 / $mean}] \
                     points [lmap p $run {lrange $p 1 3}] vgs_lo [lindex $run 0 1] \
-                    vgs_hi [lindex $run end 1] ic_hi [lindex $run end 2] lowest $lowest reason ""]
+                    vgs_hi [lindex $run end 1] ic_hi [lindex $run end 2] ic_holds $holds \
+                    lowest $lowest reason ""]
     }
     set seen [join [lmap p $lowest {format "%s V %.4g" [lindex $p 0] [lindex $p 2]}] ", "]
-    return [dict create found 0 gmut none n none points {} vgs_lo none vgs_hi none ic_hi none \
+    return [dict create found 0 gmut none n none points {} vgs_lo none vgs_hi none ic_hi none ic_holds none \
                 lowest $lowest reason "no $k consecutive swept points below IC $icmax agree within\
                 [expr {100.0 * $rel}]%: the lowest give Gm UT/ID [expr {$seen eq "" ? "nothing (no point with ich > 0 and gm > 0 below that IC)" : $seen}]"]
 }
@@ -695,7 +711,7 @@ proc forge::fit::ispec_check {items} {
 proc forge::fit::weak_check {pl n} {
     set lim [forge::spec::limit weak_gmid_rel]
     set r [dict create n $n limit $lim]
-    foreach k {gmut vgs_lo vgs_hi ic_hi} { dict set r $k [dict get $pl $k] }
+    foreach k {gmut vgs_lo vgs_hi ic_hi ic_holds} { dict set r $k [dict get $pl $k] }
     dict set r n_plateau [dict get $pl n]
     if {![dict get $pl found]} {
         return [dict merge $r [dict create measured none verdict FAIL reason [dict get $pl reason]]]
@@ -810,7 +826,7 @@ proc forge::fit::write_params {path fit} {
                        fit_vsb_v 0 ic_window "$lo $hi" points_ic "$points_ic_lo $hi" \
                        n [G [dict get $fit n]] ispec_sq_a [G [dict get $fit ispec_sq]] \
                        vt0_v [G [dict get $fit vt0]] lambda_ck [G [dict get $fit lambda_ck]] \
-                       n_plateau [G [dict get $pl n]] \
+                       n_plateau [G [dict get $pl n]] plateau_holds_to_ic [G [dict get $pl ic_holds]] \
                        lambda_c [G [dict get $fit lambda_c]] lambda_c_inputs [dict get $fit lambda_c_inputs] \
                        k2 [G [dict get $fit k2]] \
                        failed [expr {[dict get $fit failed] eq "" ? "no" : [dict get $fit failed]}] \
@@ -828,6 +844,7 @@ proc forge::fit::write_params {path fit} {
         foreach {k v} [list n [G [dict get $wf n]] ispec_sq_a [G [dict get $wf ispec_sq]] \
                            vt0_v [G [dict get $wf vt0]] lambda_ck [G [dict get $wf lambda_ck]] \
                            worst_id_err [G [dict get $wc measured]] n_plateau [G [dict get $wpl n]] \
+                           plateau_holds_to_ic [G [dict get $wpl ic_holds]] \
                            failed [expr {[dict get $wf failed] eq "" ? "no" : [dict get $wf failed]}]] {
             append t "width $w $k [Text $v]\n"
         }
@@ -962,7 +979,7 @@ proc forge::fit::Lambda_c {fit devparam} {
         set d [Devparam $devparam $model $w $l]
         if {$d eq "" || ![dict exists $d modcheck verdict]} continue
         if {[dict get $d modcheck verdict] eq "refused"} {
-            lappend kit "W $w: BSIM4's parameter check refuses bin [dict get $d modcheck bin]\
+            lappend kit "W $w: BSIM4's parameter check refuses bin [dict get $d bin]\
                 ([join [dict get $d modcheck messages] {; }]); the kit's .spiceinit (ng_nomodcheck) runs it anyway"
         }
     }
@@ -1072,17 +1089,18 @@ proc forge::fit::run {tables outdir {devparam {}}} {
             lappend wcs $wc
             lappend krows [list $model $l $w $corner $temp [dict get $fit n] [dict get $wc n_plateau] \
                                [dict get $wc gmut] [dict get $wc measured] [dict get $wc vgs_lo] \
-                               [dict get $wc vgs_hi] [dict get $wc ic_hi] [dict get $wc verdict]]
+                               [dict get $wc vgs_hi] [dict get $wc ic_hi] [dict get $wc verdict] [dict get $wc ic_holds]]
         }
         set worst [worst_weak $wcs]
-        lappend lines [format "weak_gmid %s w=%s n_fit=%s n_plateau=%s gmut_plateau=%s vgs=%s..%s ic_hi=%s rel=%s %s" \
+        lappend lines [format "weak_gmid %s w=%s n_fit=%s n_plateau=%s gmut_plateau=%s vgs=%s..%s ic_hi=%s holds_to_ic=%s rel=%s %s" \
                            $head [dict get $worst w] [G [dict get $fit n]] [G [dict get $worst n_plateau]] \
                            [G [dict get $worst gmut]] [dict get $worst vgs_lo] [dict get $worst vgs_hi] \
-                           [G [dict get $worst ic_hi]] [G [dict get $worst measured]] [dict get $worst verdict]]
+                           [G [dict get $worst ic_hi]] [G [dict get $worst ic_holds]] [G [dict get $worst measured]] \
+                           [dict get $worst verdict]]
         if {[dict get $worst measured] eq "none"} {
             set detail "W [dict get $worst w]: [dict get $worst reason]"
         } else {
-            set detail "W [dict get $worst w]: Gm UT/ID of the channel current [G [dict get $worst gmut]] at its plateau (Vgs [dict get $worst vgs_lo]..[dict get $worst vgs_hi] V, IC up to [G [dict get $worst ic_hi]]), n_plateau [G [dict get $worst n_plateau]], against 1/n of the fitted n [G [dict get $fit n]]"
+            set detail "W [dict get $worst w]: Gm UT/ID of the channel current [G [dict get $worst gmut]] at its plateau (Vgs [dict get $worst vgs_lo]..[dict get $worst vgs_hi] V, IC up to [G [dict get $worst ic_hi]]; within [forge::spec::limit weak_gmid_rel] of it up to IC [G [dict get $worst ic_holds]]), n_plateau [G [dict get $worst n_plateau]], against 1/n of the fitted n [G [dict get $fit n]]"
         }
         lappend checks [list "weak_gmid:$model:l$l:$corner:$temp" [G [dict get $worst measured]] \
                             $weak_lim [dict get $worst verdict] $detail$kit]
@@ -1136,7 +1154,7 @@ proc forge::fit::run {tables outdir {devparam {}}} {
     set wtsv [Write_tsv [file join $outdir fit_widths.tsv] \
                   {model l_um w_um corner temp_c ispec_sq_a median_a dev vt0_v worst_id_err verdict} $wrows]
     set ktsv [Write_tsv [file join $outdir fit_weak.tsv] \
-                  {model l_um w_um corner temp_c n_fit n_plateau gmut_plateau rel vgs_lo vgs_hi ic_hi verdict} $krows]
+                  {model l_um w_um corner temp_c n_fit n_plateau gmut_plateau rel vgs_lo vgs_hi ic_hi verdict ic_holds} $krows]
     lappend files $etsv $wtsv $ktsv
     if {[llength $fits] > 0} {
         set corners [join [lsort -unique [lmap f $fits {dict get $f corner}]] ,]

@@ -303,6 +303,12 @@ test fit-5.7 {plateau: the points must be consecutive on the sweep: one with gmc
     set a [forge::fit::plateau [Hseries {0.7 0.7 - 0.7 0.6 0.6 0.6}] 1e-6 0.025]
     list [dict get $a vgs_lo] [dict get $a gmut]
 } -match rel6 -result {-0.20 0.6}
+test fit-5.7b {plateau: ic_holds is the IC of the last point above the plateau whose Gm UT/ID is within weak_gmid_rel of it: 4.99% below still holds, 5.01% below ends it (and 5.01% above)} -body {
+    set ics {1e-6 2e-6 3e-6 4e-6 5e-6 6e-6}
+    set a [forge::fit::plateau [Hseries [list 0.7 0.7 0.7 [expr {0.7 * 0.9501}] [expr {0.7 * 0.9499}] 0.7] $ics] 1e-6 0.025]
+    set b [forge::fit::plateau [Hseries [list 0.7 0.7 0.7 [expr {0.7 * 1.0501}] 0.7 0.7] $ics] 1e-6 0.025]
+    list [dict get $a ic_holds] [dict get $b ic_holds]
+} -match rel6 -result {4e-6 3e-6}
 test fit-5.8 {plateau on a model-made nfet table with drain leakage 1e-14 A: the channel current's plateau sits at the lowest points (where id is leakage) and meets 1/n within 1e-4} -body {
     set f [forge::fit::fit_device -table $tn42]
     set pl [dict get $f plateau 0.42]
@@ -491,7 +497,7 @@ test fit-8.3 {run: the lines of a length, a width and the per-class line in the 
         [regexp {^sky130_fd_pr__special_nfet_01v8 0.15 tt 25 n=\S+ .* worst_id_err=-?0\.[1-9]\S* FAIL$} [lindex $fitlines 2]] \
         [regexp {^width sky130_fd_pr__nfet_01v8 0.15 tt 25 W 0.64 ispec_sq=9e-07 vt0=0.67 worst_id_err=\S+ PASS$} [lsearch -inline $lines width*]] \
         [regexp {^fitset sky130_fd_pr__nfet_01v8 0.15 tt 25 W 0.42 points=\d+ rounds=\d+ selection=settled iterations=\d+$} [lsearch -inline $lines fitset*]] \
-        [regexp {^weak_gmid sky130_fd_pr__nfet_01v8 0.15 tt 25 w=0.\d+ n_fit=1.45 n_plateau=1.45 gmut_plateau=0.689655 vgs=-0.4..-0.3 ic_hi=\S+ rel=\S+ PASS$} [lsearch -inline $lines weak_gmid*]] \
+        [regexp {^weak_gmid sky130_fd_pr__nfet_01v8 0.15 tt 25 w=0.\d+ n_fit=1.45 n_plateau=1.45 gmut_plateau=0.689655 vgs=-0.4..-0.3 ic_hi=\S+ holds_to_ic=\S+ rel=\S+ PASS$} [lsearch -inline $lines weak_gmid*]] \
         [regexp {^class sky130_fd_pr__special_nfet_01v8 tt 25 worst_id_err=\S+ at=l0.15:w0.36:vgs\S+ FAIL$} [lindex $lines end]]
 } -result {3 1 1 1 1 1 1}
 test fit-8.4 {run: fit_widths.tsv holds each width's Ispec_sq against the median, fit_weak.tsv each width's plateau against 1/n} -body {
@@ -502,10 +508,10 @@ test fit-8.4 {run: fit_widths.tsv holds each width's Ispec_sq against the median
     set r1 [split [lindex $w 1] \t]
     set k1 [split [lindex $k 1] \t]
     list [lindex $w 0] [llength $w] [lrange $r1 0 4] [lindex $r1 end] \
-        [lindex $k 0] [llength $k] [lrange $k1 0 4] [lindex $k1 9] [lindex $k1 end]
+        [lindex $k 0] [llength $k] [lrange $k1 0 4] [lindex $k1 9] [lindex $k1 12]
 } -result [list "model\tl_um\tw_um\tcorner\ttemp_c\tispec_sq_a\tmedian_a\tdev\tvt0_v\tworst_id_err\tverdict" 5 \
     {sky130_fd_pr__nfet_01v8 0.15 0.42 tt 25} PASS \
-    "model\tl_um\tw_um\tcorner\ttemp_c\tn_fit\tn_plateau\tgmut_plateau\trel\tvgs_lo\tvgs_hi\tic_hi\tverdict" 6 \
+    "model\tl_um\tw_um\tcorner\ttemp_c\tn_fit\tn_plateau\tgmut_plateau\trel\tvgs_lo\tvgs_hi\tic_hi\tverdict\tic_holds" 6 \
     {sky130_fd_pr__nfet_01v8 0.15 0.42 tt 25} -0.4 PASS]
 test fit-8.5 {run: a group that cannot be fitted at all (no channel-dominated point) fails each of its rows, measured none, and its class; the run goes on} -body {
     set d [makeDirectory cannottables]

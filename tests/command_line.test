@@ -47,7 +47,7 @@ test cli-1.5 {eval: a garbled table is named with its line} -body {
     set f [open [file join $top tests cases table n_small.tbl]]; set t [read $f]; close $f
     set f [open $path w]; puts -nonewline $f [string map {"\ndata\n" "\ndata\nx y z\n"} $t]; close $f
     lassign [run eval -table $path -vgs 0.5 -vds 0.5 -vsb 0] st msg
-    list $st [string match "*table \"$path\" line * 3 fields, expected 13*" $msg]
+    list $st [string match "*table \"$path\" line * 3 fields, expected 14*" $msg]
 } -result {1 1}
 test cli-1.6 {eval: one line id gm gds qg from a table} -body {
     lassign [run eval -table [file join $top tests cases table n_small.tbl] -vgs 0.45 -vds 0.37 -vsb 0.61] st msg
@@ -114,12 +114,14 @@ test cli-2.2 {relative -out: check-tables runs the direct BSIM4 runs and writes 
         [file isfile [file join $work out reports table-vs-bsim4.tsv]] \
         [file isfile [file join $work out checks table-vs-bsim4.tsv]]
 } -result {0 2 1 1}
-test cli-2.3 {relative -out and -tables: fit} -body {
-    lassign [runin $work fit -out fitout -tables out/tables] st msg
-    list $st [llength [glob -nocomplain -directory [file join $work fitout fit] *]] [stacked $msg]
-} -match glob -result {0 [1-9]* 0}
+test cli-2.3 {relative -out: fit sweeps the tables of inv_1's fit device set it lacks below the working folder (10 beside the 2 of cli-2.1) and fits its 12 lengths there} -body {
+    lassign [runin $work fit -out out -cells inv_1] st msg
+    list $st [llength [glob -nocomplain -directory [file join $work out fit] *.fit]] \
+        [llength [glob -nocomplain -directory [file join $work out tables] *.tbl]] [stacked $msg] \
+        [string match "*\nfit: 12 table(s) of inv_1 * from [file join $work out tables]\n*" $msg]
+} -result {0 12 12 0 1}
 test cli-2.4 {relative -out and -tables: gmid} -body {
-    lassign [runin $work gmid -out gmidout -tables out/tables] st msg
+    lassign [runin $work gmid -out gmidout -tables out/tables -cells inv_1] st msg
     list $st [file isfile [file join $work gmidout gmid gmid.tsv]] \
         [string match "*wrote [file join $work gmidout gmid gmid.tsv]*" $msg]
 } -result {0 1 1}

@@ -289,9 +289,14 @@ test flow-2.23 {gm/ID against IC: numbers and plot, boundaries at IC 0.1 and 10}
     set f [open [file join $run gmid gmid.tsv]]; set t [read $f]; close $f
     list [file exists [file join $run gmid gmid.png]] [expr {[llength [split [string trim $t] \n]] > 100}]
 } -result {1 1}
-test flow-2.24 {fit error histogram drawn} -body {
-    file exists [file join $run fit fit_errors.png]
-} -result 1
+test flow-2.24 {fit histograms drawn: the Id error per class (fit_errors.png), the Ispec_sq spread and the weak-inversion Gm UT/ID against 1/n (fit_hist.png) of every width} -body {
+    set f [open [file join $run fit fit_weak.tsv]]; set k [llength [split [string trim [read $f]] \n]]; close $f
+    list [file exists [file join $run fit fit_errors.png]] [file exists [file join $run fit fit_hist.png]] [expr {$k - 1}]
+} -result {1 1 20}
+test flow-2.26 {lambda_c of every length from the ngspice values of its bin, beside lambda_ck and k2: 14 rows, each a number} -body {
+    set r [rows lambda_c:*]
+    list [llength $r] [lmap x $r {expr {[string is double -strict [lindex $x 2]] ? [continue] : [lindex $x 1]}}]
+} -result {14 {}}
 test flow-2.25 {device tables and fits at tt 25 C: every table passed, 14 fits written, every fit row agrees with the list of misses} -body {
     list [lsort -unique [lmap x [rows table-vs-bsim4:*] {lindex $x 4}]] \
         [llength [glob -directory [file join $run fit] *.fit]] {*}[disagree *:tt:25]

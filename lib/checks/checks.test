@@ -86,14 +86,14 @@ proc smallrun {name} {
     file delete -force $out
     ckfile $out g [list "g:a\t0.5\t1\tPASS\tworst of 8 values" "g:b\t0.2\t1\tPASS\tworst of 8 values"]
     ckfile $out fit [list "fit_id:m:l1\t0.12\t0.1\tFAIL\tx" "weak_gmid:m:l1\t0.01\t0.05\tPASS\tx" \
-        "lambda_c:m:l1\tunidentified\ta value\tFAIL\tx"]
+        "lambda_c:m:l1\tnone\ta value\tFAIL\tx"]
     return $out
 }
 set smallexp [dict create \
     g [dict create g:a {form number count 8} g:b {form number count 8}] \
     fit [dict create fit_id:m:l1 {form number count {}} weak_gmid:m:l1 {form number count {}} \
-        lambda_c:m:l1 {form {number unidentified} count {}}]]
-set smalllist [dict create fit_id:m:l1 {measured 0.12 reason r1} lambda_c:m:l1 {measured unidentified reason r2}]
+        lambda_c:m:l1 {form {number none} count {}}]]
+set smalllist [dict create fit_id:m:l1 {measured 0.12 reason r1} lambda_c:m:l1 {measured none reason r2}]
 # judge NAME ?LISTED? -> {pass problems failed-figures}
 proc judge {out {listed ""}} {
     if {$listed eq ""} { set listed $::smalllist }
@@ -132,7 +132,7 @@ test checks-5.1 {judge: one row removed from the gate file fails, naming it} -bo
 } -result {0 {{missing row g:b in g.tsv}} {}}
 test checks-5.2 {judge: one row removed from the fit file fails, naming it} -body {
     set out [smallrun ck52]
-    ckfile $out fit [list "fit_id:m:l1\t0.12\t0.1\tFAIL\tx" "lambda_c:m:l1\tunidentified\ta value\tFAIL\tx"]
+    ckfile $out fit [list "fit_id:m:l1\t0.12\t0.1\tFAIL\tx" "lambda_c:m:l1\tnone\ta value\tFAIL\tx"]
     judge $out
 } -result {0 {{missing row weak_gmid:m:l1 in fit.tsv}} {}}
 test checks-5.3 {judge: an extra row fails, naming it} -body {
@@ -178,7 +178,7 @@ test checks-5.10 {judge: a measured value of neither allowed form fails; either 
     ckfile $out fit [list "fit_id:m:l1\t0.12\t0.1\tFAIL\tx" "weak_gmid:m:l1\t0.01\t0.05\tPASS\tx" \
         "lambda_c:m:l1\t0.3\ta value\tPASS\tx"]
     list $a [judge $out [dict create fit_id:m:l1 {measured 0.12 reason r1}]]
-} -result {{{row lambda_c:m:l1 in fit.tsv: measured "unknown" is not a number or of the form unidentified}} {1 {} {}}}
+} -result {{{row lambda_c:m:l1 in fit.tsv: measured "unknown" is not a number or of the form none}} {1 {} {}}}
 test checks-5.11 {judge: a detail that states another count of values, or none, fails} -body {
     set out [smallrun ck511]
     ckfile $out g [list "g:a\t0.5\t1\tPASS\tworst of 7 values" "g:b\t0.2\t1\tPASS\tworst of all"]
@@ -190,7 +190,7 @@ test checks-5.12 {judge: no checks folder fails; each expected file and listed r
 
 test checks-6.1 {list: a fit row that fails and is not listed fails the run; it is labelled FAIL} -body {
     set out [smallrun ck61]
-    set v [forge::checks::judge [forge::checks::load_all $out] $smallexp [dict create lambda_c:m:l1 {measured unidentified reason r2}]]
+    set v [forge::checks::judge [forge::checks::load_all $out] $smallexp [dict create lambda_c:m:l1 {measured none reason r2}]]
     list [dict get $v pass] [lmap r [dict get $v failed] {lindex $r 1}] [lindex [dict get $v lines] 0]
 } -result {0 fit_id:m:l1 {fit_id:m:l1                                                  0.12         0.1        FAIL           x}}
 test checks-6.2 {list: a listed row that fails with the listed value is labelled MISS (listed)} -body {
@@ -229,7 +229,7 @@ test checks-6.8 {list: one listed row of two with a wrong value fails, the other
     set v [forge::checks::judge [forge::checks::load_all $out] $smallexp \
         [dict create fit_id:m:l1 {measured 0.12 reason r1} lambda_c:m:l1 {measured 0.5 reason r2}]]
     list [dict get $v problems] [lmap r [dict get $v failed] {lindex $r 1}] [lmap r [dict get $v misses] {lindex $r 1}]
-} -result {{{listed lambda_c:m:l1: the run measured unidentified, the list says 0.5}} lambda_c:m:l1 fit_id:m:l1}
+} -result {{{listed lambda_c:m:l1: the run measured none, the list says 0.5}} lambda_c:m:l1 fit_id:m:l1}
 test checks-6.9 {listable: the fit file's kinds only} -body {
     list [forge::checks::listable fit fit_id:a] [forge::checks::listable fit lambda_c:a] \
         [forge::checks::listable fit fit:a] [forge::checks::listable table-vs-bsim4 fit_id:a] \

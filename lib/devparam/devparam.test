@@ -193,13 +193,13 @@ test devparam-2.10 {read_probe: a bin that is not BSIM4 is named} -body {
     file delete [file join [temporaryDirectory] probe-b3.txt]
 } -returnCodes error -match glob -result {*probe-b3.txt: the bin x1:nshort_model.7 is a BSIM3v32 model; expected a BSIM4 one}
 test devparam-2.11 {read_modcheck: a refused bin, its model and its Fatal and Warning lines} -body {
-    forge::devparam::read_modcheck [file join $cases refused.log]
+    forge::devparam::read_modcheck [file join $cases refused.ngspice.out]
 } -result {verdict refused bin x1:phighvt_model.3 messages {{Fatal: Dsub = -0.1 is negative.} {Fatal: Pclm = -0.2 is not positive.} {Warning: Pdibl2 = -0.0003 is negative.}}}
 test devparam-2.12 {read_modcheck: a bin passed with a warning} -body {
-    forge::devparam::read_modcheck [file join $cases passed.log]
+    forge::devparam::read_modcheck [file join $cases passed.ngspice.out]
 } -result {verdict passed bin {} messages {{Warning: Eta0 = -0.03 is negative.}}}
 test devparam-2.13 {read_modcheck: a refusal without a Fatal line is an error} -body {
-    set t [regsub -all -line {^Fatal: .*\n} [slurp [file join $cases refused.log]] {}]
+    set t [regsub -all -line {^Fatal: .*\n} [slurp [file join $cases refused.ngspice.out]] {}]
     forge::devparam::read_modcheck [spit [file join [temporaryDirectory] refused-nofatal.log] $t]
 } -cleanup {
     file delete [file join [temporaryDirectory] refused-nofatal.log]

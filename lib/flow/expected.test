@@ -104,7 +104,7 @@ test expected-2.1 {the untouched copy passes, its fit misses listed} -body {
 } -result {1 {} 0 1}
 foreach {n file figure} {
     2.2 table-vs-bsim4 table-vs-bsim4:gm:sky130_fd_pr__pfet_01v8_hvt:w0.84:l0.15:tt:25
-    2.3 fit weak_gmid:sky130_fd_pr__nfet_01v8:l0.50:tt:25
+    2.3 fit fit_id:sky130_fd_pr__nfet_01v8:l0.50:tt:25
     2.4 replay-vs-transistor replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:extracted
     2.5 kit-median kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables
     2.6 liberty liberty-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:off
@@ -214,20 +214,20 @@ test expected-3.7 {run records its inputs; a later run of other steps with the s
 # --- the list of misses by figure row ---------------------------------------------
 test expected-4.1 {a fit row that newly fails and is not listed fails the check} -body {
     set out [copyrun e41]
-    edit $out fit weak_gmid:sky130_fd_pr__nfet_01v8:l0.50:tt:25 { lset fields 1 0.0501; lset fields 3 FAIL }
+    edit $out fit fit_id:sky130_fd_pr__nfet_01v8:l0.50:tt:25 { lset fields 1 0.1001; lset fields 3 FAIL }
     judge $out
-} -result {0 {} weak_gmid:sky130_fd_pr__nfet_01v8:l0.50:tt:25}
+} -result {0 {} fit_id:sky130_fd_pr__nfet_01v8:l0.50:tt:25}
 test expected-4.2 {a listed fit row that passes fails the check: take it off the list} -body {
     set out [copyrun e42]
-    edit $out fit fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 { lset fields 1 0.099; lset fields 3 PASS }
-    set l [dict get [forge::checks::read_listed $caselist] fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 measured]
+    edit $out fit weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 { lset fields 1 0.049; lset fields 3 PASS }
+    set l [dict get [forge::checks::read_listed $caselist] weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 measured]
     list $l [judge $out]
-} -match glob -result {* {0 {{listed fit_id:sky130_fd_pr__nfet_01v8:l0.15:tt:25 passes (measured 0.099): take it off the list}} {}}}
+} -match glob -result {* {0 {{listed weak_gmid:sky130_fd_pr__nfet_01v8:l0.15:tt:25 passes (measured 0.049): take it off the list}} {}}}
 test expected-4.3 {a listed fit row whose measured value changed fails the check} -body {
     set out [copyrun e43]
-    edit $out fit fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25 { lset fields 1 0.6 }
+    edit $out fit lambda_c:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25 { lset fields 1 0.6 }
     judge $out
-} -match glob -result {0 {{listed fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25: the run measured 0.6, the list says *}} fit_class:sky130_fd_pr__pfet_01v8_hvt:tt:25}
+} -match glob -result {0 {{listed lambda_c:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25: the run measured 0.6, the list says *}} lambda_c:sky130_fd_pr__pfet_01v8_hvt:l0.15:tt:25}
 test expected-4.4 {a listed row absent from the run fails the check} -body {
     judge [copyrun e44] [listed_plus l44.tsv [list "fit_id:sky130_fd_pr__nfet_01v8:l0.30:tt:25\t0.2\tno such length"]]
 } -result {0 {{listed fit_id:sky130_fd_pr__nfet_01v8:l0.30:tt:25 is not a row of the run}} {}}
@@ -262,10 +262,10 @@ test expected-4.8 {the command: exit 0 on the copy; MISS (listed) exactly on the
 } -result [list 0 111 {} "check: 0 figure(s) failed, 0 problem(s), [expr {[llength [readlines $caselist]] - 1}] listed miss(es)"]
 test expected-4.9 {the command: a problem and an unlisted miss give a non-zero exit, both named} -body {
     set out [copyrun e49]
-    edit $out fit weak_gmid:sky130_fd_pr__nfet_01v8:l0.50:tt:25 { lset fields 3 FAIL }
+    edit $out fit fit_id:sky130_fd_pr__nfet_01v8:l0.50:tt:25 { lset fields 3 FAIL }
     edit $out liberty liberty-header:sky130_fd_sc_hd__dfxtp_1 { set fields {} }
     set rc [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] check -out $out -listed $caselist 2>@1} text]
     set text [regsub {\nchild process exited abnormally$} $text {}]
     list $rc [lsearch -all -inline [split $text \n] *FAIL*] [lindex [split $text \n] end]
-} -match glob -result {1 {{weak_gmid:sky130_fd_pr__nfet_01v8:l0.50:tt:25 * FAIL *} {FAIL: missing row liberty-header:sky130_fd_sc_hd__dfxtp_1 in liberty.tsv}} {check: 1 figure(s) failed, 1 problem(s), * listed miss(es)}}
+} -match glob -result {1 {{fit_id:sky130_fd_pr__nfet_01v8:l0.50:tt:25 * FAIL *} {FAIL: missing row liberty-header:sky130_fd_sc_hd__dfxtp_1 in liberty.tsv}} {check: 1 figure(s) failed, 1 problem(s), * listed miss(es)}}
 cleanupTests

@@ -220,9 +220,9 @@ proc forge::flow::Step_fit {out cells corner temp} {
     return [join [dict get $r lines] \n]
 }
 
+# gm/ID of the fit's device set, its tables in OUT/tables (swept when missing)
 proc forge::flow::Step_gmid {out cells corner temp} {
-    return [forge::cli::dispatch [list gmid -out $out -cells [join $cells ,] -tables [file join $out tables] \
-        -corner $corner -temp $temp]]
+    return [forge::cli::dispatch [list gmid -out $out -cells [join $cells ,] -corner $corner -temp $temp]]
 }
 
 proc forge::flow::Step_replay {out cells corner temp} {

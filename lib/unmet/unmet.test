@@ -73,15 +73,15 @@ test unmet-1.8 {a run folder without checks fails} -body {
 set run19 [file join $tmp run19]
 forge::checks::write $run19 g [list [forge::checks::row g:a 0.5 1 1 ok]]
 forge::checks::write $run19 fit [list [forge::checks::row fit_id:m:l1 0.12 0.1 0 "worst at IC 3"] \
-    [forge::checks::row lambda_c:m:l1 unidentified "a value" 0 "needs k2"] \
+    [forge::checks::row lambda_c:m:l1 none "a value" 0 "needs k2"] \
     [forge::checks::row weak_gmid:m:l1 0.01 0.05 1 ok]]
 set lst19 [tsvfile listed19.tsv [list "figure\tmeasured\treason" "fit_id:m:l1\t0.12\tone n and VT0 a length" \
-    "lambda_c:m:l1\tunidentified\tk2 unknown"]]
+    "lambda_c:m:l1\tnone\tk2 unknown"]]
 set map19 [tsvfile map19.tsv [list "id\ttests\tfigures" "a:1\tx.test:x-1\tg:*" "b:2\tx.test:x-2\t*:m:l1" \
     "c:3\tx.test:x-1\tfit_id:*" "d:4\tx.test:x-1\tweak_gmid:*"]]
 test unmet-1.9 {a listed figure row is on the list as a listed miss with its measured value, limit and reason} -body {
     lrange [forge::unmet::list_rows $scope $map19 $results $files $empty $run19 $lst19] end-1 end
-} -result {{listed fit_id:m:l1 {figure row} 0.12 0.1 {one n and VT0 a length}} {listed lambda_c:m:l1 {figure row} unidentified {a value} {k2 unknown}}}
+} -result {{listed fit_id:m:l1 {figure row} 0.12 0.1 {one n and VT0 a length}} {listed lambda_c:m:l1 {figure row} none {a value} {k2 unknown}}}
 test unmet-1.10 {a scope row shown by passing tests stays on the list while one of its figure rows is listed, naming them without their values} -body {
     lrange [forge::unmet::list_rows $scope $map19 $results $files $empty $run19 $lst19] 0 1
 } -result {{missed b:2 figure - - {its figure rows are listed misses (each a row below): fit_id:m:l1, lambda_c:m:l1}} {missed c:3 format - - {its figure rows are listed misses (each a row below): fit_id:m:l1}}}

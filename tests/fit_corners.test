@@ -24,7 +24,7 @@ set pfet sky130_fd_pr__pfet_01v8_hvt
 set snfet sky130_fd_pr__special_nfet_01v8
 set sample {
     ss 100 {{sky130_fd_pr__nfet_01v8 0.42 0.15} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15}
-            {sky130_fd_pr__pfet_01v8_hvt 0.42 0.18} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.5}}
+            {sky130_fd_pr__pfet_01v8_hvt 0.42 1} {sky130_fd_pr__pfet_01v8_hvt 0.42 0.5}}
     ff -40 {{sky130_fd_pr__nfet_01v8 0.42 0.15} {sky130_fd_pr__special_nfet_01v8 0.36 0.15}
             {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15} {sky130_fd_pr__nfet_01v8 0.42 0.5}}
 }
@@ -55,9 +55,9 @@ test fc-1.1 {ss 100 C: nfet_01v8 L 0.15 converges inside the fitter's bounds and
     list [dict get $f failed] $v [expr {abs($m) <= $lim}] [expr {[dict get $f n] > 1.1 && [dict get $f n] < 3}] \
         [expr {[dict get $f lambda_ck] > 0.05 && [dict get $f lambda_ck] < 10}]
 } -result {{} PASS 1 1 1}
-test fc-1.2 {ss 100 C: pfet_01v8_hvt L 0.18 converges with lambda_ck away from its bound 0 (the profile start) and meets the Id limit within 2%} -body {
-    set f [Fit ss $pfet 0.18]
-    lassign [Row ss fit_id:$pfet:l0.18:ss:100] m lim v
+test fc-1.2 {ss 100 C: pfet_01v8_hvt L 1.0 converges with lambda_ck away from its bound 0 (from the profile start; from the round-0 fit it stops at 0) and meets the Id limit within 2%} -body {
+    set f [Fit ss $pfet 1.0]
+    lassign [Row ss fit_id:$pfet:l1.00:ss:100] m lim v
     list [dict get $f failed] $v [expr {abs($m) < 0.02}] [expr {[dict get $f lambda_ck] > 0.1}]
 } -result {{} PASS 1 1}
 test fc-1.3 {ss 100 C: pfet_01v8_hvt L 0.5, a bin BSIM4's parameter check refuses: a failed fit (lambda_ck at its bound 0), no weak-inversion plateau, the kit's check named on its rows} -body {

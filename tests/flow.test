@@ -115,7 +115,7 @@ test flow-0.7 {a gate that fails makes the run exit non-zero and names the row i
         [llength [lsearch -all -glob $ll "forge-inversion: run: 2 gate row(s) failed: *"]]
 } -result {1 {gate rows failed: kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4, kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables} 1 1}
 
-test flow-0.8 {disk: one flat copy of the model section (OUT/kit) for the sweeps and the transistor-level replay; the passed sweeps and direct runs keep a slim log beside their value files} -body {
+test flow-0.8 {disk: one flat copy of the model section (OUT/kit) for the sweeps and the transistor-level replay; the passed runs that name value files (21 sweeps, 21 direct runs, 80 devparam runs: 4 for each of the 20 devices of the fit) keep a slim log beside them} -body {
     set flat [lsort [glob -nocomplain -tails -directory $run */flat_*.lib */*/flat_*.lib]]
     set big {}
     set slim 0
@@ -128,7 +128,7 @@ test flow-0.8 {disk: one flat copy of the model section (OUT/kit) for the sweeps
         if {[file size [file join $d ngspice.out]] > 65536} { lappend big "$d ngspice.out [file size [file join $d ngspice.out]] bytes" }
     }
     list $flat [file exists [file join $run models]] $slim $big
-} -result {kit/flat_tt.lib 0 42 {}}
+} -result {kit/flat_tt.lib 0 122 {}}
 
 # --- device tables (the specification, 3.1 and 5.1) -------------------------
 # table_ok DEV -> {model id-verdict gm-verdict} of the table of DEV at L 0.15

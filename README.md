@@ -39,7 +39,8 @@ ngspice runs go at once (default: the number of cores).
 | `tables -cells dfxtp_1 -corner tt -temp 25 -out DIR` | device tables of every (model, W, L) the cells use; one line a table: `<model> <W um> <L um> <corner> <temp C> <file>` |
 | `eval -table FILE -vgs V -vds V -vsb V` | `id <A> gm <S> gds <S> qg <C>` from one table (real terminal differences; negative for a pfet in use) |
 | `check-tables -out DIR` | tables against direct BSIM4 runs at unseen bias points (section 5.1) |
-| `fit -out DIR ?-tables DIR? ?-corner S -temp C?`, `gmid` (the same flags), `paper` | charge-based fits and their checks; gm/ID against IC; the seed paper's common-source example. They fit the tables of `-tables`, else those of `DIR/tables` (grouped by corner and temperature; with `-corner`/`-temp` only that corner's), and sweep the default devices into `DIR/tables` only when it holds no table: a folder with tables of another corner is never swept into (an error names what it holds). Their first output line says what they fit. |
+| `fit -out DIR ?-cells LIST? ?-tables DIR? ?-corner S? ?-temp C?`, `gmid` (the same flags), `paper` | charge-based fits and their checks; gm/ID against IC; the seed paper's common-source example. The device set is that of the cells asked (default dfxtp_1): their devices, the fits' other lengths at each model's smallest width and the extra widths at L 0.15, at `-corner`/`-temp` (default tt, 25 C). Tables come from `-tables DIR` (a device without one is an error naming it; other tables there are not fitted), else from `DIR/tables`, swept there when missing (cached by deck hash). Their first output line says what they fit. |
+| `devparam -out DIR ?-cells LIST? ?-corner S? ?-temp C?` | per device: its BSIM4 bin, Leff, u0 and vsat at the temperature as ngspice reports them, lambda_c (eq. 5), the altermod check of those values and BSIM4's parameter check of the bin |
 | `extract -cells dfxtp_1 -out DIR` | the cell extracted with Magic from the kit's layout (wiring capacitance, ad/as/pd/ps) |
 | `measure -cells dfxtp_1 -out DIR -models bsim4\|tables -netlist plain\|extracted\|all` | one replay variant, one row a point |
 | `replay -cells dfxtp_1 -corner tt -temp 25 -out DIR` | all replay variants, the table models against transistor level, both against the kit's tables |
@@ -204,8 +205,14 @@ Grid (nfet at 1.8 V; pfet the mirror): vgs -0.4..1.8 V in 50 mV steps, vds
 corner loops over every point; the run folder is named by the SHA-256 of the
 deck, so a second run starts no ngspice.
 
-**Fit parameters** (`*.fit`, "forge-inversion fit parameters 1"): `key value`
-lines per device model and length; defined in `lib/fit/fit.tcl`.
+**Fit parameters** (`*.fit`, "forge-inversion fit parameters 2"): `key value`
+lines per device model and length (n, Ispec_sq, VT0, lambda_ck of the
+reference width, n_plateau, lambda_c with its inputs, k2, `failed no` or the
+reason), `width W key value` lines of each width's own Ispec_sq and VT0, then
+one row a point (drain and channel current, both gm, IC, model current,
+error, judged/fitted flags); defined in `lib/fit/fit.tcl`. Beside them
+`fit_widths.tsv` (each width's Ispec_sq against the median of its length)
+and `fit_weak.tsv` (each width's plateau against 1/n).
 
 **Verilog-A table models**: one module a table; the form (C2 cubic B-splines
 of the shaped channel current and the terminal charges, drain/source swap,
@@ -244,27 +251,73 @@ and 0.0126 (gm), both nfet_01v8 W 0.42. Report and histogram:
 `table-vs-bsim4.{md,png}`.
 
 **Fits (sections 3.2, 4.2, 4.3, 5.3; listed by figure row when missed,
-not gates).**
+not gates).** Each length's smallest width (the reference) is fitted with
+n, Ispec_sq, VT0 and lambda_ck free; every other width with n and lambda_ck
+held at the reference's, its own Ispec_sq and VT0. The fitted points are
+those with IC from 0.01 to 100, two residuals a point: ln Id (eqs. 1, 15)
+and ln(Gm UT/ID) against eq. 19 / n. The Id error is judged over IC
+0.1..100 of every width. The weak-inversion check (invariant 4.3) takes
+Gm UT/ID of the channel (source-terminal) current, from the tables' gmis
+column, at its plateau: the lowest three consecutive swept points that
+agree within 1%. lambda_c comes from eq. 5 with the u0, vsat and Leff that
+ngspice reports for the reference width's bin (`devparam`), each checked by
+altering the bin to them (the drain current agrees within 1e-6, while u0 x 2
+and vsat x 2 move it), with k2 = lambda_c / lambda_ck. Values at tt 25 C:
 
-| model | worst Id error, IC 0.1..100 (limit 10%) | Ispec_sq spread (10%) | weak-inversion Gm UT/ID vs 1/n (5%) |
-|---|---|---|---|
-| nfet_01v8 | L 0.15 11.0%, L 0.18 13.0%; L 0.25-2.00 2.7-3.7% | -0.9% | 1.8-4.4% at every length |
-| special_nfet_01v8 | L 0.15 -8.8%, L 0.17 -13.2% | +0.5% | 2.1%, 2.3% |
-| pfet_01v8_hvt | L 0.15 50.7%, 0.18 -14.6%, 0.25 -14.6%, 0.50 -10.0%, 1.00 -16.3%, 2.00 -9.8% | +5.1% | +18.2%, +16.7%, +22.1% (L 0.15-0.25), +4.7% (0.50), +7.6% (1.00), +4.4% (2.00) |
+| model | L (um) | worst Id error, IC 0.1..100 (limit 10%) | n fitted | n at the plateau, reference width (holds to IC) | weak check, worst width (5%) | lambda_c (eq. 5) | lambda_ck | k2 |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.15 | +5.7% (w0.65:vgs0.8) | 1.76 | 1.44 (0.00048) | +22.3% | 0.0673 | 1.2 | 0.056 |
+| nfet_01v8 | 0.18 | +4.0% (w0.42:vgs0.75) | 1.7 | 1.2 (0.00028) | +41.3% | 0.0444 | 0.442 | 0.1 |
+| nfet_01v8 | 0.25 | -1.5% (w0.42:vgs0.8) | 1.73 | 1.5 (0.00047) | +15.3% | 0.0335 | 0.453 | 0.074 |
+| nfet_01v8 | 0.50 | -4.8% (w0.42:vgs0.8) | 1.64 | 1.55 (0.0016) | +5.8% | 0.0145 | 0.232 | 0.063 |
+| nfet_01v8 | 1.00 | -5.7% (w0.42:vgs0.8) | 1.63 | 1.52 (0.0011) | +7.2% | 0.007 | 0.176 | 0.04 |
+| nfet_01v8 | 2.00 | -6.3% (w0.42:vgs0.8) | 1.6 | 1.51 (0.0026) | +6.2% | 0.00488 | 0.146 | 0.033 |
+| special_nfet_01v8 | 0.15 | +5.3% (w0.39:vgs0.75) | 1.71 | 1.4 (0.00081) | +21.8% | 0.0796 | 1.4 | 0.057 |
+| special_nfet_01v8 | 0.17 | +4.8% (w0.36:vgs0.75) | 1.65 | 1.26 (0.00083) | +31.3% | 0.054 | 0.494 | 0.11 |
+| pfet_01v8_hvt | 0.15 | +4.5% (w1.00:vgs0.85) | 2.3 | 1.31 (6.4e-06) | +75.3% | 0.00568 | 0.456 | 0.012 |
+| pfet_01v8_hvt | 0.18 | -2.0% (w0.42:vgs1.0) | 2.27 | 1.31 (1e-05) | +73.1% | 0.00322 | 0.384 | 0.0084 |
+| pfet_01v8_hvt | 0.25 | -2.1% (w0.42:vgs1.05) | 2.28 | 1.32 (7.4e-06) | +73.2% | 0.00274 | 0.409 | 0.0067 |
+| pfet_01v8_hvt | 0.50 | +1.9% (w0.42:vgs0.95) | 2.02 | 1.53 (0.00016) | +32.0% | 0.00496 | 0.17 | 0.029 |
+| pfet_01v8_hvt | 1.00 | +2.3% (w0.42:vgs1.0) | 2.03 | 1.44 (5.2e-05) | +40.9% | 0.00961 | 0.187 | 0.051 |
+| pfet_01v8_hvt | 2.00 | -2.0% (w0.42:vgs1.2) | 1.82 | 1.47 (0.00024) | +23.5% | 0.00319 | 0.0891 | 0.036 |
 
-lambda_c is not determined (k2 of the seed's eq. 12c needs theta and psip,
-which Id at Vsb = 0 does not fix); lambda_ck is fitted. Each miss stands in
-`etc/listed-misses.tsv` as one figure row with the value measured. The
-weak-inversion point is the lowest IC whose drain current is the channel's
-within 0.5% (lower points are leakage); `lib/fit/fit.tcl` says how the points
-are chosen. gm/ID against IC with the boundaries at IC 0.1 and 10:
-`gmid.png`.
+Ispec_sq of the widths at L 0.15 lies within -1.6% (nfet_01v8), -1.9%
+(pfet_01v8_hvt) and -0.3% (special_nfet_01v8) of their median (limit 10%).
+The Id error passes at every length; the per-class worst values are -6.3%,
++5.3% and +4.5%. What that costs: n is the slope Id needs through moderate
+inversion, not the plateau's. The channel's Gm UT/ID stays within 5% of its
+plateau only up to IC 6e-6..3e-3, so the weak-inversion check misses at
+every length (+5.8% to +75%). Eq. 15's lambda_ck also takes up the kit's
+mobility reduction with gate field, so k2 is 0.0067..0.11, below the 1 that
+eq. 12c requires. These 28 rows (14 `weak_gmid`, 14 `lambda_c`) stand in
+`etc/listed-misses.tsv`, each with its figures. `fit_hist.png` shows the
+histograms of the Ispec_sq spread and of the weak-inversion check per class,
+and `fit_errors.png` the Id error. `gmid.png` shows gm/ID against IC: the
+channel curve down to the plateau (marked), the drain terminal's
+leakage-dominated points (hollow), the fitted curve, and the boundaries at
+IC 0.1 and 10. A fit that does not converge, stops at a bound of the
+fitter, or whose VT0 leaves the swept range is a failed fit with its reason,
+never a result. At ss 100 C and ff -40 C, on the fixed sample of
+`tests/fit_corners.test`, these cases occur:
+
+- nfet_01v8 and special_nfet_01v8 at L 0.15, ff -40 C, do not converge. With
+  lambda_ck held, the cost falls from 1 to 1000: the points follow eq. 15's
+  velocity-saturated limit.
+- pfet_01v8_hvt W 0.42 L 0.5 at ss stops at lambda_ck 0 and has no plateau.
+  BSIM4's parameter check refuses its bin (Dsub and Pclm out of range); the
+  kit's `.spiceinit` turns that check off.
+
+The plateau's Gm UT/ID there agrees with central differences of the source
+current from operating points within 1%.
 
 **The seed paper's common-source example (section 6).** The printed figures
 do not agree with each other: w IC / ell = 1.41 x 6.3 = 8.883 against the
 printed idb 8.78 (-1.16%). lambda_ck solved from (ICopt, wopt) is 0.4556, from
-(ICopt, idbopt) 0.4510; at 0.4556 the minimum of idb falls at IC 5.41 (idb
-8.779), not 6.3; only at lambda_ck 0 does it fall at IC 6.32 (`paper.txt`).
+(ICopt, idbopt) 0.4510. At 0.4556 the minimum of idb is 8.7793, which is the
+printed idbopt 8.78 to its rounding, but it falls at IC 5.413, not at the
+printed 6.3. idb stays within 1% of the minimum for IC 4.76..6.22 and is
+1.18% above it at 6.3. ICopt 6.3 would need lambda_ck 0, where the minimum
+falls at IC 6.32 (`paper.txt`).
 
 **Replay of dfxtp_1 on table models (sections 3.4, 5.2, a gate).** CLK->Q
 rise and fall, delay and transition, at 3 clock slews x 3 loads from the
@@ -339,8 +392,8 @@ there):
 
 | fault | caught by | measured (control) |
 |---|---|---|
-| 1 thermal voltage from Celsius | `weak_gmid` nfet_01v8 L 0.15 | rel -0.440 (+0.044) |
-| 2 n dropped from Gspec | the same row | rel +0.186 (+0.044) |
+| 1 thermal voltage from Celsius | `fit_id` nfet_01v8 L 0.15 (a failed fit: n stops at the fitter's bound 10) | worst Id error +116% (+5.7%) |
+| 2 n dropped from Gspec | the same row | worst Id error +40% (+5.7%) |
 | 3 pfet Vds sign reversed | table check, pfet_01v8_hvt W 0.42 L 0.15 | Id 7.3e5, gm 8.0e4 times the bound (0.0049, 0.012) |
 | 4 rise and fall swapped | `liberty-vs-transistor` grid / off | 27.8 / 25.6 (0.0305 / 0.189) |
 | 5 a unit off by 1000 | the same rows | 2.00e4 / 2.01e4 |
@@ -397,7 +450,9 @@ In short (the run above: 83 rows):
 - every corner other than tt 25 C; the other six first cells and their arcs
   and extracted netlists; whole timed paths; the CharLib peer comparison;
   sg13g2;
-- the fit misses above (29 listed figure rows) and lambda_c;
+- the fit misses above (28 listed figure rows: the weak-inversion check and
+  k2 at every length at tt 25 C); the fits at the other nine corner rows
+  (issue 8), beyond the sample of `tests/fit_corners.test`;
 - three finds (`etc/finds.tsv`): the replay deck stops ("timestep too
   small") at the rounded kit point 282.3 ps / 23.6 fF on the plain netlist,
   while the kit's exact value runs; ngspice's adaptive gmin and source

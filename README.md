@@ -89,15 +89,15 @@ trace is printed only for an internal fault.
   `DIR/xcheck/runs/`), named by the hash of its deck: `deck.sp`,
   `.spiceinit` and `run.sh` reproduce it, `rc` and `ngspice.out` are its exit
   status and log, the measured values are the files it wrote. A run that
-  names its value files (the device sweeps, the table check's direct runs)
+  names its value files (the device sweeps, the table check's direct runs,
+  the `devparam` runs)
   keeps each line of its log at its first two occurrences once it passed,
   with a last line counting the rest (a device sweep's log was 3.8 MB of
   four repeated analysis messages); runs whose values are read from the log
   keep it whole. A failed run keeps everything and gets no done mark. One
   flat copy of the model section, `DIR/kit/flat_SECTION.lib`, serves the
-  sweeps and the transistor-level replay. A `make run` leaves about 103 MB
-  (tables 27 MB; run folders 60 MB, 58 MB of it the sweeps' measured points),
-  against 180 MB before.
+  sweeps and the transistor-level replay. The main job of the CI run below
+  (`build/run`) left 111 MB: tables 30 MB, run folders 66 MB.
 
 ## Gates and how they are judged
 
@@ -227,18 +227,19 @@ replay on table models of the extracted netlist.
 
 Every figure below comes from one run: `.ci/run` (that is `make test`, whose
 `tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
-clone of commit da31a4e with an empty HOME, pinned to 2 cores with
+clone of commit 0737cae with an empty HOME, pinned to 2 cores with
 `taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
-`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 11 min 4 s
-there (664 s; limit `ci_minutes` 60), its main job 172 s over its eight
-steps (102 ngspice runs); it ended `1143 passed, 0 failed`, with 29 listed
-misses (all fit rows) and 83 rows on the list of unmet figures. The commits
-after da31a4e change only this README and `reports/`. Every figure row
-equals that of the earlier CI run of 5cda566 (`check.txt` is unchanged). `bin/forge-inversion check -out
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 17 min 46 s
+there (1066 s; limit `ci_minutes` 60), its main job 215 s over its eight
+steps (182 ngspice runs, 80 of them the `devparam` runs of the fit); it
+ended `1237 passed, 0 failed`, with 28 listed misses (all fit rows) and 81
+rows on the list of unmet figures. The commits after 0737cae change only
+this README and `reports/`. Every figure row outside the fit step equals
+that of the earlier CI run of da31a4e. `bin/forge-inversion check -out
 build/run` prints every row with its detail; its output, the run's closing
-summary, the list of unmet figures as `make test` printed it, the reports,
-plots and the Liberty of that run are in `reports/dfxtp_1-tt-25/`
-(`check.txt` holds every figure quoted here).
+summary, the fit step's lines, the list of unmet figures as `make test`
+printed it, the reports, plots and the Liberty of that run are in
+`reports/dfxtp_1-tt-25/` (`check.txt` holds every figure quoted here).
 
 **Tables against direct BSIM4 (section 5.1, a gate).** 21 tables (the 8
 (model, W) of dfxtp_1 and 2 more of the other first cells at L 0.15, and
@@ -445,7 +446,7 @@ results it fails and says to run `make test`. How to read it:
   more failure in its last line `N passed, N failed` (a list that cannot be
   made counts as one).
 
-In short (the run above: 83 rows):
+In short (the run above: 81 rows):
 
 - every corner other than tt 25 C; the other six first cells and their arcs
   and extracted netlists; whole timed paths; the CharLib peer comparison;

@@ -1,7 +1,7 @@
 # Sample outputs of the main job: dfxtp_1, tt, 25 C
 
 Copied from `build/run` of one run: `.ci/run` on a clean clone of commit
-da31a4e, with an empty HOME and pinned to 2 cores (`taskset -c 0,1`). Its
+0737cae, with an empty HOME and pinned to 2 cores (`taskset -c 0,1`). Its
 `tests/flow.test` ran `bin/forge-inversion run -out build/run`. Section tt,
 25 C, 1.80 V; the kit reference is `sky130_fd_sc_hd__tt_025C_1v80`. Files in
 the detail column are named relative to the run folder.
@@ -13,8 +13,10 @@ the detail column are named relative to the run folder.
 | `summary.txt` | the closing summary that `run` printed (steps and their times on 2 cores, rows passed per figure file, gate rows failed, listed misses, verdict) |
 | `unmet.txt` | the list of unmet figures as `make test` printed it at the end of that CI run (paths made relative to the clone) |
 | `table-vs-bsim4.md`, `.png` | the tables against direct BSIM4 (the kit's library, section tt) at unseen bias points, per device, and the histogram of error over bound |
-| `fit_errors.png` | the charge-based fits' Id errors |
-| `gmid.png` | gm/ID against IC, boundaries at IC 0.1 and 10 |
+| `fit.txt` | the fit step's lines: per length n, Ispec_sq, VT0, lambda_ck, n_plateau, lambda_c, k2 and the worst Id error; each other width's Ispec_sq and VT0; the Ispec_sq spread, the weak-inversion plateau and lambda_c against lambda_ck; per class the worst Id error |
+| `fit_errors.png` | the charge-based fits' Id errors over IC 0.1..100, per device class |
+| `fit_hist.png`, `fit_widths.tsv`, `fit_weak.tsv` | histograms of the Ispec_sq spread (each width against the median of its length) and of n Gm UT/ID - 1 at the channel current's weak-inversion plateau, per class; their rows |
+| `gmid.png` | gm/ID against IC: the channel current down to its plateau (marked), the drain terminal's leakage-dominated points (hollow), the fitted curves, boundaries at IC 0.1 and 10 |
 | `paper.txt` | the seed paper's common-source example recomputed |
 | `replay-vs-transistor-dfxtp_1-{plain,extracted}.{tsv,png}` | table-model replay against transistor level: every value in ps, its bound and ratio, and the histogram |
 | `kit-compare-dfxtp_1.{tsv,png}` | BSIM4 and table-model timing against the kit's tables, every value |

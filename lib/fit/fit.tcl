@@ -119,10 +119,10 @@
 #     velocity-saturated limit); over 0.1..100 alone nfet_01v8 L 0.15 ran to
 #     lambda_ck 178. Points from 0.01 are used: a decade below the judged
 #     window.
-#   - The gm/ID rows (eq. 19) beside ln Id cost 0.2-1.6 points of the worst
-#     Id error (4.7% without them at nfet_01v8 L 2); they make the fit follow
-#     the slope as the seed writes it, and n dropped from Gm = Gms / n
-#     (planted fault 2) moves the Id error to 40%.
+#   - The gm/ID rows (eq. 19) beside ln Id cost 0.2-1.8 points of the worst
+#     Id error (W 0.42 alone: nfet_01v8 L 1 3.9% without them, 5.7% with);
+#     they make the fit follow the slope as the seed writes it, and n
+#     dropped from Gm = Gms / n (planted fault 2) moves the Id error to 40%.
 #   - One parameter set for every width of L 0.15 missed by 24%
 #     (pfet_01v8_hvt, five widths) and 7.1% (nfet_01v8, three); the
 #     reference width's n and lambda_ck with each width's own Ispec_sq and

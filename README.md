@@ -234,7 +234,7 @@ there (1066 s; limit `ci_minutes` 60), its main job 215 s over its eight
 steps (182 ngspice runs, 80 of them the `devparam` runs of the fit); it
 ended `1237 passed, 0 failed`, with 28 listed misses (all fit rows) and 81
 rows on the list of unmet figures. The commits after 0737cae change only
-this README and `reports/`. Every figure row outside the fit step equals
+this README, `reports/` and a comment of `lib/fit/fit.tcl`. Every figure row outside the fit step equals
 that of the earlier CI run of da31a4e. `bin/forge-inversion check -out
 build/run` prints every row with its detail; its output, the run's closing
 summary, the fit step's lines, the list of unmet figures as `make test`

@@ -213,4 +213,14 @@ proc forge::cli::write_file {path text} {
     return $path
 }
 
+# read_text PATH AREA KIND WHAT -> the whole text of the file PATH; a file
+# that is not there is {FORGE AREA KIND} with the message WHAT.
+proc forge::cli::read_text {path area kind what} {
+    if {![file isfile $path]} { fail $area $kind $what }
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 package provide forge::cli 0.1

@@ -55,4 +55,13 @@ test cli-4.3 {parse: a required path that is missing, or given as an empty strin
 test cli-5.1 {finite: numbers yes; NaN, Inf, -Inf, text and empty no} -body {
     lmap v {1 -2.5e-12 0 NaN nan Inf -Inf inf 1.0x {}} {forge::cli::finite $v}
 } -result {1 1 1 0 0 0 0 0 0 0}
+test cli-6.1 {read_text: the whole text of a file; a missing file, or a folder, is the error given} -body {
+    set d [makeDirectory readtext]
+    set p [makeFile "two\nlines" rt.txt $d]
+    list [forge::cli::read_text $p T X "no $p"] \
+        [catch {forge::cli::read_text [file join $d none] T MISSING "no such file"} m o] $m [dict get $o -errorcode] \
+        [catch {forge::cli::read_text $d T MISSING "a folder"} m2] $m2
+} -result {{two
+lines
+} 1 {no such file} {FORGE T MISSING} 1 {a folder}}
 cleanupTests

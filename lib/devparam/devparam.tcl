@@ -183,12 +183,8 @@ proc forge::devparam::in_bin {l w lmin lmax wmin wmax} {
 # file, another first line, a line of another form, a value that is not a
 # finite number or a name given twice is an error naming the file and line.
 proc forge::devparam::read_values {path} {
-    if {![file isfile $path]} {
-        forge::cli::fail NGSPICE OUTPUT "ngspice output \"$path\" is missing"
-    }
-    set f [open $path]
-    set lines [split [string trimright [read $f] \n] \n]
-    close $f
+    set text [forge::cli::read_text $path NGSPICE OUTPUT "ngspice output \"$path\" is missing"]
+    set lines [split [string trimright $text \n] \n]
     if {[lindex $lines 0] ne "forge-inversion devparam values"} {
         forge::cli::fail NGSPICE OUTPUT "$path line 1: \"[lindex $lines 0]\"; expected\
             \"forge-inversion devparam values\""
@@ -217,12 +213,7 @@ proc forge::devparam::read_values {path} {
 # "show INST : l" (altshow) and "showmod INST : version" listing. Any of the
 # four missing is an error naming the file and what is missing.
 proc forge::devparam::read_probe {path} {
-    if {![file isfile $path]} {
-        forge::cli::fail NGSPICE OUTPUT "ngspice output \"$path\" is missing"
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [forge::cli::read_text $path NGSPICE OUTPUT "ngspice output \"$path\" is missing"]
     set out [dict create]
     foreach {key re} {
         instance {(?n)^(\S+):\s*$}
@@ -250,12 +241,7 @@ proc forge::devparam::read_probe {path} {
 # not. Whether a run that was not refused passed is forge::ngspice::check's
 # to say.
 proc forge::devparam::read_modcheck {path} {
-    if {![file isfile $path]} {
-        forge::cli::fail NGSPICE NORUN "ngspice left no log \"$path\""
-    }
-    set f [open $path]
-    set text [read $f]
-    close $f
+    set text [forge::cli::read_text $path NGSPICE NORUN "ngspice left no log \"$path\""]
     set msgs [regexp -all -inline -line {^(?:Fatal|Warning): .*$} $text]
     set msgs [lmap m $msgs {string trimright $m}]
     if {[regexp {Fatal error: detected during BSIM4\S* parameter checking for\s+model (\S+) of device instance (\S+)} \

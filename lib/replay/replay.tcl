@@ -335,13 +335,7 @@ proc forge::replay::Elapsed {text source} {
 }
 
 proc forge::replay::Read {file} {
-    if {![file exists $file]} {
-        forge::cli::fail REPLAY MISSING "file \"$file\" is missing"
-    }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
+    return [forge::cli::read_text $file REPLAY MISSING "file \"$file\" is missing"]
 }
 
 # The measurements of one run folder with its checks: settled and toggled

@@ -125,6 +125,12 @@ test cli-2.4 {relative -out and -tables: gmid} -body {
     list $st [file isfile [file join $work gmidout gmid gmid.tsv]] \
         [string match "*wrote [file join $work gmidout gmid gmid.tsv]*" $msg]
 } -result {0 1 1}
+test cli-2.4b {relative -out: devparam of inv_1's fit device set, its runs made by the fit above (no ngspice run), its TSV below the working folder} -body {
+    lassign [runin $work devparam -out out -cells inv_1 -corner tt -temp 25] st msg
+    set lines [lsearch -all -inline -glob [split $msg \n] sky130_fd_pr__*]
+    list $st [llength $lines] [file isfile [file join $work out devparam devparam_tt_25.tsv]] [stacked $msg] \
+        [string match "*ngspice: * runs done before*" $msg]
+} -result {0 12 1 0 1}
 test cli-2.5 {relative -table: eval} -body {
     set t [file tail [lindex [glob -directory [file join $work out tables] *nfet*.tbl] 0]]
     lassign [runin $work eval -table out/tables/$t -vgs 0.9 -vds 0.9 -vsb 0] st msg

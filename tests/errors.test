@@ -84,7 +84,7 @@ test err-1.1 {-out naming a file: every command that writes refuses it by name; 
     foreach c {
         {tables -cells inv_1} check-tables fit gmid {run -cells dfxtp_1}
         {replay -cells dfxtp_1} {measure -cells dfxtp_1} {liberty -cells dfxtp_1}
-        {extract -cells inv_1}
+        {extract -cells inv_1} devparam
     } {
         lassign [run {*}$c -out $file] st msg
         set cmd [lindex $c 0]
@@ -95,7 +95,7 @@ test err-1.1 {-out naming a file: every command that writes refuses it by name; 
         }
     }
     list $out [Slurp $file] [started]
-} -result {{ok ok ok ok ok ok ok ok ok} {kept
+} -result {{ok ok ok ok ok ok ok ok ok ok} {kept
 } 0}
 test err-1.2 {-out below a file, -tables naming a file: refused by name} -body {
     set file [Spill [file join $tmp bfile] "kept\n"]
@@ -136,7 +136,7 @@ test err-2.1 {a read-only -out folder: refused by name before anything runs, for
     set out {}
     foreach c {
         {tables -cells inv_1} check-tables {run -cells dfxtp_1} {replay -cells dfxtp_1}
-        {measure -cells dfxtp_1} {liberty -cells dfxtp_1} {extract -cells inv_1}
+        {measure -cells dfxtp_1} {liberty -cells dfxtp_1} {extract -cells inv_1} {devparam -cells inv_1}
     } {
         lassign [runro {*}$c -out $ro] st msg
         set cmd [lindex $c 0]
@@ -147,7 +147,7 @@ test err-2.1 {a read-only -out folder: refused by name before anything runs, for
         }
     }
     list $out [lsort [glob -tails -directory $ro *]] [started]
-} -result {{ok ok ok ok ok ok ok} tables 0}
+} -result {{ok ok ok ok ok ok ok ok} tables 0}
 test err-2.2 {a -out to make inside a read-only folder: refused by name} -body {
     lassign [runro tables -cells inv_1 -out [file join $ro sub]] st msg
     list $st $msg [file exists [file join $ro sub]] [started]
@@ -284,16 +284,16 @@ test err-5.5 {-temp: a command that needs a kit Liberty lists the pairs; tables 
 } -result [list 1 "forge-inversion: replay: temperature \"x\" is not a number; expected the temperature of a corner pair with a kit Liberty (section:temperature C): $pairs" \
                 1 "forge-inversion: liberty: corner tt at 30 C has no kit Liberty; expected a corner pair with one (section:temperature C): $pairs" \
                 1 "forge-inversion: tables: temperature \"x\" is not a number; expected -40..125 C" 0 0]
-test err-5.6 {-cells "": every command that takes -cells fails before anything is written} -body {
+test err-5.6 {-cells "": every command that takes -cells (fit, gmid and devparam among them) fails before anything is written} -body {
     set out {}
-    foreach cmd {tables measure replay liberty run extract} {
+    foreach cmd {tables measure replay liberty run extract fit gmid devparam} {
         set d [file join $tmp c56$cmd]
         lassign [run $cmd -cells "" -out $d] st msg
         lappend out [list $cmd $st $msg [file exists $d]]
     }
     lappend out [started]
     join $out \n
-} -result [join [concat [lmap cmd {tables measure replay liberty run extract} {
+} -result [join [concat [lmap cmd {tables measure replay liberty run extract fit gmid devparam} {
     list $cmd 1 "forge-inversion: $cmd: -cells \"\" names no cell; expected one or more cells of sky130_fd_sc_hd (with or without the prefix), separated by commas or spaces" 0
 }] 0] \n]
 test err-5.7 {-cells with spaces: each name is read (the bad one is named alone)} -body {

@@ -587,12 +587,7 @@ proc forge::devparam::cmd_devparam {argv} {
     forge::spec::vdd $corner
     set out [forge::cli::check_out devparam -out [dict get $o out]]
     package require forge::fit
-    set devs {}
-    foreach cell $cells {
-        foreach d [forge::fit::default_devices $cell] {
-            if {$d ni $devs} { lappend devs $d }
-        }
-    }
+    set devs [forge::fit::cells_devices $cells]
     set result [measure $devs $corner $temp $out]
     set dir [file join $out devparam]
     file mkdir $dir

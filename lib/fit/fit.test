@@ -288,6 +288,11 @@ test fit-5.4 {plateau: three points 0.99% apart agree, 1.01% apart do not (large
     set b [forge::fit::plateau [Hseries [list 0.7 [expr {0.7 * 1.0101}] 0.7]] 1e-6 0.025]
     list [dict get $a found] [dict get $b found]
 } -result {1 0}
+test fit-5.4b {plateau: two consecutive points that agree are not a plateau of three (weak_plateau_points); the same two with a third that agrees are} -body {
+    set a [forge::fit::plateau [Hseries {0.7 0.7 0.6 0.6 0.5}] 1e-6 0.025]
+    set b [forge::fit::plateau [Hseries {0.7 0.7 0.6 0.6 0.6}] 1e-6 0.025]
+    list [dict get $a found] [dict get $b found] [dict get $b vgs_lo]
+} -result {0 1 -0.30}
 test fit-5.5 {plateau: the lowest run of three is taken, its mean and span reported; a first point off moves it up one} -body {
     set a [forge::fit::plateau [Hseries {0.70 0.701 0.702 0.60 0.60 0.60}] 1e-6 0.025]
     set b [forge::fit::plateau [Hseries {0.50 0.70 0.701 0.702 0.60 0.60}] 1e-6 0.025]
@@ -386,6 +391,27 @@ test fit-6.2 {class_check: one failed fit in a class fails it and is named, its 
     list [dict get [lindex $r 0 3] verdict] [dict get [lindex $r 0 3] reason] [dict get [lindex $r 1 3] verdict]
 } -result {FAIL {failed fits: L 0.18 W 0.42} PASS}
 
+# Gfit W1 ERRS1 W2 ERRS2 ?FAILED2?: a made-up group of two widths, each with
+# points at IC 1 carrying the errors given
+proc Gfit {w1 e1 w2 e2 {failed2 ""}} {
+    set wd [dict create]
+    foreach {w es f} [list $w1 $e1 "" $w2 $e2 $failed2] {
+        set rows [lmap e $es {list $w 0.5 1e-6 1e-6 1e-5 1e-5 1 1e-6 $e 1 1 1}]
+        dict set wd $w [dict create rows $rows failed $f]
+    }
+    dict create width $wd
+}
+test fit-6.1b {group_id_check: one width past the limit on either side fails the group and is named, the other passing; the worst of unequal errors in both orders of the widths; a failed width with errors inside the limit fails it} -body {
+    set hi [forge::fit::group_id_check [Gfit 0.42 {0.02 -0.05} 0.64 {0.1001 0.03}]]
+    set lo [forge::fit::group_id_check [Gfit 0.42 {0.02 -0.05} 0.64 {-0.1001 0.03}]]
+    set in [forge::fit::group_id_check [Gfit 0.42 {0.02 -0.05} 0.64 {0.0999 0.03}]]
+    set rev [forge::fit::group_id_check [Gfit 0.64 {0.0999 0.03} 0.42 {0.02 -0.05}]]
+    set bad [forge::fit::group_id_check [Gfit 0.42 {0.02} 0.64 {0.01} "n stopped at its upper bound 10 (10)"]]
+    list [dict get $hi verdict] [dict get $hi at] [dict get $lo verdict] [dict get $lo measured] \
+        [dict get $in verdict] [dict get $in measured] [dict get $rev measured] [dict get $rev at] \
+        [dict get $bad verdict] [dict get $bad reason]
+} -result {FAIL w0.64:vgs0.5 FAIL -0.1001 PASS 0.0999 0.0999 w0.64:vgs0.5 FAIL {W 0.64: failed fit: n stopped at its upper bound 10 (10)}}
+
 # ---------------------------------------------------------------- lambda_c
 test fit-6.3 {lambda_c_check: k2 = lambda_c / lambda_ck; 0.9999 fails (eq. 12c: k2 >= 1), 1.0001 and 1 pass; lambda_ck 0 or none cannot give k2} -body {
     list [dict get [forge::fit::lambda_c_check 0.09999 0.1] verdict] [dict get [forge::fit::lambda_c_check 0.10001 0.1] verdict] \
@@ -404,6 +430,17 @@ test fit-6.4 {Lambda_c: the reference width's ngspice values give lambda_c, its 
 } -match rel6 -result [list 0.06 0.2 FAIL {u0 0.032 m2/Vs, vsat 193000 m/s, Leff 1.26e-07 m (bin b.48, tt 25 C), UT 0.0256926 V} FAIL {the fit failed: stopped} [list {FORGE FIT INPUT} "no ngspice values (forge::devparam) for $nfet 0.42 0.15"]]
 
 # ---------------------------------------------------------------- files
+test fit-6.5 {Lambda_c: a lambda_c whose independent check disagrees fails its row even with k2 >= 1; a width whose bin BSIM4's parameter check refuses is named, the passing one not} -body {
+    set f [forge::fit::fit_group [list $tn42 $tn64]]
+    set dp [dict create [list $nfet 0.42 0.15] {lambda_c 0.6 u0_t 0.03 vsat_t 1e5 leff 1e-7 bin b.1
+                            check {verdict disagrees flat_err 0.02} modcheck {verdict passed messages {}}} \
+                        [list $nfet 0.64 0.15] {lambda_c 0.5 u0_t 0.03 vsat_t 1e5 leff 1e-7 bin b.2
+                            check {verdict agrees flat_err 1e-16} modcheck {verdict refused messages {{Fatal: Dsub = -0.05 is negative.}}}}]
+    set g [forge::fit::Lambda_c $f $dp]
+    list [expr {[dict get $g k2] >= 1}] [dict get $g lambda_c_check verdict] \
+        [string match "*independent check of u0 and vsat*disagrees: drain current off by 0.02" [dict get $g lambda_c_check reason]] \
+        [dict get $g kit_check]
+} -result {1 FAIL 1 {W 0.64: BSIM4's parameter check refuses bin b.2 (Fatal: Dsub = -0.05 is negative.); the kit's .spiceinit (ng_nomodcheck) runs it anyway}}
 test fit-7.1 {write_params / read_params: round trip of the parameters, both widths and the rows} -body {
     set f [forge::fit::fit_group [list $tn42 $tn64]]
     set p [forge::fit::write_params [file join $dir p.fit] $f]

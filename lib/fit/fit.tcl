@@ -100,42 +100,49 @@
 #   ...
 #   end
 #
-# MEASURED (the tables of `forge-inversion run` on dfxtp_1 at tt 25 C unless
-# named; "W 0.42 alone" means one table fitted on its own):
+# MEASURED. The fit's own figures are those of the CI run of commit 0737cae
+# (its main job, tt 25 C: `.ci/run` on a clean clone, build/run/fit); the
+# alternatives were measured with `tclsh tools/fit_study.tcl DIR` at commit
+# adecfdf on that run's tables (tt 25 C) and on the tables of `fit -corner ss
+# -temp 100` and `-corner ff -temp -40` (the same sweep deck). "Alone": one
+# table fitted on its own.
 #   - The fit before this one (ln ich over IC 0.1..100 and Gm UT/ID below IC
-#     0.01 at the channel-dominated points, each region weighted equally)
-#     held n near the weak-inversion slope and missed the Id limit at
-#     nfet_01v8 L 0.15 and 0.18 (11.0%, 13.0%), special_nfet_01v8 L 0.17
-#     (13.2%) and pfet_01v8_hvt at five of six lengths (to 50.7% at L 0.15).
-#     This one: at most 6.3% (nfet_01v8 L 2), 5.7% (nfet_01v8 L 0.15 W 0.65),
-#     4.5% (pfet_01v8_hvt L 0.15 W 1.00), 5.3% (special_nfet_01v8 L 0.15).
-#     Its cost: the fitted n is the slope Id needs through moderate
-#     inversion (nfet 1.60-1.76, pfet 1.82-2.30), not the plateau's (nfet
-#     1.20-1.55, pfet 1.31-1.53), and the weak-inversion check fails at
-#     every length (6% to 75%).
+#     0.01 at the channel-dominated points, each region weighted equally;
+#     CI run of da31a4e) held n near the weak-inversion slope and missed the
+#     Id limit at nfet_01v8 L 0.15 and 0.18 (11.0%, 13.0%),
+#     special_nfet_01v8 L 0.17 (13.2%) and pfet_01v8_hvt at five of six
+#     lengths (to 50.7% at L 0.15). This one: at most 6.3% (nfet_01v8 L 2),
+#     5.7% (nfet_01v8 L 0.15 W 0.65), 4.5% (pfet_01v8_hvt L 0.15 W 1.00),
+#     5.3% (special_nfet_01v8 L 0.15). Its cost: the fitted n is the slope
+#     Id needs through moderate inversion (nfet 1.60-1.76, pfet 1.82-2.30),
+#     not the plateau's (nfet 1.20-1.55, pfet 1.31-1.53), and the
+#     weak-inversion check misses at every length (5.8% to 75%).
 #   - The lower end of the points (ln Id only, W 0.42 alone): from IC 0.001
 #     the worst error at nfet_01v8 L 0.15 is 5.2%, from 0.003 3.9%, from
-#     0.01 2.7%, from 0.03 1.4% with lambda_ck 2.07 against 0.76 (nearer the
-#     velocity-saturated limit); over 0.1..100 alone nfet_01v8 L 0.15 ran to
-#     lambda_ck 178. Points from 0.01 are used: a decade below the judged
-#     window.
-#   - The gm/ID rows (eq. 19) beside ln Id cost 0.2-1.8 points of the worst
+#     0.01 2.7%, from 0.03 1.3% with lambda_ck 2.07 against 0.76 (nearer the
+#     velocity-saturated limit), and from 0.03 special_nfet_01v8 W 0.36
+#     L 0.15 does not converge. Points from 0.01 are used: a decade below the
+#     judged window.
+#   - The gm/ID rows (eq. 19) beside ln Id cost up to 1.8 points of the worst
 #     Id error (W 0.42 alone: nfet_01v8 L 1 3.9% without them, 5.7% with);
 #     they make the fit follow the slope as the seed writes it, and n
 #     dropped from Gm = Gms / n (planted fault 2) moves the Id error to 40%.
-#   - One parameter set for every width of L 0.15 missed by 24%
-#     (pfet_01v8_hvt, five widths) and 7.1% (nfet_01v8, three); the
-#     reference width's n and lambda_ck with each width's own Ispec_sq and
-#     VT0 meet 5.7%, and Ispec_sq spreads by at most 1.9%.
-#   - The profile start: from the round-0 fit's parameters instead, the
-#     fits of pfet_01v8_hvt W 0.42 L 0.25 and L 2.00 and W 0.64, 0.75, 1.00
-#     L 0.15 alone at tt 25 C, and of pfet_01v8_hvt W 0.42 L 1.00 and
-#     special_nfet_01v8 L 0.17 at ss 100 C stop at lambda_ck 0; from the
-#     profile they reach 0.41, 0.089, 0.52, 0.58, 0.69, 0.25 and 0.25.
-#   - At ss 100 C and ff -40 C (tests/fit_corners.test): nfet_01v8 and special_nfet_01v8 at L 0.15 at ff -40 C do not converge
-#     (the velocity-saturated limit); pfet_01v8_hvt W 0.42 L 0.5 at ss is a
-#     bin BSIM4's parameter check refuses (Dsub and Pclm out of range): its
-#     fit stops at lambda_ck 0 and its sweep has no weak-inversion plateau.
+#   - One parameter set for every width of L 0.15 misses by 23.8%
+#     (pfet_01v8_hvt, five widths), 7.8% (nfet_01v8, three) and 5.8%
+#     (special_nfet_01v8, two); the reference width's n and lambda_ck with
+#     each width's own Ispec_sq and VT0 meet 5.7%, and Ispec_sq spreads by
+#     at most 1.9%.
+#   - The profile start: from the round-0 fit's parameters instead, these
+#     stop at lambda_ck 0: at tt 25 C pfet_01v8_hvt W 0.42 L 0.25 (worst
+#     16.5%, against 2.1% from the profile) and L 2.00 (4.8%, 2.0%), and W
+#     0.64..1.00 L 0.15 alone (about 20%); at ss 100 C pfet_01v8_hvt W 0.42
+#     L 1.00 (6.2%, 1.0%) and special_nfet_01v8 L 0.17 (12.7%, 3.8%).
+#   - At ss 100 C and ff -40 C (tests/fit_corners.test, and etc/finds.tsv
+#     for the whole device set): nfet_01v8 and special_nfet_01v8 at L 0.15
+#     at ff -40 C do not converge (the velocity-saturated limit);
+#     pfet_01v8_hvt W 0.42 L 0.5 at ss is a bin BSIM4's parameter check
+#     refuses (Dsub and Pclm out of range): its fit stops at lambda_ck 0 and
+#     its sweep has no weak-inversion plateau.
 
 package require forge::cli
 package require forge::spec

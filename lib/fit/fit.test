@@ -596,6 +596,17 @@ test fit-8.12 {Tables: with -tables, the device set's tables at the corner asked
     list $n [llength $tables] [llength $devs] [expr {[file join $d extra.tbl] in $tables}] \
         [expr {[file join $d hot.tbl] in $tables}] [expr {$from eq $d}]
 } -result {20 20 20 0 0 1}
+test fit-8.13 {tools/fit_study.tcl: on model-made tables every alternative recovers the model (worst Id error near 0), one line each (the table with a 25% bump aside); a group of two widths gets its one-set line} -body {
+    set out [exec [info nameofexecutable] [file join $top tools fit_study.tcl] $rundir 2>@1]
+    set lines [split [string trim $out] \n]
+    set big {}
+    foreach l $lines {
+        if {[string match "alone s36*" $l]} continue
+        if {![regexp {worst (\S+)$} $l -> w] || abs($w) > 1e-3} { lappend big $l }
+    }
+    list [llength $lines] [llength [lsearch -all $lines {group *one-set:*}]] $big
+} -result {32 2 {}}
+
 # ---------------------------------------------------------------- the paper
 test fit-9.1 {paper: lambda_ck from (ICopt, wopt) and from (ICopt, idbopt)} -body {
     set p [forge::fit::paper]

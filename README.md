@@ -309,7 +309,14 @@ never a result. At ss 100 C and ff -40 C, on the fixed sample of
   kit's `.spiceinit` turns that check off.
 
 The plateau's Gm UT/ID there agrees with central differences of the source
-current from operating points within 1%.
+current from operating points within 1%. The fits of the whole device set at
+those two corners stand as finds on the list of unmet figures
+(`etc/finds.tsv`): nfet_01v8 L 0.15 at ss 100 C misses by 15.2% at W 0.64,
+and pfet_01v8_hvt L 0.15 at ff -40 C by 10.7% at W 1.00; the refused bin
+and the non-converging fits are listed there too. `tools/fit_study.tcl DIR` prints the other point
+sets, residuals, starts and width groupings the fit was weighed against, on
+any folder of tables; the figures of that comparison, and the run that made
+them, are in `lib/fit/fit.tcl` (MEASURED).
 
 **The seed paper's common-source example (section 6).** The printed figures
 do not agree with each other: w IC / ell = 1.41 x 6.3 = 8.883 against the

@@ -227,15 +227,16 @@ replay on table models of the extracted netlist.
 
 Every figure below comes from one run: `.ci/run` (that is `make test`, whose
 `tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
-clone of commit 0737cae with an empty HOME, pinned to 2 cores with
+clone of commit f50aff4 with an empty HOME, pinned to 2 cores with
 `taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
-`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 17 min 46 s
-there (1066 s; limit `ci_minutes` 60), its main job 215 s over its eight
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 16 min 30 s
+there (990 s; limit `ci_minutes` 60), its main job 197 s over its eight
 steps (182 ngspice runs, 80 of them the `devparam` runs of the fit); it
-ended `1237 passed, 0 failed`, with 28 listed misses (all fit rows) and 81
-rows on the list of unmet figures. The commits after 0737cae change only
-this README, `reports/` and a comment of `lib/fit/fit.tcl`. Every figure row outside the fit step equals
-that of the earlier CI run of da31a4e. `bin/forge-inversion check -out
+ended `1243 passed, 0 failed`, with 28 listed misses (all fit rows) and 84
+rows on the list of unmet figures. The commits after f50aff4 change only
+this README and `reports/`. Every figure row outside the fit step equals
+that of the earlier CI run of da31a4e, and every row equals that of the CI
+run of 0737cae. `bin/forge-inversion check -out
 build/run` prints every row with its detail; its output, the run's closing
 summary, the fit step's lines, the list of unmet figures as `make test`
 printed it, the reports, plots and the Liberty of that run are in
@@ -453,7 +454,7 @@ results it fails and says to run `make test`. How to read it:
   more failure in its last line `N passed, N failed` (a list that cannot be
   made counts as one).
 
-In short (the run above: 81 rows):
+In short (the run above: 84 rows):
 
 - every corner other than tt 25 C; the other six first cells and their arcs
   and extracted netlists; whole timed paths; the CharLib peer comparison;
@@ -461,14 +462,20 @@ In short (the run above: 81 rows):
 - the fit misses above (28 listed figure rows: the weak-inversion check and
   k2 at every length at tt 25 C); the fits at the other nine corner rows
   (issue 8), beyond the sample of `tests/fit_corners.test`;
-- three finds (`etc/finds.tsv`): the replay deck stops ("timestep too
+- three finds (`etc/finds.tsv`) outside the fit: the replay deck stops ("timestep too
   small") at the rounded kit point 282.3 ps / 23.6 fF on the plain netlist,
   while the kit's exact value runs; ngspice's adaptive gmin and source
   stepping is bounded by no count of its own (the table-model decks need
   it), so a 30-minute wall-clock guard per run is the last resort there; and
   the interpolation tests catch an interval error through the first and
   last intervals only: inside a C2 spline a one-interval shift changes the
-  value by about as much as the interpolation error itself.
+  value by about as much as the interpolation error itself;
+- three finds of the fit at ss 100 C and ff -40 C (`etc/finds.tsv`, each
+  with its command and commit): nfet_01v8 L 0.15 misses by 15.2% at
+  W 0.64 at ss 100 C; pfet_01v8_hvt W 0.42 L 0.5 at ss is a bin BSIM4's
+  parameter check refuses; at ff -40 C nfet_01v8 and special_nfet_01v8 at
+  L 0.15 (and special_nfet_01v8 at L 0.17) do not converge, and
+  pfet_01v8_hvt L 0.15 misses by 10.7%.
 
 Also said plainly: rise and fall swapped in the pin capacitances cannot show
 on dfxtp_1, whose rise and fall values are equal by the project's definition

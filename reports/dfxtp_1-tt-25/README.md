@@ -1,7 +1,7 @@
 # Sample outputs of the main job: dfxtp_1, tt, 25 C
 
 Copied from `build/run` of one run: `.ci/run` on a clean clone of commit
-0737cae, with an empty HOME and pinned to 2 cores (`taskset -c 0,1`). Its
+f50aff4, with an empty HOME and pinned to 2 cores (`taskset -c 0,1`). Its
 `tests/flow.test` ran `bin/forge-inversion run -out build/run`. Section tt,
 25 C, 1.80 V; the kit reference is `sky130_fd_sc_hd__tt_025C_1v80`. Files in
 the detail column are named relative to the run folder.

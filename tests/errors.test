@@ -397,5 +397,14 @@ test err-6.4 {run with steps that replay nothing takes a cell without a testbenc
     list $st $msg [file exists $d] [started]
 } -result {1 {forge-inversion: run: step "nostep" is not a step; expected some of tables tablechk fit gmid replay kit liberty xcheck} 0 0}
 
+test err-7.1 {characterise: a cell list file its user cannot read is named as such; nothing written, no ngspice} -body {
+    set p [Spill [file join $tmp cells-noread.txt] "dfxtp_1\n"]
+    file attributes $p -permissions 0200
+    set d [file join $tmp p71]
+    lassign [runro characterise -cells $p -out $d] st msg
+    list $st [string match "forge-inversion: characterise: the cell list file \"$p\" cannot be read: *" $msg] \
+        [file exists $d] [started]
+} -result {1 1 0 0}
+
 file delete -force $tmp
 cleanupTests

@@ -11,8 +11,12 @@
 # Listed misses (etc/listed-misses.tsv: figure, measured, reason): one figure
 # row each, with the value the run measured. Only the figure kinds on the
 # whitelist `listable` can be listed (the specification, section 5.3: fits
-# that miss are listed by device with their measured error); every other row
-# is an accuracy gate and is never listed, whatever name it is given.
+# that miss are listed by device with their measured error; of the corner
+# checks, the two that stand on fits or on the library's own words: VT0
+# against temperature, which a failed fit leaves unjudged, and what sf and
+# fs make of each polarity against the header words, a finding); every
+# other row is an accuracy gate and is never listed, whatever name it is
+# given.
 
 package require forge::cli
 
@@ -22,6 +26,7 @@ namespace eval forge::checks {
     # named here is a gate.
     variable listable {
         fit {fit_id fit_class ispec_sq weak_gmid lambda_c}
+        corners {vt0_temp skew}
     }
     variable header "figure\tmeasured\tlimit\tverdict\tdetail"
     variable listed_header "figure\tmeasured\treason"

@@ -284,8 +284,11 @@ proc forge::flow::Write_inputs {out cells corner temp steps} {
     return $path
 }
 
-# read_inputs OUT -> dict cells corner temp steps. A missing file, a line
-# that cannot be read, a key missing, unknown or given twice is an error.
+# read_inputs OUT -> dict cells corner temp steps (a run of `run`), or dict
+# cells corners devices steps (a run of `characterise`: corners as
+# SECTION:TEMP, devices as MODEL:W:L). A missing file, a line that cannot be
+# read, a key missing, unknown or given twice, or keys of both forms is an
+# error.
 proc forge::flow::read_inputs {out} {
     set path [file join $out inputs.tsv]
     if {![file exists $path]} {
@@ -302,17 +305,46 @@ proc forge::flow::read_inputs {out} {
     foreach line [lrange $lines 1 end] {
         incr ln
         set r [split $line \t]
-        if {[llength $r] != 2 || [lindex $r 0] ni {cells corner temp steps} || [dict exists $d [lindex $r 0]]} {
-            forge::cli::fail CHECK INPUTS "$path line $ln: cannot read \"$line\"; expected one of cells, corner, temp, steps and its value, each once"
+        if {[llength $r] != 2 || [lindex $r 0] ni {cells corner temp corners devices steps} || [dict exists $d [lindex $r 0]]} {
+            forge::cli::fail CHECK INPUTS "$path line $ln: cannot read \"$line\"; expected one of cells, corner, temp, corners, devices, steps and its value, each once"
         }
         dict set d {*}$r
     }
-    foreach k {cells corner temp steps} {
+    set keys {cells corner temp steps}
+    if {[dict exists $d corners] || [dict exists $d devices]} {
+        set keys {cells corners devices steps}
+        foreach k {corner temp} {
+            if {[dict exists $d $k]} {
+                forge::cli::fail CHECK INPUTS "$path: $k with corners and devices; expected the\
+                    inputs of run (cells, corner, temp, steps) or of characterise (cells, corners, devices, steps)"
+            }
+        }
+    }
+    foreach k $keys {
         if {![dict exists $d $k] || [dict get $d $k] eq ""} {
             forge::cli::fail CHECK INPUTS "$path: no $k"
         }
     }
     return $d
+}
+
+# Rows IN -> the corner rows {{section temp} ...} of a run's inputs
+proc forge::flow::Rows {in} {
+    if {[dict exists $in corners]} {
+        return [lmap c [dict get $in corners] {split $c :}]
+    }
+    return [list [list [dict get $in corner] [dict get $in temp]]]
+}
+
+# Devices IN KIND -> the {model w l} of a run's inputs: characterise's
+# devices; for run, the tables' (KIND table: Table_devices) or the fits'
+# (KIND fit: forge::fit::cells_devices) device set of its cells
+proc forge::flow::Devices {in kind} {
+    if {[dict exists $in devices]} {
+        return [lmap k [dict get $in devices] {split $k :}]
+    }
+    if {$kind eq "table"} { return [Table_devices [dict get $in cells]] }
+    return [forge::fit::cells_devices [dict get $in cells]]
 }
 
 # expect STEP FILE PROC: step STEP of the run writes OUT/checks/FILE.tsv
@@ -331,8 +363,10 @@ proc forge::flow::expected_rows {out} {
     variable figures
     set in [read_inputs $out]
     dict set in out $out
-    forge::kit::check_section [dict get $in corner]
-    forge::kit::check_temp [dict get $in temp]
+    foreach r [Rows $in] {
+        forge::kit::check_section [lindex $r 0]
+        forge::kit::check_temp [lindex $r 1]
+    }
     set res [dict create]
     foreach step [dict get $in steps] {
         if {![dict exists $figures $step]} {
@@ -352,24 +386,27 @@ proc forge::flow::Spec {form {count ""}} {
 proc forge::flow::Expected_tablechk {in} {
     set n [set forge::table::unseen_count]
     set rows [dict create]
-    foreach d [Table_devices [dict get $in cells]] {
-        lassign $d model w l
-        foreach q {id gm} {
-            dict set rows "table-vs-bsim4:$q:$model:w[forge::netlist::um $w]:l[forge::netlist::um $l]:[dict get $in corner]:[dict get $in temp]" \
-                [Spec number $n]
+    foreach r [Rows $in] {
+        lassign $r corner temp
+        foreach d [Devices $in table] {
+            lassign $d model w l
+            foreach q {id gm} {
+                dict set rows "table-vs-bsim4:$q:$model:w[forge::netlist::um $w]:l[forge::netlist::um $l]:$corner:$temp" \
+                    [Spec number $n]
+            }
         }
     }
     return $rows
 }
 
-# one fit a model and length of the cells' fit device set
-# (forge::fit::cells_devices): fit_id, weak_gmid, lambda_c; ispec_sq when
-# the length has two widths or more; one fit_class a model. "none" where a
-# failed fit or a sweep without a plateau leaves nothing to measure.
+# one fit a model and length of the fit device set (forge::fit::cells_devices
+# of the cells, or characterise's devices) at each corner row: fit_id,
+# weak_gmid, lambda_c; ispec_sq when the length has two widths or more; one
+# fit_class a model. "none" where a failed fit or a sweep without a plateau
+# leaves nothing to measure.
 proc forge::flow::Expected_fit {in} {
-    set ct [dict get $in corner]:[dict get $in temp]
     set widths [dict create]
-    foreach d [forge::fit::cells_devices [dict get $in cells]] {
+    foreach d [Devices $in fit] {
         lassign $d model w l
         set k [list $model [format %.2f $l]]
         if {![dict exists $widths $k] || [format %.3f $w] ni [dict get $widths $k]} {
@@ -377,14 +414,17 @@ proc forge::flow::Expected_fit {in} {
         }
     }
     set rows [dict create]
-    set models {}
-    dict for {k ws} $widths {
-        lassign $k model l
-        foreach f {fit_id weak_gmid lambda_c} { dict set rows $f:$model:l$l:$ct [Spec {number none}] }
-        if {[llength $ws] >= 2} { dict set rows ispec_sq:$model:l$l:$ct [Spec {number none}] }
-        if {$model ni $models} { lappend models $model }
+    foreach r [Rows $in] {
+        set ct [join $r :]
+        set models {}
+        dict for {k ws} $widths {
+            lassign $k model l
+            foreach f {fit_id weak_gmid lambda_c} { dict set rows $f:$model:l$l:$ct [Spec {number none}] }
+            if {[llength $ws] >= 2} { dict set rows ispec_sq:$model:l$l:$ct [Spec {number none}] }
+            if {$model ni $models} { lappend models $model }
+        }
+        foreach model $models { dict set rows fit_class:$model:$ct [Spec {number none}] }
     }
-    foreach model $models { dict set rows fit_class:$model:$ct [Spec {number none}] }
     return $rows
 }
 
@@ -479,17 +519,22 @@ proc forge::flow::Judge {out expected listed} {
         return [dict create lines {} problems {} failed {} misses {} pass 1 rows {}]
     }
     set loaded [forge::checks::load_all $out]
+    set rows [expr {[dict size $expected] ? [Rows [read_inputs $out]] : {}}]
     set v [forge::checks::judge $loaded $expected \
-        [Listed_for [forge::checks::read_listed $listed] $expected]]
+        [Listed_for [forge::checks::read_listed $listed] $expected $rows]]
     dict set v rows [dict get $loaded rows]
     return $v
 }
 
-# Listed_for LISTED EXPECTED -> the entries of the list of misses that the run
-# can hold: an entry of a listable kind whose figure file no step of the run
-# writes (a run of some steps only) is left out; every other entry stays, to
-# be judged (a gate's kind listed stays and is refused by the judge).
-proc forge::flow::Listed_for {listed expected} {
+# Listed_for LISTED EXPECTED ?ROWS? -> the entries of the list of misses that
+# the run can hold: an entry of a listable kind whose figure file no step of
+# the run writes (a run of some steps only) is left out, and so is one that
+# names a corner row (its figure ends in SECTION:TEMP; a vt0_temp figure in
+# SECTION) that is not among the run's ROWS ({section temp} each: the list of
+# a release serves runs of some of its corner rows). Every other entry stays,
+# to be judged (a gate's kind listed stays and is refused by the judge; an
+# entry at the run's corner rows that the run lacks is a problem).
+proc forge::flow::Listed_for {listed expected {rows {}}} {
     set out [dict create]
     dict for {figure l} $listed {
         set file ""
@@ -497,9 +542,29 @@ proc forge::flow::Listed_for {listed expected} {
             if {[forge::checks::kind $figure] in $kinds} { set file $f }
         }
         if {$file ne "" && ![dict exists $expected $file]} continue
+        if {$file ne "" && [llength $rows] > 0 && ![Of_rows $figure $rows]} continue
         dict set out $figure $l
     }
     return $out
+}
+
+# Of_rows FIGURE ROWS -> 0 when FIGURE names a corner row that is not among
+# ROWS, else 1
+proc forge::flow::Of_rows {figure rows} {
+    set parts [split $figure :]
+    lassign [lrange $parts end-1 end] section temp
+    if {[llength $parts] >= 3 && [regexp {^[a-z][a-z0-9_]*$} $section] && [string is double -strict $temp]} {
+        foreach r $rows {
+            if {[lindex $r 0] eq $section && [lindex $r 1] == $temp} { return 1 }
+        }
+        return 0
+    }
+    if {[forge::checks::kind $figure] eq "vt0_temp"} {
+        set n 0
+        foreach r $rows { if {[lindex $r 0] eq $temp} { incr n } }
+        return [expr {$n >= 2}]
+    }
+    return 1
 }
 
 proc forge::flow::cmd_check {argv} {

@@ -47,8 +47,14 @@ proc forge::table::cmd_check_tables {argv} {
     return [check_tables [dict get $o out]]
 }
 
-proc forge::table::check_tables {out} {
-    set files [lsort [glob -nocomplain [file join $out tables *.tbl]]]
+# check_tables OUT ?FILES? -> result lines: every table of OUT/tables, or
+# the table files FILES (those a run made), against direct BSIM4
+proc forge::table::check_tables {out {files {}}} {
+    if {[llength $files] == 0} {
+        set files [lsort [glob -nocomplain [file join $out tables *.tbl]]]
+    } else {
+        set files [lsort -unique $files]
+    }
     if {[llength $files] == 0} {
         forge::cli::fail CHECK INPUT "no device tables in [file join $out tables]"
     }

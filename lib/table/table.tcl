@@ -556,29 +556,48 @@ proc forge::table::read {path} {
 # run in parallel; returns the list of table paths. A table whose deck hash
 # matches is kept: no ngspice starts for it.
 proc forge::table::sweep {devices corner temp out} {
-    forge::kit::check_section $corner
-    forge::kit::check_temp $temp
+    return [lindex [sweep_rows [list [list $corner $temp $devices]] $out] 0]
+}
+
+# sweep_rows ROWS OUT -> one list of table paths a row. ROWS: {section temp
+# devices} each; every row's sections and temperatures are checked before
+# anything is written, and the sweeps of all rows run through one job list
+# (forge::ngspice::run_many), so that the cores stay busy across corners.
+proc forge::table::sweep_rows {rows out} {
+    foreach r $rows {
+        lassign $r corner temp
+        forge::kit::check_section $corner
+        forge::kit::check_temp $temp
+    }
     set libdir [file join $out kit]
     set rundir [file join $out runs]
     set tabdir [file join $out tables]
     file mkdir $rundir $tabdir
     set jobs {}
-    set paths {}
-    foreach dev $devices {
-        lassign $dev model w l
-        set d [deck $model $w $l $corner $temp $libdir]
-        set hash [forge::ngspice::hash $d]
-        set path [file join $tabdir [file_name $model $w $l $corner $temp]]
-        lappend paths $path
-        if {[file exists $path] && [TableHash $path] eq $hash} { continue }
-        set dir [forge::ngspice::prepare $rundir $d \
-            -label "table $model w[forge::netlist::um $w] l[forge::netlist::um $l] $corner $temp C" \
-            -values {points.txt junction.txt}]
-        lappend jobs [list $dir $path $model $w $l $hash]
+    set res {}
+    set ndev 0
+    foreach r $rows {
+        lassign $r corner temp devices
+        set paths {}
+        foreach dev $devices {
+            incr ndev
+            lassign $dev model w l
+            set d [deck $model $w $l $corner $temp $libdir]
+            set hash [forge::ngspice::hash $d]
+            set path [file join $tabdir [file_name $model $w $l $corner $temp]]
+            lappend paths $path
+            if {[file exists $path] && [TableHash $path] eq $hash} { continue }
+            if {[lsearch -exact -index 1 $jobs $path] >= 0} { continue }
+            set dir [forge::ngspice::prepare $rundir $d \
+                -label "table $model w[forge::netlist::um $w] l[forge::netlist::um $l] $corner $temp C" \
+                -values {points.txt junction.txt}]
+            lappend jobs [list $dir $path $model $w $l $hash $corner $temp]
+        }
+        lappend res $paths
     }
-    set cached [expr {[llength $devices] - [llength $jobs]}]
+    set cached [expr {$ndev - [llength $jobs]}]
     if {$cached > 0} {
-        forge::progress::note "tables: $cached of [llength $devices] in $tabdir made before\
+        forge::progress::note "tables: $cached of $ndev in $tabdir made before\
             (their deck hash matches), [llength $jobs] to sweep"
     }
     if {[llength $jobs] > 0} {
@@ -586,7 +605,7 @@ proc forge::table::sweep {devices corner temp out} {
         foreach j $jobs { lappend dirs [lindex $j 0] }
         forge::ngspice::run_many $dirs
         foreach j $jobs {
-            lassign $j dir path model w l hash
+            lassign $j dir path model w l hash corner temp
             set meta [dict create model $model polarity [polarity $model] \
                 w_um [forge::netlist::um $w] l_um [forge::netlist::um $l] kit sky130A corner $corner temp_c $temp \
                 vdd [forge::spec::vdd $corner] freq_hz [set [namespace current]::freq] \
@@ -594,7 +613,7 @@ proc forge::table::sweep {devices corner temp out} {
             write $path [FromRun $dir $meta]
         }
     }
-    return $paths
+    return $res
 }
 
 proc forge::table::TableHash {path} {

@@ -35,6 +35,13 @@ namespace eval forge::unmet {
         {{error of the map} {errors of the map} {scope rows whose map (etc/scope-tests.tsv) names a test or figure rows that do not exist}}
     }
     variable tsv_header "group\tid\tkind\tmeasured\tlimit\tlacking"
+    # the run folders make test leaves in $FORGE_BUILD, and what each is
+    # the run folders make test leaves in $FORGE_BUILD, what each is, and
+    # its list of misses (below the project's folder)
+    variable runs_of_make_test {
+        run {the main job of make test (flow.test)} etc/listed-misses.tsv
+        release1 {the CI sample of characterise (release1.test)} etc/listed-misses-release1-ci.tsv
+    }
 }
 
 proc forge::unmet::spec_dir {} {
@@ -117,11 +124,12 @@ proc forge::unmet::Not_listed {lst file figure measured} {
     return ""
 }
 
-# list_rows SCOPE MAP RESULTS FILES FINDS ?RUN? ?LISTED? -> rows {group id
+# list_rows SCOPE MAP RESULTS FILES FINDS ?RUNS? ?LISTED? -> rows {group id
 # kind measured limit lacking}, in the order of the list (the groups of
 # forge::unmet::groups). RESULTS: per-test verdicts (file, test, verdict);
 # FILES: the test files run (file, total, read, status: READ when every
-# per-test verdict was read); RUN: a run folder whose figure rows are judged;
+# per-test verdict was read); RUNS: run folders whose figure rows are judged
+# (a row that two runs hold with the same value and verdict counts once);
 # LISTED: etc/listed-misses.tsv.
 proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}} {
     set verdict [dict create]
@@ -136,29 +144,39 @@ proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}
     foreach r [ReadTsv $map {id tests figures}] {
         dict set tests [dict get $r id] [list [dict get $r tests] [dict get $r figures]]
     }
-    set lst [dict create]
-    if {$listed ne ""} { set lst [forge::checks::read_listed $listed] }
+    # every run's rows, each judged against its own list of misses (LISTED:
+    # one file for every run, or one a run); a row two runs hold alike once
     set figrows {}
-    if {$run ne ""} {
-        if {![file isdirectory [file join $run checks]]} {
-            forge::cli::fail UNMET INPUT "run folder \"$run\" has no checks"
+    set figlst {}
+    set ri 0
+    foreach rd $run {
+        set lf [expr {[llength $listed] > 1 ? [lindex $listed $ri] : [lindex $listed 0]}]
+        incr ri
+        if {![file isdirectory [file join $rd checks]]} {
+            forge::cli::fail UNMET INPUT "run folder \"$rd\" has no checks"
         }
-        set figrows [forge::checks::load $run]
+        set lst [expr {$lf eq "" ? [dict create] : [forge::checks::read_listed $lf]}]
+        foreach x [forge::checks::load $rd] {
+            if {[lsearch -exact $figrows $x] < 0} {
+                lappend figrows $x
+                lappend figlst $lst
+            }
+        }
     }
-    # the failed figure rows, each once: figure -> group
+    # the failed figure rows: {figure measured} -> group
     set figgroup [dict create]
     set g_missed {}
     set g_listed {}
-    foreach r $figrows {
+    foreach r $figrows lst $figlst {
         lassign $r step figure measured limit v detail
         if {$v eq "PASS"} continue
         set why [Not_listed $lst $step $figure $measured]
         if {$why eq ""} {
-            dict set figgroup $figure listed
+            dict set figgroup [list $figure $measured] listed
             lappend g_listed [list listed $figure "figure row" $measured $limit \
                 [dict get $lst $figure reason]]
         } else {
-            dict set figgroup $figure missed
+            dict set figgroup [list $figure $measured] missed
             set text "missed its limit: $detail"
             if {$why ne "-"} { append text " ($why)" }
             lappend g_missed [list missed $figure "figure row" $measured $limit $text]
@@ -232,7 +250,7 @@ proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}
             foreach x $m {
                 set fig [lindex $x 1]
                 if {[lindex $x 4] eq "PASS" || $fig in $missed || $fig in $lmissed} continue
-                if {[dict get $figgroup $fig] eq "listed"} {
+                if {[dict get $figgroup [list $fig [lindex $x 2]]] eq "listed"} {
                     lappend lmissed $fig
                 } else {
                     lappend missed $fig
@@ -351,6 +369,7 @@ proc forge::unmet::tsv {rows} {
 
 proc forge::unmet::cmd_unmet {argv} {
     variable top
+    variable runs_of_make_test
     set o [forge::cli::parse unmet $argv {
         {-out path ""} {-results path ""} {-spec path ""} {-map path ""}
         {-listed path ""} {-finds path ""} {-tsv path ""}}]
@@ -365,13 +384,24 @@ proc forge::unmet::cmd_unmet {argv} {
     set finds [dict get $o finds]
     if {$finds eq ""} { set finds [file join $top etc finds.tsv] }
     set files [file join [file dirname $results] test-files.tsv]
-    # the run: -out, else $FORGE_BUILD/run when it has checks (as make test)
-    set run [dict get $o out]
-    if {$run ne ""} {
-        set runsaid "given by -out"
-    } elseif {[file isdirectory [file join $build run checks]]} {
-        set run [file join $build run]
-        set runsaid "the run of make test, in \$FORGE_BUILD"
+    # the runs: -out (with -listed, else etc/listed-misses.tsv), else those
+    # of make test in $FORGE_BUILD that have checks, each with its list of
+    # misses: run (the main job) and release1 (the CI sample of characterise)
+    set run {}
+    set runsaid {}
+    if {[dict get $o out] ne ""} {
+        set run [list [dict get $o out]]
+        set runsaid [list "given by -out"]
+    } else {
+        set lists {}
+        foreach {name said lf} $runs_of_make_test {
+            if {[file isdirectory [file join $build $name checks]]} {
+                lappend run [file join $build $name]
+                lappend runsaid "$said, in \$FORGE_BUILD"
+                lappend lists [expr {[dict get $o listed] ne "" ? [dict get $o listed] : [file join $top $lf]}]
+            }
+        }
+        if {[llength $lists] > 0} { set listed $lists }
     }
     set rows [list_rows [file join $spec scope.tsv] $map $results $files $finds $run $listed]
     set nv [llength [ReadTsv $results]]
@@ -379,10 +409,14 @@ proc forge::unmet::cmd_unmet {argv} {
     set sources [list "test results: $results ($nv [expr {$nv == 1 ? "verdict" : "verdicts"}]\
         of $nf test [expr {$nf == 1 ? "file" : "files"}], written\
         [clock format [file mtime $results] -format {%Y-%m-%d %H:%M:%S}])"]
-    if {$run ne ""} {
-        set nfig [llength [forge::checks::load $run]]
-        lappend sources "run: $run ($runsaid: $nfig figure rows in its checks/)"
-    } else {
+    set ri 0
+    foreach rd $run said $runsaid {
+        set nfig [llength [forge::checks::load $rd]]
+        set lf [expr {[llength $listed] > 1 ? [lindex $listed $ri] : [lindex $listed 0]}]
+        incr ri
+        lappend sources "run: $rd ($said: $nfig figure rows in its checks/; misses listed in [file tail $lf])"
+    }
+    if {[llength $run] == 0} {
         lappend sources "run: none ([file join $build run checks] is missing; `make test` makes it, or give -out RUN)"
     }
     set text [table $rows $sources]

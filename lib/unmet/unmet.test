@@ -244,7 +244,7 @@ test unmet-4.7 {without -out, the run in $FORGE_BUILD/run (as make test has it) 
     list $rc1 $rc2 [lindex [split $text1 \n] 2] \
         [expr {[lreplace [split $text1 \n] 2 2] eq [lreplace [split $text2 \n] 2 2]}] \
         [llength [lsearch -all [split $text1 \n] "  table-vs-bsim4:id:dev_a:w1:tt:25 *"]]
-} -result [list 0 0 "run: [file join $case forge_build run] (the run of make test, in \$FORGE_BUILD: 5 figure rows in its checks/)" 1 1]
+} -result [list 0 0 "run: [file join $case forge_build run] (the main job of make test (flow.test), in \$FORGE_BUILD: 5 figure rows in its checks/; misses listed in listed-misses.tsv)" 1 1]
 test unmet-4.8 {without -results, the test results in $FORGE_BUILD are read and named} -body {
     lassign [unmet_map] rc text
     list $rc [string match "test results: [file join $case forge_build test-results.tsv] (3 verdicts of 1 test file, written *)" \

@@ -1,0 +1,5 @@
+* a header that names no devices
+*
+* mc  --- Process Monte Carlo models
+.lib mc
+.endl mc

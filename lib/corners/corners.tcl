@@ -142,10 +142,11 @@ proc forge::corners::Vt0_row {dev temps} {
 proc forge::corners::Ut_row {section its} {
     variable ut_rel
     set figure "ut_temp:$section"
-    # temperature -> {ut item ...}
+    # temperature -> {ut item ...}, each temperature's items in one order
+    # whatever the order of the input
     set byt [dict create]
     set left {}
-    foreach it $its {
+    foreach it [lsort -dictionary $its] {
         lassign $it model w l - temp - ut failed
         if {$failed ne "" && ![forge::cli::finite $ut]} {
             lappend left "$model W [Um $w] L [Um $l] at [G $temp] C (failed fit, no UT)"
@@ -325,8 +326,10 @@ proc forge::corners::words {path section} {
 # and temperature with tt and that section: row skew:MODEL:wW:lL:SECTION:TEMP,
 # measured |Id_section|/|Id_tt|, limit the header's word for the model's
 # polarity; PASS when they agree ("fast": measured > 1, "slow": measured <
-# 1); a word "typical" or a section with no words gives no direction to
-# judge: FAIL. skipped: {model w l temp {tt}} for each device and
+# 1), FAIL when they disagree, the detail saying which way the tables make
+# the device. A word "typical", or a section the header names no devices
+# for, gives no direction to judge: measured none, FAIL (the ratio in the
+# detail). skipped: {model w l temp {tt}} for each device and
 # temperature with sf or fs and no tt.
 proc forge::corners::skew_rows {items words} {
     variable skews
@@ -368,21 +371,19 @@ proc forge::corners::skew_rows {items words} {
             set way [expr {$m > 1 ? "faster than" : ($m < 1 ? "slower than" : "no faster and no slower than")}]
             set detail "the tables make $model W $w L $l $way tt: [Amps $id] against [Amps $tt] at $t C"
             if {![dict exists $hdr $s]} {
-                lappend rows [forge::checks::row $figure [G $m] none 0 \
-                    "$detail; the library header names no devices for $s, nothing to judge against"]
+                lappend rows [forge::checks::row $figure none none 0 \
+                    "$detail (ratio [G $m]); the library header names no devices for $s: nothing to judge against"]
                 continue
             }
             set word [dict get $hdr $s $pol]
             append detail "; the library header calls $s $word $P"
-            if {$word eq "fast"} {
-                set pass [expr {$m > 1}]
-            } elseif {$word eq "slow"} {
-                set pass [expr {$m < 1}]
-            } else {
-                set pass 0
-                append detail ", which gives no direction to judge"
+            if {$word eq "typical"} {
+                lappend rows [forge::checks::row $figure none $word 0 \
+                    "$detail (ratio [G $m]), which gives no direction to judge"]
+                continue
             }
-            if {!$pass && $word ne "typical"} {
+            set pass [expr {$word eq "fast" ? $m > 1 : $m < 1}]
+            if {!$pass} {
                 append detail ": the tables and the header disagree"
             }
             lappend rows [forge::checks::row $figure [G $m] $word $pass $detail]

@@ -156,8 +156,11 @@ limit, verdict, detail). `check` judges a run as a whole:
   corner pairs, compared with the specification by `tests/spec.test`), `kit`,
   `deck` (templates), `ngspice` (run folders keyed by the deck hash, run
   bounds), `table`, `fit`, `gmid`, `netlist`, `veriloga`, `replay`,
-  `liberty`, `checks`, `unmet`, `flow` (the main job and its summary, the
-  preflight, the expected rows and the `check` command), `xcheck` (the
+  `liberty`, `checks`, `unmet`, `corners` (the corner checks of release 1
+  as figure rows on values the caller gathers: VT0 and UT against
+  temperature, |Id| ordering ss < tt < ff, sf and fs against the model
+  library header's words; no command of its own), `flow` (the main job and
+  its summary, the preflight, the expected rows and the `check` command), `xcheck` (the
   independent clock-edge testbench), `progress` (the progress lines on
   stderr; it has no test file of its own: `ngspice.test` 3.x and `flow.test`
   0.3-0.4 read its lines).

@@ -72,7 +72,7 @@ test flow-0.5 {the closing summary: steps done, rows passed per figure file, no 
     list [lindex $sum 0] [regexp {^steps done: 8 of 8: tables [0-9.]+ s, tablechk [0-9.]+ s, fit .* xcheck [0-9.]+ s$} [lindex $sum 1]] \
         [lmap l [lsearch -all -inline -regexp $sum {^  \S+ +\d+ of +\d+ passed \(gate\)$}] {
             regexp {^  (\S+) +(\d+) of +(\d+)} $l -> file p n; expr {$p == $n ? $file : "$file $p/$n"}}] \
-        [expr {[lsearch -exact $sum "gate rows failed: none"] >= 0}] \
+        [expr {[lsearch -exact $sum "rows failed, not listed: none"] >= 0}] \
         [expr {[lsearch -exact $sum "listed misses: $nlisted (etc/listed-misses.tsv; they stand on the list of unmet figures)"] >= 0}] \
         [expr {[lsearch -exact $sum "verdict: PASS (exit 0)"] >= 0}] \
         [llength [lsearch -all -glob $sum "outputs in $run: tables/, fit/, gmid/, replay/, liberty/, xcheck/, checks/, reports/*"]] \
@@ -111,9 +111,9 @@ test flow-0.7 {a gate that fails makes the run exit non-zero and names the row i
     set f [open [file join $out replay dfxtp_1.tsv] w]; puts $f [join $new \n]; close $f
     set code [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $out -steps kit 2>@1} log]
     set ll [split $log \n]
-    list $code [lsearch -inline -glob $ll "gate rows failed: *"] [expr {[lsearch -exact $ll "verdict: FAIL (exit 1)"] >= 0}] \
+    list $code [lsearch -inline -glob $ll "rows failed, not listed: *"] [expr {[lsearch -exact $ll "verdict: FAIL (exit 1)"] >= 0}] \
         [llength [lsearch -all -glob $ll "forge-inversion: run: 2 gate row(s) failed: *"]]
-} -result {1 {gate rows failed: kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4, kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables} 1 1}
+} -result {1 {rows failed, not listed: kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4, kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables} 1 1}
 
 test flow-0.8 {disk: one flat copy of the model section (OUT/kit) for the sweeps and the transistor-level replay; the passed runs that name value files (21 sweeps, 21 direct runs, 80 devparam runs: 4 for each of the 20 devices of the fit) keep a slim log beside them} -body {
     set flat [lsort [glob -nocomplain -tails -directory $run */flat_*.lib */*/flat_*.lib]]

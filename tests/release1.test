@@ -84,7 +84,7 @@ foreach r $rows {
 
 test r1-3.1 {UT rises with temperature and equals k T/q at every section (gate rows)} -body {
     lmap r [Rows ut_temp:*] {list [lindex $r 1] [lindex $r 4]}
-} -result {{ut_temp:tt PASS} {ut_temp:ss PASS} {ut_temp:ff PASS} {ut_temp:sf PASS} {ut_temp:fs PASS}}
+} -result {{ut_temp:ff PASS} {ut_temp:fs PASS} {ut_temp:sf PASS} {ut_temp:ss PASS} {ut_temp:tt PASS}}
 test r1-3.2 {|Id| orders ss < tt < ff at -40 C and 100 C for both polarities (gate rows), each ratio above 1} -body {
     lsort [lmap r [Rows id_order:*] {list [lindex [split [lindex $r 1] :] 1] [lindex [split [lindex $r 1] :] end] [lindex $r 4]}]
 } -result [lsort [list [list $nfet -40 PASS] [list $nfet -40 PASS] [list $nfet 100 PASS] [list $nfet 100 PASS] \
@@ -152,5 +152,67 @@ test r1-4.2 {check -out on the run, with the CI sample's list, passes; with the 
         -listed [file join $top etc listed-misses.tsv] 2>@1} m]
     list $a $b [regexp {figure\(s\) failed} $m]
 } -result {0 1 1}
+
+# --- a planted fault: the sections of a pair exchanged ------------------------
+source [file join $top tests fault_copy.tcl]
+# Ids -> dict {model w section temp} -> |Id| of the corner report
+proc Ids {} {
+    set d [dict create]
+    set f [open [file join $::out reports corners.tsv]]
+    foreach line [lrange [split [string trim [read $f]] \n] 1 end] {
+        lassign [split $line \t] model w l section temp - - - id
+        dict set d [list $model [format %.2f $w] $section $temp] [expr {abs($id)}]
+    }
+    close $f
+    return $d
+}
+test r1-5.0 {control: each id_order row of the run is min(|Id tt|/|Id ss|, |Id ff|/|Id tt|) of the report's currents, and passes} -body {
+    set ids [Ids]
+    set bad {}
+    foreach r [Rows id_order:*] {
+        lassign [split [lindex $r 1] :] - model w l temp
+        set w [string range $w 1 end]
+        set want [expr {min([dict get $ids [list $model $w tt $temp]] / [dict get $ids [list $model $w ss $temp]], \
+            [dict get $ids [list $model $w ff $temp]] / [dict get $ids [list $model $w tt $temp]])}]
+        if {abs([lindex $r 2] - $want) > 1e-5 * $want || [lindex $r 4] ne "PASS"} { lappend bad [lindex $r 1] }
+    }
+    list [llength [Rows id_order:*]] $bad
+} -result {8 {}}
+test r1-5.1 {planted fault (tests/faults/sections-swapped.patch): the corner checks read ss as ff and ff as ss; every id_order row fails at the value the exchanged currents give, min(|Id tt|/|Id ff|, |Id ss|/|Id tt|)} -body {
+    set dir [copy_with_patch [file join $top tests faults sections-swapped.patch] \
+        [file join [::tcltest::temporaryDirectory] fault-sections-swapped]]
+    set res [run_in $dir {
+        package require forge::main
+        lassign $argv out rows devs
+        set c [forge::flow::corner_figures $out $rows $devs]
+        puts "RESULT [lmap r [dict get $c rows] {expr {[string match id_order:* [lindex $r 0]] ? [lrange $r 0 3] : [continue]}}]"
+    } $out $rows $devs]
+    regexp -line {^RESULT (.*)$} $res -> got
+    set ids [Ids]
+    set bad {}
+    foreach r $got {
+        lassign $r name measured limit verdict
+        lassign [split $name :] - model w l temp
+        set w [string range $w 1 end]
+        set want [expr {min([dict get $ids [list $model $w tt $temp]] / [dict get $ids [list $model $w ff $temp]], \
+            [dict get $ids [list $model $w ss $temp]] / [dict get $ids [list $model $w tt $temp]])}]
+        if {abs($measured - $want) > 1e-5 * $want || $verdict ne "FAIL" || $want >= 1} { lappend bad $name }
+    }
+    list [llength $got] $bad
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] fault-sections-swapped]
+} -result {8 {}}
+test r1-5.2 {the corner checks' input garbled: a fit parameter file cut short is an error naming it, not a pass} -body {
+    set g [file join [::tcltest::temporaryDirectory] garbled-fit]
+    file delete -force $g
+    file mkdir [file join $g fit ss_100]
+    set src [file join $out fit ss_100 [format "%s_l0.15_ss_100.fit" $nfet]]
+    set f [open $src]; set t [read $f]; close $f
+    set f [open [file join $g fit ss_100 [file tail $src]] w]; puts -nonewline $f [string range $t 0 [string first "\ndata\n" $t]]; close $f
+    set rc [catch {forge::flow::Row_fits $g {ss 100} [list [list $nfet 0.42 0.15]]} m o]
+    list $rc [dict get $o -errorcode] [string match "*[file tail $src]*" $m]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] garbled-fit]
+} -result {1 {FORGE FIT FORMAT} 1}
 
 cleanupTests

@@ -860,7 +860,7 @@ proc forge::fit::write_params {path fit} {
     foreach {k v} [list model [dict get $fit model] polarity [dict get $fit polarity] \
                        l_um [dict get $fit l_um] widths [join [dict get $fit widths] " "] \
                        reference_w $ref corner [dict get $fit corner] temp_c [dict get $fit temp_c] \
-                       ut_v [G [dict get $fit ut]] sign n-type fit_vds_v [G [dict get $fit vds]] \
+                       ut_v [format %.12g [dict get $fit ut]] sign n-type fit_vds_v [G [dict get $fit vds]] \
                        fit_vsb_v 0 ic_window "$lo $hi" points_ic "$points_ic_lo $hi" \
                        n [G [dict get $fit n]] ispec_sq_a [G [dict get $fit ispec_sq]] \
                        vt0_v [G [dict get $fit vt0]] lambda_ck [G [dict get $fit lambda_ck]] \

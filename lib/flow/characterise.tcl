@@ -150,7 +150,7 @@ proc forge::flow::characterise {args} {
     variable top
     set o [forge::cli::parse characterise $args [list {-cells required} {-corners value all} \
         {-devices value ""} {-out required_path} {-steps value all} \
-        [list -listed path [file join $top etc listed-misses.tsv]]]]
+        [list -listed path [file join $top etc listed-misses-release1.tsv]]]]
     set cells [cell_list characterise [dict get $o cells]]
     set rows [corner_rows characterise [dict get $o corners]]
     set devs [device_subset characterise [dict get $o devices] [forge::fit::cells_devices $cells]]
@@ -181,7 +181,7 @@ proc forge::flow::characterise {args} {
         set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
         if {$rc} {
             forge::progress::note "step $k of [llength $steps]: $step failed after $secs s"
-            Summary $out $head $steps $done [list $step $secs $msg] {}
+            Summary $out $head $steps $done [list $step $secs $msg] {} [Rel [dict get $o listed]]
             if {[lindex [dict get $opts -errorcode] 0] eq "FORGE"} {
                 return -code error -errorcode [dict get $opts -errorcode] "characterise: step $step failed: $msg"
             }
@@ -199,7 +199,10 @@ proc forge::flow::characterise {args} {
     } else {
         set v [Judge $out $expected [dict get $o listed]]
     }
-    Summary $out $head $steps $done {} $v
+    Summary $out $head $steps $done {} $v [Rel [dict get $o listed]]
+    if {[dict size $expected] > 0} {
+        puts "report: [Char_report $out $rows $devs "forge-inversion characterise [join $args { }]" $v]"
+    }
     if {![dict get $v pass]} {
         set names [lmap r [dict get $v failed] {lindex $r 1}]
         return -code error -errorcode {FORGE RUN GATES} \
@@ -207,6 +210,14 @@ proc forge::flow::characterise {args} {
             [llength [dict get $v problems]] problem(s) with the figures (summary above, OUT/summary.txt)"
     }
     return ""
+}
+
+# Rel PATH -> PATH below the project's folder as etc/..., else as given
+proc forge::flow::Rel {path} {
+    variable top
+    set n [string length $top/]
+    if {[string range $path 0 [expr {$n - 1}]] eq "$top/"} { return [string range $path $n end] }
+    return $path
 }
 
 # OUT/inputs.tsv of characterise: cells, corners (SECTION:TEMP), devices
@@ -290,12 +301,23 @@ proc forge::flow::Char_gmid {out rows devs} {
     return [join $lines \n]
 }
 
-# Char_corners: the corner checks on the fit step's parameter files and the
-# tables: forge::corners::temp_rows (VT0 of every width, UT), order_rows
-# (|Id| at |Vgs| = |Vds| = order_bias, Vsb 0) and skew_rows (sf, fs against
-# the model library's header words); OUT/checks/corners.tsv and
-# OUT/reports/corners.tsv (every value the checks used)
+# Char_corners: the corner checks (corner_figures) into OUT/checks/corners.tsv
+# and OUT/reports/corners.tsv (every value the checks used)
 proc forge::flow::Char_corners {out rows devs} {
+    set c [corner_figures $out $rows $devs]
+    forge::checks::write $out corners [dict get $c rows]
+    file mkdir [file join $out reports]
+    forge::cli::write_file [file join $out reports corners.tsv] [join [dict get $c report] \n]\n
+    return [join [dict get $c lines] \n]
+}
+
+# corner_figures OUT ROWS DEVS -> dict rows (figure rows), report (TSV
+# lines), lines (result lines): the corner checks on the fit step's
+# parameter files and the tables of a run: forge::corners::temp_rows (VT0 of
+# every width, UT), order_rows (|Id| at |Vgs| = |Vds| = order_bias, Vsb 0)
+# and skew_rows (sf, fs against the model library's header words). Writes
+# nothing.
+proc forge::flow::corner_figures {out rows devs} {
     package require forge::corners
     package require forge::devparam
     variable order_bias
@@ -321,16 +343,13 @@ proc forge::flow::Char_corners {out rows devs} {
     set frows [forge::corners::temp_rows $titems]
     set o [forge::corners::order_rows $iitems]
     lappend frows {*}[dict get $o rows]
-    set words [forge::corners::header_words [forge::kit::model_lib]]
-    lappend frows {*}[forge::corners::skew_rows $iitems $words]
-    forge::checks::write $out corners $frows
-    file mkdir [file join $out reports]
-    forge::cli::write_file [file join $out reports corners.tsv] [join $report \n]\n
+    set sk [forge::corners::skew_rows $iitems [forge::corners::header_words [forge::kit::model_lib]]]
+    lappend frows {*}[dict get $sk rows]
     set lines [lmap fr $frows {format "%s %s %s" [lindex $fr 0] [lindex $fr 1] [lindex $fr 3]}]
-    foreach sk [dict get $o skipped] {
-        lappend lines "id_order not judged for [lrange $sk 0 3]: no table at [lindex $sk 4]"
+    foreach s [dict get $o skipped] {
+        lappend lines "id_order not judged for [lrange $s 0 3]: no table at [lindex $s 4]"
     }
-    return [join $lines \n]
+    return [dict create rows $frows report $report lines $lines]
 }
 
 # Row_fits OUT ROW DEVS -> dict MODEL:W:L -> {vt0 ut failed} of every device
@@ -394,7 +413,8 @@ temperature in -40..125 C). -devices: a sample of the device set\
 gmid corners. Prints one line a table as tables does, each step's results\
 as it ends, and a closing summary (DIR/summary.txt); the figures are judged\
 as check judges them, against the list of misses (-listed, default\
-etc/listed-misses.tsv). Bad input stops with an error before any ngspice\
+etc/listed-misses-release1.tsv: the full release-1 set's; entries of corner\
+rows the run lacks are left out), and OUT/reports/release1.md reports them. Bad input stops with an error before any ngspice\
 run; tables already in DIR are kept (cached by deck hash)." \
     forge::flow::cmd_characterise
 
@@ -436,3 +456,148 @@ proc forge::flow::Expected_corners {in} {
 }
 
 forge::flow::expect corners corners forge::flow::Expected_corners
+
+# --- the report of a characterise run ----------------------------------------
+
+# Char_report OUT ROWS DEVS HEAD V -> the path of OUT/reports/release1.md: a
+# matrix device x corner row of the table check (worst error over bound, Id
+# and gm), per class and corner row the fits' figures (worst Id error of the
+# class, fitted n and plateau n over its lengths, worst Ispec_sq spread), the
+# corner-check rows, the listed misses and the gate rows that failed, and a
+# histogram of the table check per corner row (OUT/reports/
+# table-vs-bsim4-SECTION_TEMP.png; the fits' own histograms are in
+# OUT/fit/SECTION_TEMP/). V: the judged dict (forge::flow::Judge). Every
+# value is read from the run's figure rows and files; the report names the
+# run (its inputs, the commit of the code) that made them.
+proc forge::flow::Char_report {out rows devs head v} {
+    variable top
+    set byfig [dict create]
+    foreach r [dict get $v rows] { dict set byfig [lindex $r 1] [lrange $r 2 end] }
+    set commit "unknown (not a git checkout)"
+    catch {set commit [exec git -C $top rev-parse --short HEAD]}
+    set dirty ""
+    catch {if {[exec git -C $top status --porcelain -uno] ne ""} { set dirty " (with uncommitted changes)" }}
+    set L [list "# Release 1 at the corner rows asked" "" \
+        "Made by \`$head\` at commit $commit$dirty, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]." \
+        "Inputs: \`[file join $out inputs.tsv]\`; every value below is a figure row of \`checks/\` or a file of the run." ""]
+    # the table check: device x corner row
+    set ids [lmap r $rows {join $r :}]
+    lappend L "## Tables against direct BSIM4 (section 5.1, a gate): worst error over bound, Id / gm" "" \
+        "| device | [join $ids { | }] |" "|---[string repeat |--- [llength $ids]]|"
+    set tsv [list "device\tcorner\tid_ratio\tgm_ratio"]
+    foreach d $devs {
+        lassign $d model w l
+        set dk [format "%s:w%.2f:l%.2f" $model $w $l]
+        set cells {}
+        foreach r $rows {
+            set ct [join $r :]
+            set pair {}
+            foreach q {id gm} {
+                set f "table-vs-bsim4:$q:$model:w[forge::netlist::um $w]:l[forge::netlist::um $l]:$ct"
+                lappend pair [expr {[dict exists $byfig $f] ? [format %.3g [lindex [dict get $byfig $f] 0]] : "-"}]
+            }
+            lappend cells [join $pair " / "]
+            lappend tsv [join [list $dk $ct {*}$pair] \t]
+        }
+        lappend L "| [string map {sky130_fd_pr__ {}} $dk] | [join $cells { | }] |"
+    }
+    lappend L "" "Bound: the larger of table_rel x |reference| and table_abs_id (table_abs_gm for gm); 1 is the limit." ""
+    # the fits per class and corner row
+    lappend L "## Fits per class and corner row (sections 3.2, 4.2, 4.3, 5.3; listed when missed)" "" \
+        "| model | corner | worst Id error, IC 0.1..100 (fit_class) | n fitted (over lengths) | n at the plateau (over widths) | worst Ispec_sq spread | failed fits |" \
+        "|---|---|---|---|---|---|---|"
+    set ftsv [list "model\tl_um\tcorner\tn\tn_plateau\tvt0_v\tlambda_ck\tworst_id_err\tfailed"]
+    foreach model [lsort -unique [lmap d $devs {lindex $d 0}]] {
+        foreach r $rows {
+            lassign $r section temp
+            set ct [join $r :]
+            set cls "fit_class:$model:$ct"
+            set cw [expr {[dict exists $byfig $cls] ? [lindex [dict get $byfig $cls] 0] : "-"}]
+            set ns {}; set nps {}; set spread {}; set failed {}
+            foreach p [glob -nocomplain -directory [file join $out fit [Row_dir $r]] [string map {* \\*} $model]_l*.fit] {
+                set fp [forge::fit::read_params $p]
+                if {[dict get $fp failed] ne "no"} { lappend failed "L [dict get $fp l_um]" }
+                if {[string is double -strict [dict get $fp n]]} { lappend ns [dict get $fp n] }
+                lappend ftsv [join [list $model [dict get $fp l_um] $ct [dict get $fp n] [dict get $fp n_plateau] \
+                    [dict get $fp vt0_v] [dict get $fp lambda_ck] [dict get $fp worst_id_err] [dict get $fp failed]] \t]
+                dict for {w wd} [dict get $fp width] {
+                    if {[string is double -strict [dict get $wd n_plateau]]} { lappend nps [dict get $wd n_plateau] }
+                }
+            }
+            foreach f [dict keys $byfig ispec_sq:$model:*:$ct] {
+                set m [lindex [dict get $byfig $f] 0]
+                if {[string is double -strict $m]} { lappend spread $m }
+            }
+            lappend L "| [string map {sky130_fd_pr__ {}} $model] | $ct | [Fmt3 $cw] | [Range $ns] | [Range $nps] |\
+                [expr {[llength $spread] ? [Fmt3 [Absmax $spread]] : "-"}] | [expr {[llength $failed] ? [join $failed {, }] : "none"}] |"
+        }
+    }
+    lappend L "" "Every length: \`reports/release1-fits.tsv\`; each corner row's histograms:\
+        \`fit/SECTION_TEMP/fit_hist.png\` (Ispec_sq spread, weak-inversion check) and \`fit_errors.png\` (Id error)." ""
+    # the corner checks
+    lappend L "## Corner checks" "" "| figure | measured | limit | verdict |" "|---|---|---|---|"
+    foreach r [dict get $v rows] {
+        lassign $r file figure measured limit verdict
+        if {$file ne "corners"} continue
+        if {$verdict eq "FAIL" && [lsearch -exact -index 1 [dict get $v misses] $figure] >= 0} { set verdict "MISS (listed)" }
+        lappend L "| [string map {sky130_fd_pr__ {}} $figure] | $measured | $limit | $verdict |"
+    }
+    lappend L "" "Each row's detail (the values behind it) is in \`checks/corners.tsv\`; the Id, VT0 and UT of\
+        every device and row in \`reports/corners.tsv\`." ""
+    # misses and failures
+    lappend L "## What missed" "" "Gate rows that failed: [expr {[llength [dict get $v failed]] ? [join [lmap r [dict get $v failed] {lindex $r 1}] {, }] : "none"}]." \
+        "Problems with the figures: [expr {[llength [dict get $v problems]] ? [join [dict get $v problems] {; }] : "none"}]." "" \
+        "Listed misses ([llength [dict get $v misses]]), each by device and corner with its measured value:" ""
+    foreach r [dict get $v misses] {
+        lassign $r file figure measured limit
+        lappend L "- \`$figure\`: $measured (limit $limit)"
+    }
+    # histograms of the table check per corner row
+    set pts [file join $out reports table-vs-bsim4.tsv]
+    if {[file exists $pts]} {
+        lappend L "" "## Histograms of the table check, per corner row" ""
+        set f [open $pts]
+        set lines [split [string trim [read $f]] \n]
+        close $f
+        foreach r $rows {
+            set ct [join $r :]
+            set sub [list [lindex $lines 0]]
+            foreach line [lrange $lines 1 end] {
+                if {[string match "*:$ct\t*" $line]} { lappend sub $line }
+            }
+            if {[llength $sub] < 2} continue
+            set stem table-vs-bsim4-[Row_dir $r]
+            forge::cli::write_file [file join $out reports $stem.tsv] [join $sub \n]\n
+            forge::table::Histogram [file join $out reports $stem.tsv] [file join $out reports $stem.png] \
+                --what "Device tables vs direct BSIM4 at bias points not stored, $ct" --ours table --reference BSIM4 \
+                --corner [lindex $r 0] --temp=[lindex $r 1] \
+                --devices device --column id_err_over_bound=Id:table_rel:table_abs_id:A \
+                --column gm_err_over_bound=gm:table_rel:table_abs_gm:A/V \
+                --limit table_rel=[forge::spec::limit table_rel] --limit table_abs_id=[forge::spec::limit table_abs_id] \
+                --limit table_abs_gm=[forge::spec::limit table_abs_gm]
+            lappend L "- $ct: !\[$ct\]($stem.png)"
+        }
+    }
+    file mkdir [file join $out reports]
+    forge::cli::write_file [file join $out reports release1-tables.tsv] [join $tsv \n]\n
+    forge::cli::write_file [file join $out reports release1-fits.tsv] [join $ftsv \n]\n
+    return [forge::cli::write_file [file join $out reports release1.md] [join $L \n]\n]
+}
+
+proc forge::flow::Fmt3 {v} {
+    return [expr {[string is double -strict $v] ? [format %.3g $v] : $v}]
+}
+
+# Range VALUES -> "lo..hi" to 3 digits, or "-" for none
+proc forge::flow::Range {vs} {
+    if {[llength $vs] == 0} { return - }
+    set s [lsort -real $vs]
+    return "[format %.3g [lindex $s 0]]..[format %.3g [lindex $s end]]"
+}
+
+# Absmax VALUES -> the value of largest magnitude, with its sign
+proc forge::flow::Absmax {vs} {
+    set best [lindex $vs 0]
+    foreach x $vs { if {abs($x) > abs($best)} { set best $x } }
+    return $best
+}

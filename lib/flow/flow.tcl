@@ -123,10 +123,13 @@ proc forge::flow::run {args} {
     return ""
 }
 
-# Summary OUT HEAD STEPS DONE FAILED JUDGED: prints the closing summary of a
-# run on stdout and writes it to OUT/summary.txt. DONE: step seconds ...;
-# FAILED: {} or {step seconds message}; JUDGED: {} or forge::flow::check's dict.
-proc forge::flow::Summary {out head steps done failed judged} {
+# Summary OUT HEAD STEPS DONE FAILED JUDGED ?LISTED?: prints the closing
+# summary of a run on stdout and writes it to OUT/summary.txt. DONE: step
+# seconds ...; FAILED: {} or {step seconds message}; JUDGED: {} or
+# forge::flow::check's dict; LISTED: the list of misses it was judged with.
+# "rows failed, not listed": a gate's rows that failed, and the fit or corner
+# figures that failed and are not on the list.
+proc forge::flow::Summary {out head steps done failed judged {listed etc/listed-misses.tsv}} {
     set L [list "== summary of $head"]
     set ran [lmap {s t} $done {format "%s %s s" $s $t}]
     lappend L "steps done: [llength [dict keys $done]] of [llength $steps][expr {[llength $ran] ? ": [join $ran {, }]" : ""}]"
@@ -157,8 +160,8 @@ proc forge::flow::Summary {out head steps done failed judged} {
             set kind [expr {[dict exists $forge::checks::listable $file] ? "fit figures, listable" : "gate"}]
             lappend L [format "  %-22s %3d of %3d passed (%s)" $file $p $n $kind]
         }
-        lappend L "gate rows failed: [expr {[llength $failed_rows] ? [join $failed_rows {, }] : "none"}]"
-        lappend L "listed misses: [llength $misses] (etc/listed-misses.tsv; they stand on the list of unmet figures)"
+        lappend L "rows failed, not listed: [expr {[llength $failed_rows] ? [join $failed_rows {, }] : "none"}]"
+        lappend L "listed misses: [llength $misses] ($listed; they stand on the list of unmet figures)"
         set probs [dict get $judged problems]
         lappend L "problems with the figures: [expr {[llength $probs] ? [join $probs {; }] : "none"}]"
         lappend L "verdict: [expr {[dict get $judged pass] ? "PASS (exit 0)" : "FAIL (exit 1)"}]"
@@ -568,8 +571,15 @@ proc forge::flow::Of_rows {figure rows} {
 }
 
 proc forge::flow::cmd_check {argv} {
-    set o [forge::cli::parse check $argv [list {-out required_path} \
-        [list -listed path [file join $forge::flow::top etc listed-misses.tsv]]]]
+    set o [forge::cli::parse check $argv [list {-out required_path} {-listed path ""}]]
+    if {[dict get $o listed] eq ""} {
+        # the main job's list, or for a run of characterise the release-1 set's
+        set name listed-misses.tsv
+        if {![catch {read_inputs [dict get $o out]} in] && [dict exists $in corners]} {
+            set name listed-misses-release1.tsv
+        }
+        dict set o listed [file join $forge::flow::top etc $name]
+    }
     set v [check [dict get $o out] [dict get $o listed]]
     set lines [dict get $v lines]
     foreach p [dict get $v problems] { lappend lines "FAIL: $p" }

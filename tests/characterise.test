@@ -82,6 +82,13 @@ test char-1.8 {an empty -cells names no cell} -body {
     catch {forge::flow::cell_list characterise ""} m o
     list [dict get $o -errorcode] [string match "*names no cell*" $m]
 } -result {{FORGE INPUT CELL} 1}
+test char-1.9 {etc/first-cells.txt, the full release-1 set's cell list, is the specification's section 2 list, as is forge::flow::first_cells} -body {
+    set f [open [file join [file dirname $top] shared spec SPEC.md]]; set spec [read $f]; close $f
+    regexp {\n## 2\. The first cells\n([^\n]+)\n} $spec -> line
+    set want [regexp -all -inline {[a-z]+_[0-9]+} $line]
+    list [expr {[forge::flow::cell_list characterise [file join $top etc first-cells.txt]] eq $want}] \
+        [expr {$forge::flow::first_cells eq $want}] [llength $want]
+} -result {1 1 7}
 
 # --- the corner rows ---------------------------------------------------------
 test char-2.1 {-corners all: every sky130A row of the specification's corners.tsv, in its order} -body {
@@ -250,6 +257,14 @@ test char-5.6 {the list of misses: the corners file's two listable kinds, and no
         [forge::checks::listable corners id_order:a] [forge::checks::listable corners ut_temp:a] \
         [forge::checks::listable fit skew:a]
 } -result {1 1 0 0 0}
+
+# --- the report's greatest and least values, in both orders ---------------------
+test char-6.1 {report: a range is the least..greatest value in either order of the inputs} -body {
+    list [forge::flow::Range {1.5 1.2 1.9}] [forge::flow::Range {1.9 1.5 1.2}] [forge::flow::Range {1.2 1.9}] [forge::flow::Range {}]
+} -result {1.2..1.9 1.2..1.9 1.2..1.9 -}
+test char-6.2 {report: the worst Ispec_sq spread is the value of largest magnitude, with its sign, in either order} -body {
+    list [forge::flow::Absmax {-0.3 0.2}] [forge::flow::Absmax {0.2 -0.3}] [forge::flow::Absmax {0.3 -0.2}] [forge::flow::Absmax {-0.2 0.3}]
+} -result {-0.3 -0.3 0.3 0.3}
 
 file delete -force $tmp
 cleanupTests

@@ -64,23 +64,50 @@ test r1-1.3 {the inputs record the sample, the ten rows and the steps} -body {
 
 # one test a corner row: its table check passes at every device (a gate),
 # and its fit rows are there, each passing or a listed miss
-set k 0
-foreach r $rows {
-    lassign $r section temp
-    incr k
-    test r1-2.$k "corner row $section $temp C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed" -body {
-        set got {}
-        foreach d $devs {
-            lassign $d model w l
-            foreach q {id gm} {
-                lappend got [lindex [Row [format "table-vs-bsim4:%s:%s:w%.2f:l%.2f:%s:%s" $q $model $w $l $section $temp]] 2]
-            }
+# Corner_row SECTION TEMP -> {verdicts of the table rows} {fit rows} {failing fit rows not listed}
+proc Corner_row {section temp} {
+    set got {}
+    foreach d $::devs {
+        lassign $d model w l
+        foreach q {id gm} {
+            lappend got [lindex [Row [format "table-vs-bsim4:%s:%s:w%.2f:l%.2f:%s:%s" $q $model $w $l $section $temp]] 2]
         }
-        set fit [Rows "*:l0.15:$section:$temp"]
-        set bad [lmap f $fit {expr {[lindex $f 4] eq "FAIL" && ![dict exists [forge::checks::read_listed $listed] [lindex $f 1]] ? [lindex $f 1] : [continue]}}]
-        list [lsort -unique $got] [llength $fit] $bad
-    } -result {PASS 8 {}}
+    }
+    set lst [forge::checks::read_listed $::listed]
+    set fit [Rows "*:l0.15:$section:$temp"]
+    set bad [lmap f $fit {expr {[lindex $f 4] eq "FAIL" && ![dict exists $lst [lindex $f 1]] ? [lindex $f 1] : [continue]}}]
+    list [lsort -unique $got] [llength $fit] $bad
 }
+test r1-2.1 {corner row tt 25 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row tt 25
+} -result {PASS 8 {}}
+test r1-2.2 {corner row tt 100 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row tt 100
+} -result {PASS 8 {}}
+test r1-2.3 {corner row ss 100 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row ss 100
+} -result {PASS 8 {}}
+test r1-2.4 {corner row ss -40 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row ss -40
+} -result {PASS 8 {}}
+test r1-2.5 {corner row ff -40 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row ff -40
+} -result {PASS 8 {}}
+test r1-2.6 {corner row ff 100 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row ff 100
+} -result {PASS 8 {}}
+test r1-2.7 {corner row tt -40 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row tt -40
+} -result {PASS 8 {}}
+test r1-2.8 {corner row tt 125 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row tt 125
+} -result {PASS 8 {}}
+test r1-2.9 {corner row sf 25 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row sf 25
+} -result {PASS 8 {}}
+test r1-2.10 {corner row fs 25 C: the table check passes for every device of the sample, Id and gm; the fit rows of both models are there, each passing or listed} -body {
+    Corner_row fs 25
+} -result {PASS 8 {}}
 
 test r1-3.1 {UT rises with temperature and equals k T/q at every section (gate rows)} -body {
     lmap r [Rows ut_temp:*] {list [lindex $r 1] [lindex $r 4]}

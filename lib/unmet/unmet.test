@@ -347,4 +347,30 @@ test unmet-2.2 {every test the map names exists in its file} -body {
     }
     set bad
 } -result {}
+# --- two runs (the main job and the CI sample of characterise), each with its list
+test unmet-5.1 {two runs with a figure of one name: each judged against its own list of misses; a row both hold alike counts once} -body {
+    set ra [file join $tmp run51a]
+    set rb [file join $tmp run51b]
+    forge::checks::write $ra fit [list [forge::checks::row weak_gmid:m:l0.15:tt:25 0.22 0.05 0 "run a"] \
+        [forge::checks::row fit_id:m:l0.15:tt:25 0.3 0.10 0 same]]
+    forge::checks::write $rb fit [list [forge::checks::row weak_gmid:m:l0.15:tt:25 0.75 0.05 0 "run b"] \
+        [forge::checks::row fit_id:m:l0.15:tt:25 0.3 0.10 0 same]]
+    set la [tsvfile l51a.tsv [list "figure\tmeasured\treason" "weak_gmid:m:l0.15:tt:25\t0.22\tin a"]]
+    set lb [tsvfile l51b.tsv [list "figure\tmeasured\treason" "weak_gmid:m:l0.15:tt:25\t0.75\tin b"]]
+    set rows [forge::unmet::list_rows $scope $map $results $files $empty [list $ra $rb] [list $la $lb]]
+    lmap r $rows {expr {[string match *:tt:25 [lindex $r 1]] ? [lrange $r 0 3] : [continue]}}
+} -result {{missed fit_id:m:l0.15:tt:25 {figure row} 0.3} {listed weak_gmid:m:l0.15:tt:25 {figure row} 0.22} {listed weak_gmid:m:l0.15:tt:25 {figure row} 0.75}}
+test unmet-5.2 {two runs: a value listed for one run is not a listed miss of the other; that run's row is missed} -body {
+    set rows [forge::unmet::list_rows $scope $map $results $files $empty \
+        [list [file join $tmp run51a] [file join $tmp run51b]] [list [file join $tmp l51a.tsv] [file join $tmp l51a.tsv]]]
+    set m [lsearch -inline -all -index 0 $rows missed]
+    lmap r $m {expr {[string match weak_gmid* [lindex $r 1]] ? [lrange $r 0 3] : [continue]}}
+} -result {{missed weak_gmid:m:l0.15:tt:25 {figure row} 0.75}}
+test unmet-5.3 {two runs: a scope row's figure pattern is matched in either run; a pattern matching no row of any run is an error of the map} -body {
+    set m [tsvfile map53.tsv [list "id\ttests\tfigures" "a:1\tx.test:x-1\tweak_gmid:*:tt:25" "b:2\tx.test:x-2\tnomatch:*" "d:4\tx.test:x-1\t"]]
+    set rows [forge::unmet::list_rows $scope $m $results $files $empty \
+        [list [file join $tmp run51a] [file join $tmp run51b]] [list [file join $tmp l51a.tsv] [file join $tmp l51b.tsv]]]
+    list [lrange [row_of $rows a:1] 0 1] [lrange [row_of $rows b:2] 0 1] [lindex [row_of $rows a:1] 5]
+} -result {{missed a:1} {{error of the map} b:2} {its figure rows are listed misses (each a row below): weak_gmid:m:l0.15:tt:25}}
+
 cleanupTests

@@ -3,15 +3,21 @@
 # One row a fact, in five groups, in this order:
 #  not built  every row of the specification's scope.tsv that nothing shows
 #             yet: etc/scope-tests.tsv names no test and no figure row for it;
-#  missed     every figure row of the run (OUT/checks/*.tsv) that failed and
-#             is not a listed miss, with its measured value and limit; then
+#  missed     every figure row of the runs read (OUT/checks/*.tsv: the main
+#             job and the CI sample of characterise, as make test leaves
+#             them) that failed and is not a listed miss of its run's list,
+#             with its measured value and limit; then
 #             every scope row that is mapped but not shown: one of its tests
 #             did not pass in the last test run (build/test-results.tsv), or
 #             one of the figure rows its figures column names failed (named
 #             there, never repeated: each is a row of its own), or there was
 #             no run to read its figure rows from;
-#  listed     every figure row that failed and stands on etc/listed-misses.tsv
-#             with the value the run measured, with its limit and reason;
+#  listed     every figure row that failed and stands on its run's list of
+#             misses (etc/listed-misses.tsv for the main job,
+#             etc/listed-misses-release1-ci.tsv for the CI sample) with the
+#             value the run measured, with its limit and reason; then every
+#             entry of etc/listed-misses-release1.tsv, the full release-1
+#             set that make test does not run, as measured there;
 #  find       every find recorded in etc/finds.tsv;
 #  error of the map
 #             every scope row whose map names a test that has no verdict
@@ -41,6 +47,11 @@ namespace eval forge::unmet {
     variable runs_of_make_test {
         run {the main job of make test (flow.test)} etc/listed-misses.tsv
         release1 {the CI sample of characterise (release1.test)} etc/listed-misses-release1-ci.tsv
+    }
+    # lists of misses of runs make test does not make, and what each run is:
+    # their entries stand on the list as measured there
+    variable standing_lists {
+        etc/listed-misses-release1.tsv {the full release-1 set, run outside CI (README)}
     }
 }
 
@@ -130,8 +141,11 @@ proc forge::unmet::Not_listed {lst file figure measured} {
 # FILES: the test files run (file, total, read, status: READ when every
 # per-test verdict was read); RUNS: run folders whose figure rows are judged
 # (a row that two runs hold with the same value and verdict counts once);
-# LISTED: etc/listed-misses.tsv.
-proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}} {
+# LISTED: etc/listed-misses.tsv. STANDING: {FILE WHAT} pairs: lists of
+# misses of runs that make test does not make (the full release-1 set); each
+# entry stands under listed, its reason naming WHAT, unless a run read here
+# holds the same row with the same value.
+proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""} {standing {}}} {
     set verdict [dict create]
     foreach r [ReadResults $results {file test verdict}] {
         dict set verdict [dict get $r file]:[dict get $r test] [dict get $r verdict]
@@ -273,6 +287,14 @@ proc forge::unmet::list_rows {scope map results files finds {run ""} {listed ""}
             lappend g_scope [list missed $id $kind - - [join $bad {; }]]
         }
     }
+    foreach {sf what} $standing {
+        dict for {figure l} [forge::checks::read_listed $sf] {
+            set m [dict get $l measured]
+            if {[lsearch -exact [lmap x $g_listed {list [lindex $x 1] [lindex $x 3]}] [list $figure $m]] >= 0} continue
+            lappend g_listed [list listed $figure "figure row" $m - \
+                "of $what ([file tail $sf]), not a run of make test: [dict get $l reason]"]
+        }
+    }
     set g_finds {}
     foreach r [ReadTsv $finds {id measured reason}] {
         lappend g_finds [list find [dict get $r id] find [dict get $r measured] - [dict get $r reason]]
@@ -370,6 +392,7 @@ proc forge::unmet::tsv {rows} {
 proc forge::unmet::cmd_unmet {argv} {
     variable top
     variable runs_of_make_test
+    variable standing_lists
     set o [forge::cli::parse unmet $argv {
         {-out path ""} {-results path ""} {-spec path ""} {-map path ""}
         {-listed path ""} {-finds path ""} {-tsv path ""}}]
@@ -403,7 +426,9 @@ proc forge::unmet::cmd_unmet {argv} {
         }
         if {[llength $lists] > 0} { set listed $lists }
     }
-    set rows [list_rows [file join $spec scope.tsv] $map $results $files $finds $run $listed]
+    set standing {}
+    foreach {lf what} $standing_lists { lappend standing [file join $top $lf] $what }
+    set rows [list_rows [file join $spec scope.tsv] $map $results $files $finds $run $listed $standing]
     set nv [llength [ReadTsv $results]]
     set nf [llength [ReadTsv $files]]
     set sources [list "test results: $results ($nv [expr {$nv == 1 ? "verdict" : "verdicts"}]\
@@ -415,6 +440,9 @@ proc forge::unmet::cmd_unmet {argv} {
         set lf [expr {[llength $listed] > 1 ? [lindex $listed $ri] : [lindex $listed 0]}]
         incr ri
         lappend sources "run: $rd ($said: $nfig figure rows in its checks/; misses listed in [file tail $lf])"
+    }
+    foreach {sf what} $standing {
+        lappend sources "listed misses of $what: [file tail $sf] ([dict size [forge::checks::read_listed $sf]] rows)"
     }
     if {[llength $run] == 0} {
         lappend sources "run: none ([file join $build run checks] is missing; `make test` makes it, or give -out RUN)"
@@ -442,8 +470,12 @@ figure rows did not pass (naming those rows), listed misses with the run's\
 measured value and reason, and recorded finds. It reads the test run in\
 \$FORGE_BUILD (else build/): FILE of -results (default test-results.tsv\
 there) is the per-test verdicts, test-files.tsv beside it names the files\
-run; and the run RUN of -out, else \$FORGE_BUILD/run when it has checks (the\
-run of make test); it says which it read. No test results is an error that\
+run; and the run RUN of -out (judged with -listed), else the runs of make\
+test in \$FORGE_BUILD that have checks: run (the main job, with\
+etc/listed-misses.tsv) and release1 (the CI sample of characterise, with\
+etc/listed-misses-release1-ci.tsv); it says which it read. The entries of\
+etc/listed-misses-release1.tsv (the full release-1 set, run outside CI)\
+stand under listed as measured there. No test results is an error that\
 names `make test`. -tsv FILE writes the same rows as TSV (group, id, kind,\
 measured, limit, lacking). Fails, after the list, when the map\
 (etc/scope-tests.tsv, or -map FILE) names a test that has no verdict in a\

@@ -282,6 +282,8 @@ proc shtree {name} {
     foreach f {scope-tests.tsv listed-misses.tsv finds.tsv} {
         file copy [file join $::case $f] [file join $t etc $f]
     }
+    # the full release-1 set's list, empty here
+    set f [open [file join $t etc listed-misses-release1.tsv] w]; puts $f "figure\tmeasured\treason"; close $f
     file copy [file join $::case forge_build run] [file join $t build run]
     set f [open [file join $t tests t.test] w]
     puts $f "package require tcltest 2.5\nnamespace import ::tcltest::*"
@@ -372,5 +374,11 @@ test unmet-5.3 {two runs: a scope row's figure pattern is matched in either run;
         [list [file join $tmp run51a] [file join $tmp run51b]] [list [file join $tmp l51a.tsv] [file join $tmp l51b.tsv]]]
     list [lrange [row_of $rows a:1] 0 1] [lrange [row_of $rows b:2] 0 1] [lindex [row_of $rows a:1] 5]
 } -result {{missed a:1} {{error of the map} b:2} {its figure rows are listed misses (each a row below): weak_gmid:m:l0.15:tt:25}}
+test unmet-5.4 {a standing list (a run make test does not make) stands under listed with what made it, unless a run read holds the same row and value} -body {
+    set sl [tsvfile l54.tsv [list "figure\tmeasured\treason" "weak_gmid:m:l0.15:tt:25\t0.22\tin a" "lambda_c:m:l0.5:ss:100\t0.01\tk2 small"]]
+    set rows [forge::unmet::list_rows $scope $map $results $files $empty [list [file join $tmp run51a]] \
+        [list [file join $tmp l51a.tsv]] [list $sl {the full set}]]
+    lmap r [lsearch -all -inline -index 0 $rows listed] {lreplace $r 2 2}
+} -result {{listed weak_gmid:m:l0.15:tt:25 0.22 0.05 {in a}} {listed lambda_c:m:l0.5:ss:100 0.01 - {of the full set (l54.tsv), not a run of make test: k2 small}}}
 
 cleanupTests

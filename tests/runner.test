@@ -93,6 +93,7 @@ proc shtree {name maptests} {
     writefile [file join $t etc scope-tests.tsv] "id\ttests\tfigures\nfigure:one\t$maptests\t\n"
     writefile [file join $t etc finds.tsv] "id\tmeasured\treason\n"
     writefile [file join $t etc listed-misses.tsv] "figure\tmeasured\treason\n"
+    writefile [file join $t etc listed-misses-release1.tsv] "figure\tmeasured\treason\n"
     return $t
 }
 # runsh TREE -> {exit-status last-line lines-that-say-"of the map"}

@@ -8,7 +8,7 @@ CXXFLAGS += -std=c++17 -fPIC -Wall -Wextra -DUSE_TCL_STUBS -I$(TCL_INC) -I$(EIGE
 LDLIBS   = -ltclstub8.6
 # where the package goes; not named OUT, which `make run OUT=DIR` passes down
 PKGDIR   = ../lib/forgenum
-SRCS     = forgenum.cpp interp.cpp fit.cpp
+SRCS     = forgenum.cpp interp.cpp fit.cpp gather.cpp
 OBJS     = $(SRCS:.cpp=.o)
 
 all: $(PKGDIR)/libforgenum.so $(PKGDIR)/pkgIndex.tcl

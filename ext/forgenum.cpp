@@ -11,5 +11,6 @@ extern "C" int Forgenum_Init(Tcl_Interp *interp)
     Tcl_Eval(interp, "namespace eval ::forgenum {}");
     if (Forgenum_InterpInit(interp) != TCL_OK) return TCL_ERROR;
     if (Forgenum_FitInit(interp) != TCL_OK) return TCL_ERROR;
+    if (Forgenum_GatherInit(interp) != TCL_OK) return TCL_ERROR;
     return Tcl_PkgProvide(interp, "forgenum", FORGENUM_VERSION);
 }

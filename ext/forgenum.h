@@ -1,5 +1,6 @@
 // forgenum: numerics only (interpolation, Levenberg-Marquardt, charge-based
-// model evaluation). No file I/O, no ngspice, no policy.
+// model evaluation, columns of a table of numbers). No file I/O, no ngspice,
+// no policy.
 #ifndef FORGENUM_H
 #define FORGENUM_H
 #include <tcl.h>
@@ -11,6 +12,7 @@
 extern "C" int Forgenum_Init(Tcl_Interp *interp);
 int Forgenum_InterpInit(Tcl_Interp *interp);   // interp.cpp
 int Forgenum_FitInit(Tcl_Interp *interp);      // fit.cpp
+int Forgenum_GatherInit(Tcl_Interp *interp);   // gather.cpp
 
 // The Tcl boundary shared by every command: one exception type whose kind
 // becomes the errorcode {FORGE NUM KIND}, and the argument readers.

@@ -304,6 +304,23 @@ test table-5.2 {sweep: an unknown corner writes nothing and names it} -body {
 test table-5.3 {sweep: a temperature outside -40..125 C} -body {
     forge::table::sweep {{sky130_fd_pr__nfet_01v8 0.42 0.15}} tt 126 [file join [::tcltest::temporaryDirectory] s53]
 } -returnCodes error -result {temperature 126 C is outside -40..125 C}
+# --- forgenum::gather --------------------------------------------------------
+test table-9.1 {gather: the values at the indices, row by row, times the scale} -body {
+    forgenum::gather {{1 2 3 4} {5 6 7 8} {9 10 11 12}} {3 0} -2
+} -match close -result {-8 -2 -16 -10 -24 -18}
+test table-9.2 {gather: a value that is no finite number names its row and column, errorcode FORGE NUM VALUE} -body {
+    catch {forgenum::gather {{1 2} {3 inf} {5 6}} {1} 1.0} m o
+    list [dict get $o -errorcode] $m
+} -result {{FORGE NUM VALUE} {forgenum::gather: ROWS row 1 column 1 is not a finite number: "inf"}}
+test table-9.3 {gather: an index past the end of a row names the row and its length} -body {
+    catch {forgenum::gather {{1 2 3} {4 5}} {2} 1.0} m o
+    list [dict get $o -errorcode] $m
+} -result {{FORGE NUM COUNT} {forgenum::gather: ROWS row 1 has 2 values; column 2 is past its end}}
+test table-9.4 {gather: a negative or non-integer index, a scale that is no number, a wrong count} -body {
+    list [catch {forgenum::gather {{1 2}} {-1} 1.0} m1] $m1 [catch {forgenum::gather {{1 2}} {0} x} m2] $m2 \
+        [catch {forgenum::gather {{1 2}} {0}} m3] $m3
+} -result {1 {forgenum::gather: INDICES index 0 is not an integer of 0 or more: "-1"} 1 {forgenum::gather: SCALE is not a finite number: "x"} 1 {wrong # args: should be "forgenum::gather ROWS INDICES SCALE"}}
+
 # --- the same file read from Python ----------------------------------------
 package require forge::kit
 proc pyvalue {path col a b c} {

@@ -338,9 +338,13 @@ proc forge::ngspice::run {dir} {
     return [check $dir]
 }
 
-# run_many DIRS ?JOBS?: runs the folders not yet done through xargs -P,
+# run_many DIRS ?JOBS? ?DONE?: runs the folders not yet done through xargs -P,
 # printing one progress line a finished run on stderr (forge::progress).
-proc forge::ngspice::run_many {dirs {jobs 0}} {
+# DONE, a command prefix, is called with each folder as soon as its run has
+# passed its check, while the other runs go on (a folder done before this
+# call is not passed to it). A failed check or DONE call does not stop the
+# other runs: the first one is raised once they have all ended.
+proc forge::ngspice::run_many {dirs {jobs 0} {done {}}} {
     variable started
     if {$jobs <= 0} { set jobs [default_jobs] }
     set todo {}
@@ -359,17 +363,24 @@ proc forge::ngspice::run_many {dirs {jobs 0}} {
     set job {t=$(date +%s%N); sh "$1"; echo "finished $1 $(( ($(date +%s%N) - t) / 1000000 ))"}
     set chan [open |[list xargs -P $jobs -n 1 sh -c $job sh < $list 2>@1] r]
     set k 0
+    set first {}
+    set checked [dict create]
     while {[gets $chan line] >= 0} {
         if {![regexp {^finished (.*)/run\.sh (\d+)$} $line -> d ms]} continue
         incr k
         forge::progress::item ngspice $k [llength $todo] [Label $d] [expr {$ms / 1000.0}]
+        if {[llength $done] == 0} continue
+        dict set checked $d 1
+        if {[catch {check $d} msg opts] || [catch {{*}$done $d} msg opts]} {
+            if {$first eq ""} { set first [list $msg $opts] }
+        }
     }
     catch {close $chan}
     file delete $list
-    # every folder is checked (each good one marked done), then the first
-    # failure is raised
-    set first {}
+    # every other folder is checked (each good one marked done), then the
+    # first failure is raised
     foreach d $dirs {
+        if {[dict exists $checked $d]} continue
         if {[catch {check $d} msg opts] && $first eq ""} { set first [list $msg $opts] }
     }
     if {$first ne ""} {

@@ -51,6 +51,31 @@ test ngspice-1.7 {run_many: runs folders in parallel and checks each} -body {
     lmap d $ds {forge::ngspice::is_done $d}
 } -result {1 1 1}
 
+test ngspice-1.8 {run_many DONE: called with each folder as its run passes, once; not for a folder done before} -body {
+    set ds {}
+    foreach i {1 2 3} { lappend ds [forge::ngspice::prepare $root "$good* done $i\n"] }
+    forge::ngspice::run [lindex $ds 0]
+    set ::called {}
+    forge::ngspice::run_many $ds 2 [list apply {{tag d} {
+        lappend ::called [list $tag $d [forge::ngspice::is_done $d] [file exists [file join $d vb.txt]]]
+    }} seen]
+    list [expr {[lsort $::called] eq [lsort [list [list seen [lindex $ds 1] 1 1] [list seen [lindex $ds 2] 1 1]]]}] \
+        [lmap d $ds {forge::ngspice::is_done $d}]
+} -result {1 {1 1 1}}
+test ngspice-1.9 {run_many DONE: a run that fails is not passed to it and a DONE call that fails stops no other run; the first failure is raised after all ended} -body {
+    set ds [list [forge::ngspice::prepare $root "$good* done fail 1\n"] \
+        [forge::ngspice::prepare $root "* bad\nv1 a 0 dc 1\nr1 a 0 nokit_value\n.control\nop\n.endc\n.end\n* done fail\n"] \
+        [forge::ngspice::prepare $root "$good* done fail 3\n"]]
+    set ::called {}
+    # one at a time: the runs end in the order given
+    set code [catch {forge::ngspice::run_many $ds 1 [list apply {{first d} {
+        lappend ::called $d
+        if {$d eq $first} { error "DONE refused" }
+    }} [lindex $ds 0]]} m]
+    list $code $m [expr {$::called eq [list [lindex $ds 0] [lindex $ds 2]]}] \
+        [lmap d $ds {forge::ngspice::is_done $d}]
+} -result {1 {DONE refused} 1 {1 0 1}}
+
 # --- bounds: every run is bounded by counts, never by seconds -------------------
 
 proc Slurp {path} {

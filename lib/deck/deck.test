@@ -17,8 +17,9 @@ test deck-1.4 {template: a missing template names it} -body {
     catch {forge::deck::template nokit/none.sp} m o
     list [dict get $o -errorcode] [string match {template "nokit/none.sp" is missing from *} $m]
 } -result {{FORGE DECK TEMPLATE} 1}
-test deck-1.5 {render: the sweep template fills with its own placeholders} -body {
-    set names [lsort -unique [regexp -all -inline {\{\{[A-Z0-9_]+\}\}} [forge::deck::template sweep/device.sp]]]
-    llength $names
-} -result 18
+test deck-1.5 {render: the sweep templates (the deck, a vsb block of copies) fill with their own placeholders} -body {
+    lmap t {sweep/device.sp sweep/device_vsb.sp} {
+        lsort -unique [lmap {- n} [regexp -all -inline {\{\{([A-Z0-9_]+)\}\}} [forge::deck::template $t]] {set n}]
+    }
+} -result {{CORNER DC_VECTORS FREQ JA JPD JQD JVG LIB L_UM MODEL NJPOINTS RELTOL TEMP VDS_LIST VGS_LIST VJ_LIST VSB_BLOCKS W_UM} {K L_UM MODEL VB VSB W_UM}}
 cleanupTests

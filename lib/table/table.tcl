@@ -35,6 +35,7 @@ package require forge::deck
 package require forge::ngspice
 package require forge::spec
 package require forge::netlist
+package require forgenum
 
 namespace eval forge::table {
     variable format "# forge-inversion device table 2"
@@ -90,7 +91,12 @@ proc forge::table::file_name {model w l corner temp} {
     return [format "%s_w%.2f_l%.2f_%s_%s.tbl" $model $w $l $corner $temp]
 }
 
-# deck MODEL W L CORNER TEMP LIBDIR -> deck text
+# deck MODEL W L CORNER TEMP LIBDIR -> deck text: the device's copies, one
+# block of three a Vsb (sweep/device_vsb.sp), in the sweep deck
+# (sweep/device.sp). points.txt takes, beside the small-signal currents, the
+# gate and drain rails and, for each Vsb, its bulk rail and the gate-excited
+# copy's drain and source probes from the operating-point plot that each
+# small-signal run keeps (op1, the only one standing).
 proc forge::table::deck {model w l corner temp libdir} {
     variable freq
     variable reltol
@@ -100,13 +106,20 @@ proc forge::table::deck {model w l corner temp libdir} {
     set pol [polarity $model]
     set vdd [forge::spec::vdd $corner]
     set g [grid $pol $vdd]
-    set vb {}
-    foreach v [dict get $g vsb] { lappend vb [Fmt [expr {-$v}]] }
-    set n [expr {[llength [dict get $g vgs]] * [llength [dict get $g vds]] * [llength $vb]}]
+    set blocks {}
+    set dcv {op1.gate op1.drain}
+    set k 0
+    foreach v [dict get $g vsb] {
+        append blocks [forge::deck::render sweep/device_vsb.sp [dict create \
+            K $k VSB $v VB [Fmt [expr {-$v}]] MODEL $model W_UM [Fmt $w] L_UM [Fmt $l]]]
+        lappend dcv op1.bulk$k op1.vd${k}g#branch op1.vs${k}g#branch
+        incr k
+    }
     return [forge::deck::render sweep/device.sp [dict create \
         MODEL $model W_UM [Fmt $w] L_UM [Fmt $l] CORNER $corner TEMP $temp \
         LIB [forge::kit::flat_lib $corner $libdir] FREQ $freq RELTOL $reltol \
-        NPOINTS $n VB_LIST $vb VGS_LIST [dict get $g vgs] VDS_LIST [dict get $g vds] \
+        VSB_BLOCKS [string trimright $blocks \n] DC_VECTORS $dcv \
+        VGS_LIST [dict get $g vgs] VDS_LIST [dict get $g vds] \
         JA $ja JPD [Fmt [expr {$w + $jp_hi}]] JQD [Fmt [expr {$w + $jp_lo}]] JVG 0 \
         NJPOINTS [llength [dict get $g vj]] VJ_LIST [dict get $g vj]]]
 }
@@ -162,62 +175,160 @@ proc forge::table::IndexOf {axis v what} {
     forge::cli::fail NGSPICE OUTPUT "bias $what = $v is not on the table grid"
 }
 
-# Build the table dict from the run folder's outputs.
+# ReadWrdata PATH -> {NAMES ROWS}: a file written by ngspice's wrdata with
+# the vector names on its first line (a complex vector names two columns,
+# its real and its imaginary part); every row as wide as the names, or an
+# error naming the file and the line. The values are checked where they are
+# used (forge::table::Gather).
+proc forge::table::ReadWrdata {path} {
+    if {![file exists $path]} {
+        forge::cli::fail NGSPICE OUTPUT "ngspice output \"$path\" is missing"
+    }
+    set f [open $path]
+    set lines [split [string trim [::read $f]] \n]
+    close $f
+    set names [lindex $lines 0]
+    set n [llength $names]
+    set rows [lrange $lines 1 end]
+    set ln 1
+    foreach line $rows {
+        incr ln
+        if {[llength $line] != $n} {
+            forge::cli::fail NGSPICE OUTPUT "$path line $ln: [llength $line] fields, expected $n"
+        }
+    }
+    return [list $names $rows]
+}
+
+# Column PATH NAMES NAME ?complex? -> the index of vector NAME among the
+# NAMES of a wrdata file: its last column of that name (the first column is
+# the scale, which may bear the name of the first vector); complex: the
+# index of its real part, the imaginary part following it.
+proc forge::table::Column {path names name {complex 0}} {
+    set i [lsearch -exact $names $name]
+    if {$i < 0} {
+        forge::cli::fail NGSPICE OUTPUT "$path has no column $name"
+    }
+    if {$complex} {
+        if {[lindex $names $i+1] ne $name} {
+            forge::cli::fail NGSPICE OUTPUT "$path: $name is not a complex vector (two columns)"
+        }
+        return $i
+    }
+    return [lindex [lsearch -exact -all $names $name] end]
+}
+
+# Gather PATH ROWS INDICES SCALE -> for each of ROWS, the values at INDICES
+# times SCALE, in one list (forgenum::gather); a value that is no finite
+# number is an error naming the file, its line and the word.
+proc forge::table::Gather {path rows indices scale} {
+    if {[catch {forgenum::gather $rows $indices $scale} out opts]} {
+        if {[regexp {row (\d+) column (\d+) is not a finite number: (.*)$} $out -> r c word]} {
+            forge::cli::fail NGSPICE OUTPUT "$path line [expr {$r + 2}] column [expr {$c + 1}]:\
+                $word is not a finite number"
+        }
+        forge::cli::fail NGSPICE OUTPUT "$path: $out"
+    }
+    return $out
+}
+
+# Build the table dict from the run folder's outputs: points.txt, one row a
+# (vgs, vds) run, vgs outer, each holding the points of every vsb (the copies
+# of block K at the vsb axis' value K); junction.txt.
 proc forge::table::FromRun {dir meta} {
     set g [grid [dict get $meta polarity] [dict get $meta vdd]]
     set ax(0) [dict get $g vgs]
     set ax(1) [dict get $g vds]
     set ax(2) [dict get $g vsb]
     set n0 [llength $ax(0)]; set n1 [llength $ax(1)]; set n2 [llength $ax(2)]
-    set raw [ReadColumns [file join $dir points.txt]]
-    set npts [expr {$n0 * $n1 * $n2}]
-    if {[llength [dict get $raw vgs_v]] != $npts} {
-        forge::cli::fail NGSPICE OUTPUT "$dir/points.txt holds [llength [dict get $raw vgs_v]] points, expected $npts"
+    set path [file join $dir points.txt]
+    lassign [ReadWrdata $path] names rows
+    set nruns [expr {$n0 * $n1}]
+    if {[llength $rows] != $nruns} {
+        forge::cli::fail NGSPICE OUTPUT "$path holds [llength $rows] runs, expected $nruns"
     }
-    # place every raw point at its C-order index (vgs, vds, vsb)
-    set names {id is ig gm gmis gds gmb cgg cdg csg cbg cgd cdd csd cbd cgb cdb csb cbb}
-    foreach c $names { set col($c) [lrepeat $npts 0.0] }
-    set seen [lrepeat $npts 0]
-    set r 0
-    foreach a [dict get $raw vgs_v] b [dict get $raw vds_v] c [dict get $raw vsb_v] {
-        set k [expr {([IndexOf $ax(0) $a vgs] * $n1 + [IndexOf $ax(1) $b vds]) * $n2 + [IndexOf $ax(2) $c vsb]}]
-        lset seen $k 1
-        foreach nm $names { lset col($nm) $k [lindex [dict get $raw ${nm}_v] $r] }
-        incr r
+    # every run at the grid's (vgs, vds) in table order, every bulk rail at -vsb
+    set want(op1.gate) {}
+    set want(op1.drain) {}
+    foreach a $ax(0) { foreach b $ax(1) { lappend want(op1.gate) $a; lappend want(op1.drain) $b } }
+    for {set k 0} {$k < $n2} {incr k} { set want(op1.bulk$k) [lrepeat $nruns [lindex $ax(2) $k]] }
+    set check {op1.gate vgs 1.0 op1.drain vds 1.0}
+    for {set k 0} {$k < $n2} {incr k} { lappend check op1.bulk$k vsb -1.0 }
+    foreach {name what scale} $check {
+        set r 1
+        foreach v [Gather $path $rows [Column $path $names $name] $scale] w $want($name) {
+            incr r
+            if {abs($v - $w) > 1e-9} {
+                forge::cli::fail NGSPICE OUTPUT "$path line $r: $what = $v, expected $w of the\
+                    table grid (vgs outer, then vds)"
+            }
+        }
     }
-    if {0 in $seen} {
-        forge::cli::fail NGSPICE OUTPUT "$dir/points.txt misses bias point [lsearch $seen 0] of the grid"
+    # each quantity in table order (vsb innermost: block K's copies give the
+    # K-th point of a run): DC currents of the gate-excited copy; the
+    # small-signal currents of the copy excited on terminal t (g, d, b) at
+    # terminal x: real part -> conductance, imaginary part / w -> capacitance
+    set w [expr {2.0 * acos(-1.0) * [dict get $meta freq_hz]}]
+    foreach c {id is} x {d s} {
+        set idx {}
+        for {set k 0} {$k < $n2} {incr k} { lappend idx [Column $path $names op1.v$x${k}g#branch] }
+        set col($c) [Gather $path $rows $idx -1.0]
     }
-    # charges: d q/d vsb = -C_xb, d q/d vds = C_xd, d q/d vgs = C_xg
+    foreach {c x t} {gm d g gmis s g gds d d gmb d b} {
+        set idx {}
+        for {set k 0} {$k < $n2} {incr k} { lappend idx [Column $path $names v$x$k$t#branch 1] }
+        set col($c) [Gather $path $rows $idx -1.0]
+    }
+    foreach x {g d s b} {
+        foreach t {g d b} {
+            set idx {}
+            for {set k 0} {$k < $n2} {incr k} {
+                lappend idx [expr {[Column $path $names v$x$k$t#branch 1] + 1}]
+            }
+            set col(c$x$t) [Gather $path $rows $idx [expr {-1.0 / $w}]]
+        }
+    }
+    # charges: d q/d vsb = -C_xb, d q/d vds = C_xd, d q/d vgs = C_xg, integrated
+    # along vsb at (i0, j0), then along vds at (i0, k), then along vgs at
+    # (j, k); the last for every (j, k) at once, a vgs plane (n1 n2 values,
+    # table order) at a time
     set i0 [IndexOf $ax(0) 0 vgs]
     set j0 [IndexOf $ax(1) 0 vds]
     set k0 [IndexOf $ax(2) 0 vsb]
-    foreach x {g d s b} { set q($x) [lrepeat $npts 0.0] }
+    set m [expr {$n1 * $n2}]
     foreach x {g d s b} {
-        # along vsb at (i0, j0)
-        set ys {}
+        set at0 [lrange $col(c${x}b) [expr {($i0 * $n1 + $j0) * $n2}] [expr {($i0 * $n1 + $j0 + 1) * $n2 - 1}]]
+        set qk [Integrate $ax(2) [lmap c $at0 {expr {-$c}}] $k0]
+        set plane0 [lrange $col(c${x}d) [expr {$i0 * $m}] [expr {($i0 + 1) * $m - 1}]]
+        set base [lrepeat $m 0.0]
         for {set k 0} {$k < $n2} {incr k} {
-            lappend ys [expr {-[lindex $col(c${x}b) [expr {($i0 * $n1 + $j0) * $n2 + $k}]]}]
-        }
-        set qk [Integrate $ax(2) $ys $k0]
-        for {set k 0} {$k < $n2} {incr k} {
-            # along vds at (i0, k)
             set ys {}
-            for {set j 0} {$j < $n1} {incr j} {
-                lappend ys [lindex $col(c${x}d) [expr {($i0 * $n1 + $j) * $n2 + $k}]]
+            for {set j 0} {$j < $n1} {incr j} { lappend ys [lindex $plane0 [expr {$j * $n2 + $k}]] }
+            set j 0
+            foreach qj [Integrate $ax(1) $ys $j0] {
+                lset base [expr {$j * $n2 + $k}] [expr {[lindex $qk $k] + $qj}]
+                incr j
             }
-            set qj [Integrate $ax(1) $ys $j0]
-            for {set j 0} {$j < $n1} {incr j} {
-                set base [expr {[lindex $qk $k] + [lindex $qj $j]}]
-                set ys {}
-                for {set i 0} {$i < $n0} {incr i} {
-                    lappend ys [lindex $col(c${x}g) [expr {($i * $n1 + $j) * $n2 + $k}]]
-                }
-                set qi [Integrate $ax(0) $ys $i0]
-                for {set i 0} {$i < $n0} {incr i} {
-                    lset q($x) [expr {($i * $n1 + $j) * $n2 + $k}] [expr {$base + [lindex $qi $i]}]
-                }
-            }
+        }
+        for {set i 0} {$i < $n0} {incr i} {
+            set cg($i) [lrange $col(c${x}g) [expr {$i * $m}] [expr {($i + 1) * $m - 1}]]
+        }
+        set qi($i0) [lrepeat $m 0.0]
+        for {set i [expr {$i0 + 1}]} {$i < $n0} {incr i} {
+            set h [expr {[lindex $ax(0) $i] - [lindex $ax(0) $i-1]}]
+            set qi($i) [lmap a $qi([expr {$i - 1}]) y $cg($i) z $cg([expr {$i - 1}]) {
+                expr {$a + 0.5 * $h * ($y + $z)}
+            }]
+        }
+        for {set i [expr {$i0 - 1}]} {$i >= 0} {incr i -1} {
+            set h [expr {[lindex $ax(0) $i+1] - [lindex $ax(0) $i]}]
+            set qi($i) [lmap a $qi([expr {$i + 1}]) y $cg($i) z $cg([expr {$i + 1}]) {
+                expr {$a - 0.5 * $h * ($y + $z)}
+            }]
+        }
+        set q($x) {}
+        for {set i 0} {$i < $n0} {incr i} {
+            lappend q($x) {*}[lmap b $base a $qi($i) {expr {$b + $a}}]
         }
     }
     set data [dict create id $col(id) is $col(is) gm $col(gm) gds $col(gds) gmb $col(gmb) \
@@ -254,16 +365,21 @@ proc forge::table::write {path t} {
     }
     puts $f "columns $columns"
     puts $f data
-    set ax0 [dict get $t axes vgs]; set ax1 [dict get $t axes vds]; set ax2 [dict get $t axes vsb]
-    set cols [lrange $columns 3 end]
-    foreach c $cols { set d($c) [dict get $t data $c] }
-    set k 0
-    foreach a $ax0 { foreach b $ax1 { foreach c $ax2 {
-        set row [list $a $b $c]
-        foreach cn $cols { lappend row [format %.10g [lindex $d($cn) $k]] }
-        puts $f $row
-        incr k
+    # one format a row: the bias triple, then each column at %.10g
+    set abc {}
+    foreach a [dict get $t axes vgs] { foreach b [dict get $t axes vds] { foreach c [dict get $t axes vsb] {
+        lappend abc "$a $b $c"
     }}}
+    set spec [list abc $abc]
+    set vars {}
+    set n 0
+    foreach cn [lrange $columns 3 end] {
+        lappend spec v$n [dict get $t data $cn]
+        lappend vars "\$v$n"
+        incr n
+    }
+    set fmt "%s[string repeat { %.10g} $n]"
+    puts $f [join [lmap {*}$spec "format \$fmt \$abc [join $vars]"] \n]
     set vj [dict get $t junction vj]
     puts $f "junction vj [llength $vj]"
     puts $f "jcolumns $jcolumns"
@@ -556,16 +672,25 @@ proc forge::table::read {path} {
 # run in parallel; returns the list of table paths. A table whose deck hash
 # matches is kept: no ngspice starts for it.
 proc forge::table::sweep {devices corner temp out} {
-    forge::kit::check_section $corner
-    forge::kit::check_temp $temp
+    return [sweep_many [lmap d $devices {list {*}$d $corner $temp}] $out]
+}
+
+# sweep_many TABLES OUT: sweep for a list of {model w l corner temp}, all
+# corners' runs in one job list; returns the table paths in that order. Each
+# table is written as its run ends, while the others go on.
+proc forge::table::sweep_many {tables out} {
+    foreach row [lsort -unique [lmap t $tables {lrange $t 3 4}]] {
+        forge::kit::check_section [lindex $row 0]
+        forge::kit::check_temp [lindex $row 1]
+    }
     set libdir [file join $out kit]
     set rundir [file join $out runs]
     set tabdir [file join $out tables]
     file mkdir $rundir $tabdir
     set jobs {}
     set paths {}
-    foreach dev $devices {
-        lassign $dev model w l
+    foreach t $tables {
+        lassign $t model w l corner temp
         set d [deck $model $w $l $corner $temp $libdir]
         set hash [forge::ngspice::hash $d]
         set path [file join $tabdir [file_name $model $w $l $corner $temp]]
@@ -574,27 +699,41 @@ proc forge::table::sweep {devices corner temp out} {
         set dir [forge::ngspice::prepare $rundir $d \
             -label "table $model w[forge::netlist::um $w] l[forge::netlist::um $l] $corner $temp C" \
             -values {points.txt junction.txt}]
-        lappend jobs [list $dir $path $model $w $l $hash]
+        lappend jobs [list $dir $path $model $w $l $corner $temp $hash]
     }
-    set cached [expr {[llength $devices] - [llength $jobs]}]
+    set cached [expr {[llength $tables] - [llength $jobs]}]
     if {$cached > 0} {
-        forge::progress::note "tables: $cached of [llength $devices] in $tabdir made before\
+        forge::progress::note "tables: $cached of [llength $tables] in $tabdir made before\
             (their deck hash matches), [llength $jobs] to sweep"
     }
     if {[llength $jobs] > 0} {
-        set dirs {}
-        foreach j $jobs { lappend dirs [lindex $j 0] }
-        forge::ngspice::run_many $dirs
+        set byrun [dict create]
+        foreach j $jobs { dict set byrun [lindex $j 0] $j }
+        forge::ngspice::run_many [dict keys $byrun] 0 [list forge::table::Write_run $byrun]
+        # the runs done before this sweep (and any a failure left unwritten)
         foreach j $jobs {
-            lassign $j dir path model w l hash
-            set meta [dict create model $model polarity [polarity $model] \
-                w_um [forge::netlist::um $w] l_um [forge::netlist::um $l] kit sky130A corner $corner temp_c $temp \
-                vdd [forge::spec::vdd $corner] freq_hz [set [namespace current]::freq] \
-                deck_hash $hash sign real]
-            write $path [FromRun $dir $meta]
+            lassign $j dir path
+            if {![file exists $path] || [TableHash $path] ne [lindex $j end]} { Write_job $j }
         }
     }
     return $paths
+}
+
+# Write_run JOBS DIR: the table of run folder DIR (a key of JOBS, a dict of
+# folder -> job) written once its run passed (forge::ngspice::run_many)
+proc forge::table::Write_run {jobs dir} {
+    Write_job [dict get $jobs $dir]
+}
+
+# Write_job JOB: the table file of one job {dir path model w l corner temp
+# hash} from its run folder
+proc forge::table::Write_job {job} {
+    variable freq
+    lassign $job dir path model w l corner temp hash
+    set meta [dict create model $model polarity [polarity $model] \
+        w_um [forge::netlist::um $w] l_um [forge::netlist::um $l] kit sky130A corner $corner \
+        temp_c $temp vdd [forge::spec::vdd $corner] freq_hz $freq deck_hash $hash sign real]
+    write $path [FromRun $dir $meta]
 }
 
 proc forge::table::TableHash {path} {

@@ -292,11 +292,16 @@ test table-4.13 {unseen points: fixed seed, none on the grid, inside the range} 
 } -result {1 20 0 0}
 
 # --- sweep: decks and the cache -------------------------------------------
-test table-5.1 {deck: names the model, the corner and the bias lists} -body {
+test table-5.1 {deck: names the model, the corner and the bias lists; three copies a vsb, each bulk rail at -vsb} -body {
     set d [forge::table::deck sky130_fd_pr__pfet_01v8_hvt 0.42 0.15 tt 25 [::tcltest::temporaryDirectory]]
-    list [regexp {X1 d g s b sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15} $d] \
-         [regexp {foreach vb 1.8 1.5 1.2 0.9 0.6 0.3 0\n} $d] [regexp {\.temp 25} $d]
-} -result {1 1 1}
+    list [regexp {\nX3g d3g g3g s3g b3g sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0 as=0 pd=0 ps=0\n} $d] \
+         [llength [regexp -all -inline -line {^X[0-9][gdb] } $d]] \
+         [regexp -all -inline -line {^vbulk\d bulk\d 0 dc \S+$} $d] \
+         [regexp {\n  foreach vds -1.8 -1.7 -1.6 } $d] [regexp {\nforeach vgs -1.8 -1.75 } $d] \
+         [regexp {\nvg3g g3g gate dc 0 ac 1\nvs3g s3g 0 dc 0 ac 0\nvb3g b3g bulk3 dc 0 ac 0\n} $d] \
+         [regexp {\nvd3d d3d drain dc 0 ac 1\n} $d] [regexp {\nvb3b b3b bulk3 dc 0 ac 1\n} $d] \
+         [regexp {\.temp 25} $d]
+} -result {1 21 {{vbulk0 bulk0 0 dc 1.8} {vbulk1 bulk1 0 dc 1.5} {vbulk2 bulk2 0 dc 1.2} {vbulk3 bulk3 0 dc 0.9} {vbulk4 bulk4 0 dc 0.6} {vbulk5 bulk5 0 dc 0.3} {vbulk6 bulk6 0 dc 0}} 1 1 1 1 1 1}
 test table-5.2 {sweep: an unknown corner writes nothing and names it} -body {
     catch {forge::table::sweep {{sky130_fd_pr__nfet_01v8 0.42 0.15}} nokit 25 [file join [::tcltest::temporaryDirectory] s52]} m o
     list [dict get $o -errorcode] [file exists [file join [::tcltest::temporaryDirectory] s52]]
@@ -304,6 +309,106 @@ test table-5.2 {sweep: an unknown corner writes nothing and names it} -body {
 test table-5.3 {sweep: a temperature outside -40..125 C} -body {
     forge::table::sweep {{sky130_fd_pr__nfet_01v8 0.42 0.15}} tt 126 [file join [::tcltest::temporaryDirectory] s53]
 } -returnCodes error -result {temperature 126 C is outside -40..125 C}
+# --- a sweep's outputs into a table (FromRun) -------------------------------
+# A run folder written here as the sweep deck writes it: points.txt with the
+# names of the deck's vectors (each small-signal probe two columns, real and
+# imaginary; the operating point's rails and probes one each), one row a
+# (vgs, vds) run, vgs outer; every value coded by its run r, its block K and
+# its column c, so a value in the wrong place shows.
+proc Fake_run {dir pol vdd args} {
+    set g [forge::table::grid $pol $vdd]
+    set names frequency
+    set ac {}
+    for {set k 0} {$k < 7} {incr k} {
+        foreach t {b d g} { foreach x {b d g s} { lappend ac v$x$k$t#branch } }
+    }
+    foreach v [lsort $ac] { lappend names $v $v }
+    lappend names op1.gate op1.drain
+    for {set k 0} {$k < 7} {incr k} { lappend names op1.bulk$k op1.vd${k}g#branch op1.vs${k}g#branch }
+    set lines [list $names]
+    set r 0
+    foreach a [dict get $g vgs] {
+        foreach b [dict get $g vds] {
+            set row 1000
+            set c 0
+            foreach n [lrange $names 1 end] {
+                incr c
+                if {$n eq "op1.gate"} { lappend row $a
+                } elseif {$n eq "op1.drain"} { lappend row $b
+                } elseif {[regexp {^op1\.bulk(\d)$} $n -> k]} { lappend row [expr {-[lindex [dict get $g vsb] $k]}]
+                } else { lappend row [format %.8e [expr {($r + 1) * 1e-6 + $c * 1e-10}]] }
+            }
+            lappend lines $row
+            incr r
+        }
+    }
+    foreach {from to} $args { set lines [string map [list $from $to] $lines] }
+    file mkdir $dir
+    set f [open [file join $dir points.txt] w]; puts $f [join $lines \n]; close $f
+    set f [open [file join $dir junction.txt] w]
+    puts $f " jidx vj_v cj0_v cja_v cjp_v cjq_v ij0_v ija_v"
+    set i 0
+    foreach v [dict get $g vj] { puts $f "$i $v 1e-16 3e-16 2e-16 1.5e-16 0 0"; incr i }
+    close $f
+    return $names
+}
+proc Fake_meta {pol vdd} {
+    dict create model m polarity $pol w_um 0.42 l_um 0.15 kit sky130A corner tt temp_c 25 vdd $vdd \
+        freq_hz 1e3 deck_hash h sign real
+}
+# the coded value of column NAME (its first column) at run R
+proc Coded {names name r} { expr {($r + 1) * 1e-6 + [lsearch -exact $names $name] * 1e-10} }
+test table-5.4 {FromRun: every column from its copy and probe, in table order (vsb innermost), with the sign of a current into the terminal} -body {
+    set dir [file join [::tcltest::temporaryDirectory] fake54]
+    set names [Fake_run $dir n 1.8]
+    set t [forge::table::FromRun $dir [Fake_meta n 1.8]]
+    set w [expr {2.0 * acos(-1.0) * 1e3}]
+    # the point vgs 0.6 (i 20), vds 0.2 (j 7), vsb 1.2 (k 4): run 20 * 25 + 7
+    set r [expr {20 * 25 + 7}]
+    set p [expr {$r * 7 + 4}]
+    set got {}
+    set want {}
+    foreach {c v part scale} {id op1.vd4g#branch 0 -1 is op1.vs4g#branch 0 -1 gm vd4g#branch 0 -1
+            gds vd4d#branch 0 -1 gmb vd4b#branch 0 -1 gmis vs4g#branch 0 -1 cgg vg4g#branch 1 w} {
+        lappend got [lindex [dict get $t data $c] $p]
+        set x [expr {[Coded $names $v $r] + $part * 1e-10}]
+        lappend want [expr {$scale eq "w" ? -$x / $w : -$x}]
+    }
+    list [dict get $t axes vsb] [llength [dict get $t data qg]] [closeTo $want $got]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] fake54]
+} -result {{0 0.3 0.6 0.9 1.2 1.5 1.8} 7875 1}
+test table-5.5 {FromRun: a value that is no finite number names the file, its line and column} -body {
+    set dir [file join [::tcltest::temporaryDirectory] fake55]
+    Fake_run $dir n 1.8 [format %.8e [expr {(3 + 1) * 1e-6 + 2 * 1e-10}]] nan
+    forge::table::FromRun $dir [Fake_meta n 1.8]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] fake55]
+} -returnCodes error -match glob -result {*fake55/points.txt line 5 column 3: "nan" is not a finite number}
+test table-5.6 {FromRun: a run at another bias than the grid's, in table order, names the line} -body {
+    set dir [file join [::tcltest::temporaryDirectory] fake56]
+    set names [Fake_run $dir p 1.8]
+    # swap the first two runs' drain rails (vds -1.8 and -1.7)
+    set f [open [file join $dir points.txt]]; set lines [split [string trim [read $f]] \n]; close $f
+    set i [lsearch -exact [lindex $lines 0] op1.drain]
+    set a [lindex $lines 1 $i]
+    lset lines 1 $i [lindex $lines 2 $i]
+    lset lines 2 $i $a
+    set f [open [file join $dir points.txt] w]; puts $f [join $lines \n]; close $f
+    forge::table::FromRun $dir [Fake_meta p 1.8]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] fake56]
+} -returnCodes error -match glob -result {*fake56/points.txt line 2: vds = -1.7, expected -1.8 of the table grid (vgs outer, then vds)}
+test table-5.7 {FromRun: a run missing from points.txt is an error naming the count} -body {
+    set dir [file join [::tcltest::temporaryDirectory] fake57]
+    Fake_run $dir n 1.8
+    set f [open [file join $dir points.txt]]; set lines [split [string trim [read $f]] \n]; close $f
+    set f [open [file join $dir points.txt] w]; puts $f [join [lrange $lines 0 end-1] \n]; close $f
+    forge::table::FromRun $dir [Fake_meta n 1.8]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] fake57]
+} -returnCodes error -match glob -result {*fake57/points.txt holds 1124 runs, expected 1125}
+
 # --- forgenum::gather --------------------------------------------------------
 test table-9.1 {gather: the values at the indices, row by row, times the scale} -body {
     forgenum::gather {{1 2 3 4} {5 6 7 8} {9 10 11 12}} {3 0} -2

@@ -1,17 +1,22 @@
 * forge-inversion device sweep: {{MODEL}} W={{W_UM}}um L={{L_UM}}um, section {{CORNER}}, {{TEMP}} C
-* One ngspice session loops over every bias point: Vsb outer, Vgs, Vds inner.
-* At each point: an operating point (terminal currents) and three small-signal
-* runs at {{FREQ}} Hz with a unit source on the gate, the drain and the bulk in
-* turn; real parts give terminal conductances, imaginary parts capacitances.
+* One ngspice session sweeps every bias point. The circuit holds 21 copies of
+* the device, three a Vsb (sweep/device_vsb.sp): each copy has its own
+* 0 V probe source on every terminal, hung from a gate rail, a drain rail and
+* the bulk rail of its Vsb, and carries the unit small-signal source on the
+* gate, the drain or the bulk. The copies meet only at the rails, each held
+* by an ideal source: the matrix is block diagonal, each copy solves as the
+* device alone would (the Newton iteration goes on until all have converged).
+* One small-signal run at {{FREQ}} Hz a (Vgs, Vds) solves the operating point
+* of all 21 copies (kept as a plot by the option keepopinfo: the terminal
+* currents) and then their small-signal currents: real parts give terminal
+* conductances, imaginary parts capacitances, of the 7 bias points at once.
 * Source at 0 V; voltages are real terminal differences (pfet: negative).
 .include "{{LIB}}"
 .temp {{TEMP}}
-.option reltol={{RELTOL}} abstol=1e-15 vntol=1e-9 gmin=1e-15 numdgt=12
-X1 d g s b {{MODEL}} w={{W_UM}} l={{L_UM}} ad=0 as=0 pd=0 ps=0
-vd d 0 dc 0 ac 0
-vg g 0 dc 0 ac 0
-vs s 0 dc 0 ac 0
-vb b 0 dc 0 ac 0
+.option reltol={{RELTOL}} abstol=1e-15 vntol=1e-9 gmin=1e-15 numdgt=12 keepopinfo
+vgate gate 0 dc 0 ac 0
+vdrain drain 0 dc 0 ac 0
+{{VSB_BLOCKS}}
 * junction instances: bare (ad=pd=0), area {{JA}} um2, perimeters {{JQD}} and {{JPD}} um
 XJ0 j0d jg 0 0 {{MODEL}} w={{W_UM}} l={{L_UM}} ad=0 as=0 pd=0 ps=0
 XJA jad jg 0 0 {{MODEL}} w={{W_UM}} l={{L_UM}} ad={{JA}} as=0 pd=0 ps=0
@@ -25,83 +30,32 @@ vjg jg 0 dc {{JVG}}
 .control
 set wr_singlescale
 set wr_vecnames
-setplot new
-set store = $curplot
-let idx = vector({{NPOINTS}})
-let vgs_v = vector({{NPOINTS}})
-let vds_v = vector({{NPOINTS}})
-let vsb_v = vector({{NPOINTS}})
-let id_v = vector({{NPOINTS}})
-let is_v = vector({{NPOINTS}})
-let ig_v = vector({{NPOINTS}})
-let gm_v = vector({{NPOINTS}})
-let gmis_v = vector({{NPOINTS}})
-let gds_v = vector({{NPOINTS}})
-let gmb_v = vector({{NPOINTS}})
-let cgg_v = vector({{NPOINTS}})
-let cdg_v = vector({{NPOINTS}})
-let csg_v = vector({{NPOINTS}})
-let cbg_v = vector({{NPOINTS}})
-let cgd_v = vector({{NPOINTS}})
-let cdd_v = vector({{NPOINTS}})
-let csd_v = vector({{NPOINTS}})
-let cbd_v = vector({{NPOINTS}})
-let cgb_v = vector({{NPOINTS}})
-let cdb_v = vector({{NPOINTS}})
-let csb_v = vector({{NPOINTS}})
-let cbb_v = vector({{NPOINTS}})
-let w = 2*pi*{{FREQ}}
-let n = 0
-foreach vb {{VB_LIST}}
-  alter vb dc = $vb
-  foreach vgs {{VGS_LIST}}
-    alter vg dc = $vgs
-    foreach vds {{VDS_LIST}}
-      alter vd dc = $vds
-      op
-      set p0 = $curplot
-      alter vg ac = 1
-      ac lin 1 {{FREQ}} {{FREQ}}
-      set pg = $curplot
-      alter vg ac = 0
-      alter vd ac = 1
-      ac lin 1 {{FREQ}} {{FREQ}}
-      set pd = $curplot
-      alter vd ac = 0
-      alter vb ac = 1
-      ac lin 1 {{FREQ}} {{FREQ}}
-      set pb = $curplot
-      alter vb ac = 0
-      setplot $store
-      let vgs_v[n] = $vgs
-      let vds_v[n] = $vds
-      let vsb_v[n] = -($vb)
-      let id_v[n] = -{$p0}.vd#branch
-      let is_v[n] = -{$p0}.vs#branch
-      let ig_v[n] = -{$p0}.vg#branch
-      let gm_v[n] = -real({$pg}.vd#branch)
-      let gmis_v[n] = -real({$pg}.vs#branch)
-      let gds_v[n] = -real({$pd}.vd#branch)
-      let gmb_v[n] = -real({$pb}.vd#branch)
-      let cgg_v[n] = -imag({$pg}.vg#branch)/w
-      let cdg_v[n] = -imag({$pg}.vd#branch)/w
-      let csg_v[n] = -imag({$pg}.vs#branch)/w
-      let cbg_v[n] = -imag({$pg}.vb#branch)/w
-      let cgd_v[n] = -imag({$pd}.vg#branch)/w
-      let cdd_v[n] = -imag({$pd}.vd#branch)/w
-      let csd_v[n] = -imag({$pd}.vs#branch)/w
-      let cbd_v[n] = -imag({$pd}.vb#branch)/w
-      let cgb_v[n] = -imag({$pb}.vg#branch)/w
-      let cdb_v[n] = -imag({$pb}.vd#branch)/w
-      let csb_v[n] = -imag({$pb}.vs#branch)/w
-      let cbb_v[n] = -imag({$pb}.vb#branch)/w
-      let n = n + 1
-      destroy $p0 $pg $pd $pb
-    end
+set appendwrite
+* Each small-signal plot holds room for 1024 points a vector, some 4 MB in
+* all, freed when the plots are destroyed. A 16 MB vector made and dropped
+* first raises glibc's trim threshold (mallopt(3): the dynamic mmap
+* threshold) above that, so the freed room is kept for the next run instead
+* of going back to the system after every run. Measured (ngspice 45, glibc
+* 2.41): with 30 or more copies the page faults took more time than the
+* runs; with these 21 it changes nothing measurable and keeps that margin.
+let warm = vector(2000000)
+unlet warm
+* points.txt: one line a (Vgs, Vds), Vgs outer: every branch current of the
+* small-signal run (two columns each: real, imaginary), then, from the
+* operating point, the gate, drain and bulk rails and the gate-excited
+* copies' drain and source currents. The vector names head it once.
+foreach vgs {{VGS_LIST}}
+  alter vgate dc = $vgs
+  foreach vds {{VDS_LIST}}
+    alter vdrain dc = $vds
+    ac lin 1 {{FREQ}} {{FREQ}}
+    wrdata points.txt alli {{DC_VECTORS}}
+    unset wr_vecnames
+    destroy all
   end
 end
-wrdata points.txt vgs_v vds_v vsb_v id_v is_v ig_v gm_v gmis_v gds_v gmb_v cgg_v cdg_v csg_v cbg_v cgd_v cdd_v csd_v cbd_v cgb_v cdb_v csb_v cbb_v
 * junctions: drain-bulk voltage swept with the channel off, one small-signal run a point
+set wr_vecnames
 setplot new
 set store = $curplot
 let jidx = vector({{NJPOINTS}})

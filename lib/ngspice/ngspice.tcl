@@ -61,6 +61,9 @@ namespace eval forge::ngspice {
     variable slim_keep 2
     # count of ngspice processes started by this interpreter (tests read it)
     variable started 0
+    # run folder -> wall milliseconds of its run in this interpreter, as the
+    # progress line states it (tools/bench-tables reads it)
+    variable run_ms [dict create]
 }
 
 # The .spiceinit lines that set the iteration bounds.
@@ -329,12 +332,14 @@ proc forge::ngspice::Bounds_text {} {
 # run DIR: run one prepared folder (no-op when done).
 proc forge::ngspice::run {dir} {
     variable started
+    variable run_ms
     if {[is_done $dir]} { return $dir }
     MustHave
     incr started
     set t0 [clock milliseconds]
     catch {exec sh [file join $dir run.sh]}
-    forge::progress::item ngspice 1 1 [Label $dir] [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set run_ms $dir [expr {[clock milliseconds] - $t0}]
+    forge::progress::item ngspice 1 1 [Label $dir] [expr {[dict get $run_ms $dir] / 1000.0}]
     return [check $dir]
 }
 
@@ -346,6 +351,7 @@ proc forge::ngspice::run {dir} {
 # other runs: the first one is raised once they have all ended.
 proc forge::ngspice::run_many {dirs {jobs 0} {done {}}} {
     variable started
+    variable run_ms
     if {$jobs <= 0} { set jobs [default_jobs] }
     set todo {}
     foreach d $dirs { if {![is_done $d]} { lappend todo $d } }
@@ -368,6 +374,7 @@ proc forge::ngspice::run_many {dirs {jobs 0} {done {}}} {
     while {[gets $chan line] >= 0} {
         if {![regexp {^finished (.*)/run\.sh (\d+)$} $line -> d ms]} continue
         incr k
+        dict set run_ms $d $ms
         forge::progress::item ngspice $k [llength $todo] [Label $d] [expr {$ms / 1000.0}]
         if {[llength $done] == 0} continue
         dict set checked $d 1

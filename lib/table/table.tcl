@@ -28,6 +28,49 @@
 # junction charge per um2 of drain area and qp per um of drain perimeter
 # beyond the gate edge (pd - W), as functions of V(d)-V(b); ca and cp their
 # derivatives.
+#
+# THE SWEEP (templates/sweep/device.sp): 21 copies of the device, three a
+# vsb, each carrying the unit small-signal source on its gate, drain or
+# bulk; one small-signal run a (vgs, vds) solves all 21 (its operating point
+# kept, option keepopinfo) and one wrdata writes their currents. Where the
+# time goes, and why so (tools/bench-tables prints the cost of any set):
+#
+# MEASURED, ngspice 45 on this project's machine, one core, the table of
+# nfet_01v8 W 0.42 L 0.15 at tt 25 C (7875 points), wall time of the run:
+#   - The deck before this one (at 6cf77ae: one op and three ac runs a
+#     point, 31500 analyses, and 23 lets a point): 15.7 s. The lets took
+#     7.6 s (42 us a let); the analyses 7.9 s, 0.25 ms each, though the
+#     device's own evaluation is some 1.4 us a Newton iteration: ngspice
+#     unsets and sets up the whole circuit for every analysis and makes,
+#     prints and destroys a plot of every vector. A DC sweep of the same
+#     points (no small-signal run) takes 0.28-0.30 s, 0.16 s of it the
+#     start (the library read and one operating point).
+#   - This deck: 1.85 s. Start 0.19 s; the 1125 small-signal runs 1.16 s
+#     (ngspice's rusage: device evaluation 0.21 s over 6124 iterations,
+#     ordering and LU 0.16 s, the rest each run's set-up and plots); the
+#     wrdata lines 0.29 s; the junction instances, which every run solves,
+#     and the junction block 0.26 s; alter and destroy the rest.
+#   - Fewer runs with more copies cost more, not less (prototypes without
+#     the junction instances, one vsb block a vds value: 21 copies 1.6 s,
+#     42 1.9 s, 63 2.3 s, 105 2.8 s): every run deletes and makes again the
+#     devices' internal nodes, each found by a walk of the circuit's node
+#     list, and zeroes room for 1024 points of every vector of its plot
+#     (above 30 copies glibc then gave the freed memory back after every
+#     run, and the page faults cost more than the runs: see the deck).
+#     Fewer copies a run cost more too (15 copies 1.55 s and 9 1.8 s in a
+#     layout of one vsb a run written as raw files, against 1.6 s for 21).
+#   - The tables equal the old deck's to the 9 digits wrdata writes: id,
+#     is, gm, gds, gmb, gmis and cgg within 1e-8 (relative, wherever a
+#     value exceeds 1e-6 of its column's largest), the capacitances behind
+#     the charges too, but at vds = 0. There BSIM4 orients source and drain
+#     by the sign of the internal vds, 0 or +-4e-28 V as the solver's
+#     rounding leaves it in each copy, and the drain- and bulk-excited
+#     capacitances may come from the other orientation than the old deck's
+#     (met at vgs = 0, and for some pfets at one vgs near -vdd); the charges
+#     integrated from them differ by up to 5e-5 of their largest magnitude
+#     (the 16 tables of dfxtp_1's devices at tt 25 C and ff -40 C).
+#   - Reading a run into a table took this process 0.3 s with Tcl's own
+#     number parsing, 0.13 s with forgenum::gather; writing the table 0.07 s.
 
 package require forge::cli
 package require forge::kit

@@ -92,9 +92,9 @@ trace is printed only for an internal fault.
   names its value files (the device sweeps, the table check's direct runs,
   the `devparam` runs)
   keeps each line of its log at its first two occurrences once it passed,
-  with a last line counting the rest (a device sweep's log was 3.8 MB of
-  four repeated analysis messages); runs whose values are read from the log
-  keep it whole. A failed run keeps everything and gets no done mark. One
+  with a last line counting the rest (a device sweep's log is some 8000
+  lines of the same few analysis messages); runs whose values are read
+  from the log keep it whole. A failed run keeps everything and gets no done mark. One
   flat copy of the model section, `DIR/kit/flat_SECTION.lib`, serves the
   sweeps and the transistor-level replay. The main job of the CI run below
   (`build/run`) left 111 MB: tables 30 MB, run folders 66 MB.
@@ -175,6 +175,10 @@ limit, verdict, detail). `check` judges a run as a whole:
   and plot (`plots.test`: the titles, units, limit lines and bars each PNG
   says it drew, read from its text chunks) tests; `tests/cases/` holds inputs the project
   writes, `tests/faults/` the planted faults as patches.
+- `tools/`: `bench-tables` (the device-table sweep's cost: a device set swept
+  cold, default the release-1 set at the ten sky130A rows, against the DC
+  floor of the same points; figures, no verdict), `fit_study.tcl` (the fit's
+  alternatives on a folder of tables), `install-deps`, `test.sh`.
 - `etc/`: `scope-tests.tsv` (which passing tests, and which figure rows,
   show a scope row built), `listed-misses.tsv` (figure rows that miss and
   stand on the list, with their measured values), `finds.tsv`.
@@ -201,9 +205,13 @@ in Tcl and the format is plain whitespace-separated text for Python.
 
 Grid (nfet at 1.8 V; pfet the mirror): vgs -0.4..1.8 V in 50 mV steps, vds
 0, 10, 25, 50, 75, 100 mV, 0.15..0.3 V, then 0.1 V steps to the supply, vsb
-0..1.8 V in seven steps. One ngspice control-script session a device and
-corner loops over every point; the run folder is named by the SHA-256 of the
-deck, so a second run starts no ngspice.
+0..1.8 V in seven steps. One ngspice session a device and corner
+(`templates/sweep/device.sp`) holds 21 copies of the device, three a vsb,
+each with the unit small-signal source on its gate, drain or bulk; one
+small-signal run a (vgs, vds) solves them all, its operating point kept for
+the currents, and one `wrdata` line writes them (`points.txt`). The run
+folder is named by the SHA-256 of the deck, so a second run starts no
+ngspice.
 
 **Fit parameters** (`*.fit`, "forge-inversion fit parameters 2"): `key value`
 lines per device model and length (n, Ispec_sq, VT0, lambda_ck of the
@@ -233,8 +241,11 @@ clone of commit f50aff4 with an empty HOME, pinned to 2 cores with
 there (990 s; limit `ci_minutes` 60), its main job 197 s over its eight
 steps (182 ngspice runs, 80 of them the `devparam` runs of the fit); it
 ended `1243 passed, 0 failed`, with 28 listed misses (all fit rows) and 84
-rows on the list of unmet figures. The commits after f50aff4 change only
-this README and `reports/`. Every figure row outside the fit step equals
+rows on the list of unmet figures. The commits after f50aff4 up to 6cf77ae
+change only this README and `reports/`; the sweep deck changed after
+6cf77ae (its tables equal the old deck's to 1e-8 but for the charges, within
+5e-5 of their range: `lib/table/table.tcl`, MEASURED), and no CI run of it
+is quoted here. Every figure row outside the fit step equals
 that of the earlier CI run of da31a4e, and every row equals that of the CI
 run of 0737cae. `bin/forge-inversion check -out
 build/run` prints every row with its detail; its output, the run's closing
@@ -251,6 +262,23 @@ with section tt. Worst error over bound (bound: 5% or 1 nA, 1 nA/V): Id
 L 2.00); at the devices of the first cells (L 0.15) at most 0.0092 (Id)
 and 0.0126 (gm), both nfet_01v8 W 0.42. Report and histogram:
 `table-vs-bsim4.{md,png}`.
+
+**The sweep's cost (issue 8, item 6; reported, not a gate).** Not from the
+CI run: `tools/bench-tables -jobs 4` on an 8-core machine of this
+workplace (4 of its cores for the runs). The release-1 set, the 21 devices
+of `forge::flow::Table_devices dfxtp_1` at the ten sky130A rows (210
+tables, 1650516 bias points), swept cold: 101.5 s wall; the 210 ngspice
+runs 369.5 CPU s (1.76 s a table, 224 us a point), reading them and
+writing the tables 61.2 CPU s in the sweeping process (0.29 s a table).
+The DC floor, plain `.dc` sweeps of the same points of nfet_01v8 and
+pfet_01v8_hvt W 0.42 L 0.15 at tt 25 C with the sweep's library copy and
+options, timed the same way: 36.8 us a point (runs of 0.28-0.30 s, 0.16 s
+of which start ngspice and read the library). The sweep's cost a point is
+6.1 times the floor (7.1 with the table writing; 12.8 with the start taken
+off both). Swept again into the same folder: 3.9 s, no ngspice run. The
+deck before (one op and three ac runs a point) took 16-18 s a table; what
+the time goes to, before and after, is in `lib/table/table.tcl`
+(MEASURED).
 
 **Fits (sections 3.2, 4.2, 4.3, 5.3; listed by figure row when missed,
 not gates).** Each length's smallest width (the reference) is fitted with

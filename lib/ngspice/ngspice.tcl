@@ -61,6 +61,9 @@ namespace eval forge::ngspice {
     variable slim_keep 2
     # count of ngspice processes started by this interpreter (tests read it)
     variable started 0
+    # run folder -> wall milliseconds of its run in this interpreter, as the
+    # progress line states it (tools/bench-tables reads it)
+    variable run_ms [dict create]
 }
 
 # The .spiceinit lines that set the iteration bounds.
@@ -329,19 +332,26 @@ proc forge::ngspice::Bounds_text {} {
 # run DIR: run one prepared folder (no-op when done).
 proc forge::ngspice::run {dir} {
     variable started
+    variable run_ms
     if {[is_done $dir]} { return $dir }
     MustHave
     incr started
     set t0 [clock milliseconds]
     catch {exec sh [file join $dir run.sh]}
-    forge::progress::item ngspice 1 1 [Label $dir] [expr {([clock milliseconds] - $t0) / 1000.0}]
+    dict set run_ms $dir [expr {[clock milliseconds] - $t0}]
+    forge::progress::item ngspice 1 1 [Label $dir] [expr {[dict get $run_ms $dir] / 1000.0}]
     return [check $dir]
 }
 
-# run_many DIRS ?JOBS?: runs the folders not yet done through xargs -P,
+# run_many DIRS ?JOBS? ?DONE?: runs the folders not yet done through xargs -P,
 # printing one progress line a finished run on stderr (forge::progress).
-proc forge::ngspice::run_many {dirs {jobs 0}} {
+# DONE, a command prefix, is called with each folder as soon as its run has
+# passed its check, while the other runs go on (a folder done before this
+# call is not passed to it). A failed check or DONE call does not stop the
+# other runs: the first one is raised once they have all ended.
+proc forge::ngspice::run_many {dirs {jobs 0} {done {}}} {
     variable started
+    variable run_ms
     if {$jobs <= 0} { set jobs [default_jobs] }
     set todo {}
     foreach d $dirs { if {![is_done $d]} { lappend todo $d } }
@@ -359,17 +369,25 @@ proc forge::ngspice::run_many {dirs {jobs 0}} {
     set job {t=$(date +%s%N); sh "$1"; echo "finished $1 $(( ($(date +%s%N) - t) / 1000000 ))"}
     set chan [open |[list xargs -P $jobs -n 1 sh -c $job sh < $list 2>@1] r]
     set k 0
+    set first {}
+    set checked [dict create]
     while {[gets $chan line] >= 0} {
         if {![regexp {^finished (.*)/run\.sh (\d+)$} $line -> d ms]} continue
         incr k
+        dict set run_ms $d $ms
         forge::progress::item ngspice $k [llength $todo] [Label $d] [expr {$ms / 1000.0}]
+        if {[llength $done] == 0} continue
+        dict set checked $d 1
+        if {[catch {check $d} msg opts] || [catch {{*}$done $d} msg opts]} {
+            if {$first eq ""} { set first [list $msg $opts] }
+        }
     }
     catch {close $chan}
     file delete $list
-    # every folder is checked (each good one marked done), then the first
-    # failure is raised
-    set first {}
+    # every other folder is checked (each good one marked done), then the
+    # first failure is raised
     foreach d $dirs {
+        if {[dict exists $checked $d]} continue
         if {[catch {check $d} msg opts] && $first eq ""} { set first [list $msg $opts] }
     }
     if {$first ne ""} {

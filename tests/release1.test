@@ -74,7 +74,7 @@ proc Corner_row {section temp} {
         }
     }
     set lst [forge::checks::read_listed $::listed]
-    set fit [Rows "*:l0.15:$section:$temp"]
+    set fit [lmap r [Rows "*:l0.15:$section:$temp"] {expr {[lindex $r 0] eq "fit" ? $r : [continue]}}]
     set bad [lmap f $fit {expr {[lindex $f 4] eq "FAIL" && ![dict exists $lst [lindex $f 1]] ? [lindex $f 1] : [continue]}}]
     list [lsort -unique $got] [llength $fit] $bad
 }

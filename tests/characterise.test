@@ -242,21 +242,23 @@ test char-5.5 {the list of misses of one run: entries of a corner row the run la
         vt0_temp:$nfet:w0.42:l0.15:tt {measured 0.1 reason r} \
         vt0_temp:$nfet:w0.42:l0.15:ss {measured 0.1 reason r} \
         skew:$nfet:w0.42:l0.15:sf:25 {measured 2 reason r} \
+        id_order:$pfet:w0.42:l0.50:100 {measured 0.04 reason r} \
+        id_order:$pfet:w0.42:l0.50:-40 {measured 0.0009 reason r} \
         fit_id:kit {measured 2 reason r} \
         table-vs-bsim4:id:x:ss:100 {measured 2 reason r}]
-    lsort [dict keys [forge::flow::Listed_for $listed $expected {{ss 100} {tt 100} {ss -40}}]]
-} -result [list fit_id:kit lambda_c:$nfet:l0.15:ss:100.0 table-vs-bsim4:id:x:ss:100 vt0_temp:$nfet:w0.42:l0.15:ss \
+    lsort [dict keys [forge::flow::Listed_for $listed $expected {{ss 100} {tt 100} {ss -40} {ff 100}}]]
+} -result [list fit_id:kit id_order:$pfet:w0.42:l0.50:100 lambda_c:$nfet:l0.15:ss:100.0 table-vs-bsim4:id:x:ss:100 vt0_temp:$nfet:w0.42:l0.15:ss \
     weak_gmid:$nfet:l0.15:ss:100 weak_gmid:$pfet:l0.30:ss:100]
 test char-5.7 {the list of misses: no corner rows given, only the figure file decides (as before characterise)} -body {
     set expected [dict create fit [dict create]]
     set listed [dict create weak_gmid:$nfet:l0.15:tt:25 {measured 0.3 reason r} skew:a:sf:25 {measured 1 reason r}]
     dict keys [forge::flow::Listed_for $listed $expected]
 } -result [list weak_gmid:$nfet:l0.15:tt:25]
-test char-5.6 {the list of misses: the corners file's two listable kinds, and no other of it} -body {
+test char-5.6 {the list of misses: the corners file's three listable kinds, and no other of it} -body {
     list [forge::checks::listable corners vt0_temp:a] [forge::checks::listable corners skew:a] \
         [forge::checks::listable corners id_order:a] [forge::checks::listable corners ut_temp:a] \
         [forge::checks::listable fit skew:a]
-} -result {1 1 0 0 0}
+} -result {1 1 1 0 0}
 
 # --- the report's greatest and least values, in both orders ---------------------
 test char-6.1 {report: a range is the least..greatest value in either order of the inputs} -body {

@@ -12,11 +12,12 @@
 # row each, with the value the run measured. Only the figure kinds on the
 # whitelist `listable` can be listed (the specification, section 5.3: fits
 # that miss are listed by device with their measured error; of the corner
-# checks, the two that stand on fits or on the library's own words: VT0
-# against temperature, which a failed fit leaves unjudged, and what sf and
-# fs make of each polarity against the header words, a finding); every
-# other row is an accuracy gate and is never listed, whatever name it is
-# given.
+# checks, those that judge the kit's own data rather than the project's
+# work: VT0 against temperature, which a failed fit leaves unjudged; what
+# sf and fs make of each polarity against the header words, a finding; and
+# the ss < tt < ff order of a device's current, which a kit bin that BSIM4's
+# parameter check refuses can break); every other row is an accuracy gate
+# and is never listed, whatever name it is given.
 
 package require forge::cli
 
@@ -26,7 +27,7 @@ namespace eval forge::checks {
     # named here is a gate.
     variable listable {
         fit {fit_id fit_class ispec_sq weak_gmid lambda_c}
-        corners {vt0_temp skew}
+        corners {vt0_temp skew id_order}
     }
     variable header "figure\tmeasured\tlimit\tverdict\tdetail"
     variable listed_header "figure\tmeasured\treason"

@@ -219,11 +219,11 @@ test checks-6.6 {list: a gate's row can never be listed, by its own name or by a
     set l [dict merge $smalllist [dict create g:a {measured 1.5 reason gate} fit_id:x {measured 1.2 reason gate}]]
     set v [forge::checks::judge [forge::checks::load_all $out] $e $l]
     list [dict get $v pass] [dict get $v problems] [lmap r [dict get $v failed] {lindex $r 1}]
-} -result {0 {{listed g:a: its kind "g" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew); a gate's figure is never listed} {listed fit_id:x is a row of the gate file g.tsv; a gate's row is never listed}} {g:a fit_id:x}}
+} -result {0 {{listed g:a: its kind "g" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew, id_order); a gate's figure is never listed} {listed fit_id:x is a row of the gate file g.tsv; a gate's row is never listed}} {g:a fit_id:x}}
 test checks-6.7 {list: a made-up kind (fit:anything) is never listable} -body {
     set out [smallrun ck67]
     lindex [judge $out [dict merge $smalllist [dict create fit:anything {measured 1 reason x}]]] 1
-} -result {{listed fit:anything: its kind "fit" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew); a gate's figure is never listed}}
+} -result {{listed fit:anything: its kind "fit" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew, id_order); a gate's figure is never listed}}
 test checks-6.8 {list: one listed row of two with a wrong value fails, the other stays a listed miss} -body {
     set out [smallrun ck68]
     set v [forge::checks::judge [forge::checks::load_all $out] $smallexp \

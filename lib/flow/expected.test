@@ -235,12 +235,12 @@ test expected-4.5 {the replay gate missing, listed by its own name with its valu
     set out [copyrun e45]
     edit $out replay-vs-transistor replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain { lset fields 1 1.3; lset fields 3 FAIL }
     judge $out [listed_plus l45.tsv [list "replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain\t1.3\tslow"]]
-} -result {0 {{listed replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain: its kind "replay-vs-transistor" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew); a gate's figure is never listed}} replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain}
+} -result {0 {{listed replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain: its kind "replay-vs-transistor" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew, id_order); a gate's figure is never listed}} replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain}
 test expected-4.6 {the replay gate missing with `fit:anything` listed (finding 1): the check fails} -body {
     set out [copyrun e46]
     edit $out replay-vs-transistor replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain { lset fields 1 1.3; lset fields 3 FAIL }
     judge $out [listed_plus l46.tsv [list "fit:anything\t1.3\tslow"]]
-} -result {0 {{listed fit:anything: its kind "fit" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew); a gate's figure is never listed}} replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain}
+} -result {0 {{listed fit:anything: its kind "fit" is not a listable figure kind (fit.tsv: fit_id, fit_class, ispec_sq, weak_gmid, lambda_c; corners.tsv: vt0_temp, skew, id_order); a gate's figure is never listed}} replay-vs-transistor:sky130_fd_sc_hd__dfxtp_1:CLK->Q:plain}
 test expected-4.7 {a gate's row that fails, renamed to a listable kind and listed, is still a gate's row} -body {
     set out [copyrun e47]
     edit $out kit-median kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables { lset fields 0 fit_id:kit; lset fields 1 0.3; lset fields 3 FAIL }

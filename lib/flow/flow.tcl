@@ -533,7 +533,8 @@ proc forge::flow::Judge {out expected listed} {
 # the run can hold: an entry of a listable kind whose figure file no step of
 # the run writes (a run of some steps only) is left out, and so is one that
 # names a corner row (its figure ends in SECTION:TEMP; a vt0_temp figure in
-# SECTION) that is not among the run's ROWS ({section temp} each: the list of
+# SECTION, of which the run needs two temperatures; an id_order figure in
+# TEMP, at which the run needs ss, tt and ff) that is not among the run's ROWS ({section temp} each: the list of
 # a release serves runs of some of its corner rows). Every other entry stays,
 # to be judged (a gate's kind listed stays and is refused by the judge; an
 # entry at the run's corner rows that the run lacks is a problem).
@@ -566,6 +567,11 @@ proc forge::flow::Of_rows {figure rows} {
         set n 0
         foreach r $rows { if {[lindex $r 0] eq $temp} { incr n } }
         return [expr {$n >= 2}]
+    }
+    if {[forge::checks::kind $figure] eq "id_order" && [string is double -strict $temp]} {
+        set have {}
+        foreach r $rows { if {[lindex $r 1] == $temp} { lappend have [lindex $r 0] } }
+        return [expr {"ss" in $have && "tt" in $have && "ff" in $have}]
     }
     return 1
 }

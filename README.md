@@ -30,12 +30,22 @@ OpenSTA, Yosys, Magic and `$PDK_ROOT/sky130A`), each of these does all set-up
 `make run OUT=DIR` puts the main job elsewhere; `FORGE_JOBS=N` sets how many
 ngspice runs go at once (default: the number of cores).
 
+Release 1 on the user's own cells and corners is one command (after `make
+ext`); the full release-1 set, every device of the seven first cells and
+every fit length at all ten sky130A corner rows, is
+
+    bin/forge-inversion characterise -cells etc/first-cells.txt -corners all -out DIR
+
+and `make release1 OUT=DIR` runs the same. `make test` runs a fixed sample
+of it (below, "Release 1 at every corner row").
+
 ## Commands
 
 `bin/forge-inversion help` lists them; `bin/forge-inversion help CMD` shows one.
 
 | command | what it does |
 |---|---|
+| `characterise -cells FILE\|LIST -corners all\|SECTION:TEMP,... -out DIR ?-devices MODEL:W:L,...? ?-steps LIST? ?-listed FILE?` | release 1 on the user's inputs: tables, table check, fits, gm/ID and the corner checks of every (model, W, L) the cells use and the fits' other lengths, at every corner row asked; one line a table as `tables` prints it; `DIR/reports/release1.md` |
 | `tables -cells dfxtp_1 -corner tt -temp 25 -out DIR` | device tables of every (model, W, L) the cells use; one line a table: `<model> <W um> <L um> <corner> <temp C> <file>` |
 | `eval -table FILE -vgs V -vds V -vsb V` | `id <A> gm <S> gds <S> qg <C>` from one table (real terminal differences; negative for a pfet in use) |
 | `check-tables -out DIR` | tables against direct BSIM4 runs at unseen bias points (section 5.1) |
@@ -112,16 +122,28 @@ limit, verdict, detail). `check` judges a run as a whole:
   value of the wrong form or a count that differs fails, naming the row
   (`forge::flow::expected_rows`; a step registers its rows with
   `forge::flow::expect`).
-- **Listing by figure row.** `etc/listed-misses.tsv` (figure, measured,
-  reason) names single figure rows that miss and stand on the list of unmet
-  figures with their measured value. Only rows of the fit step can be listed
-  (`fit_id`, `fit_class`, `ispec_sq`, `weak_gmid`, `lambda_c`: the
-  specification, section 5.3); a row of an accuracy gate can never be listed,
-  whatever name it is given. A failing row that is not listed fails; a listed
-  row that passes, has another value, or is absent fails. `check` prints
-  `MISS (listed)` only on a listed row.
+- **Listing by figure row.** A list of misses (figure, measured, reason)
+  names single figure rows that miss and stand on the list of unmet figures
+  with their measured value: `etc/listed-misses.tsv` for the main job,
+  `etc/listed-misses-release1-ci.tsv` for the CI sample of `characterise`,
+  `etc/listed-misses-release1.tsv` for the full release-1 set (the default
+  of `characterise`, and of `check` on a run of it). Only rows of the fit
+  step (`fit_id`, `fit_class`, `ispec_sq`, `weak_gmid`, `lambda_c`: the
+  specification, section 5.3) and the three kinds of the corner checks that
+  judge the kit's own data (`vt0_temp`, which a failed fit leaves unjudged;
+  `skew`, a finding against the library's own words; `id_order`, which a
+  kit bin that BSIM4's parameter check refuses breaks) can be listed; a row of an accuracy gate
+  can never be listed, whatever name it is given. A failing row that is not
+  listed fails; a listed row that passes, has another value, or is absent
+  fails. An entry of a corner row the run does not have is left out of that
+  run's judging (the release-1 list serves runs of some of its rows).
+  `check` prints `MISS (listed)` only on a listed row. `tools/list-misses
+  RUN WHAT` prints a run's failing listable rows as a list, each reason made
+  from its row's detail, to be read and committed by hand.
 - **The accuracy gates** (a miss fails `check`, `tests/flow.test` and CI):
-  table-vs-bsim4 (section 5.1), replay-vs-transistor (5.2), kit-median (5.4),
+  table-vs-bsim4 (section 5.1, at every corner row a run has),
+  the corner check `ut_temp` (below),
+  replay-vs-transistor (5.2), kit-median (5.4),
   the Liberty rows (OpenSTA read, Yosys map, header, functions, tables
   against transistor level, capacitance read back and against an
   independent measurement), and xcheck (the replay and the Liberty against a
@@ -140,6 +162,26 @@ limit, verdict, detail). `check` judges a run as a whole:
   (`templates/flow/pincap_charge.sp`), and reported against the kit's
   value per pin (a reported figure, not a gate: the specification sets no
   capacitance limit).
+- **Corner checks** (issue 8; invariants the project adds to the
+  specification's section 4, judged by `characterise`'s `corners` step,
+  `lib/corners/`, on the fit step's parameter files and the tables):
+  1. the thermal voltage and the fitted parameters follow temperature in
+     the physical direction at each section: `ut_temp:SECTION`, every UT the
+     fits used equals k T / q with T in kelvin within 1e-6 relative and
+     rises with temperature (a gate); `vt0_temp:MODEL:W:L:SECTION`, |VT0| of
+     every device's own fit falls at each step up in temperature, over the
+     section's corner rows (listable: a failed fit at one temperature leaves
+     it unjudged, measured `none`);
+  2. at one temperature and the same bias (|Vgs| = |Vds| = 0.9 V, Vsb 0,
+     on every row's grid), |Id| orders ss < tt < ff for both polarities:
+     `id_order:MODEL:W:L:TEMP`, measured min(|Id tt|/|Id ss|, |Id ff|/|Id tt|),
+     which must exceed 1 (at -40 C and 100 C, where the three sections
+     have rows; listable, since it judges the kit's bins: a miss not on the
+     list fails);
+  3. sf and fs: `skew:MODEL:W:L:SECTION:TEMP`, |Id| against tt's at the same
+     bias, judged against the model library's own header words for the
+     section (`* sf --- Slow N/Fast P device, ...`): a disagreement fails and
+     stands listed as a finding, written as measured.
 - **Bounded runs.** Every ngspice run is bounded by counts set in one place
   (`forge::ngspice::bounds`: iteration limits in its `.spiceinit`, a
   `stop after` of 200000 time points in its control section); a run that meets

@@ -112,7 +112,7 @@ test flow-0.7 {a gate that fails makes the run exit non-zero and names the row i
     set code [catch {exec [info nameofexecutable] [file join $top bin forge-inversion] run -out $out -steps kit 2>@1} log]
     set ll [split $log \n]
     list $code [lsearch -inline -glob $ll "rows failed, not listed: *"] [expr {[lsearch -exact $ll "verdict: FAIL (exit 1)"] >= 0}] \
-        [llength [lsearch -all -glob $ll "forge-inversion: run: 2 gate row(s) failed: *"]]
+        [llength [lsearch -all -glob $ll "forge-inversion: run: 2 row(s) failed, not listed: *"]]
 } -result {1 {rows failed, not listed: kit-median:sky130_fd_sc_hd__dfxtp_1:plain:bsim4, kit-median:sky130_fd_sc_hd__dfxtp_1:plain:tables} 1 1}
 
 test flow-0.8 {disk: one flat copy of the model section (OUT/kit) for the sweeps and the transistor-level replay; the passed runs that name value files (21 sweeps, 21 direct runs, 80 devparam runs: 4 for each of the 20 devices of the fit) keep a slim log beside them} -body {

@@ -171,53 +171,17 @@ proc forge::flow::characterise {args} {
     Write_char_inputs $out $cells $rows $devs $steps
     set head "characterise -out $out: [join $cells {, }]; [llength $devs] device(s) at\
         [join [lmap r $rows {join $r :}] {, }]"
-    set done {}
-    set k 0
-    foreach step $steps {
-        incr k
-        forge::progress::note "step $k of [llength $steps]: $step"
-        set t0 [clock milliseconds]
-        set rc [catch {Char_$step $out $rows $devs} msg opts]
-        set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
-        if {$rc} {
-            forge::progress::note "step $k of [llength $steps]: $step failed after $secs s"
-            Summary $out $head $steps $done [list $step $secs $msg] {} [Rel [dict get $o listed]]
-            if {[lindex [dict get $opts -errorcode] 0] eq "FORGE"} {
-                return -code error -errorcode [dict get $opts -errorcode] "characterise: step $step failed: $msg"
-            }
-            return -options $opts $msg
-        }
-        puts "== $step ($secs s)"
-        if {$msg ne ""} { puts $msg }
-        flush stdout
-        forge::progress::note "step $k of [llength $steps]: $step done in $secs s"
-        lappend done $step $secs
-    }
-    set expected [expected_rows $out]
-    if {[dict size $expected] == 0} {
-        set v [dict create lines {} problems {} failed {} misses {} pass 1 rows {}]
-    } else {
-        set v [Judge $out $expected [dict get $o listed]]
-    }
-    Summary $out $head $steps $done {} $v [Rel [dict get $o listed]]
-    if {[dict size $expected] > 0} {
-        puts "report: [Char_report $out $rows $devs "forge-inversion characterise [join $args { }]" $v]"
-    }
-    if {![dict get $v pass]} {
-        set names [lmap r [dict get $v failed] {lindex $r 1}]
-        return -code error -errorcode {FORGE RUN GATES} \
-            "characterise: [llength $names] gate row(s) failed[expr {[llength $names] ? ": [join $names {, }]" : ""}];\
-            [llength [dict get $v problems]] problem(s) with the figures (summary above, OUT/summary.txt)"
-    }
+    Steps characterise $out $head $steps [list Char_ $out $rows $devs] [dict get $o listed] \
+        [list forge::flow::Char_after $out $rows $devs "forge-inversion characterise [join $args { }]"]
     return ""
 }
 
-# Rel PATH -> PATH below the project's folder as etc/..., else as given
-proc forge::flow::Rel {path} {
-    variable top
-    set n [string length $top/]
-    if {[string range $path 0 [expr {$n - 1}]] eq "$top/"} { return [string range $path $n end] }
-    return $path
+# Char_after OUT ROWS DEVS HEAD V EXPECTED: the report of a characterise run
+# once its figures are judged (none when its steps write no figures)
+proc forge::flow::Char_after {out rows devs head v expected} {
+    if {[dict size $expected] > 0} {
+        puts "report: [Char_report $out $rows $devs $head $v]"
+    }
 }
 
 # OUT/inputs.tsv of characterise: cells, corners (SECTION:TEMP), devices

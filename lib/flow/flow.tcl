@@ -83,19 +83,36 @@ proc forge::flow::run {args} {
     file mkdir $out
     Write_inputs $out $cells $corner $temp $steps
     set head "run -out $out: [join $cells {, }], $corner, $temp C"
+    Steps run $out $head $steps [list Step_ $out $cells $corner $temp] \
+        [file join $top etc listed-misses.tsv] {}
+    return ""
+}
+
+# Steps CMD OUT HEAD STEPS CALL LISTED AFTER -> the judged dict: the steps of
+# run or characterise in turn, then their figures judged and the closing
+# summary. Each step is the proc [lindex CALL 0]STEP (in forge::flow) called
+# with the rest of CALL; its result lines go to stdout as it ends, its
+# progress to stderr while it works; a failed step stops the run, leaves what
+# the earlier steps wrote, and is an error "CMD: step STEP failed: ...".
+# After the last step the figures are judged against the list of misses
+# LISTED (forge::flow::Judge), AFTER (a command prefix, or {}) is called
+# with the judged dict and the rows expected, the summary is printed and
+# written to OUT/summary.txt, and a gate row that failed, a figure not on
+# the list that failed, or figures unlike the inputs' are an error.
+proc forge::flow::Steps {cmd out head steps call listed after} {
     set done {}
     set k 0
     foreach step $steps {
         incr k
         forge::progress::note "step $k of [llength $steps]: $step"
         set t0 [clock milliseconds]
-        set rc [catch {Step_$step $out $cells $corner $temp} msg opts]
+        set rc [catch {[lindex $call 0]$step {*}[lrange $call 1 end]} msg opts]
         set secs [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
         if {$rc} {
             forge::progress::note "step $k of [llength $steps]: $step failed after $secs s"
-            Summary $out $head $steps $done [list $step $secs $msg] {}
+            Summary $out $head $steps $done [list $step $secs $msg] {} [Rel $listed]
             if {[lindex [dict get $opts -errorcode] 0] eq "FORGE"} {
-                return -code error -errorcode [dict get $opts -errorcode] "run: step $step failed: $msg"
+                return -code error -errorcode [dict get $opts -errorcode] "$cmd: step $step failed: $msg"
             }
             return -options $opts $msg
         }
@@ -111,16 +128,25 @@ proc forge::flow::run {args} {
         # figure files another command left in the folder are not the run's
         set v [dict create lines {} problems {} failed {} misses {} pass 1 rows {}]
     } else {
-        set v [Judge $out $expected [file join $top etc listed-misses.tsv]]
+        set v [Judge $out $expected $listed]
     }
-    Summary $out $head $steps $done {} $v
+    Summary $out $head $steps $done {} $v [Rel $listed]
+    if {[llength $after] > 0} { {*}$after $v $expected }
     if {![dict get $v pass]} {
         set names [lmap r [dict get $v failed] {lindex $r 1}]
         return -code error -errorcode {FORGE RUN GATES} \
-            "run: [llength $names] gate row(s) failed[expr {[llength $names] ? ": [join $names {, }]" : ""}];\
+            "$cmd: [llength $names] row(s) failed, not listed[expr {[llength $names] ? ": [join $names {, }]" : ""}];\
             [llength [dict get $v problems]] problem(s) with the figures (summary above, OUT/summary.txt)"
     }
-    return ""
+    return $v
+}
+
+# Rel PATH -> PATH below the project's folder as etc/..., else as given
+proc forge::flow::Rel {path} {
+    variable top
+    set n [string length $top/]
+    if {[string range $path 0 [expr {$n - 1}]] eq "$top/"} { return [string range $path $n end] }
+    return $path
 }
 
 # Summary OUT HEAD STEPS DONE FAILED JUDGED ?LISTED?: prints the closing

@@ -167,23 +167,15 @@ proc forge::table::deck {model w l corner temp libdir} {
         NJPOINTS [llength [dict get $g vj]] VJ_LIST [dict get $g vj]]]
 }
 
-# Read a wrdata file with a header line into a dict column -> list.
+# Read a wrdata file with a header line into a dict column -> list
+# (ReadWrdata's rows, every value a number or an error naming it).
 proc forge::table::ReadColumns {path} {
-    if {![file exists $path]} {
-        forge::cli::fail NGSPICE OUTPUT "ngspice output \"$path\" is missing"
-    }
-    set f [open $path]
-    set lines [split [string trim [::read $f]] \n]
-    close $f
-    set head [lindex $lines 0]
+    lassign [ReadWrdata $path] head rows
     set out [dict create]
     foreach h $head { dict set out $h {} }
     set ln 1
-    foreach line [lrange $lines 1 end] {
+    foreach line $rows {
         incr ln
-        if {[llength $line] != [llength $head]} {
-            forge::cli::fail NGSPICE OUTPUT "$path line $ln: [llength $line] fields, expected [llength $head]"
-        }
         foreach h $head v $line {
             if {![string is double -strict $v]} {
                 forge::cli::fail NGSPICE OUTPUT "$path line $ln: \"$v\" in column $h is not a number"

@@ -395,7 +395,7 @@ proc forge::unmet::cmd_unmet {argv} {
     variable standing_lists
     set o [forge::cli::parse unmet $argv {
         {-out path ""} {-results path ""} {-spec path ""} {-map path ""}
-        {-listed path ""} {-finds path ""} {-tsv path ""}}]
+        {-listed path ""} {-finds path ""} {-tsv path ""} {-standing path ""}}]
     set spec [expr {[dict get $o spec] ne "" ? [dict get $o spec] : [spec_dir]}]
     set build [build_dir]
     set results [dict get $o results]
@@ -427,7 +427,11 @@ proc forge::unmet::cmd_unmet {argv} {
         if {[llength $lists] > 0} { set listed $lists }
     }
     set standing {}
-    foreach {lf what} $standing_lists { lappend standing [file join $top $lf] $what }
+    if {[dict get $o standing] ne ""} {
+        set standing [list [dict get $o standing] "the run whose list -standing names"]
+    } else {
+        foreach {lf what} $standing_lists { lappend standing [file join $top $lf] $what }
+    }
     set rows [list_rows [file join $spec scope.tsv] $map $results $files $finds $run $listed $standing]
     set nv [llength [ReadTsv $results]]
     set nf [llength [ReadTsv $files]]
@@ -462,7 +466,7 @@ proc forge::unmet::cmd_unmet {argv} {
 }
 
 forge::cli::register unmet \
-    "unmet ?-out RUN? ?-results FILE? ?-spec DIR? ?-map FILE? ?-listed FILE? ?-finds FILE? ?-tsv FILE?" \
+    "unmet ?-out RUN? ?-results FILE? ?-spec DIR? ?-map FILE? ?-listed FILE? ?-finds FILE? ?-standing FILE? ?-tsv FILE?" \
     "Prints the one list of unmet figures, one row a fact, a count per group\
 at the top: scope rows not built (no test shows them), figure rows missed\
 with their measured value and limit and the scope rows whose tests or\
@@ -474,8 +478,8 @@ run; and the run RUN of -out (judged with -listed), else the runs of make\
 test in \$FORGE_BUILD that have checks: run (the main job, with\
 etc/listed-misses.tsv) and release1 (the CI sample of characterise, with\
 etc/listed-misses-release1-ci.tsv); it says which it read. The entries of\
-etc/listed-misses-release1.tsv (the full release-1 set, run outside CI)\
-stand under listed as measured there. No test results is an error that\
+etc/listed-misses-release1.tsv (the full release-1 set, run outside CI;\
+-standing FILE names another list) stand under listed as measured there. No test results is an error that\
 names `make test`. -tsv FILE writes the same rows as TSV (group, id, kind,\
 measured, limit, lacking). Fails, after the list, when the map\
 (etc/scope-tests.tsv, or -map FILE) names a test that has no verdict in a\

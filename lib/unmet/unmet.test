@@ -149,7 +149,7 @@ proc unmet_case {args} {
     set ::env(FORGE_SPEC) $::case
     set rc [catch {forge::unmet::cmd_unmet [concat [list \
         -map [file join $::case scope-tests.tsv] -listed [file join $::case listed-misses.tsv] \
-        -finds [file join $::case finds.tsv]] $args]} text]
+        -finds [file join $::case finds.tsv] -standing [file join $::case listed-misses-release1.tsv]] $args]} text]
     restore_env
     list $rc $text
 }

@@ -24,3 +24,6 @@ of 4 of them, the test results and the figure rows of one made-up run.
 The list it makes: not built 3, missed 4 (the figure row, then
 table:dev_a:w1, fit:dev_a:l1, corner:tt:25), listed 2, finds 1; figure:gm-ok
 is shown and off the list.
+- `listed-misses-release1.tsv`: an empty standing list (the header only),
+  given with -standing so that the project's own full release-1 list does
+  not enter the case.

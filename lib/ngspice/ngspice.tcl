@@ -132,14 +132,22 @@ proc forge::ngspice::hash {text} {
     return [sha2::sha256 -hex $text]
 }
 
-# prepare ROOT DECK ?-inputs FILES? ?-init TEXT? ?-label TEXT? ?-values FILES?
+# Sh WORD -> WORD quoted for sh (single quotes)
+proc forge::ngspice::Sh {w} {
+    return "'[string map [list ' {'\''}] $w]'"
+}
+
+# prepare ROOT DECK ?-inputs FILES? ?-init TEXT? ?-label TEXT? ?-values FILES? ?-post LIST?
 # -> run folder. The key is the bounded deck and .spiceinit text plus the
 # content hashes of the input files. The folder's deck.sp is the deck as run,
 # bound included. -label names the run in the progress lines (file "label");
 # -values names the files of the folder that hold the run's measured values:
 # the log of such a run is then not read for values, and once the run passes
-# its repeated lines are dropped (forge::ngspice::Slim). Neither is part of
-# the key.
+# its repeated lines are dropped (forge::ngspice::Slim). -post {WHAT WORD...}
+# adds a step of the caller to the job: the command WORD... runs in the
+# worker, in the run folder, after a run that exited 0, its output in
+# post.out (WHAT names it in run.sh); it is the caller's to check what it
+# wrote. None of these is part of the key.
 proc forge::ngspice::prepare {root deck args} {
     variable spiceinit
     variable guard_s
@@ -147,15 +155,17 @@ proc forge::ngspice::prepare {root deck args} {
     set init ""
     set label ""
     set values {}
+    set post {}
     foreach {k v} $args {
         switch -- $k {
             -inputs { set inputs $v }
             -init   { set init $v }
             -label  { set label $v }
             -values { set values $v }
+            -post   { set post $v }
             default {
                 return -code error -errorcode {FORGE NGSPICE USAGE} \
-                    "ngspice::prepare: unknown option \"$k\"; expected -inputs, -init, -label or -values"
+                    "ngspice::prepare: unknown option \"$k\"; expected -inputs, -init, -label, -values or -post"
             }
         }
     }
@@ -187,13 +197,22 @@ proc forge::ngspice::prepare {root deck args} {
     set f [open [file join $dir .spiceinit] w]
     puts -nonewline $f $init
     close $f
-    set f [open [file join $dir run.sh] w]
-    puts $f [join [list "#!/bin/sh" \
+    set lines [list "#!/bin/sh" \
         "# one ngspice run in its own folder, single-threaded; its bounds are counts" \
         "# (.spiceinit, deck.sp); timeout is only the last resort against a hung process" \
         "cd \"\$(dirname \"\$0\")\" || exit 1" \
         "OMP_NUM_THREADS=1 timeout -k 10 $guard_s ngspice -b deck.sp > ngspice.out 2>&1" \
-        "rc=\$?" "echo \$rc > rc" "exit \$rc"] \n]
+        "rc=\$?" "echo \$rc > rc"]
+    if {[llength $post] > 0} {
+        # the caller's own step on the run's files, in the worker, after a
+        # run that exited 0; its failure leaves the run as it is (the caller
+        # finds no output of it and does the step itself, naming any error)
+        lappend lines "# after the run: [lindex $post 0]" \
+            "if \[ \$rc -eq 0 \]; then [join [lmap w [lrange $post 1 end] {Sh $w}] { }] > post.out 2>&1; fi"
+    }
+    lappend lines "exit \$rc"
+    set f [open [file join $dir run.sh] w]
+    puts $f [join $lines \n]
     close $f
     file attributes [file join $dir run.sh] -permissions 0755
     return $dir

@@ -75,6 +75,24 @@ test ngspice-1.9 {run_many DONE: a run that fails is not passed to it and a DONE
     list $code $m [expr {$::called eq [list [lindex $ds 0] [lindex $ds 2]]}] \
         [lmap d $ds {forge::ngspice::is_done $d}]
 } -result {1 {DONE refused} 1 {1 0 1}}
+test ngspice-1.10 {prepare -post: the caller's step runs in the worker, in the run folder, after a run that exited 0, its output in post.out; not part of the key} -body {
+    set deck "$good* post 1\n"
+    set d [forge::ngspice::prepare $root $deck -post [list "a copy of vb.txt" sh -c {cp vb.txt vb-copy.txt && echo "it's copied"}]]
+    forge::ngspice::run $d
+    set f [open [file join $d post.out]]; set t [read $f]; close $f
+    list [file exists [file join $d vb-copy.txt]] [string trim $t] \
+        [expr {[forge::ngspice::prepare $root $deck] eq $d}] [forge::ngspice::is_done $d]
+} -result {1 {it's copied} 1 1}
+test ngspice-1.11 {prepare -post: a step that fails leaves the run as it is (exit status 0, done), its output in post.out; a run that fails does not start it} -body {
+    set d1 [forge::ngspice::prepare $root "$good* post 2\n" -post [list "a failing step" sh -c {echo no; exit 3}]]
+    forge::ngspice::run $d1
+    set f [open [file join $d1 post.out]]; set t [read $f]; close $f
+    set f [open [file join $d1 rc]]; set rc [string trim [read $f]]; close $f
+    set d2 [forge::ngspice::prepare $root "* bad\nv1 a 0 dc 1\nr1 a 0 nokit_value\n.control\nop\n.endc\n.end\n* post 3\n" \
+        -post [list "a mark" sh -c {touch marked}]]
+    catch {forge::ngspice::run $d2}
+    list [string trim $t] $rc [forge::ngspice::is_done $d1] [file exists [file join $d2 marked]] [file exists [file join $d2 post.out]]
+} -result {no 0 1 0 0}
 
 # --- bounds: every run is bounded by counts, never by seconds -------------------
 

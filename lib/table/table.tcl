@@ -91,6 +91,8 @@ namespace eval forge::table {
     variable jp_lo 0.5
     variable jp_hi 1.5
     variable handles [dict create]
+    # the worker's step after a sweep run: the table file in the run folder
+    variable convert [file join [file dirname [file normalize [info script]]] convert.tcl]
 }
 
 proc forge::table::polarity {model} {
@@ -714,6 +716,7 @@ proc forge::table::sweep {devices corner temp out} {
 # corners' runs in one job list; returns the table paths in that order. Each
 # table is written as its run ends, while the others go on.
 proc forge::table::sweep_many {tables out} {
+    variable convert
     foreach row [lsort -unique [lmap t $tables {lrange $t 3 4}]] {
         forge::kit::check_section [lindex $row 0]
         forge::kit::check_temp [lindex $row 1]
@@ -731,10 +734,12 @@ proc forge::table::sweep_many {tables out} {
         set path [file join $tabdir [file_name $model $w $l $corner $temp]]
         lappend paths $path
         if {[file exists $path] && [TableHash $path] eq $hash} { continue }
+        set job [list $model $w $l $corner $temp $hash]
         set dir [forge::ngspice::prepare $rundir $d \
             -label "table $model w[forge::netlist::um $w] l[forge::netlist::um $l] $corner $temp C" \
-            -values {points.txt junction.txt}]
-        lappend jobs [list $dir $path $model $w $l $corner $temp $hash]
+            -values {points.txt junction.txt} \
+            -post [list "the table file (forge::table::convert)" [info nameofexecutable] $convert {*}$job]]
+        lappend jobs [list $dir $path {*}$job]
     }
     set cached [expr {[llength $tables] - [llength $jobs]}]
     if {$cached > 0} {
@@ -781,14 +786,27 @@ proc forge::table::Write_run {jobs dir} {
 }
 
 # Write_job JOB: the table file of one job {dir path model w l corner temp
-# hash} from its run folder
+# hash}: the one the worker converted in the run folder (run_table.tbl, by
+# convert.tcl after the run), moved to PATH when it is there with the job's
+# deck hash, else converted here (whose errors name the run's files)
 proc forge::table::Write_job {job} {
-    variable freq
     lassign $job dir path model w l corner temp hash
+    set done [file join $dir run_table.tbl]
+    if {[file exists $done] && [TableHash $done] eq $hash} {
+        file rename -force $done $path
+        return $path
+    }
+    return [convert $dir $path $model $w $l $corner $temp $hash]
+}
+
+# convert DIR PATH MODEL W L CORNER TEMP HASH -> PATH: the table file of a
+# passed sweep run in DIR (FromRun, write)
+proc forge::table::convert {dir path model w l corner temp hash} {
+    variable freq
     set meta [dict create model $model polarity [polarity $model] \
         w_um [forge::netlist::um $w] l_um [forge::netlist::um $l] kit sky130A corner $corner \
         temp_c $temp vdd [forge::spec::vdd $corner] freq_hz $freq deck_hash $hash sign real]
-    write $path [FromRun $dir $meta]
+    return [write $path [FromRun $dir $meta]]
 }
 
 proc forge::table::TableHash {path} {

@@ -489,4 +489,34 @@ test table-6.3 {sweep: the deck of another temperature lands in another run fold
 } -cleanup {
     file delete -force [file join [::tcltest::temporaryDirectory] s63]
 } -result 1
+test table-6.5 {sweep: the worker writes each table in its run folder (convert.tcl after the run); the table moved to tables/ is byte for byte the one converted here from the same run} -body {
+    set out [file join [::tcltest::temporaryDirectory] s65]
+    set dev {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15}
+    set path [lindex [forge::table::sweep [list $dev] ff -40 $out] 0]
+    set dir [lindex [glob -directory [file join $out runs] -type d *] 0]
+    set f [open [file join $dir post.out]]; set post [read $f]; close $f
+    set h [forge::table::TableHash $path]
+    set here [forge::table::convert $dir [file join $out here.tbl] {*}$dev ff -40 $h]
+    set f [open $path]; set a [read $f]; close $f
+    set f [open $here]; set b [read $f]; close $f
+    list [string length $post] [file exists [file join $dir run_table.tbl]] [expr {$a eq $b}] [string length $a]
+} -match glob -result {0 0 1 [1-9]*}
+test table-6.6 {sweep: a table the worker left with another deck hash is not taken; the run is converted here} -body {
+    set out [file join [::tcltest::temporaryDirectory] s65]
+    set dev {sky130_fd_pr__pfet_01v8_hvt 0.42 0.15}
+    set path [lindex [forge::table::sweep [list $dev] ff -40 $out] 0]
+    set h [forge::table::TableHash $path]
+    set dir [lindex [glob -directory [file join $out runs] -type d *] 0]
+    set f [open $path]; set good [read $f]; close $f
+    # the worker's file as a stale one: another hash, another value
+    set f [open [file join $dir run_table.tbl] w]
+    puts -nonewline $f [string map [list "deck_hash $h" "deck_hash 0000"] $good]
+    close $f
+    file delete $path
+    forge::table::Write_job [list $dir $path {*}$dev ff -40 $h]
+    set f [open $path]; set t [read $f]; close $f
+    list [expr {$t eq $good}] [file exists [file join $dir run_table.tbl]]
+} -cleanup {
+    file delete -force [file join [::tcltest::temporaryDirectory] s65]
+} -result {1 1}
 cleanupTests

@@ -686,7 +686,8 @@ forge::cli::register check \
     "check -out DIR ?-listed FILE?" \
     "Prints one row a figure (name, measured, limit, verdict, detail) of a run and\
 exits non-zero when a figure fails that is not on the list of misses\
-(etc/listed-misses.tsv, or FILE), when the list disagrees with the run (a\
+(etc/listed-misses.tsv for a run of run, etc/listed-misses-release1.tsv for\
+a run of characterise, or FILE), when the list disagrees with the run (a\
 listed figure passes, has another value, is absent or is a gate's), or when\
 the figure rows are not those the run's inputs (DIR/inputs.tsv) give: a\
 missing or extra file or row, a row that cannot be read." \

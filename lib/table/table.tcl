@@ -169,8 +169,8 @@ proc forge::table::deck {model w l corner temp libdir} {
         NJPOINTS [llength [dict get $g vj]] VJ_LIST [dict get $g vj]]]
 }
 
-# Read a wrdata file with a header line into a dict column -> list
-# (ReadWrdata's rows, every value a number or an error naming it).
+# Read a wrdata file with a header line into a dict column -> list.
+# (ReadWrdata's rows, every value a number or an error naming it)
 proc forge::table::ReadColumns {path} {
     lassign [ReadWrdata $path] head rows
     set out [dict create]

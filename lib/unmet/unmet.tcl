@@ -36,7 +36,7 @@ namespace eval forge::unmet {
     variable groups {
         {{not built} {not built} {scope rows that no test shows yet}}
         {missed missed {figure rows that missed their limit, then scope rows whose tests or figure rows did not pass}}
-        {listed listed {figure rows that miss and stand on the list of misses (etc/listed-misses.tsv) with the run's measured value}}
+        {listed listed {figure rows that miss and stand on their run's list of misses (etc/listed-misses*.tsv) with the run's measured value; then the full release-1 set's, as it measured them}}
         {find finds {finds recorded in etc/finds.tsv: what was measured and why it stands}}
         {{error of the map} {errors of the map} {scope rows whose map (etc/scope-tests.tsv) names a test or figure rows that do not exist}}
     }

@@ -81,9 +81,9 @@ library ("forge_inversion_sky130_fd_sc_hd__tt_025C_1v80") {
         }
         pin ("D") {
             direction : "input";
-            capacitance : 0.001828730556;
+            capacitance : 0.001828727778;
             rise_capacitance : 0.001828177778;
-            fall_capacitance : 0.001829283333;
+            fall_capacitance : 0.001829277778;
             clock : "false";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -100,15 +100,15 @@ library ("forge_inversion_sky130_fd_sc_hd__tt_025C_1v80") {
                 cell_fall ("forge_3x3") {
                     index_1 ("0.0531329, 0.122474, 0.282311");
                     index_2 ("0.00343455, 0.00900162, 0.0235923");
-                    values ("0.3184436, 0.3410219, 0.3906256", \
-                        "0.3431737, 0.3657326, 0.4153355", \
-                        "0.3874157, 0.4099776, 0.4595968");
+                    values ("0.3184435, 0.3410219, 0.3906256", \
+                        "0.3431736, 0.3657325, 0.4153354", \
+                        "0.3874156, 0.4099776, 0.4595967");
                 }
                 cell_rise ("forge_3x3") {
                     index_1 ("0.0531329, 0.122474, 0.282311");
                     index_2 ("0.00343455, 0.00900162, 0.0235923");
                     values ("0.3117556, 0.3541153, 0.4628337", \
-                        "0.3369923, 0.3793527, 0.4880723", \
+                        "0.3369922, 0.3793527, 0.4880723", \
                         "0.3825009, 0.4248598, 0.5335771");
                 }
                 fall_transition ("forge_3x3") {
@@ -116,14 +116,14 @@ library ("forge_inversion_sky130_fd_sc_hd__tt_025C_1v80") {
                     index_2 ("0.00343455, 0.00900162, 0.0235923");
                     values ("0.0307044, 0.05241141, 0.1102445", \
                         "0.03071218, 0.05242142, 0.1102398", \
-                        "0.0307082, 0.05241544, 0.1102449");
+                        "0.0307082, 0.05241545, 0.1102449");
                 }
                 rise_transition ("forge_3x3") {
                     index_1 ("0.0531329, 0.122474, 0.282311");
                     index_2 ("0.00343455, 0.00900162, 0.0235923");
-                    values ("0.05388761, 0.1108928, 0.2633675", \
-                        "0.05388929, 0.1108935, 0.2633677", \
-                        "0.05388403, 0.1108948, 0.26337");
+                    values ("0.05388762, 0.1108928, 0.2633675", \
+                        "0.0538893, 0.1108935, 0.2633677", \
+                        "0.05388404, 0.1108948, 0.26337");
                 }
             }
         }

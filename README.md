@@ -104,7 +104,11 @@ trace is printed only for an internal fault.
   keeps each line of its log at its first two occurrences once it passed,
   with a last line counting the rest (a device sweep's log is some 8000
   lines of the same few analysis messages); runs whose values are read
-  from the log keep it whole. A failed run keeps everything and gets no done mark. One
+  from the log keep it whole. A failed run keeps everything and gets no done mark.
+  A device sweep's job also writes its table in its worker after the run
+  (`lib/table/convert.tcl`, its output in `post.out`); the sweeping process
+  moves it to `DIR/tables/` when its deck hash is the job's, and converts
+  the run itself otherwise. One
   flat copy of the model section, `DIR/kit/flat_SECTION.lib`, serves the
   sweeps and the transistor-level replay. The main job of the CI run below
   (`build/run`) left 111 MB: tables 30 MB, run folders 66 MB.
@@ -202,7 +206,9 @@ limit, verdict, detail). `check` judges a run as a whole:
   as figure rows on values the caller gathers: VT0 and UT against
   temperature, |Id| ordering ss < tt < ff, sf and fs against the model
   library header's words; no command of its own), `flow` (the main job and
-  its summary, the preflight, the expected rows and the `check` command), `xcheck` (the
+  its summary, the preflight, the expected rows and the `check` command;
+  `characterise.tcl`: release 1 on the user's cells and corner rows, its
+  report), `xcheck` (the
   independent clock-edge testbench), `progress` (the progress lines on
   stderr; it has no test file of its own: `ngspice.test` 3.x and `flow.test`
   0.3-0.4 read its lines).
@@ -218,18 +224,31 @@ limit, verdict, detail). `check` judges a run as a whole:
   runner, command-line (every command with relative paths), errors (each
   ordinary error: its message, no stack trace, nothing written, no ngspice)
   and plot (`plots.test`: the titles, units, limit lines and bars each PNG
-  says it drew, read from its text chunks) tests; `tests/cases/` holds inputs the project
-  writes, `tests/faults/` the planted faults as patches.
+  says it drew, read from its text chunks) tests; `characterise.test` (the
+  user's inputs of `characterise`, its expected rows and list of misses, no
+  ngspice) and `release1.test` (its CI sample at the ten rows);
+  `tests/cases/` holds inputs the project writes, `tests/faults/` the
+  planted faults as patches (`fault_copy.tcl` applies one to a copy of the
+  code).
 - `tools/`: `bench-tables` (the device-table sweep's cost: a device set swept
   cold, default the release-1 set at the ten sky130A rows, against the DC
   floor of the same points; figures, no verdict), `fit_study.tcl` (the fit's
-  alternatives on a folder of tables), `install-deps`, `test.sh`.
+  alternatives on a folder of tables), `list-misses` (a run's failing
+  listable rows as a list of misses, each reason made from its row, to be
+  read and committed by hand), `install-deps`, `test.sh`.
 - `etc/`: `scope-tests.tsv` (which passing tests, and which figure rows,
-  show a scope row built), `listed-misses.tsv` (figure rows that miss and
-  stand on the list, with their measured values), `finds.tsv`.
+  show a scope row built), the lists of misses (figure rows that miss and
+  stand on the list, with their measured values: `listed-misses.tsv` of the
+  main job, `listed-misses-release1-ci.tsv` of the CI sample,
+  `listed-misses-release1.tsv` of the full release-1 set), `finds.tsv`,
+  `first-cells.txt` (the specification's section 2, the full set's cell
+  list).
 - `build/`: `test-results.tsv` (file, test, verdict) and `test-files.tsv`
   (file, total, read, status) of the last test run; the main job of
-  `tests/flow.test` in `build/run`.
+  `tests/flow.test` in `build/run`, the CI sample of `tests/release1.test`
+  in `build/release1`.
+- `reports/`: the committed reports of named runs: `dfxtp_1-tt-25/` (the
+  main job of a CI run), `release1-first-cells/` (the full release-1 set).
 
 ## Formats
 
@@ -280,19 +299,22 @@ replay on table models of the extracted netlist.
 
 Every figure below comes from one run: `.ci/run` (that is `make test`, whose
 `tests/flow.test` runs `bin/forge-inversion run -out build/run`) on a clean
-clone of commit f50aff4 with an empty HOME, pinned to 2 cores with
+clone of commit c0a947c with an empty HOME, pinned to 2 cores with
 `taskset -c 0,1`; section tt, 25 C, 1.80 V; the kit reference
-`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 16 min 30 s
-there (990 s; limit `ci_minutes` 60), its main job 197 s over its eight
-steps (182 ngspice runs, 80 of them the `devparam` runs of the fit); it
-ended `1243 passed, 0 failed`, with 28 listed misses (all fit rows) and 84
-rows on the list of unmet figures. The commits after f50aff4 up to 6cf77ae
-change only this README and `reports/`; the sweep deck changed after
-6cf77ae (its tables equal the old deck's to 1e-8 but for the charges, within
-5e-5 of their range: `lib/table/table.tcl`, MEASURED), and no CI run of it
-is quoted here. Every figure row outside the fit step equals
-that of the earlier CI run of da31a4e, and every row equals that of the CI
-run of 0737cae. `bin/forge-inversion check -out
+`sky130_fd_sc_hd__tt_025C_1v80`. The whole of `.ci/run` took 22 min 24 s
+there (1344 s; limit `ci_minutes` 60; 16 min 30 s before this issue, whose
+CI sample of `characterise` adds about 5 minutes), its main job 233 s over
+its eight steps (182 ngspice runs, 80 of them the `devparam` runs of the
+fit); it ended `1364 passed, 0 failed`, with 28 listed misses in the main
+job (all fit rows), 71 in the CI sample of `characterise`, and 447 rows on
+the list of unmet figures. The commits after c0a947c change only this README,
+`reports/` and the title of the list's listed group. Against the CI run of
+f50aff4, quoted here before: every figure row of the fit step is the same;
+the new sweep deck moves the tables' charges within 5e-5 of their range
+(`lib/table/table.tcl`, MEASURED), and so the replay, Liberty and xcheck
+figures in their fourth or fifth digit (replay-vs-transistor plain 0.108433
+to 0.108443, extracted 0.0304769 to 0.0304832; every figure quoted below is
+this run's). `bin/forge-inversion check -out
 build/run` prints every row with its detail; its output, the run's closing
 summary, the fit step's lines, the list of unmet figures as `make test`
 printed it, the reports, plots and the Liberty of that run are in
@@ -307,23 +329,6 @@ with section tt. Worst error over bound (bound: 5% or 1 nA, 1 nA/V): Id
 L 2.00); at the devices of the first cells (L 0.15) at most 0.0092 (Id)
 and 0.0126 (gm), both nfet_01v8 W 0.42. Report and histogram:
 `table-vs-bsim4.{md,png}`.
-
-**The sweep's cost (issue 8, item 6; reported, not a gate).** Not from the
-CI run: `tools/bench-tables -jobs 4` on an 8-core machine of this
-workplace (4 of its cores for the runs). The release-1 set, the 21 devices
-of `forge::flow::Table_devices dfxtp_1` at the ten sky130A rows (210
-tables, 1650516 bias points), swept cold: 101.5 s wall; the 210 ngspice
-runs 369.5 CPU s (1.76 s a table, 224 us a point), reading them and
-writing the tables 61.2 CPU s in the sweeping process (0.29 s a table).
-The DC floor, plain `.dc` sweeps of the same points of nfet_01v8 and
-pfet_01v8_hvt W 0.42 L 0.15 at tt 25 C with the sweep's library copy and
-options, timed the same way: 36.8 us a point (runs of 0.28-0.30 s, 0.16 s
-of which start ngspice and read the library). The sweep's cost a point is
-6.1 times the floor (7.1 with the table writing; 12.8 with the start taken
-off both). Swept again into the same folder: 3.9 s, no ngspice run. The
-deck before (one op and three ac runs a point) took 16-18 s a table; what
-the time goes to, before and after, is in `lib/table/table.tcl`
-(MEASURED).
 
 **Fits (sections 3.2, 4.2, 4.3, 5.3; listed by figure row when missed,
 not gates).** Each length's smallest width (the reference) is fitted with
@@ -384,10 +389,12 @@ never a result. At ss 100 C and ff -40 C, on the fixed sample of
 
 The plateau's Gm UT/ID there agrees with central differences of the source
 current from operating points within 1%. The fits of the whole device set at
-those two corners stand as finds on the list of unmet figures
-(`etc/finds.tsv`): nfet_01v8 L 0.15 at ss 100 C misses by 15.2% at W 0.64,
-and pfet_01v8_hvt L 0.15 at ff -40 C by 10.7% at W 1.00; the refused bin
-and the non-converging fits are listed there too. `tools/fit_study.tcl DIR` prints the other point
+every corner row are the full release-1 set's (below, "Release 1 at every
+corner row"): nfet_01v8 L 0.15 at ss 100 C misses by 15.2% at W 0.64, and
+pfet_01v8_hvt L 0.15 at ff -40 C by 10.7% at W 1.00; those misses, the
+refused bin and the non-converging fits stand on the list of unmet figures
+by device and corner, each with its value (`etc/listed-misses-release1.tsv`;
+they were finds of `etc/finds.tsv` before). `tools/fit_study.tcl DIR` prints the other point
 sets, residuals, starts and width groupings the fit was weighed against, on
 any folder of tables; the figures of that comparison, and the run that made
 them, are in `lib/fit/fit.tcl` (MEASURED).
@@ -451,7 +458,7 @@ group, pg_pins, related_pin, timing_type and timing_sense equal the kit's;
 its tables against transistor level (extracted, BSIM4): worst error over
 bound 0.0305 on its grid and 0.189 off it (read through the Liberty's
 bilinear interpolation). Input capacitance, read back from the written file
-(equal to the values measured within 2.4e-10, relative): CLK 2.037 fF,
+(equal to the values measured within 1.64e-10, relative): CLK 2.037 fF,
 D 1.829 fF (pincap runs on table models); against the independent
 charge-integral runs on the kit's library, worst error over bound 0.0148 (D
 rise, 1.828 against 1.830 fF; bound 5%, no absolute term). Against the
@@ -489,20 +496,171 @@ read-back and the Verilog-A model, and each fails its interpolation tests
 `lib/xcheck/xcheck.test` plants a transition scaled by 5/3 in the replay's
 conversion, which xcheck catches at more than 5 times its bound.
 
+## Release 1 at every corner row
+
+`characterise` runs release 1 (sections 1, 3.1-3.3, 4, 5.1, 5.3, 5.6, 10)
+on the cells and corner rows asked. Its device set is that of the fits
+(`forge::fit::cells_devices`): every (model, W, L) the cells' kit netlists
+use, each model's other fit lengths at its smallest width, and the extra
+width of special_nfet_01v8; `-devices` takes a sample of it. Each corner
+row's supply is its section's in `corners.tsv`. All rows' sweeps go through
+one job list; then the table check of every table made, the fits and gm/ID
+of each row (`DIR/fit/SECTION_TEMP/`, `DIR/gmid/SECTION_TEMP/`, each with
+its own histograms and plots), and the corner checks across rows. Every
+figure row names its corner row (`...:SECTION:TEMP`; `vt0_temp` its
+section, `id_order` its temperature). `DIR/reports/release1.md` holds a
+matrix device x corner row of the table check (worst error over bound, Id
+and gm), per class and row the fits' figures (the class's worst Id error,
+fitted n and plateau n over its lengths and widths, the worst Ispec_sq
+spread, the failed fits), the corner-check rows, every listed miss by
+device and corner with its value, and a histogram of the table check per
+row (`table-vs-bsim4-SECTION_TEMP.png`); `release1-tables.tsv` and
+`release1-fits.tsv` hold every value of those tables. Bad input (a cell not
+in the netlists, a list file that is missing, unreadable, a folder or names
+no cell, a section the library lacks such as `nokit`, one without a supply
+in `corners.tsv`, a temperature outside -40..125 C, an empty list, a device
+not of the cells, an unknown step) stops with an error naming it before any
+ngspice run and before anything is written; tables already in `DIR` are
+kept and reused (cached by deck hash; `tests/characterise.test`,
+`tests/errors.test` err-7.1).
+
+**What CI runs and what only the full command does.** `make test`
+(`tests/release1.test`) runs `characterise` on a fixed sample at all ten
+sky130A rows, tables written afresh into `$FORGE_BUILD/release1`:
+nfet_01v8 W 0.42 and 0.65 and pfet_01v8_hvt W 0.42 and 1.00, all at L 0.15
+(two widths a model, so that Ispec scaling is judged at every row), cell
+list `tests/cases/release1/cells.txt` (dfxtp_1 and dlxtp_1, a file with a
+comment); 40 tables, the table check at every row (a gate), the fits with
+their checks, gm/ID, the corner checks, and the run judged against
+`etc/listed-misses-release1-ci.tsv`. tt 25 C in full stays the main job's
+(`tests/flow.test`). Only `make release1` (the full set: the seven first
+cells, 22 devices, 220 tables) covers the other lengths (0.18..2 um), the
+other widths at L 0.15 and special_nfet_01v8 at every row; its figures below
+come from one such run, not from CI, and its misses stand in
+`etc/listed-misses-release1.tsv`, which the list of unmet figures reads
+(the entries that CI's runs do not hold with the same value stand there as
+measured by that run).
+
+In the CI run quoted under Figures (2 cores), the sample took 260 s: tables
+56.3 s (40 sweeps, written afresh), table check 113.7 s, fits 54.6 s (with
+their 160 `devparam` runs), gm/ID 23.5 s, corner checks 12.5 s. Its 80 table
+rows passed at every row (a gate); 41 of its 100 fit rows and 21 of its 33
+corner rows passed, the other 71 stand listed with their values
+(`etc/listed-misses-release1-ci.tsv`). `tests/release1.test` also compares
+the currents the corner checks used with direct operating points of the
+kit's library (r1-3.5, r1-3.6), and plants a fault that exchanges the ss and
+ff rows in the corner checks (`tests/faults/sections-swapped.patch`, r1-5.1):
+every `id_order` row then fails at the value the exchanged currents give.
+
+**The full release-1 set** (`make release1`, that is `bin/forge-inversion
+characterise -cells etc/first-cells.txt -corners all -out DIR`, at commit
+2b893bb on this workplace's 8-core machine; not a CI run): 22 devices at
+the ten rows, 220 tables. Its report, figure rows and histograms are in
+`reports/release1-first-cells/` (`release1.md`, made by that run; the
+figures below are its). The run's closing verdict: PASS, 440 of 440 table
+rows passed, 380 fit and corner rows listed
+(`etc/listed-misses-release1.tsv`), no other row failed, no problem with
+the figures.
+
+- **Tables against direct BSIM4 (section 5.1, a gate at every row).** Every
+  one of the 440 rows passes. Worst error over bound a row, Id / gm:
+  tt 25 0.0217 / 0.0316, tt 100 0.0155 / 0.0335, ss 100 0.0277 / 0.0384,
+  ss -40 0.0964 / 0.170, ff -40 0.127 / 0.139, ff 100 0.0731 / 0.0794,
+  tt -40 0.0737 / 0.141, tt 125 0.0169 / 0.0392, sf 25 0.0361 / 0.0536,
+  fs 25 0.0695 / 0.100 (the devices: `release1.md`).
+- **Fits (sections 3.2, 4.2, 4.3, 5.3; listed when missed).** The class's
+  worst Id error over IC 0.1..100 stays within fit_id_rel 0.10 at every row
+  but three: nfet_01v8 at ss 100 C (+15.2%, W 0.64 L 0.15 with the
+  reference width's n and lambda_ck) and ss -40 C (+10.7%, W 0.64), and
+  pfet_01v8_hvt at ff -40 C (-10.7%, W 1.00). Fits that do not converge
+  (the points follow eq. 15's velocity-saturated limit: with lambda_ck held
+  the cost falls from 1 to 1000): nfet_01v8 L 0.15 at tt 100, tt 125,
+  ff -40 and ff 100 C; special_nfet_01v8 L 0.15 at tt -40, tt 100,
+  tt 125, ff -40, ff 100 and sf 25 C, and L 0.17 at ff -40 and ff 100 C.
+  pfet_01v8_hvt L 0.5 at ss fails at both temperatures (lambda_ck at its
+  bound 0): its bin, x1:phighvt_model.45, is one BSIM4's parameter check
+  refuses (Dsub and Pclm negative), which the kit's `.spiceinit` runs
+  anyway. Ispec_sq of the widths at L 0.15 lies within 10% of the median at
+  every row but pfet_01v8_hvt at ff 100 C (15.3%). The weak-inversion check
+  misses at 136 of 140 (length, row), and k2 = lambda_c / lambda_ck is below
+  1 at all 126 whose fit converged (the other 14 have no k2), as at tt 25 C
+  (above: the fit's n is the slope Id needs
+  through moderate inversion; eq. 15's lambda_ck takes up the kit's
+  mobility reduction).
+- **Corner checks.** `ut_temp`: every section passes, the worst deviation
+  of UT from k T / q 1.7e-11. `vt0_temp`: |VT0| falls with temperature for
+  53 of the 66 (device, section) with two temperatures or more (the least
+  fall: nfet_01v8 W 0.42 L 0.25 at tt, 0.654495 V at 100 C to 0.654383 V at
+  125 C, -4.5e-6 V/K); the other 13 cannot be judged, a fit at one of their
+  temperatures having failed (above). `id_order`: ss < tt < ff holds at
+  -40 C and 100 C for 42 of 44 (device, temperature); pfet_01v8_hvt W 0.42
+  L 0.5 breaks it at both (at -40 C: ss 3.57 uA, tt 3.16 nA, ff 7.65 nA at
+  |Vgs| = |Vds| = 0.9 V), the refused bin above; the table check passes
+  there, so the tables follow the kit's model. `skew`, a finding: the
+  tables make sf's nfets faster than tt (|Id| at 0.9 V 1.26-2.19 times
+  tt's for nfet_01v8, 2.66-3.36 for special_nfet_01v8) and its pfets slower
+  (0.12-0.35 times), and fs the reverse (nfet_01v8 0.29-0.77, special_nfet
+  0.099-0.19, pfet_01v8_hvt 3.06-4.41 times); the model library's header
+  calls sf "Slow N/Fast P" and fs "Fast N/Slow P". All 44 rows disagree
+  with those words and stand listed with their values. (At |Vgs| = |Vds| =
+  0.9 V, W 0.42 L 0.15, 25 C: nfet_01v8 tt 12.87, sf 28.22, fs 3.74 uA;
+  pfet_01v8_hvt 1.025, 0.127, 4.273 uA. The direct runs of
+  `tests/release1.test` r1-3.5 and r1-3.6 confirm the tables' currents of
+  ss, tt and ff at -40 C within 5% and their order.)
+- **Time.** Cold, on 8 cores: tables 80 s, table check 173 s, fits 130 s
+  (with their `devparam` runs), gm/ID 87 s, corner checks 69 s; 9 min in
+  all (this was before the tables were written by the workers; the sweep
+  alone is now 94 s, below). Run again on its own folder at 2b893bb (every
+  ngspice run cached but two model checks): 7 min 12 s, the steps after the
+  sweep reading and fitting 220 tables in one Tcl process.
+
+**The sweep's cost (issue 8, item 6; reported, not a gate).**
+Not from the CI run: `tools/bench-tables -jobs 8` at commit c0a947c on
+this workplace's 8-core machine, nothing else running. The full release-1
+set, 22 devices at the ten sky130A rows (220 tables, 1729112 bias points),
+swept cold into a new folder: 88.8 s wall (the goal: under 2 minutes on 8
+cores). Each job is the ngspice run and then, in the same worker, the table
+file (`lib/table/convert.tcl`): 590.1 CPU s in all, 2.68 s a table and
+341 us a bias point; the sweeping process (decks, hashes, moving the
+tables) 15.1 CPU s more, 2.75 core-seconds a table in all. The DC floor,
+measured in the same run: plain `.dc` sweeps of the same points of
+nfet_01v8 and pfet_01v8_hvt W 0.42 L 0.15 at tt 25 C, with the sweep's
+library copy and options, each run timed as the sweep's are: 51.4 us a
+point (the lower of two forms of the sweep; the runs' start, the library
+read and one operating point, 0.23 s of each). The per-point cost is 6.64
+times the floor (6.81 with the sweeping process's share: the goal was 10);
+with the start of every run taken off both sides it is 14.0 times, since
+each small-signal run solves its operating point afresh where a `.dc`
+sweep starts each point from the last. Swept again into the same folder:
+4.57 s, no ngspice run. Before this issue a table took 16-22 core-seconds
+(one operating point and three small-signal runs a point, some 25 `let`
+statements each); what the time goes to, before and after, is in
+`lib/table/table.tcl` (MEASURED). Before the workers wrote the tables, the
+sweeping process wrote every one itself (0.5 s a table, 114 CPU s): this
+set took 127.1 s on 8 cores (the sweep as merged at c146b36). No speed figure is judged
+by a test.
+
 ## What is not done
 
 The list of unmet figures holds every scope row not built, every figure
 missed and every find, one row a fact. No release is cut while it holds a
 row. `make test` prints it after the tests; `bin/forge-inversion unmet`
 prints the same list from what `make test` left in `$FORGE_BUILD` (else
-`build/`): the verdicts `test-results.tsv` and `test-files.tsv`, and the run
-`run/` when it has `checks/` (`-out RUN` reads another run). Without test
-results it fails and says to run `make test`. How to read it:
+`build/`): the verdicts `test-results.tsv` and `test-files.tsv`, and the
+runs `run/` (the main job, judged with `etc/listed-misses.tsv`) and
+`release1/` (the CI sample of `characterise`, with
+`etc/listed-misses-release1-ci.tsv`) that have `checks/` (`-out RUN` reads
+another run, with `-listed FILE`); the entries of
+`etc/listed-misses-release1.tsv`, the full release-1 set that `make test`
+does not run, stand on it too, as that run measured them (`-standing FILE`
+names another such list). Without test results it fails and says to run
+`make test`. How to read it:
 
 - Its first line counts the rows: `unmet figures: T (not built: N, missed:
   N, listed: N, finds: N)`; the next two name the test results (how many
-  verdicts of how many test files, and when they were written) and the run
-  it read (or that there was none).
+  verdicts of how many test files, and when they were written), the runs
+  it read with their lists of misses (or that there was none) and the
+  standing list.
 - Then the groups, in this order, each under a title with its count and in
   columns ID, KIND, MEASURED, LIMIT and what is lacking (or why the row
   stands), the last one on one line of its own length:
@@ -513,9 +671,11 @@ results it fails and says to run `make test`. How to read it:
   figure rows missed: it names them (`its figure rows are listed misses
   (each a row below): ...`) and never repeats their values, which stand
   once, on the figure row's own line;
-  **listed**: the figure rows on `etc/listed-misses.tsv` that the run
+  **listed**: the figure rows on a run's list of misses that the run
   measured with the listed value, with limit and reason (a listed row whose
-  value differs is a miss, under missed, saying both values);
+  value differs is a miss, under missed, saying both values), then the
+  standing list's entries that no run read holds with the same value,
+  their reason saying which run measured them;
   **finds**: `etc/finds.tsv`, a measured text too long for its column
   standing at the head of the reason.
 - `-tsv FILE` writes the same rows as TSV (group, id, kind, measured,
@@ -527,28 +687,40 @@ results it fails and says to run `make test`. How to read it:
   more failure in its last line `N passed, N failed` (a list that cannot be
   made counts as one).
 
-In short (the run above: 84 rows):
+In short (the CI run quoted under Figures: 447 rows; not built 25, missed
+27 scope rows whose figure rows are listed, listed 390, finds 5):
 
-- every corner other than tt 25 C; the other six first cells and their arcs
-  and extracted netlists; whole timed paths; the CharLib peer comparison;
-  sg13g2;
-- the fit misses above (28 listed figure rows: the weak-inversion check and
-  k2 at every length at tt 25 C); the fits at the other nine corner rows
-  (issue 8), beyond the sample of `tests/fit_corners.test`;
-- three finds (`etc/finds.tsv`) outside the fit: the replay deck stops ("timestep too
+- not built: the other six first cells' arcs and extracted netlists
+  (dfrtp_4, sdfxtp_1, edfxtp_1, dlxtp_1, dlclkp_2, sdlclkp_4), whole timed
+  paths, the CharLib peer comparison, sg13g2 and the formats and checks of
+  the third release that need them; every sky130A corner row is now shown
+  (the main job at tt 25 C, the CI sample of `characterise` at all ten);
+- listed: the main job's 28 fit rows at tt 25 C (the weak-inversion check
+  and k2 at every length); the CI sample's 71 rows (fits and corner checks
+  at its devices and rows: `etc/listed-misses-release1-ci.tsv`); and the
+  full release-1 set's 380 rows, as measured by `make release1`
+  (`etc/listed-misses-release1.tsv`), each standing once where a CI run
+  holds the same row with the same value. Their kinds: the weak-inversion
+  check and k2 at nearly every (length, row); fits that do not converge at
+  the velocity-saturated limit (short nfets hot or fast); three class
+  misses of the Id limit (nfet_01v8 at ss 100 and -40 C, pfet_01v8_hvt at
+  ff -40 C) and one of Ispec scaling (pfet_01v8_hvt at ff 100 C); VT0
+  against temperature where a fit failed; pfet_01v8_hvt L 0.5's refused
+  bin at ss, which breaks ss < tt < ff; and every sf and fs row, which
+  disagree with the library's words;
+- five finds (`etc/finds.tsv`): the replay deck stops ("timestep too
   small") at the rounded kit point 282.3 ps / 23.6 fF on the plain netlist,
   while the kit's exact value runs; ngspice's adaptive gmin and source
   stepping is bounded by no count of its own (the table-model decks need
-  it), so a 30-minute wall-clock guard per run is the last resort there; and
+  it), so a 30-minute wall-clock guard per run is the last resort there;
   the interpolation tests catch an interval error through the first and
   last intervals only: inside a C2 spline a one-interval shift changes the
-  value by about as much as the interpolation error itself;
-- three finds of the fit at ss 100 C and ff -40 C (`etc/finds.tsv`, each
-  with its command and commit): nfet_01v8 L 0.15 misses by 15.2% at
-  W 0.64 at ss 100 C; pfet_01v8_hvt W 0.42 L 0.5 at ss is a bin BSIM4's
-  parameter check refuses; at ff -40 C nfet_01v8 and special_nfet_01v8 at
-  L 0.15 (and special_nfet_01v8 at L 0.17) do not converge, and
-  pfet_01v8_hvt L 0.15 misses by 10.7%.
+  value by about as much as the interpolation error itself; and dfxtp_1's
+  replay at the kit's other Liberty rows, which is not issue 8's: at
+  ss 100 C it misses both kit-median gates (plain 0.3328 and 0.3346 against
+  0.25, extracted 0.1155 and 0.1165 against 0.10), at ff -40 C it stops at
+  its first points (a fall transition of 18.96 ps, under ten of its
+  maximum time steps).
 
 Also said plainly: rise and fall swapped in the pin capacitances cannot show
 on dfxtp_1, whose rise and fall values are equal by the project's definition

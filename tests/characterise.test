@@ -268,5 +268,37 @@ test char-6.2 {report: the worst Ispec_sq spread is the value of largest magnitu
     list [forge::flow::Absmax {-0.3 0.2}] [forge::flow::Absmax {0.2 -0.3}] [forge::flow::Absmax {0.3 -0.2}] [forge::flow::Absmax {-0.2 0.3}]
 } -result {-0.3 -0.3 0.3 0.3}
 
+# --- the corner checks' inputs from the fit step's files ------------------------
+# Fitfile DIR MODEL REF FAILED WIDTHS: a fit parameter file of L 0.15 at tt 25 C
+# in DIR/fit/tt_25; WIDTHS: {w vt0 failed} each
+proc Fitfile {dir model ref failed widths} {
+    file mkdir [file join $dir fit tt_25]
+    set t "# forge-inversion fit parameters 2\nmodel $model\nl_um 0.15\nreference_w $ref\ncorner tt\ntemp_c 25\n"
+    append t "ut_v 0.0256925791211\nn 1.7\nispec_sq_a 4e-06\nvt0_v 0.7\nlambda_ck 1\nfailed $failed\n"
+    foreach w $widths {
+        lassign $w ww vt0 wf
+        append t "width $ww vt0_v $vt0\nwidth $ww failed $wf\n"
+    }
+    append t "columns w_um vgs_v id_a ich_a gm_s gmch_s ic model_a rel_err window channel fitted\ndata\nend\n"
+    Spill [file join $dir fit tt_25 ${model}_l0.15_tt_25.fit] $t
+}
+test char-7.1 {Row_fits: each width's own VT0; a failed width, a failed reference width (the group's reason) and a group with no file give none and their reason} -body {
+    set d [file join $tmp rf71]
+    Fitfile $d $nfet 0.42 no {{0.42 0.752 no} {0.65 0.746 no}}
+    Fitfile $d $pfet 0.42 {lambda_ck stopped at its lower bound 0 (0)} \
+        {{0.42 0.9 no} {1.00 0.88 {the reference width's fit failed}}}
+    set r [forge::flow::Row_fits $d {tt 25} [list [list $nfet 0.42 0.15] [list $nfet 0.65 0.15] \
+        [list $pfet 0.42 0.15] [list $pfet 1.00 0.15] [list sky130_fd_pr__special_nfet_01v8 0.36 0.15]]]
+    list [dict get $r $nfet:0.42:0.15] [dict get $r $nfet:0.65:0.15] [dict get $r $pfet:0.42:0.15] \
+        [dict get $r $pfet:1.00:0.15] [lindex [dict get $r sky130_fd_pr__special_nfet_01v8:0.36:0.15] 0] \
+        [string match "no fit of sky130_fd_pr__special_nfet_01v8 L 0.15 at tt 25 C*" [lindex [dict get $r sky130_fd_pr__special_nfet_01v8:0.36:0.15] 2]]
+} -result {{0.752 0.0256925791211 {}} {0.746 0.0256925791211 {}} {none 0.0256925791211 {lambda_ck stopped at its lower bound 0 (0)}} {none 0.0256925791211 {the reference width's fit failed}} none 1}
+test char-7.2 {Row_fits: a fit file without the width asked is an error naming the file and the width} -body {
+    set d [file join $tmp rf72]
+    Fitfile $d $nfet 0.42 no {{0.42 0.752 no}}
+    catch {forge::flow::Row_fits $d {tt 25} [list [list $nfet 0.65 0.15]]} m o
+    list [dict get $o -errorcode] [string match "*_l0.15_tt_25.fit has no width 0.65 of $nfet" $m]
+} -result {{FORGE FIT INPUT} 1}
+
 file delete -force $tmp
 cleanupTests

@@ -147,6 +147,16 @@ test cli-2.7 {relative -out: check reads the run below the working folder (its e
     lassign [runin $work check -out out -listed listed.tsv] st msg
     list $st [string match "*extra figure file table-vs-bsim4.tsv*" $msg] [stacked $msg]
 } -result {1 1 0}
+test cli-2.11 {relative -out and -listed: characterise writes its tables, figures, inputs and report below the working folder, prints absolute table paths and its progress} -body {
+    lassign [runin $work characterise -cells inv_1 -corners tt:25 -devices nfet_01v8:0.65:0.15 \
+        -steps "tables tablechk" -listed listed.tsv -out char] st msg
+    set lines [regexp -all -inline -line {^sky130_fd_pr__nfet_01v8 0.65 0.15 tt 25 \S+$} $msg]
+    list $st [llength $lines] [string match [file join $work char tables]/*.tbl [lindex [lindex $lines 0] end]] \
+        [file isfile [file join $work char inputs.tsv]] [file isfile [file join $work char checks table-vs-bsim4.tsv]] \
+        [file isfile [file join $work char reports release1.md]] \
+        [string match "*forge-inversion: step 1 of 2: tables*" $msg] [string match "*listed misses: 0 ([file join $work listed.tsv];*" $msg] \
+        [stacked $msg]
+} -result {0 1 1 1 1 1 1 1 0}
 test cli-2.8 {relative -out: extract} -body {
     lassign [runin $work extract -cells inv_1 -out ext] st msg
     list $st [lindex $msg 0] [expr {[lindex $msg end] eq [file join $work ext sky130_fd_sc_hd__inv_1.ext.spice]}]

@@ -210,7 +210,7 @@ proc forge::flow::Row_dir {row} {
 # the tables of every device at every row; one line a table as `tables`
 # prints it
 proc forge::flow::Char_tables {out rows devs} {
-    set paths [forge::table::sweep_rows [lmap r $rows {list {*}$r $devs}] $out]
+    set paths [Row_tables $out $rows $devs]
     set lines {}
     foreach r $rows ps $paths {
         lassign $r corner temp
@@ -441,9 +441,11 @@ proc forge::flow::Char_report {out rows devs head v} {
     catch {set commit [exec git -C $top rev-parse --short HEAD]}
     set dirty ""
     catch {if {[exec git -C $top status --porcelain -uno] ne ""} { set dirty " (with uncommitted changes)" }}
+    # the run folder as OUT: the report names no path of the machine it ran on
+    set head [string map [list $out OUT] $head]
     set L [list "# Release 1 at the corner rows asked" "" \
-        "Made by \`$head\` at commit $commit$dirty, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]." \
-        "Inputs: \`[file join $out inputs.tsv]\`; every value below is a figure row of \`checks/\` or a file of the run." ""]
+        "Made by \`$head\` at commit $commit$dirty, [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]," \
+        "OUT being the run folder. Inputs: \`OUT/inputs.tsv\`; every value below is a figure row of \`OUT/checks/\` or a file of the run." ""]
     # the table check: device x corner row
     set ids [lmap r $rows {join $r :}]
     lappend L "## Tables against direct BSIM4 (section 5.1, a gate): worst error over bound, Id / gm" "" \

@@ -380,5 +380,11 @@ test unmet-5.4 {a standing list (a run make test does not make) stands under lis
         [list [file join $tmp l51a.tsv]] [list $sl {the full set}]]
     lmap r [lsearch -all -inline -index 0 $rows listed] {lreplace $r 2 2}
 } -result {{listed weak_gmid:m:l0.15:tt:25 0.22 0.05 {in a}} {listed lambda_c:m:l0.5:ss:100 0.01 - {of the full set (l54.tsv), not a run of make test: k2 small}}}
+test unmet-5.5 {two runs and one list of misses: each run's rows are judged against that one list} -body {
+    set l [tsvfile l55.tsv [list "figure\tmeasured\treason" "weak_gmid:m:l0.15:tt:25\t0.22\tin a" "fit_id:m:l0.15:tt:25\t0.3\tboth"]]
+    set rows [forge::unmet::list_rows $scope $map $results $files $empty \
+        [list [file join $tmp run51a] [file join $tmp run51b]] [list $l]]
+    lmap r $rows {expr {[string match *:tt:25 [lindex $r 1]] ? [lrange $r 0 3] : [continue]}}
+} -result {{missed weak_gmid:m:l0.15:tt:25 {figure row} 0.75} {listed weak_gmid:m:l0.15:tt:25 {figure row} 0.22} {listed fit_id:m:l0.15:tt:25 {figure row} 0.3}}
 
 cleanupTests

@@ -143,7 +143,8 @@ limit, verdict, detail). `check` judges a run as a whole:
   run's judging (the release-1 list serves runs of some of its rows).
   `check` prints `MISS (listed)` only on a listed row. `tools/list-misses
   RUN WHAT` prints a run's failing listable rows as a list, each reason made
-  from its row's detail, to be read and committed by hand.
+  from its row's detail; no command writes it into `etc/`: a commit of
+  its own does, once its rows are read.
 - **The accuracy gates** (a miss fails `check`, `tests/flow.test` and CI):
   table-vs-bsim4 (section 5.1, at every corner row a run has),
   the corner check `ut_temp` (below),
@@ -235,7 +236,7 @@ limit, verdict, detail). `check` judges a run as a whole:
   floor of the same points; figures, no verdict), `fit_study.tcl` (the fit's
   alternatives on a folder of tables), `list-misses` (a run's failing
   listable rows as a list of misses, each reason made from its row, to be
-  read and committed by hand), `install-deps`, `test.sh`.
+  read before a commit puts it into `etc/`), `install-deps`, `test.sh`.
 - `etc/`: `scope-tests.tsv` (which passing tests, and which figure rows,
   show a scope row built), the lists of misses (figure rows that miss and
   stand on the list, with their measured values: `listed-misses.tsv` of the

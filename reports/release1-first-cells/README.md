@@ -4,7 +4,7 @@ Made by one run, on this workplace's 8-core machine, not by CI:
 
     bin/forge-inversion characterise -cells etc/first-cells.txt -corners all -out DIR
 
-at commit 2b893bb (DIR was /tmp/w/full, whose tables an earlier run of the
+at commit 2b893bb (DIR a folder under /tmp, whose tables an earlier run of the
 same command had made, at commit 87ff024 with changes not yet committed and
 the same sweep deck, so the same deck hashes; the
 table check's direct runs and the `devparam` runs were found cached, every

@@ -1,7 +1,8 @@
 # Release 1 at the corner rows asked
 
-Made by `forge-inversion characterise -cells etc/first-cells.txt -corners all -out /tmp/w/full` at commit 2b893bb, 2026-12-18.
-Inputs: `/tmp/w/full/inputs.tsv`; every value below is a figure row of `checks/` or a file of the run.
+Made by `forge-inversion characterise -cells etc/first-cells.txt -corners all -out OUT` at commit 2b893bb, 2026-12-18,
+OUT being the run folder (the path of the run is written OUT in this copy).
+Inputs: `OUT/inputs.tsv`; every value below is a figure row of `checks/` or a file of the run.
 
 ## Tables against direct BSIM4 (section 5.1, a gate): worst error over bound, Id / gm
 

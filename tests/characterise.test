@@ -300,5 +300,18 @@ test char-7.2 {Row_fits: a fit file without the width asked is an error naming t
     list [dict get $o -errorcode] [string match "*_l0.15_tt_25.fit has no width 0.65 of $nfet" $m]
 } -result {{FORGE FIT INPUT} 1}
 
+# --- tools/list-misses ---------------------------------------------------------
+test char-8.1 {list-misses: a run's failing listable rows with their values, no gate's row and no passing row; a folder without checks/ fails} -body {
+    set d [file join $tmp lm81]
+    forge::checks::write $d fit [list [forge::checks::row weak_gmid:$nfet:l0.15:ss:100 0.31 0.05 0 "plateau"] \
+        [forge::checks::row fit_id:$nfet:l0.15:ss:100 0.02 0.10 1 ok]]
+    forge::checks::write $d table-vs-bsim4 [list [forge::checks::row table-vs-bsim4:id:x:ss:100 1.5 1 0 bad]]
+    forge::checks::write $d corners [list [forge::checks::row skew:$nfet:w0.42:l0.15:sf:25 2.19 slow 0 "faster"]]
+    set out [exec [info nameofexecutable] [file join $top tools list-misses] $d "a test run"]
+    set rows [lmap l [lrange [split [string trim $out] \n] 1 end] {lrange [split $l \t] 0 1}]
+    set rc [catch {exec [info nameofexecutable] [file join $top tools list-misses] [file join $tmp none] x 2>@1} m]
+    list [lsort $rows] $rc [string match "*has no checks/*" $m]
+} -result [list [list [list skew:$nfet:w0.42:l0.15:sf:25 2.19] [list weak_gmid:$nfet:l0.15:ss:100 0.31]] 1 1]
+
 file delete -force $tmp
 cleanupTests

@@ -154,7 +154,7 @@ test cli-2.11 {relative -out and -listed: characterise writes its tables, figure
     list $st [llength $lines] [string match [file join $work char tables]/*.tbl [lindex [lindex $lines 0] end]] \
         [file isfile [file join $work char inputs.tsv]] [file isfile [file join $work char checks table-vs-bsim4.tsv]] \
         [file isfile [file join $work char reports release1.md]] \
-        [string match "*forge-inversion: step 1 of 2: tables*" $msg] [string match "*listed misses: 0 ([file join $work listed.tsv];*" $msg] \
+        [string match "*forge-inversion: step 1 of 2: tables*" $msg] [string match "*listed misses: 0 (*[file tail $work]/listed.tsv;*" $msg] \
         [stacked $msg]
 } -result {0 1 1 1 1 1 1 1 0}
 test cli-2.8 {relative -out: extract} -body {
